@@ -1,0 +1,177 @@
+rx315 test mode, running and held path gains
+.include spice/rx315.spice
+.include spice/rx_amp.spice
+.include benches/rx_seq.inc
+.options klu
+.param fclk=1.26e9
+.param tedge=50p
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Iref vdd ibias 20u
+
+* clock for 400 ns (504 cycles), then held with CLKP low
+Vckp ckp_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} 504)
+Vckn ckn_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} 504)
+Rckp ckp_s clkp 50
+Rckn ckn_s clkn 50
+
+* 320 MHz from 50 ns while running, 5 MHz once the clock stops, -40 dBm available
+* both tones pass through zero at 400 ns, so the switch-over is smooth
+Brf rf_s 0 v = (time < 50n) ? 0 : (time < 400n) ? 6.325m*sin(2*pi*320e6*(time-50n)) : 6.325m*sin(2*pi*5e6*(time-400n))
+Rrf rf_s rf_r 50
+Cdc rf_r rf_m 100p
+Vmeas rf_m rfin 0
+
+* sequencer: reset once at the start only, two test sessions
+* reset starts high and falls, because Icarus misses a reset already low at time zero
+Vrst rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 2n 0 2.05n {vdd})
+Vten test_en 0 pwl(0 0
++ 450.000n 0
++ 450.100n {vdd}
++ 2950.000n {vdd}
++ 2950.100n 0
++ 3750.000n 0
++ 3750.100n {vdd}
++ 6250.000n {vdd}
++ 6250.100n 0)
+Vstb tstrobe 0 pwl(0 0
++ 500.000n 0
++ 500.100n {vdd}
++ 505.000n {vdd}
++ 505.100n 0
++ 800.000n 0
++ 800.100n {vdd}
++ 805.000n {vdd}
++ 805.100n 0
++ 1100.000n 0
++ 1100.100n {vdd}
++ 1105.000n {vdd}
++ 1105.100n 0
++ 1400.000n 0
++ 1400.100n {vdd}
++ 1405.000n {vdd}
++ 1405.100n 0
++ 1700.000n 0
++ 1700.100n {vdd}
++ 1705.000n {vdd}
++ 1705.100n 0
++ 2000.000n 0
++ 2000.100n {vdd}
++ 2005.000n {vdd}
++ 2005.100n 0
++ 2300.000n 0
++ 2300.100n {vdd}
++ 2305.000n {vdd}
++ 2305.100n 0
++ 2600.000n 0
++ 2600.100n {vdd}
++ 2605.000n {vdd}
++ 2605.100n 0
++ 2900.000n 0
++ 2900.100n {vdd}
++ 2905.000n {vdd}
++ 2905.100n 0
++ 3200.000n 0
++ 3200.100n {vdd}
++ 3205.000n {vdd}
++ 3205.100n 0
++ 3500.000n 0
++ 3500.100n {vdd}
++ 3505.000n {vdd}
++ 3505.100n 0
++ 3800.000n 0
++ 3800.100n {vdd}
++ 3805.000n {vdd}
++ 3805.100n 0
++ 4100.000n 0
++ 4100.100n {vdd}
++ 4105.000n {vdd}
++ 4105.100n 0
++ 4400.000n 0
++ 4400.100n {vdd}
++ 4405.000n {vdd}
++ 4405.100n 0
++ 4700.000n 0
++ 4700.100n {vdd}
++ 4705.000n {vdd}
++ 4705.100n 0
++ 5000.000n 0
++ 5000.100n {vdd}
++ 5005.000n {vdd}
++ 5005.100n 0
++ 5300.000n 0
++ 5300.100n {vdd}
++ 5305.000n {vdd}
++ 5305.100n 0
++ 5600.000n 0
++ 5600.100n {vdd}
++ 5605.000n {vdd}
++ 5605.100n 0
++ 5900.000n 0
++ 5900.100n {vdd}
++ 5905.000n {vdd}
++ 5905.100n 0
++ 6200.000n 0
++ 6200.100n {vdd}
++ 6205.000n {vdd}
++ 6205.100n 0
++ 6500.000n 0
++ 6500.100n {vdd}
++ 6505.000n {vdd}
++ 6505.100n 0
++ 6800.000n 0
++ 6800.100n {vdd}
++ 6805.000n {vdd}
++ 6805.100n 0)
+Xseq tstrobe test_en rst_n tmode tclk lorst path0 path1 path2 rx_seq_cosim
+
+Xdut rfin clkp clkn tmode tclk lorst ibias ioutp ioutn qoutp qoutn vdd 0 rx315
+
+* next stage, 20 kohm differential and 1 pF per pin
+Rli ioutp ioutn 20k
+Rlq qoutp qoutn 20k
+Clip ioutp 0 1p
+Clin ioutn 0 1p
+Clqp qoutp 0 1p
+Clqn qoutn 0 1p
+
+.control
+save v(rfin) i(vmeas) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd)
+save v(xdut.bb0) v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4) v(xdut.bb5) v(xdut.bb6) v(xdut.bb7)
+save v(xdut.o0p) v(xdut.o0n) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
+save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
+save v(path0) v(path1) v(path2) v(tstrobe) v(test_en) v(tmode)
+tran 100p 7100n 0 50p
+linearize
+let iin = i(vmeas)
+let idd = -i(vdd)
+let vsup = v(vdd)
+let bb0 = v(xdut.bb0)
+let bb1 = v(xdut.bb1)
+let bb2 = v(xdut.bb2)
+let bb3 = v(xdut.bb3)
+let bb4 = v(xdut.bb4)
+let bb5 = v(xdut.bb5)
+let bb6 = v(xdut.bb6)
+let bb7 = v(xdut.bb7)
+let o0p = v(xdut.o0p)
+let o0n = v(xdut.o0n)
+let o1p = v(xdut.o1p)
+let o1n = v(xdut.o1n)
+let o2p = v(xdut.o2p)
+let o2n = v(xdut.o2n)
+let o3p = v(xdut.o3p)
+let o3n = v(xdut.o3n)
+let lo0 = v(xdut.lo0)
+let lo1 = v(xdut.lo1)
+let lo2 = v(xdut.lo2)
+let lo3 = v(xdut.lo3)
+let lo4 = v(xdut.lo4)
+let lo5 = v(xdut.lo5)
+let lo6 = v(xdut.lo6)
+let lo7 = v(xdut.lo7)
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.dat rfin iin ioutp ioutn qoutp qoutn idd vsup bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 o0p o0n o1p o1n o2p o2n o3p o3n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 path0 path1 path2 tstrobe test_en tmode
+.endc

@@ -1,0 +1,45 @@
+Design notes
+============
+
+These notes keep each design failure met while the receiver was built, with its cause and fix, and the run times that the verification budget depends on. Figures quoted here name the bench and corner that made them.
+
+Transconductor
+--------------
+
+The first rx_lna used pfet_01v8 and nfet_01v8 devices under a PMOS tail. At tt it drew 0.63 mA instead of 2.5 mA with the tail in triode (40 mV across it), because the sum of both gate-source voltages at the trip point nearly filled the supply. The core moved to pfet_01v8_lvt (300 um, l = 0.35 um) and nfet_01v8_lvt (100 um, l = 0.18 um), and the tail widened to 1200 um. A DC deck of the block alone then gave 2.5 mA and a G_m of 41 mS at tt and 37 mS at slow_cold, with 0.64 pF of gate capacitance.
+
+The output resistance of the lvt core is about 430 ohm at tt, below the 1 kohm of the plan. It costs conversion gain through the current division between r_o, Cc and the mixer and is left for a later revision.
+
+Input match and gain
+--------------------
+
+The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 19.7, s11_db = -8.6, overshoot_pct = 2.6 and power_mw = 19.3. The fitted input impedance was 85 - j38 ohm. The real part was high because the effective transconductance after the current division is well below the device G_m, so RF/R2 was lowered from 2 to 1.1. The gain was 6 dB below the first-order figure 0.487 G_m R2, so R2 was raised to 1.5 kohm with C2 lowered to 7.5 pF (pole still at 14 MHz) and CF resized to keep RF CF = R2 C2.
+
+Co-simulation
+-------------
+
+Icarus misses an active-low reset that is already low when the simulation starts, and every sequencer output then stays unknown (driven at VDD/2 by the bridge). Every bench therefore starts RST_N high and pulls it low within the first nanosecond.
+
+An adc_bridge with a band between in_low and in_high reads a slow edge as 0, unknown, 1, and the sequencer was clocked twice on one strobe. The bridge now has one threshold at VDD/2.
+
+A second transient analysis in one ngspice run leaves the Icarus outputs at 0, and reset does not restore them. The start-up check is therefore two benches, startup (supply ramp) and startup_hot (every op-amp output started at VDD).
+
+The d_cosim instance roughly doubles the number of transient time points of the receiver (5088 against 2824 over 40 ns at tt, with 1191 rejected points against 86), whatever the bridge delays or the Verilog time precision. The cost was accepted, because every whole-receiver bench must run the sequencer. KLU is used in every transient deck, which saves about a quarter of the time.
+
+Baseband amplifiers
+-------------------
+
+The lvt input pair at l = 0.35 um had an intrinsic gain near 7, which gave a TIA loop gain of 13. The pair moved to l = 0.5 um and 128 um.
+
+At slow_hot the first-stage output nodes sat at 0.82 V and left the pair at the edge of triode. The output stage moved to lvt NMOS at twice the width, which brought those nodes to about 0.68 V.
+
+The diode node of the CM loop made a pole near 130 MHz and the CM phase margin was 60 deg. The error-amplifier tail was doubled to 80 uA with a 1:5 mirror, for about 68 deg.
+
+The first loop crossed over at 45 MHz. The Miller capacitor was cut from 2 pF to 1 pF, for 124 MHz at 81 deg.
+
+A systematic output CM offset of 25 mV came from the load-to-diode ratio of the CM loop. A first trim had the wrong sign and doubled it, and 20 fingers brought it to about 2 mV at tt.
+
+Run times
+---------
+
+RUN_TIMES

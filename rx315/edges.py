@@ -1,0 +1,205 @@
+"""Edge timing of the eight LO phases from the phases testbench."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+DATA_FILE = "phases.dat"
+PHASES = 8
+PERIODS = 2
+
+SUPPLY = "vdd"
+CLOCK_INPUT = "clkp"
+LO_LINES = [f"lo{k}" for k in range(PHASES)]
+CLOCK_LINES = ["xlo.clk_and", "xlo.clkb_and"]
+WINDOW_LINES = [f"xlo.win{k}" for k in range(PHASES)]
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_table(path):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasurementError(f"{path}: no header line")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != len(header):
+                raise MeasurementError(
+                    f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: non-numeric field") from None
+            if not all(math.isfinite(value) for value in values):
+                raise MeasurementError(f"{path}:{number}: non-finite value")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasurementError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasurementError(f"{path}: time is not increasing")
+    return {name: data[:, index] for index, name in enumerate(header)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasurementError(f"column {name} is missing")
+    return table[name]
+
+
+def crossings(time, signal, level, rising=True):
+    """Times where signal crosses level, by linear interpolation."""
+    above = signal >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = signal[index], signal[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def clock_period(time, signal, level):
+    edges = crossings(time, signal, level)
+    if len(edges) < 2:
+        raise MeasurementError("fewer than two clock edges")
+    return float(np.mean(np.diff(edges)))
+
+
+def next_edge(edges, after):
+    later = edges[edges > after]
+    if len(later) == 0:
+        raise MeasurementError(f"no edge after {after:.4e} s")
+    return float(later[0])
+
+
+def phase_spacings(edges, t_lo, start, stop):
+    """Spacings from each phase's edge to the next phase's edge, cyclically.
+
+    edges holds one array of edge times per phase. Every edge of phase 0 in
+    [start, stop] starts a chain through phases 1..7 and back to phase 0.
+    Returns a list of (k, spacing) for the step from phase k to phase k+1.
+    """
+    count = len(edges)
+    starts = edges[0][(edges[0] >= start) & (edges[0] <= stop)]
+    if len(starts) == 0:
+        raise MeasurementError("no phase 0 edge in the analysis interval")
+    spacings = []
+    for first in starts:
+        previous = float(first)
+        for k in range(count):
+            following = next_edge(edges[(k + 1) % count], previous)
+            if following - previous > t_lo / 2:
+                raise MeasurementError(
+                    f"phase {(k + 1) % count} has no edge within half an LO period")
+            spacings.append((k, following - previous))
+            previous = following
+    return spacings
+
+
+def edge_error(spacings, t_lo, phases=PHASES):
+    """Worst deviation of a spacing from T_LO/phases."""
+    return max(abs(spacing - t_lo / phases) for _, spacing in spacings)
+
+
+def even_odd_skew(spacings):
+    """Half the difference of even-to-odd and odd-to-even mean spacings."""
+    even = [spacing for k, spacing in spacings if k % 2 == 0]
+    odd = [spacing for k, spacing in spacings if k % 2 == 1]
+    if not even or not odd:
+        raise MeasurementError("spacings of one parity are missing")
+    return (np.mean(even) - np.mean(odd)) / 2
+
+
+def clock_pulses(time, clock, level):
+    rises = crossings(time, clock, level, rising=True)
+    falls = crossings(time, clock, level, rising=False)
+    pulses = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if len(later):
+            pulses.append((float(rise), float(later[0])))
+    return pulses
+
+
+def window_margins(time, window, clock, level, start, stop):
+    """Smallest open and close margins of a window against its AND gate clock.
+
+    The window must open after the previous clock pulse ends and before its
+    own pulse starts, and close after its own pulse ends and before the next
+    pulse starts. Own pulse is the clock pulse overlapping the window most.
+    Margins are signed, negative when an edge falls on the wrong side.
+    """
+    opens = crossings(time, window, level, rising=True)
+    closes = crossings(time, window, level, rising=False)
+    pulses = clock_pulses(time, clock, level)
+    opens = opens[(opens >= start) & (opens <= stop)]
+    if len(opens) == 0:
+        raise MeasurementError("no window edge in the analysis interval")
+    open_margin = close_margin = math.inf
+    for opening in opens:
+        closing = next_edge(closes, opening)
+        overlaps = [min(fall, closing) - max(rise, opening) for rise, fall in pulses]
+        own = int(np.argmax(overlaps)) if overlaps else -1
+        if own < 1 or own + 1 >= len(pulses) or overlaps[own] <= 0:
+            raise MeasurementError(f"window opening at {opening:.4e} s holds no clock pulse")
+        own_rise, own_fall = pulses[own]
+        previous_fall = pulses[own - 1][1]
+        next_rise = pulses[own + 1][0]
+        open_margin = min(open_margin, opening - previous_fall, own_rise - opening)
+        close_margin = min(close_margin, closing - own_fall, next_rise - closing)
+    return open_margin, close_margin
+
+
+def measure(table):
+    time = column(table, "time")
+    level = 0.5 * float(np.mean(column(table, SUPPLY)))
+    t_clock = clock_period(time, column(table, CLOCK_INPUT), level)
+    t_lo = 4 * t_clock
+    stop = time[-1] - t_lo
+    start = stop - PERIODS * t_lo
+    if start < time[0]:
+        raise MeasurementError("record is shorter than the analysis interval")
+
+    spacings = []
+    for rising in (True, False):
+        edges = [crossings(time, column(table, name), level, rising) for name in LO_LINES]
+        spacings += phase_spacings(edges, t_lo, start, stop)
+
+    open_margin = close_margin = math.inf
+    for k, name in enumerate(WINDOW_LINES):
+        clock = column(table, CLOCK_LINES[k % 2])
+        margins = window_margins(time, column(table, name), clock, level, start, stop)
+        open_margin = min(open_margin, margins[0])
+        close_margin = min(close_margin, margins[1])
+
+    return {
+        "edge_error_ps": edge_error(spacings, t_lo) * 1e12,
+        "even_odd_skew_ps": even_odd_skew(spacings) * 1e12,
+        "open_margin_ps": open_margin * 1e12,
+        "close_margin_ps": close_margin * 1e12,
+        "lo_period_ps": t_lo * 1e12,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    figures = measure(read_table(os.path.join(folder, DATA_FILE)))
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,32 @@
+.subckt rx_cmfb OUTP OUTN VCM FSP FSN IBIAS VDD VSS
+
+* output sense
+* 30 kohm each barely loads the tia outputs (1.5 kohm at dc)
+* 0.13 pF bypass keeps the sense pole with the pair's gate out of the loop
+XRSP OUTP CMS VSS sky130_fd_pr__res_high_po w=0.69 l=62
+XRSN OUTN CMS VSS sky130_fd_pr__res_high_po w=0.69 l=62
+XCSP OUTP CMS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+
+* error amplifier
+* tail of 8 op-amp fingers, 4 times the bias current
+XMT CT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* lvt pair works with both gates near 0.5 V; l = 1 lowers gm/Id, so the common-mode loop crosses below the differential one
+XMS DS CMS CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMR DR VCM CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* 4 fingers at half the tail keep the pole of the load gates near 250 MHz
+XMDS DS DS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+XMDR DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+
+* first-stage loads
+* 20 fingers, 5 times the sense side, carry the half tail plus the pull-up with the outputs at vcm
+XMLP FSP DS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.09 pd=45.8 ps=48.09
+XMLN FSN DS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=20 ad=5.8 as=6.09 pd=45.8 ps=48.09
+
+* fixed pull-up
+* 2 times the bias current into each first-stage node. With the outputs high the loads turn off and
+* this current alone lifts the output-stage gates, so the outputs come down even with the input pair cut off.
+XMUP FSP IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMUN FSN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+.ends rx_cmfb

@@ -1,0 +1,188 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from rx315 import edges
+
+VDD = 1.8
+FCLK = 1.26e9
+T_CLK = 1 / FCLK
+T_LO = 4 * T_CLK
+RAMP = 40e-12
+STEP = 1e-12
+STOP = 5 * T_LO
+
+
+def pulses(time, rises, falls):
+    """Trapezoid pulses whose 50% crossings sit exactly at rises and falls."""
+    wave = np.zeros_like(time)
+    for rise, fall in zip(rises, falls):
+        up = np.clip((time - rise) / RAMP + 0.5, 0, 1)
+        down = np.clip((time - fall) / RAMP + 0.5, 0, 1)
+        wave += up - down
+    return VDD * wave
+
+
+def phases_table(rise_shift=None, fall_shift=None, window_delay=100e-12):
+    """Ideal generator record; shifts map a phase to a delay of its edges."""
+    rise_shift = rise_shift or {}
+    fall_shift = fall_shift or {}
+    time = np.arange(0, STOP, STEP)
+    periods = np.arange(-1, 6)
+    half = T_CLK / 2
+    table = {"time": time, "vdd": np.full_like(time, VDD)}
+
+    clock_rises = np.arange(-2, 30) * T_CLK
+    table["clkp"] = pulses(time, clock_rises, clock_rises + half)
+    table["xlo.clk_and"] = table["clkp"]
+    table["xlo.clkb_and"] = pulses(time, clock_rises + half, clock_rises + T_CLK)
+
+    for k in range(8):
+        starts = periods * T_LO + k * half
+        rises = starts + rise_shift.get(k, 0)
+        falls = starts + half + fall_shift.get(k, 0)
+        table[f"lo{k}"] = pulses(time, rises, falls)
+        opens = starts - half + window_delay
+        table[f"xlo.win{k}"] = pulses(time, opens, opens + 2 * half)
+    return table
+
+
+def write_table(path, table):
+    names = list(table)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
+
+
+def test_crossings_direction_and_interpolation():
+    time = np.arange(0, 1e-9, STEP)
+    wave = pulses(time, [100.3e-12], [400.7e-12])
+    rising = edges.crossings(time, wave, VDD / 2, rising=True)
+    falling = edges.crossings(time, wave, VDD / 2, rising=False)
+    assert rising == pytest.approx([100.3e-12], abs=1e-15)
+    assert falling == pytest.approx([400.7e-12], abs=1e-15)
+
+
+def test_ideal_phases():
+    figures = edges.measure(phases_table())
+    assert figures["edge_error_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["even_odd_skew_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["lo_period_ps"] == pytest.approx(T_LO * 1e12, abs=0.1)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_one_edge_shifted(edge):
+    shift = {3: 3e-12}
+    if edge == "rise":
+        table = phases_table(rise_shift=shift)
+    else:
+        table = phases_table(fall_shift=shift)
+    assert edges.measure(table)["edge_error_ps"] == pytest.approx(3, abs=0.2)
+
+
+@pytest.mark.parametrize("skew", [2e-12, -2e-12])
+def test_even_odd_skew_sign(skew):
+    odd = {k: skew for k in range(1, 8, 2)}
+    figures = edges.measure(phases_table(rise_shift=odd, fall_shift=odd))
+    assert figures["even_odd_skew_ps"] == pytest.approx(skew * 1e12, abs=0.05)
+    assert figures["edge_error_ps"] == pytest.approx(abs(skew) * 1e12, abs=0.05)
+
+
+def window_case(after_previous, after_own):
+    """Clock pulses every 800 ps, window around the pulse at 1600 ps."""
+    time = np.arange(0, 4e-9, STEP)
+    period, width = 800e-12, 400e-12
+    rises = np.arange(5) * period
+    clock = pulses(time, rises, rises + width)
+    opening = rises[2] - (period - width) + after_previous
+    closing = rises[2] + width + after_own
+    window = pulses(time, [opening], [closing])
+    return edges.window_margins(time, window, clock, VDD / 2, 0, 4e-9)
+
+
+def test_margins_pick_the_smaller_side():
+    open_margin, close_margin = window_case(after_previous=60e-12, after_own=130e-12)
+    assert open_margin == pytest.approx(60e-12, abs=0.1e-12)
+    assert close_margin == pytest.approx(130e-12, abs=0.1e-12)
+
+    open_margin, close_margin = window_case(after_previous=330e-12, after_own=250e-12)
+    assert open_margin == pytest.approx(70e-12, abs=0.1e-12)
+    assert close_margin == pytest.approx(150e-12, abs=0.1e-12)
+
+
+def test_margins_of_the_generator_record():
+    figures = edges.measure(phases_table(window_delay=120e-12))
+    assert figures["open_margin_ps"] == pytest.approx(120, abs=0.1)
+    assert figures["close_margin_ps"] == pytest.approx(120, abs=0.1)
+    figures = edges.measure(phases_table(window_delay=300e-12))
+    assert figures["open_margin_ps"] == pytest.approx(T_CLK / 2 * 1e12 - 300, abs=0.1)
+
+
+def test_late_window_reads_negative():
+    figures = edges.measure(phases_table(window_delay=T_CLK / 2 + 20e-12))
+    assert figures["open_margin_ps"] < 0
+
+
+def test_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        edges.read_table(tmp_path / "phases.dat")
+
+
+def test_missing_column():
+    table = phases_table()
+    del table["xlo.win5"]
+    with pytest.raises(edges.MeasurementError):
+        edges.measure(table)
+
+
+def test_garbled_line(tmp_path):
+    path = tmp_path / "phases.dat"
+    write_table(path, phases_table())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(edges.MeasurementError):
+        edges.read_table(path)
+
+
+def test_short_line(tmp_path):
+    path = tmp_path / "phases.dat"
+    write_table(path, phases_table())
+    lines = path.read_text().splitlines()
+    lines[500] = " ".join(lines[500].split()[:-1])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(edges.MeasurementError):
+        edges.read_table(path)
+
+
+def test_missing_edge():
+    table = phases_table()
+    table["lo4"] = np.zeros_like(table["time"])
+    with pytest.raises(edges.MeasurementError):
+        edges.measure(table)
+
+
+def run_main(folder):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, "-m", "rx315.edges"], env=environment,
+                          capture_output=True, text=True)
+
+
+def test_main_prints_figures(tmp_path):
+    write_table(tmp_path / "phases.dat", phases_table(rise_shift={5: 1.5e-12}))
+    result = run_main(tmp_path)
+    assert result.returncode == 0
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["edge_error_ps"]) == pytest.approx(1.5, abs=0.1)
+    assert set(figures) >= {"edge_error_ps", "even_odd_skew_ps", "open_margin_ps",
+                            "close_margin_ps"}
+
+
+def test_main_fails_without_data(tmp_path):
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "edge_error_ps" not in result.stdout
