@@ -24,106 +24,108 @@ Cdc rf_r rf_m 100p
 Vmeas rf_m rfin 0
 
 * sequencer: reset once at the start only, two test sessions
+* strobes 800 ns apart, because the self-bias of RFIN behind the dc block recovers
+* with about 0.26 us after the all-off entry step and would bias the first dwells
 * reset starts high and falls, because Icarus misses a reset already low at time zero
 Vrst rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 2n 0 2.05n {vdd})
 Vten test_en 0 pwl(0 0
 + 450.000n 0
 + 450.100n {vdd}
-+ 2950.000n {vdd}
-+ 2950.100n 0
-+ 3750.000n 0
-+ 3750.100n {vdd}
-+ 6250.000n {vdd}
-+ 6250.100n 0)
++ 6950.000n {vdd}
++ 6950.100n 0
++ 9250.000n 0
++ 9250.100n {vdd}
++ 15750.000n {vdd}
++ 15750.100n 0)
 Vstb tstrobe 0 pwl(0 0
 + 500.000n 0
 + 500.100n {vdd}
 + 505.000n {vdd}
 + 505.100n 0
-+ 800.000n 0
-+ 800.100n {vdd}
-+ 805.000n {vdd}
-+ 805.100n 0
-+ 1100.000n 0
-+ 1100.100n {vdd}
-+ 1105.000n {vdd}
-+ 1105.100n 0
-+ 1400.000n 0
-+ 1400.100n {vdd}
-+ 1405.000n {vdd}
-+ 1405.100n 0
-+ 1700.000n 0
-+ 1700.100n {vdd}
-+ 1705.000n {vdd}
-+ 1705.100n 0
-+ 2000.000n 0
-+ 2000.100n {vdd}
-+ 2005.000n {vdd}
-+ 2005.100n 0
-+ 2300.000n 0
-+ 2300.100n {vdd}
-+ 2305.000n {vdd}
-+ 2305.100n 0
-+ 2600.000n 0
-+ 2600.100n {vdd}
-+ 2605.000n {vdd}
-+ 2605.100n 0
++ 1300.000n 0
++ 1300.100n {vdd}
++ 1305.000n {vdd}
++ 1305.100n 0
++ 2100.000n 0
++ 2100.100n {vdd}
++ 2105.000n {vdd}
++ 2105.100n 0
 + 2900.000n 0
 + 2900.100n {vdd}
 + 2905.000n {vdd}
 + 2905.100n 0
-+ 3200.000n 0
-+ 3200.100n {vdd}
-+ 3205.000n {vdd}
-+ 3205.100n 0
-+ 3500.000n 0
-+ 3500.100n {vdd}
-+ 3505.000n {vdd}
-+ 3505.100n 0
-+ 3800.000n 0
-+ 3800.100n {vdd}
-+ 3805.000n {vdd}
-+ 3805.100n 0
-+ 4100.000n 0
-+ 4100.100n {vdd}
-+ 4105.000n {vdd}
-+ 4105.100n 0
-+ 4400.000n 0
-+ 4400.100n {vdd}
-+ 4405.000n {vdd}
-+ 4405.100n 0
-+ 4700.000n 0
-+ 4700.100n {vdd}
-+ 4705.000n {vdd}
-+ 4705.100n 0
-+ 5000.000n 0
-+ 5000.100n {vdd}
-+ 5005.000n {vdd}
-+ 5005.100n 0
++ 3700.000n 0
++ 3700.100n {vdd}
++ 3705.000n {vdd}
++ 3705.100n 0
++ 4500.000n 0
++ 4500.100n {vdd}
++ 4505.000n {vdd}
++ 4505.100n 0
 + 5300.000n 0
 + 5300.100n {vdd}
 + 5305.000n {vdd}
 + 5305.100n 0
-+ 5600.000n 0
-+ 5600.100n {vdd}
-+ 5605.000n {vdd}
-+ 5605.100n 0
-+ 5900.000n 0
-+ 5900.100n {vdd}
-+ 5905.000n {vdd}
-+ 5905.100n 0
-+ 6200.000n 0
-+ 6200.100n {vdd}
-+ 6205.000n {vdd}
-+ 6205.100n 0
-+ 6500.000n 0
-+ 6500.100n {vdd}
-+ 6505.000n {vdd}
-+ 6505.100n 0
-+ 6800.000n 0
-+ 6800.100n {vdd}
-+ 6805.000n {vdd}
-+ 6805.100n 0)
++ 6100.000n 0
++ 6100.100n {vdd}
++ 6105.000n {vdd}
++ 6105.100n 0
++ 6900.000n 0
++ 6900.100n {vdd}
++ 6905.000n {vdd}
++ 6905.100n 0
++ 7700.000n 0
++ 7700.100n {vdd}
++ 7705.000n {vdd}
++ 7705.100n 0
++ 8500.000n 0
++ 8500.100n {vdd}
++ 8505.000n {vdd}
++ 8505.100n 0
++ 9300.000n 0
++ 9300.100n {vdd}
++ 9305.000n {vdd}
++ 9305.100n 0
++ 10100.000n 0
++ 10100.100n {vdd}
++ 10105.000n {vdd}
++ 10105.100n 0
++ 10900.000n 0
++ 10900.100n {vdd}
++ 10905.000n {vdd}
++ 10905.100n 0
++ 11700.000n 0
++ 11700.100n {vdd}
++ 11705.000n {vdd}
++ 11705.100n 0
++ 12500.000n 0
++ 12500.100n {vdd}
++ 12505.000n {vdd}
++ 12505.100n 0
++ 13300.000n 0
++ 13300.100n {vdd}
++ 13305.000n {vdd}
++ 13305.100n 0
++ 14100.000n 0
++ 14100.100n {vdd}
++ 14105.000n {vdd}
++ 14105.100n 0
++ 14900.000n 0
++ 14900.100n {vdd}
++ 14905.000n {vdd}
++ 14905.100n 0
++ 15700.000n 0
++ 15700.100n {vdd}
++ 15705.000n {vdd}
++ 15705.100n 0
++ 16500.000n 0
++ 16500.100n {vdd}
++ 16505.000n {vdd}
++ 16505.100n 0
++ 17300.000n 0
++ 17300.100n {vdd}
++ 17305.000n {vdd}
++ 17305.100n 0)
 Xseq tstrobe test_en rst_n tmode tclk lorst path0 path1 path2 rx_seq_cosim
 
 Xdut rfin clkp clkn tmode tclk lorst ibias ioutp ioutn qoutp qoutn vdd 0 rx315
@@ -142,7 +144,7 @@ save v(xdut.bb0) v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4) v(xdut.bb5) v(x
 save v(xdut.o0p) v(xdut.o0n) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
 save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 save v(path0) v(path1) v(path2) v(tstrobe) v(test_en) v(tmode)
-tran 100p 7100n 0 50p
+tran 0.5n 18100n 0 0.5n
 linearize
 let iin = i(vmeas)
 let idd = -i(vdd)

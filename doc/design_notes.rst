@@ -13,7 +13,7 @@ The output resistance of the lvt core is about 430 ohm at tt, below the 1 kohm o
 Input match and gain
 --------------------
 
-The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 19.7, s11_db = -8.6, overshoot_pct = 2.6 and power_mw = 19.3. The fitted input impedance was 85 - j38 ohm. The real part was high because the effective transconductance after the current division is well below the device G_m, so RF/R2 was lowered from 2 to 1.1. The gain was 6 dB below the first-order figure 0.487 G_m R2, so R2 was raised to 1.5 kohm with C2 lowered to 7.5 pF (pole still at 14 MHz) and CF resized to keep RF CF = R2 C2.
+The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 19.7, s11_db = -8.6, overshoot_pct = 2.6 and power_mw = 19.3. The fitted input impedance was 85 - j38 ohm. The real part was high because the effective transconductance after the current division is well below the device G_m, so RF/R2 was lowered from 2 to 1.1. The gain was 6 dB below the first-order figure 0.487 G_m R2, so R2 was raised to 1.5 kohm with C2 lowered to 7.5 pF (pole still at 14 MHz) and CF resized to keep RF CF = R2 C2. The rx bench at tt then gave cg_db = 23.7, s11_db = -15.2, overshoot_pct = 0.08 and power_mw = 19.3.
 
 Co-simulation
 -------------
@@ -25,6 +25,26 @@ An adc_bridge with a band between in_low and in_high reads a slow edge as 0, unk
 A second transient analysis in one ngspice run leaves the Icarus outputs at 0, and reset does not restore them. The start-up check is therefore two benches, startup (supply ramp) and startup_hot (every op-amp output started at VDD).
 
 The d_cosim instance roughly doubles the number of transient time points of the receiver (5088 against 2824 over 40 ns at tt, with 1191 rejected points against 86), whatever the bridge delays or the Verilog time precision. The cost was accepted, because every whole-receiver bench must run the sequencer. KLU is used in every transient deck, which saves about a quarter of the time.
+
+Phase generator
+---------------
+
+Even pulses came out 40 ps narrower than odd ones, because with TCLK low the two pull-ups of the run/test mux differed. Both test clocks are now gated low in run mode.
+
+The edge error was still 1.0 ps at slow_hot and 1.7357 GHz, because the two test-clock gates held their outputs through one and through two pull-down devices, so the mux coupled differently into CLK and CLKB. The two gates are now identical AND gates in the same output state.
+
+The window delay was 187 ps at tt, too long for 1.7357 GHz at slow_cold. The latches were clocked from the AND-gate clock through a local inverter and the window was a NOR with a slow stacked pull-up. The latch pass gates are now clocked one to two stages ahead of the AND-gate clock, and the window is a NAND and an inverter.
+
+The worst window margin was 57 ps at fast_cold, with opening and closing unbalanced. A skewed window gate (minimum NAND pull-down and inverter) brought it to 65 ps.
+
+With mismatch the generator misses the edge-error limit. Four schematic samples at slow_cold (phases, --samples) gave edge_error_ps of 10.4 to 23.2 ps against 8 ps. The CLK and CLKB high times differ by 11 to 18 ps from the first gate of the clock path, the even/odd skew spreads with about 2.4 ps sigma against a budget of 0.5 ps, and the eight pulse widths spread from 414 to 455 ps. Upsizing alone would gain about 1.7 times, so the fix needs a change of structure in the clock path and the pulse gates.
+
+While LORST is high both inputs of the weak aligner pair are held high, so the pair fights the chain and draws a small static current. It does not happen in run or test mode.
+
+Test mode
+---------
+
+The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe.
 
 Baseband amplifiers
 -------------------
