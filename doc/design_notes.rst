@@ -44,7 +44,7 @@ While LORST is high both inputs of the weak aligner pair are held high, so the p
 Test mode
 ---------
 
-The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe.
+The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell.
 
 Baseband amplifiers
 -------------------
@@ -62,4 +62,6 @@ A systematic output CM offset of 25 mV came from the load-to-diode ratio of the 
 Run times
 ---------
 
-RUN_TIMES
+The rx bench takes about 15 CPU minutes at tt with KLU and the co-simulated sequencer (400 ns of transient, 16 minutes with the default sparse solver). The testmode bench takes about 12 minutes a sample with its strobes 800 ns apart, and the desense bench about 25 minutes a corner.
+
+The whole CI run of commit ca408a1 (pytest and `signoff run signoff/rx315.toml` with its fault) took about 33 minutes on 8 cores in a fresh clone, of which the spec check took 1342 s. It ended SIGNOFF FAIL, because test_path_gains missed its limit in two of three mismatch samples and had no pending row yet. That row is now listed in signoff/pending with its figures.

@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The running gain of path k was read at the output of op-amp (k mod 4), where the CM loop makes paths k and k+4 identical. With R2 at 1.4% sigma the path-gain row fails in most 3-sample runs even when test mode reads every path right, and a test mode that swaps k and k+4 passes.
      - blocks a row
      - The running gain of path k is the 5 MHz amplitude across its own R2 || C2 (BBk to the output that feeds it).
-     - testmode at tt, 3 mismatch samples (rx315/testmode_figures.py); the patched copies that rotate PATH by four or raise one R2 by 2% are not built yet and are listed as pending.
+     - testmode at tt, 3 mismatch samples (rx315/testmode_figures.py), where the row is still unmet and listed in signoff/pending; the patched copies that rotate PATH by four or raise one R2 by 2% are not built yet and are listed as pending.
    * - R2
      - The first strobe enters test mode with every path off and the second holds path 0, so eight strobes hold only paths 0 to 6.
      - blocks a row
