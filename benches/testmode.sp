@@ -37,95 +37,7 @@ Vten test_en 0 pwl(0 0
 + 9250.100n {vdd}
 + 15750.000n {vdd}
 + 15750.100n 0)
-Vstb tstrobe 0 pwl(0 0
-+ 500.000n 0
-+ 500.100n {vdd}
-+ 505.000n {vdd}
-+ 505.100n 0
-+ 1300.000n 0
-+ 1300.100n {vdd}
-+ 1305.000n {vdd}
-+ 1305.100n 0
-+ 2100.000n 0
-+ 2100.100n {vdd}
-+ 2105.000n {vdd}
-+ 2105.100n 0
-+ 2900.000n 0
-+ 2900.100n {vdd}
-+ 2905.000n {vdd}
-+ 2905.100n 0
-+ 3700.000n 0
-+ 3700.100n {vdd}
-+ 3705.000n {vdd}
-+ 3705.100n 0
-+ 4500.000n 0
-+ 4500.100n {vdd}
-+ 4505.000n {vdd}
-+ 4505.100n 0
-+ 5300.000n 0
-+ 5300.100n {vdd}
-+ 5305.000n {vdd}
-+ 5305.100n 0
-+ 6100.000n 0
-+ 6100.100n {vdd}
-+ 6105.000n {vdd}
-+ 6105.100n 0
-+ 6900.000n 0
-+ 6900.100n {vdd}
-+ 6905.000n {vdd}
-+ 6905.100n 0
-+ 7700.000n 0
-+ 7700.100n {vdd}
-+ 7705.000n {vdd}
-+ 7705.100n 0
-+ 8500.000n 0
-+ 8500.100n {vdd}
-+ 8505.000n {vdd}
-+ 8505.100n 0
-+ 9300.000n 0
-+ 9300.100n {vdd}
-+ 9305.000n {vdd}
-+ 9305.100n 0
-+ 10100.000n 0
-+ 10100.100n {vdd}
-+ 10105.000n {vdd}
-+ 10105.100n 0
-+ 10900.000n 0
-+ 10900.100n {vdd}
-+ 10905.000n {vdd}
-+ 10905.100n 0
-+ 11700.000n 0
-+ 11700.100n {vdd}
-+ 11705.000n {vdd}
-+ 11705.100n 0
-+ 12500.000n 0
-+ 12500.100n {vdd}
-+ 12505.000n {vdd}
-+ 12505.100n 0
-+ 13300.000n 0
-+ 13300.100n {vdd}
-+ 13305.000n {vdd}
-+ 13305.100n 0
-+ 14100.000n 0
-+ 14100.100n {vdd}
-+ 14105.000n {vdd}
-+ 14105.100n 0
-+ 14900.000n 0
-+ 14900.100n {vdd}
-+ 14905.000n {vdd}
-+ 14905.100n 0
-+ 15700.000n 0
-+ 15700.100n {vdd}
-+ 15705.000n {vdd}
-+ 15705.100n 0
-+ 16500.000n 0
-+ 16500.100n {vdd}
-+ 16505.000n {vdd}
-+ 16505.100n 0
-+ 17300.000n 0
-+ 17300.100n {vdd}
-+ 17305.000n {vdd}
-+ 17305.100n 0)
+Vstb tstrobe 0 pulse(0 {vdd} 500n 0.1n 0.1n 4.9n 800n 22)
 Xseq tstrobe test_en rst_n tmode tclk lorst path0 path1 path2 rx_seq_cosim
 
 Xdut rfin clkp clkn tmode tclk lorst ibias ioutp ioutn qoutp qoutn vdd 0 rx315

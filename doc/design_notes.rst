@@ -37,7 +37,7 @@ The window delay was 187 ps at tt, too long for 1.7357 GHz at slow_cold. The lat
 
 The worst window margin was 57 ps at fast_cold, with opening and closing unbalanced. A skewed window gate (minimum NAND pull-down and inverter) brought it to 65 ps.
 
-With mismatch the generator misses the edge-error limit. Four schematic samples at slow_cold (phases, --samples) gave edge_error_ps of 10.4 to 23.2 ps against 8 ps. The CLK and CLKB high times differ by 11 to 18 ps from the first gate of the clock path, the even/odd skew spreads with about 2.4 ps sigma against a budget of 0.5 ps, and the eight pulse widths spread from 414 to 455 ps. Upsizing alone would gain about 1.7 times, so the fix needs a change of structure in the clock path and the pulse gates.
+With mismatch the generator misses the edge-error limit. The 30 schematic samples at slow_cold of the CI run gave edge_error_ps of 9.1 to 41.5 ps against 8 ps, and even_odd_skew_ps up to 6.3 ps. The CLK and CLKB high times differ by 11 to 18 ps from the first gate of the clock path, the even/odd skew spreads with about 2.4 ps sigma (from the first four samples) against a budget of 0.5 ps, and the eight pulse widths spread from 414 to 455 ps. Upsizing alone would gain about 1.7 times, so the fix needs a change of structure in the clock path and the pulse gates.
 
 While LORST is high both inputs of the weak aligner pair are held high, so the pair fights the chain and draws a small static current. It does not happen in run or test mode.
 
