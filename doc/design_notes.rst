@@ -44,7 +44,7 @@ While LORST is high both inputs of the weak aligner pair are held high, so the p
 Test mode
 ---------
 
-The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell.
+The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell. The three mismatch samples of the CI run then gave 0.096, 0.279 and 0.163 dB. The running gain of a path carries its own LO pulse width, which a held path cannot show, and the pulse widths spread by several percent under mismatch. A rough check against the mean gate voltage of each LO line over 200 to 400 ns (a proxy for pulse area at the 0.5 ns step of the record) correlated with the errors in sample 2 (0.77) but not in sample 3 (0.04), so the cause is not settled.
 
 Baseband amplifiers
 -------------------
@@ -64,4 +64,5 @@ Run times
 
 The rx bench takes about 15 CPU minutes at tt with KLU and the co-simulated sequencer (400 ns of transient, 16 minutes with the default sparse solver). The testmode bench takes about 12 minutes a sample with its strobes 800 ns apart, and the desense bench about 25 minutes a corner.
 
-The whole CI run of commit ca408a1 (pytest and `signoff run signoff/rx315.toml` with its fault) took about 33 minutes on 8 cores in a fresh clone, of which the spec check took 1342 s. It ended SIGNOFF FAIL, because test_path_gains missed its limit in two of three mismatch samples and had no pending row yet. That row is now listed in signoff/pending with its figures.
+The CI run of commit ca408a1 (pytest and `signoff run signoff/rx315.toml` with its fault) took about 33 minutes on 8 cores in a fresh clone, of which the spec check took 1342 s. It ended SIGNOFF FAIL, because test_path_gains missed its limit in two of three mismatch samples and had no pending row yet. With that row listed, the CI run of commit 7c73453 took about 30 minutes and ended SIGNOFF OPEN, with the same figures.
+

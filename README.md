@@ -30,7 +30,7 @@ rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotiv
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/rx315.toml` in a fresh clone of commit ca408a1 (the CI run of that commit, 8 cores, about 33 minutes). Every figure comes from the schematic netlists with estimated wire loads, because no block is drawn yet, and none is extracted. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
+The table is spec/table.md of `signoff run signoff/rx315.toml` in a fresh clone of commit 7c73453 (the CI run of that commit, 8 cores, about 30 minutes, verdict SIGNOFF OPEN). Every figure comes from the schematic netlists with estimated wire loads, because no block is drawn yet, and none is extracted. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
