@@ -29,17 +29,105 @@ The d_cosim instance roughly doubles the number of transient time points of the 
 Phase generator
 ---------------
 
-Even pulses came out 40 ps narrower than odd ones, because with TCLK low the two pull-ups of the run/test mux differed. Both test clocks are now gated low in run mode.
+Each pin drives a receiver gate (lo_receiver), followed by two inverters (lo_stage2 and lo_stage3). The CLKP chain ends on clkb and the CLKN chain on clk. Cross-coupled inverter pairs (lo_align1 to lo_align3) tie the two chains together after every stage, so clk and clkb cross at one instant and a duty error or skew at the pins is shared between the even and odd edges. The receiver gate is also the run/test mux. In run mode its test inputs are off and its series run devices are fully on, at twice the width of the clock devices, so the selection adds little delay and mismatch to the edge.
 
-The edge error was still 1.0 ps at slow_hot and 1.7357 GHz, because the two test-clock gates held their outputs through one and through two pull-down devices, so the mux coupled differently into CLK and CLKB. The two gates are now identical AND gates in the same output state.
+Each path has a pulse tile of a window gate (lo_window) and a transmission gate (lo_gate). The transmission gate connects LO k to clk (even k) or clkb (odd k) while window k is open, and a small nfet holds LO k low while it is shut. Both edges of every LO pulse are therefore edges of the shared clock lines, and only the on-resistance of the transmission gate is private to a path. The window opens and closes while its clock line is low, so neither window edge reaches a switch gate.
 
-The window delay was 187 ps at tt, too long for 1.7357 GHz at slow_cold. The latches were clocked from the AND-gate clock through a local inverter and the window was a NOR with a slow stacked pull-up. The latch pass gates are now clocked one to two stages ahead of the AND-gate clock, and the window is a NAND and an inverter.
+The Johnson counter of four latches is clocked from the receiver outputs through lo_latchclk, which also holds the latches in reset. The windows are NAND3 gates of two latch outputs and the reset, with an inverter for the transmission gate's nfet. Reset therefore shuts every window and never touches the clock path, and the clock lines keep running during reset.
 
-The worst window margin was 57 ps at fast_cold, with opening and closing unbalanced. A skewed window gate (minimum NAND pull-down and inverter) brought it to 65 ps.
+The LO lines leave the generator and reach both banks through the route estimate rx_lo_route in spice/rx315.spice. The generator is placed between the two banks, and each line runs 200 um of met2 (0.3 um wide) to each bank, which gives 83 ohm and 30 fF a branch. The estimate is equal on all eight lines and stands until the route is drawn.
 
-With mismatch the generator misses the edge-error limit. The 30 schematic samples at slow_cold of the CI run gave edge_error_ps of 9.1 to 41.5 ps against 8 ps, and even_odd_skew_ps up to 6.3 ps. The CLK and CLKB high times differ by 11 to 18 ps from the first gate of the clock path, the even/odd skew spreads with about 2.4 ps sigma (from the first four samples) against a budget of 0.5 ps, and the eight pulse widths spread from 414 to 455 ps. Upsizing alone would gain about 1.7 times, so the fix needs a change of structure in the clock path and the pulse gates.
+The phases bench measures every edge at the gates of both banks, at half VDD and at the switch's turn-on level. The turn-on level is the gate voltage at which one switch finger with its source at VCM carries 0.1 uA W/L (1.30 V at tt, 1.32 V at slow_cold and 1.37 V at fast_cold), and edge_error_ps is the worse of the two levels.
 
-While LORST is high both inputs of the weak aligner pair are held high, so the pair fights the chain and draws a small static current. It does not happen in run or test mode.
+.. list-table:: Phase generator at slow_cold, schematic with the route estimate, phases bench
+   :header-rows: 1
+
+   * - figure
+     - nominal
+     - 30 mismatch samples
+   * - edge_error_ps
+     - 0.006
+     - 0.60 to 3.14
+   * - even_odd_skew_ps
+     - 0.00
+     - -0.31 to 0.41
+   * - width_spread_ps (largest less smallest mean pulse width of the eight paths)
+     - 0.01
+     - 0.90 to 5.19
+   * - open_margin_ps, close_margin_ps at 1.7357 GHz
+     - 79.9, 81.0
+     -
+   * - lo_power_mw (1.26 GHz)
+     - 6.85
+     -
+
+Window margins at fast_cold are 73.8 ps (opening) and 80.0 ps (closing) at both clock rates.
+
+Earlier structure
+~~~~~~~~~~~~~~~~~
+
+The first generator had eight stages between CLKP and each LO gate (mux, reset NOR, two inverters, the pulse NAND and three driver inverters), none shared by the CLK and CLKB chains and the last four private to one path, built from 0.42 to 1.28 um devices. Its 30 schematic samples at slow_cold gave edge_error_ps of 9.1 to 41.5 ps against 8 ps, even_odd_skew_ps up to 6.3 ps, and pulse widths of 414 to 455 ps. One device moved by 1 sigma of threshold moved an edge by 2 to 4 ps, and the sum over the devices was 5 to 6 ps sigma per edge. Upsizing the same structure would have needed about 30 times the gate area, so the structure was replaced. The split of the edge error by stage is given below for both structures.
+
+.. list-table:: Delay sigma of each stage at slow_cold, 30 mismatch samples (stages bench, make stages; a scratch copy of the same deck for the first structure)
+   :header-rows: 1
+
+   * - structure
+     - stage
+     - shared by
+     - sigma (ps)
+   * - first
+     - run/test mux (0.84 um)
+     - every edge of one parity
+     - 3.75
+   * - first
+     - reset NOR
+     - every edge of one parity
+     - 1.79
+   * - first
+     - inverter to the latch clock
+     - every edge of one parity
+     - 1.74
+   * - first
+     - inverter to the AND-gate clock
+     - every edge of one parity
+     - 0.72
+   * - first
+     - pulse NAND
+     - one path
+     - 0.96
+   * - first
+     - three driver inverters
+     - one path
+     - 1.87, 1.51, 0.96
+   * - new
+     - receiver, CLKP and CLKN side
+     - every edge of one parity
+     - 0.32, 0.47
+   * - new
+     - second stage, both sides
+     - every edge of one parity
+     - 0.63, 0.32
+   * - new
+     - third stage, both sides
+     - every edge of one parity
+     - 0.15, 0.29
+   * - new
+     - transmission gate and route, clock line to LO at the main bank
+     - one path
+     - 0.32 to 0.38
+
+Even pulses came out 40 ps narrower than odd ones, because with TCLK low the two pull-ups of the run/test mux differed. Both test clocks are now gated low in run mode by equal gates (lo_and), which the new receiver keeps.
+
+The window delay was 187 ps at tt, too long for 1.7357 GHz at slow_cold. The latches were clocked from the AND-gate clock through a local inverter and the window was a NOR with a slow stacked pull-up. The latches are now clocked from the receiver outputs, two stages ahead of the clock lines, and the window is a NAND.
+
+Window timing of the new generator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first windows closed 210 to 270 ps after their pulse at tt and 1.7357 GHz, because the NAND3 pulled up through one 1 um pfet and the latch outputs were 1 um inverters, and the next pulse of the same clock line leaked onto the LO line (0.8 V). The NAND3 pull-ups, the latch pass gates and output inverters and the latch clock gates were widened.
+
+The latch clocks g and h were then made by separate gates from the two receiver outputs, so that the pass gates of a latch would open together. The counter divided by two at slow_cold and 1.7357 GHz, because h of one latch pair fell through its nfet stack while h of the other pair still rose through one pfet, and both pairs were transparent for about 100 ps. h is again an inverter of g, and g rises through a pfet stack and falls at once, so the pairs never open together.
+
+The closing edge then lagged the opening edge by about 30 ps, because the NAND3 opens through its nfet stack and closes through one pfet. The stack was narrowed to 4 um and the pull-ups widened to 10 um, which balanced the margins at 80 ps (slow_cold, 1.7357 GHz) and 74 ps (fast_cold).
 
 Test mode
 ---------

@@ -1,10 +1,11 @@
-"""Edge timing of the eight LO phases from the phases testbench."""
+"""Edge timing of the eight LO phases at both switch banks, from the phases testbench."""
 
 import math
-import os
 import sys
 
 import numpy as np
+
+from rx315.waves import WaveError, read, report, run_dir
 
 DATA_FILE = "phases.dat"
 PHASES = 8
@@ -12,42 +13,18 @@ PERIODS = 2
 
 SUPPLY = "vdd"
 CLOCK_INPUT = "clkp"
-LO_LINES = [f"lo{k}" for k in range(PHASES)]
-CLOCK_LINES = ["xlo.clk_and", "xlo.clkb_and"]
+TURN_ON = "turn_on"
+BANKS = {"main": [f"lom{k}" for k in range(PHASES)],
+         "feedback": [f"lof{k}" for k in range(PHASES)]}
+CLOCK_LINES = ["xlo.clk", "xlo.clkb"]
 WINDOW_LINES = [f"xlo.win{k}" for k in range(PHASES)]
+WINDOW_BAR_LINES = [f"xlo.winb{k}" for k in range(PHASES)]
+COLUMNS = ([SUPPLY, CLOCK_INPUT, TURN_ON] + BANKS["main"] + BANKS["feedback"]
+           + CLOCK_LINES + WINDOW_LINES + WINDOW_BAR_LINES)
 
 
-class MeasurementError(Exception):
+class MeasurementError(WaveError):
     pass
-
-
-def read_table(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        if not header:
-            raise MeasurementError(f"{path}: no header line")
-        rows = []
-        for number, line in enumerate(handle, start=2):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != len(header):
-                raise MeasurementError(
-                    f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-            try:
-                values = [float(field) for field in fields]
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: non-numeric field") from None
-            if not all(math.isfinite(value) for value in values):
-                raise MeasurementError(f"{path}:{number}: non-finite value")
-            rows.append(values)
-    if len(rows) < 2:
-        raise MeasurementError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasurementError(f"{path}: time is not increasing")
-    return {name: data[:, index] for index, name in enumerate(header)}
 
 
 def column(table, name):
@@ -120,6 +97,22 @@ def even_odd_skew(spacings):
     return (np.mean(even) - np.mean(odd)) / 2
 
 
+def pulse_widths(time, signal, level, start, stop):
+    """Widths of the pulses that rise in [start, stop]."""
+    rises = crossings(time, signal, level, rising=True)
+    falls = crossings(time, signal, level, rising=False)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) == 0:
+        raise MeasurementError("no pulse in the analysis interval")
+    return np.array([next_edge(falls, rise) - rise for rise in rises])
+
+
+def width_spread(time, lines, level, start, stop):
+    """Largest less smallest of the mean pulse widths of the lines."""
+    means = [float(np.mean(pulse_widths(time, line, level, start, stop))) for line in lines]
+    return max(means) - min(means)
+
+
 def clock_pulses(time, clock, level):
     rises = crossings(time, clock, level, rising=True)
     falls = crossings(time, clock, level, rising=False)
@@ -132,7 +125,7 @@ def clock_pulses(time, clock, level):
 
 
 def window_margins(time, window, clock, level, start, stop):
-    """Smallest open and close margins of a window against its AND gate clock.
+    """Smallest open and close margins of a window against its pulse clock.
 
     The window must open after the previous clock pulse ends and before its
     own pulse starts, and close after its own pulse ends and before the next
@@ -162,29 +155,51 @@ def window_margins(time, window, clock, level, start, stop):
 
 def measure(table):
     time = column(table, "time")
-    level = 0.5 * float(np.mean(column(table, SUPPLY)))
-    t_clock = clock_period(time, column(table, CLOCK_INPUT), level)
+    supply = float(np.mean(column(table, SUPPLY)))
+    mid = 0.5 * supply
+    turn_on = float(np.mean(column(table, TURN_ON)))
+    if not 0 < turn_on < supply:
+        raise MeasurementError(f"turn-on level {turn_on:.4g} V lies outside the supply")
+    t_clock = clock_period(time, column(table, CLOCK_INPUT), mid)
     t_lo = 4 * t_clock
     stop = time[-1] - t_lo
     start = stop - PERIODS * t_lo
     if start < time[0]:
         raise MeasurementError("record is shorter than the analysis interval")
 
-    spacings = []
-    for rising in (True, False):
-        edges = [crossings(time, column(table, name), level, rising) for name in LO_LINES]
-        spacings += phase_spacings(edges, t_lo, start, stop)
+    errors = {}
+    skew = None
+    spread = 0.0
+    for level_name, level in (("mid", mid), ("on", turn_on)):
+        worst = 0.0
+        for bank, names in BANKS.items():
+            lines = [column(table, name) for name in names]
+            spacings = []
+            for rising in (True, False):
+                edges = [crossings(time, line, level, rising) for line in lines]
+                spacings += phase_spacings(edges, t_lo, start, stop)
+            worst = max(worst, edge_error(spacings, t_lo))
+            if level_name == "mid" and bank == "main":
+                skew = even_odd_skew(spacings)
+            spread = max(spread, width_spread(time, lines, level, start, stop))
+        errors[level_name] = worst
 
     open_margin = close_margin = math.inf
-    for k, name in enumerate(WINDOW_LINES):
+    for k in range(PHASES):
         clock = column(table, CLOCK_LINES[k % 2])
-        margins = window_margins(time, column(table, name), clock, level, start, stop)
-        open_margin = min(open_margin, margins[0])
-        close_margin = min(close_margin, margins[1])
+        window = column(table, WINDOW_LINES[k])
+        window_bar = supply - column(table, WINDOW_BAR_LINES[k])
+        for signal in (window, window_bar):
+            margins = window_margins(time, signal, clock, mid, start, stop)
+            open_margin = min(open_margin, margins[0])
+            close_margin = min(close_margin, margins[1])
 
     return {
-        "edge_error_ps": edge_error(spacings, t_lo) * 1e12,
-        "even_odd_skew_ps": even_odd_skew(spacings) * 1e12,
+        "edge_error_ps": max(errors.values()) * 1e12,
+        "edge_error_mid_ps": errors["mid"] * 1e12,
+        "edge_error_on_ps": errors["on"] * 1e12,
+        "even_odd_skew_ps": skew * 1e12,
+        "width_spread_ps": spread * 1e12,
         "open_margin_ps": open_margin * 1e12,
         "close_margin_ps": close_margin * 1e12,
         "lo_period_ps": t_lo * 1e12,
@@ -192,12 +207,8 @@ def measure(table):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasurementError("SIGNOFF_DIR is not set")
-    figures = measure(read_table(os.path.join(folder, DATA_FILE)))
-    for name, value in figures.items():
-        print(f"{name} = {value:.4f}")
+    waves = read(run_dir() / DATA_FILE, COLUMNS)
+    report(measure(waves))
     return 0
 
 

@@ -10,8 +10,10 @@ XCF RFIN FB sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
 * phase generator and the two banks
 XLO CLKP CLKN TMODE TCLK LORST LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 VDD VSS rx_lo
-XMAIN M BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 VSS rx_npath
-XFEED FB F0 F1 F2 F3 F4 F5 F6 F7 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 VSS rx_npath
+XMAIN M BB0 BB1 BB2 BB3 BB4 BB5 BB6 BB7 LOM0 LOM1 LOM2 LOM3 LOM4 LOM5 LOM6 LOM7 VSS rx_npath
+XFEED FB F0 F1 F2 F3 F4 F5 F6 F7 LOF0 LOF1 LOF2 LOF3 LOF4 LOF5 LOF6 LOF7 VSS rx_npath
+XROUTE LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 LOM0 LOM1 LOM2 LOM3 LOM4 LOM5 LOM6 LOM7
++ LOF0 LOF1 LOF2 LOF3 LOF4 LOF5 LOF6 LOF7 VSS rx_lo_route
 
 * transimpedance amplifiers, path j on the plus input and path j+4 on the minus input
 XTIA0 BB0 BB4 O0P O0N VCM IB_T0 VDD VSS rx_amp
@@ -66,14 +68,6 @@ XAMPQ SQP SQN QOUTP QOUTN VCM IB_C1 VDD VSS rx_amp
 CW_RFIN RFIN VSS 0.3p
 CW_M M VSS 100f
 CW_FB FB VSS 100f
-CW_LO0 LO0 VSS 30f
-CW_LO1 LO1 VSS 30f
-CW_LO2 LO2 VSS 30f
-CW_LO3 LO3 VSS 30f
-CW_LO4 LO4 VSS 30f
-CW_LO5 LO5 VSS 30f
-CW_LO6 LO6 VSS 30f
-CW_LO7 LO7 VSS 30f
 
 * estimated mim bottom plates, 0.03 fF/um^2 of m3 to substrate
 CB_X X VSS 150f
@@ -88,3 +82,35 @@ CB_O3P O3P VSS 250f
 CB_O3N O3N VSS 250f
 
 .ends rx315
+
+* lo route from the generator to both banks, an estimate until it is drawn
+* the generator sits between the banks and each line runs 200 um of met2,
+* 0.3 um wide, to the switch row of each bank: 83 ohm and 30 fF a branch
+* (0.15 fF/um with both neighbours at minimum space), two pi sections each
+.subckt rx_lo_wire A B VSS
+R1 A m 41.5
+R2 m B 41.5
+C1 A VSS 7.5f
+C2 m VSS 15f
+C3 B VSS 7.5f
+.ends rx_lo_wire
+
+.subckt rx_lo_route LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 M0 M1 M2 M3 M4 M5 M6 M7
++ F0 F1 F2 F3 F4 F5 F6 F7 VSS
+XM0 LO0 M0 VSS rx_lo_wire
+XM1 LO1 M1 VSS rx_lo_wire
+XM2 LO2 M2 VSS rx_lo_wire
+XM3 LO3 M3 VSS rx_lo_wire
+XM4 LO4 M4 VSS rx_lo_wire
+XM5 LO5 M5 VSS rx_lo_wire
+XM6 LO6 M6 VSS rx_lo_wire
+XM7 LO7 M7 VSS rx_lo_wire
+XF0 LO0 F0 VSS rx_lo_wire
+XF1 LO1 F1 VSS rx_lo_wire
+XF2 LO2 F2 VSS rx_lo_wire
+XF3 LO3 F3 VSS rx_lo_wire
+XF4 LO4 F4 VSS rx_lo_wire
+XF5 LO5 F5 VSS rx_lo_wire
+XF6 LO6 F6 VSS rx_lo_wire
+XF7 LO7 F7 VSS rx_lo_wire
+.ends rx_lo_route

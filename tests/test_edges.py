@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from rx315 import edges
+from rx315 import edges, waves
 
 VDD = 1.8
 FCLK = 1.26e9
@@ -14,48 +14,59 @@ T_LO = 4 * T_CLK
 RAMP = 40e-12
 STEP = 1e-12
 STOP = 5 * T_LO
+TURN_ON = 0.75 * VDD
 
 
-def pulses(time, rises, falls):
+def pulses(time, rises, falls, ramp=RAMP):
     """Trapezoid pulses whose 50% crossings sit exactly at rises and falls."""
     wave = np.zeros_like(time)
     for rise, fall in zip(rises, falls):
-        up = np.clip((time - rise) / RAMP + 0.5, 0, 1)
-        down = np.clip((time - fall) / RAMP + 0.5, 0, 1)
+        up = np.clip((time - rise) / ramp + 0.5, 0, 1)
+        down = np.clip((time - fall) / ramp + 0.5, 0, 1)
         wave += up - down
     return VDD * wave
 
 
-def phases_table(rise_shift=None, fall_shift=None, window_delay=100e-12):
-    """Ideal generator record; shifts map a phase to a delay of its edges."""
+def phases_table(rise_shift=None, fall_shift=None, window_delay=100e-12,
+                 window_bar_delay=None, feedback_shift=None, slow_rise=None):
+    """Ideal generator record; shifts map a phase to a delay of its edges.
+
+    feedback_shift moves the rising edges of the feedback bank alone, and
+    slow_rise maps a phase to a longer rising ramp with the same 50% crossing.
+    """
     rise_shift = rise_shift or {}
     fall_shift = fall_shift or {}
+    feedback_shift = feedback_shift or {}
+    slow_rise = slow_rise or {}
+    if window_bar_delay is None:
+        window_bar_delay = window_delay
     time = np.arange(0, STOP, STEP)
     periods = np.arange(-1, 6)
     half = T_CLK / 2
-    table = {"time": time, "vdd": np.full_like(time, VDD)}
+    table = {"time": time, "vdd": np.full_like(time, VDD),
+             "turn_on": np.full_like(time, TURN_ON)}
 
     clock_rises = np.arange(-2, 30) * T_CLK
     table["clkp"] = pulses(time, clock_rises, clock_rises + half)
-    table["xlo.clk_and"] = table["clkp"]
-    table["xlo.clkb_and"] = pulses(time, clock_rises + half, clock_rises + T_CLK)
+    table["xlo.clk"] = table["clkp"]
+    table["xlo.clkb"] = pulses(time, clock_rises + half, clock_rises + T_CLK)
 
     for k in range(8):
         starts = periods * T_LO + k * half
         rises = starts + rise_shift.get(k, 0)
         falls = starts + half + fall_shift.get(k, 0)
-        table[f"lo{k}"] = pulses(time, rises, falls)
+        up_ramp = slow_rise.get(k, RAMP)
+        wave = np.zeros_like(time)
+        for rise, fall in zip(rises, falls):
+            wave += (np.clip((time - rise) / up_ramp + 0.5, 0, 1)
+                     - np.clip((time - fall) / RAMP + 0.5, 0, 1))
+        table[f"lom{k}"] = VDD * wave
+        table[f"lof{k}"] = pulses(time, rises + feedback_shift.get(k, 0), falls)
         opens = starts - half + window_delay
         table[f"xlo.win{k}"] = pulses(time, opens, opens + 2 * half)
+        opens_bar = starts - half + window_bar_delay
+        table[f"xlo.winb{k}"] = VDD - pulses(time, opens_bar, opens_bar + 2 * half)
     return table
-
-
-def write_table(path, table):
-    names = list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*(table[name] for name in names)):
-            handle.write(" ".join(f"{value:.10e}" for value in row) + "\n")
 
 
 def test_crossings_direction_and_interpolation():
@@ -71,6 +82,7 @@ def test_ideal_phases():
     figures = edges.measure(phases_table())
     assert figures["edge_error_ps"] == pytest.approx(0, abs=0.05)
     assert figures["even_odd_skew_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["width_spread_ps"] == pytest.approx(0, abs=0.05)
     assert figures["lo_period_ps"] == pytest.approx(T_LO * 1e12, abs=0.1)
 
 
@@ -81,7 +93,9 @@ def test_one_edge_shifted(edge):
         table = phases_table(rise_shift=shift)
     else:
         table = phases_table(fall_shift=shift)
-    assert edges.measure(table)["edge_error_ps"] == pytest.approx(3, abs=0.2)
+    figures = edges.measure(table)
+    assert figures["edge_error_ps"] == pytest.approx(3, abs=0.2)
+    assert figures["width_spread_ps"] == pytest.approx(3, abs=0.2)
 
 
 @pytest.mark.parametrize("skew", [2e-12, -2e-12])
@@ -90,6 +104,27 @@ def test_even_odd_skew_sign(skew):
     figures = edges.measure(phases_table(rise_shift=odd, fall_shift=odd))
     assert figures["even_odd_skew_ps"] == pytest.approx(skew * 1e12, abs=0.05)
     assert figures["edge_error_ps"] == pytest.approx(abs(skew) * 1e12, abs=0.05)
+    assert figures["width_spread_ps"] == pytest.approx(0, abs=0.05)
+
+
+def test_feedback_bank_is_measured():
+    figures = edges.measure(phases_table(feedback_shift={6: 2.5e-12}))
+    assert figures["edge_error_ps"] == pytest.approx(2.5, abs=0.1)
+
+
+def test_turn_on_level_counts():
+    # a rise twice as slow crosses 0.75 VDD 10 ps later with the same 50% crossing
+    figures = edges.measure(phases_table(slow_rise={2: 2 * RAMP}))
+    assert figures["edge_error_mid_ps"] == pytest.approx(0, abs=0.05)
+    assert figures["edge_error_on_ps"] == pytest.approx(10, abs=0.2)
+    assert figures["edge_error_ps"] == pytest.approx(10, abs=0.2)
+
+
+def test_turn_on_outside_supply():
+    table = phases_table()
+    table["turn_on"] = np.full_like(table["time"], 1.1 * VDD)
+    with pytest.raises(edges.MeasurementError):
+        edges.measure(table)
 
 
 def window_case(after_previous, after_own):
@@ -122,46 +157,28 @@ def test_margins_of_the_generator_record():
     assert figures["open_margin_ps"] == pytest.approx(T_CLK / 2 * 1e12 - 300, abs=0.1)
 
 
+@pytest.mark.parametrize("early, late", [(90e-12, 160e-12), (160e-12, 90e-12)])
+def test_margins_take_the_worse_gate_line(early, late):
+    figures = edges.measure(phases_table(window_delay=early, window_bar_delay=late))
+    assert figures["open_margin_ps"] == pytest.approx(90, abs=0.1)
+    assert figures["close_margin_ps"] == pytest.approx(90, abs=0.1)
+
+
 def test_late_window_reads_negative():
     figures = edges.measure(phases_table(window_delay=T_CLK / 2 + 20e-12))
     assert figures["open_margin_ps"] < 0
 
 
-def test_missing_file(tmp_path):
-    with pytest.raises(OSError):
-        edges.read_table(tmp_path / "phases.dat")
-
-
 def test_missing_column():
     table = phases_table()
-    del table["xlo.win5"]
+    del table["xlo.winb5"]
     with pytest.raises(edges.MeasurementError):
         edges.measure(table)
 
 
-def test_garbled_line(tmp_path):
-    path = tmp_path / "phases.dat"
-    write_table(path, phases_table())
-    lines = path.read_text().splitlines()
-    lines[500] = lines[500].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(edges.MeasurementError):
-        edges.read_table(path)
-
-
-def test_short_line(tmp_path):
-    path = tmp_path / "phases.dat"
-    write_table(path, phases_table())
-    lines = path.read_text().splitlines()
-    lines[500] = " ".join(lines[500].split()[:-1])
-    path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(edges.MeasurementError):
-        edges.read_table(path)
-
-
 def test_missing_edge():
     table = phases_table()
-    table["lo4"] = np.zeros_like(table["time"])
+    table["lom4"] = np.zeros_like(table["time"])
     with pytest.raises(edges.MeasurementError):
         edges.measure(table)
 
@@ -173,13 +190,24 @@ def run_main(folder):
 
 
 def test_main_prints_figures(tmp_path):
-    write_table(tmp_path / "phases.dat", phases_table(rise_shift={5: 1.5e-12}))
+    waves.write(tmp_path / "phases.dat", phases_table(rise_shift={5: 1.5e-12}))
     result = run_main(tmp_path)
     assert result.returncode == 0
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["edge_error_ps"]) == pytest.approx(1.5, abs=0.1)
     assert set(figures) >= {"edge_error_ps", "even_odd_skew_ps", "open_margin_ps",
-                            "close_margin_ps"}
+                            "close_margin_ps", "width_spread_ps"}
+
+
+def test_main_fails_on_garbled_line(tmp_path):
+    path = tmp_path / "phases.dat"
+    waves.write(path, phases_table())
+    lines = path.read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = run_main(tmp_path)
+    assert result.returncode != 0
+    assert "edge_error_ps" not in result.stdout
 
 
 def test_main_fails_without_data(tmp_path):

@@ -1,6 +1,6 @@
 # rx315
 
-rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotive keyless-entry and tire-pressure radio. It is an 8-path translational-feedback receiver. An inverter-based transconductor drives an 8-path passive mixer whose baseband side is held by capacitors and by four transimpedance amplifiers (TIAs). Each TIA output returns to the RF input through a res_high_po resistor and a second 8-path bank driven by the same phases, and this upconverted feedback sets the input match. A resistor-weighted combiner (12:17 unit weights) rebuilds I and Q from the four differential TIA outputs so that the third and fifth LO harmonics cancel, which lets the off-chip SAW go. The eight 12.5% phases come from a divide-by-four Johnson counter whose windows are ANDed with both clock polarities, so every phase edge is a clock edge. A SystemVerilog sequencer freezes the generator on one path at a time for production test.
+rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotive keyless-entry and tire-pressure radio. It is an 8-path translational-feedback receiver. An inverter-based transconductor drives an 8-path passive mixer whose baseband side is held by capacitors and by four transimpedance amplifiers (TIAs). Each TIA output returns to the RF input through a res_high_po resistor and a second 8-path bank driven by the same phases, and this upconverted feedback sets the input match. A resistor-weighted combiner (12:17 unit weights) rebuilds I and Q from the four differential TIA outputs so that the third and fifth LO harmonics cancel, which lets the off-chip SAW go. The eight 12.5% phases come from a divide-by-four Johnson counter whose windows gate both clock polarities onto the LO lines through transmission gates, so every phase edge is an edge of one of two shared clock lines. A SystemVerilog sequencer freezes the generator on one path at a time for production test.
 
 ## Block diagram
 
@@ -11,7 +11,7 @@ rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotiv
         |   Cf          feedback bank rx_npath          RF || CF
         +--||--FB--[S0..S7]--F0..F7 <------------------------- OjP/OjN
                                       OjP/OjN --> rx_hrc --> 2 x rx_amp --> IOUTP/N, QOUTP/N
- CLKP/CLKN --> rx_lo (buffers, aligner, run/test mux, Johnson counter, 8 ANDs, 8 drivers) --> LO0..LO7
+ CLKP/CLKN --> rx_lo (receiver and run/test mux, two aligned driver stages, Johnson counter, 8 windows, 8 transmission gates) --> LO0..LO7 --> route to both banks
  TSTROBE, TEST_EN, RST_N --> rx_seq --> TMODE, TCLK, LORST, PATH[2:0]
  IBIAS --> rx_bias --> transconductor and op-amp bias, VCM = 0.3 VDD
 ```
@@ -21,7 +21,7 @@ rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotiv
 | port | direction | description |
 |---|---|---|
 | RFIN | in | single-ended RF input, 50 ohm, self-biased, needs a DC block at the source |
-| CLKP, CLKN | in | 1.26 GHz complementary clock (4 f_LO), rail to rail, 50% duty, 50 ps edges; static with CLKP low while the tester steps paths |
+| CLKP, CLKN | in | 1.26 GHz complementary clock (4 f_LO), rail to rail, 50% duty, 50 ps edges; static with CLKP low while the tester steps paths (see Clock input) |
 | IOUTP, IOUTN, QOUTP, QOUTN | out | differential baseband I and Q at VCM, for 20 kohm differential and 1 pF per pin |
 | IBIAS | in | 20 uA reference current sunk by the block |
 | TEST_EN, TSTROBE, RST_N | in | test mode enable, tester strobe (rising edge), active-low reset |
