@@ -1,41 +1,82 @@
 .subckt lo_inv A Y VDD VSS
-* minimum size, for static lines and the aligners
+* minimum size, for static lines
 Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends lo_inv
 
-.subckt lo_clkpath CKIN RUN TCK TM RST A G H CK VDD VSS
-* mux, a = not(ckin.run + tck.tm), stacks at twice the unit width
-Xna1 A CKIN na VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xna2 na RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnb1 A TCK nb VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnb2 nb TM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xpa1 pm CKIN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xpa2 pm RUN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xpb1 A TCK pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xpb2 A TM pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.subckt lo_and A B W VDD VSS
+* static test-clock gates
+Xn1 wn A nx VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xn2 nx B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xp1 wn A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xp2 wn B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xn3 W wn VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xp3 W wn VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends lo_and
 
-* reset gate, g = not(a + rst)
-* g also opens the latch pass gates, hence the 4 um pull-up stack
-Xng1 G A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xng2 G RST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpg1 pg RST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xpg2 G A pg VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+.subckt lo_receiver CK RUN TCK TM Y VDD VSS
+* y = not(ck.run + tck.tm), the clock devices next to the output
+* run and tm devices are twice the clock devices and always on in run mode,
+* so they add little to the edge and its mismatch
+Xnc Y CK na VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xnr na RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xnt Y TCK nb VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnm nb TM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xpc Y CK pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xpr Y RUN pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpt pm TCK VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpm pm TM VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+.ends lo_receiver
 
-* h closes the latch pass gates and drives the output stage
-Xnh H G VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xph H G VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* output, four pulse nands
-Xnc CK H VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 nf=2 ad=0.435 as=0.87 pd=3.58 ps=7.16
-Xpc CK H VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-.ends lo_clkpath
+.subckt lo_stage2 A Y VDD VSS
+Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+.ends lo_stage2
+
+.subckt lo_stage3 A Y VDD VSS
+Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
+.ends lo_stage3
+
+.subckt lo_align1 A B VDD VSS
+Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+.ends lo_align1
+
+.subckt lo_align2 A B VDD VSS
+Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+.ends lo_align2
+
+.subckt lo_align3 A B VDD VSS
+Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+.ends lo_align3
+
+.subckt lo_latchclk A RST G H VDD VSS
+* g = not(a + rst), h = not g
+* g rises through the pfet stack and falls at once, so the latches of the
+* two clock phases never open together
+Xn1 G A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xn2 G RST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xp1 pg RST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xp2 G A pg VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xn3 H G VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xp3 H G VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+.ends lo_latchclk
 
 .subckt lo_latch D DB EN ENB RST S SB VDD VSS
 * transparent while EN is high, m follows D and mb follows DB
-Xnt1 D EN m VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xpt1 D ENB m VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xnt2 DB EN mb VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xpt2 DB ENB mb VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xnt1 D EN m VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpt1 D ENB m VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnt2 DB EN mb VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpt2 DB ENB mb VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clocked keepers at minimum size, off while transparent
 Xnk1 m mb k1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -50,49 +91,37 @@ Xpk4 k4 EN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=
 * reset pulls m low against a keeper, the other keeper then lifts mb
 Xnr m RST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* outputs, each loads two window gates and one pass gate
-Xns S mb VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xps S mb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnsb SB m VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xpsb SB m VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* outputs, each loads two window gates and two pass gates
+Xns S mb VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xps S mb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xnsb SB m VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xpsb SB m VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 .ends lo_latch
 
-.subckt lo_and A B W VDD VSS
-* window and, w = a.b
-* the minimum nand pull-down and inverter sizes set the window delay, which
-* keeps every window edge 65 ps or more from its clock edges at both clock
-* rates; resizing any of them moves open_margin_ps and close_margin_ps
-Xn1 wn A nx VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xn2 nx B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xp1 wn A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xp2 wn B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.68 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-Xn3 W wn VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xp3 W wn VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-.ends lo_and
+.subckt lo_window A B RSTB WIN WINB VDD VSS
+* winb = not(a.b.rstb), win = not winb
+Xn1 WINB A n1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xn2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xn3 n2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+Xp1 WINB A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xp2 WINB B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xp3 WINB RSTB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+Xn4 WIN WINB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xp4 WIN WINB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+.ends lo_window
 
-.subckt lo_pulse CK WIN LO VDD VSS
-* nand with the clock on the device next to the output, so every pulse edge
-* is timed by the clock
-Xn1 nd CK nx VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xn2 nx WIN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp1 nd CK VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xp2 nd WIN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* switch driver, tapered by about four into two bank gates and the wire
-* estimate (about 120 fF)
-Xn3 d1 nd VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.64 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
-Xp3 d1 nd VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=1.28 ad=0.3712 as=0.3712 pd=3.14 ps=3.14
-Xn4 d2 d1 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.8 nf=2 ad=0.261 as=0.522 pd=2.38 ps=4.76
-Xp4 d2 d1 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=3.6 nf=2 ad=0.522 as=1.044 pd=4.18 ps=8.36
-Xn5 LO d2 VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=4 ad=0.87 as=1.305 pd=7.16 ps=10.74
-Xp5 LO d2 VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-.ends lo_pulse
+.subckt lo_gate CK WIN WINB LO VDD VSS
+* transmission gate from the shared clock line, so both edges of lo are the
+* clock's own and only the gate's small on-resistance is private to a path
+Xn CK WIN LO VSS sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+Xp CK WINB LO VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* holds lo low while the window is shut
+Xh LO WINB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends lo_gate
 
 .subckt rx_lo CLKP CLKN TMODE TCLK LORST LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 VDD VSS
 
 * mode and reset lines
-* test clocks are gated low in run mode by equal gates, so both mux inputs
-* see the same pull-down and the two chains stay matched
 xrun TMODE run VDD VSS lo_inv
 xtm run tm VDD VSS lo_inv
 xtclkb TCLK tclkb VDD VSS lo_inv
@@ -101,15 +130,20 @@ xtckn tclkb tm tck_n VDD VSS lo_and
 xrstb LORST rstb VDD VSS lo_inv
 xrst rstb rst VDD VSS lo_inv
 
-* clock chains of equal depth
-xckp CLKP run tck_p tm rst a_p g_p h_p clk_and VDD VSS lo_clkpath
-xckn CLKN run tck_n tm rst a_n g_n h_n clkb_and VDD VSS lo_clkpath
+* clock receiver and drivers, one chain a pin
+xrxp CLKP run tck_p tm p1 VDD VSS lo_receiver
+xrxn CLKN run tck_n tm n1 VDD VSS lo_receiver
+xal1 p1 n1 VDD VSS lo_align1
+xs2p p1 p2 VDD VSS lo_stage2
+xs2n n1 n2 VDD VSS lo_stage2
+xal2 p2 n2 VDD VSS lo_align2
+xs3p p2 clkb VDD VSS lo_stage3
+xs3n n2 clk VDD VSS lo_stage3
+xal3 clk clkb VDD VSS lo_align3
 
-* aligners, weak against the chain stages so they only pull the edges together
-xalp1 a_p a_n VDD VSS lo_inv
-xaln1 a_n a_p VDD VSS lo_inv
-xalp2 h_p h_n VDD VSS lo_inv
-xaln2 h_n h_p VDD VSS lo_inv
+* latch clocks, held low in reset
+xgp p1 rst g_p h_p VDD VSS lo_latchclk
+xgn n1 rst g_n h_n VDD VSS lo_latchclk
 
 * johnson counter, s4..s7 are the complements of s0..s3
 xl0 s7 s3 g_p h_p rst s0 s4 VDD VSS lo_latch
@@ -118,23 +152,23 @@ xl2 s1 s5 g_p h_p rst s2 s6 VDD VSS lo_latch
 xl3 s2 s6 g_n h_n rst s3 s7 VDD VSS lo_latch
 
 * windows, win k = s(k-1).s(k+5), high over half periods k-1 and k
-xw0 s7 s5 win0 VDD VSS lo_and
-xw1 s0 s6 win1 VDD VSS lo_and
-xw2 s1 s7 win2 VDD VSS lo_and
-xw3 s2 s0 win3 VDD VSS lo_and
-xw4 s3 s1 win4 VDD VSS lo_and
-xw5 s4 s2 win5 VDD VSS lo_and
-xw6 s5 s3 win6 VDD VSS lo_and
-xw7 s6 s4 win7 VDD VSS lo_and
+xw0 s7 s5 rstb win0 winb0 VDD VSS lo_window
+xw1 s0 s6 rstb win1 winb1 VDD VSS lo_window
+xw2 s1 s7 rstb win2 winb2 VDD VSS lo_window
+xw3 s2 s0 rstb win3 winb3 VDD VSS lo_window
+xw4 s3 s1 rstb win4 winb4 VDD VSS lo_window
+xw5 s4 s2 rstb win5 winb5 VDD VSS lo_window
+xw6 s5 s3 rstb win6 winb6 VDD VSS lo_window
+xw7 s6 s4 rstb win7 winb7 VDD VSS lo_window
 
-* pulses, even paths on clk and odd paths on clkb
-xp0 clk_and win0 LO0 VDD VSS lo_pulse
-xp1 clkb_and win1 LO1 VDD VSS lo_pulse
-xp2 clk_and win2 LO2 VDD VSS lo_pulse
-xp3 clkb_and win3 LO3 VDD VSS lo_pulse
-xp4 clk_and win4 LO4 VDD VSS lo_pulse
-xp5 clkb_and win5 LO5 VDD VSS lo_pulse
-xp6 clk_and win6 LO6 VDD VSS lo_pulse
-xp7 clkb_and win7 LO7 VDD VSS lo_pulse
+* pulse gates, even paths on clk and odd paths on clkb
+xg0 clk win0 winb0 LO0 VDD VSS lo_gate
+xg1 clkb win1 winb1 LO1 VDD VSS lo_gate
+xg2 clk win2 winb2 LO2 VDD VSS lo_gate
+xg3 clkb win3 winb3 LO3 VDD VSS lo_gate
+xg4 clk win4 winb4 LO4 VDD VSS lo_gate
+xg5 clkb win5 winb5 LO5 VDD VSS lo_gate
+xg6 clk win6 winb6 LO6 VDD VSS lo_gate
+xg7 clkb win7 winb7 LO7 VDD VSS lo_gate
 
 .ends rx_lo
