@@ -59,9 +59,21 @@ proc square {layer x y side} {
 }
 
 # pads cover the directional surrounds on every side
-proc via1 {x y} { square metal1 $x $y 0.32; square metal2 $x $y 0.32; square via1 $x $y 0.26 }
-proc via2 {x y} { square metal2 $x $y 0.37; square metal3 $x $y 0.37; square via2 $x $y 0.28 }
-proc via3 {x y} { square metal3 $x $y 0.38; square metal4 $x $y 0.38; square via3 $x $y 0.32 }
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.16}] [expr {$x + 0.185}] [expr {$y + 0.16}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.185}] [expr {$x + 0.2}] [expr {$y + 0.185}]
+    square via2 $x $y 0.28
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.19}] [expr {$x + 0.2}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.19}] [expr {$y - 0.2}] [expr {$x + 0.19}] [expr {$y + 0.2}]
+    square via3 $x $y 0.32
+}
 
 proc pin {text layer x y} {
     box values [u $x] [u $y] [u $x] [u $y]
@@ -107,9 +119,13 @@ proc mag_rects {file} {
 }
 
 proc device {name cell element} {
-    global size dev scratch
+    global size
     lassign $size($cell/$element) model w nf
-    set finger [expr {$w / $nf}]
+    generate $name $model [expr {$w / $nf}] $nf
+}
+
+proc generate {name model finger nf} {
+    global dev scratch
     # a new instance may not land on an equal one, so each starts apart
     global made
     incr made
@@ -214,7 +230,7 @@ proc strap {y pairs} {
         lappend xs $x
     }
     set xs [lsort -real $xs]
-    hwire metal2 $y [lindex $xs 0] [lindex $xs end] 0.32
+    rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.16}]
 }
 
 # stripes down or up to a rail on metal2
@@ -222,23 +238,98 @@ proc to_rail {name indices y rail} {
     foreach index $indices {
         set x [sx $name $index]
         via1 $x $y
-        vwire metal2 $x $y $rail 0.32
+        vwire metal2 $x $y $rail 0.26
         via1 $x $rail
     }
 }
 
-# columns placed left to right: each entry is {north-side device, south-side device}
-proc columns {start gap list} {
-    set x $start
-    set centres {}
-    foreach pair $list {
-        set half 0
-        foreach name $pair { if {$name ne ""} { set half [expr {max($half, [extent $name])}] } }
-        set x [expr {$x + $half}]
-        lappend centres $x
-        set x [expr {$x + $half + $gap}]
+# a via height kept on a device's stripes
+proc within {name y} {
+    expr {min(max($y, [bottom $name] + 0.16), [top $name] - 0.16)}
+}
+
+# stripes joined on metal2 at y and carried to an m3 riser at x
+proc drop {y pairs x} {
+    set xs [list $x]
+    foreach {name index} $pairs {
+        set sxi [sx $name $index]
+        via1 $sxi $y
+        lappend xs $sxi
     }
-    return [list $centres [expr {$x - $gap}]]
+    set xs [lsort -real $xs]
+    rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.16}]
+    via2 $x $y
+}
+
+proc pairs {name indices} {
+    set list {}
+    foreach index $indices { lappend list $name $index }
+    return $list
+}
+
+# gate bar to a channel track on metal1, then up to metal2
+proc gstub {name x y} {
+    vbar metal1 $x [gatey $name] $y 0.26
+    via1 $x $y
+}
+
+proc tie {north south x} {
+    vbar metal1 $x [gatey $north] [gatey $south] 0.26
+}
+
+proc riser {x y1 y2} {
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    rect metal3 [expr {$x - 0.2}] [expr {$y1 - 0.185}] [expr {$x + 0.2}] [expr {$y2 + 0.185}]
+}
+
+# row template shared by every cell, so that cells abut on their rails
+set nwidest 0
+set pwidest 0
+foreach key [array names size] {
+    lassign $size($key) model w nf
+    if {[string match *nfet* $model]} { set nwidest [expr {max($nwidest, $w / $nf)}] } else { set pwidest [expr {max($pwidest, $w / $nf)}] }
+}
+set EDGE -0.25
+set NTOP [expr {0.9 + $nwidest}]
+set TRACK {}
+foreach i {0 1 2 3} { lappend TRACK [expr {$NTOP + 0.8 + 0.6 * $i}] }
+set PBOTTOM [expr {$NTOP + 3.4}]
+set YVDD [expr {$PBOTTOM + $pwidest + 0.9}]
+set TOP [expr {$YVDD + 0.45}]
+proc track {i} { global TRACK; lindex $TRACK $i }
+
+proc north {name x} {
+    global dev NTOP
+    place $name $x [expr {$NTOP - [dict get $dev($name) w] / 2.0}] n
+}
+proc south {name x} {
+    global dev PBOTTOM
+    place $name $x [expr {$PBOTTOM + [dict get $dev($name) w] / 2.0}] s
+}
+
+proc begin {name} {
+    global pins
+    load $name
+    set pins($name) {}
+}
+
+# an input or output reaching the channel edge of the row on metal3
+proc pinstub {cell port x y} {
+    global pins EDGE
+    riser $x $EDGE $y
+    rect metal3 [expr {$x - 0.2}] $EDGE [expr {$x + 0.2}] $y
+    lappend pins($cell) $port $x
+}
+
+proc finish {cell width} {
+    global pins widths EDGE PBOTTOM YVDD TOP
+    ptap 0 $width 0
+    ntap 0 $width $YVDD
+    rect nwell 0 [expr {$PBOTTOM - 0.7}] $width $TOP
+    foreach {port x} $pins($cell) { pin $port metal3 $x [expr {$EDGE + 0.2}] }
+    pin VSS metal1 [expr {$width / 2.0}] 0
+    pin VDD metal1 [expr {$width / 2.0}] $YVDD
+    set widths($cell) $width
 }
 
 proc widest {names} {
@@ -248,135 +339,98 @@ proc widest {names} {
     return $w
 }
 
+proc half {args} {
+    set h 0
+    foreach name $args { set h [expr {max($h, [extent $name])}] }
+    return $h
+}
+
 # pulse tile: one lo_window and one lo_gate
 proc lo_tile {} {
-    global tile
-    load lo_tile
+    global dev NTOP PBOTTOM YVDD TOP EDGE
+    begin lo_tile
     foreach element {Xn1 Xn2 Xn3 Xn4 Xp1 Xp2 Xp3 Xp4} { device w$element lo_window $element }
     foreach element {Xn Xp Xh} { device g$element lo_gate $element }
-    set north {wXn1 wXn2 wXn3 wXn4 gXn gXh}
-    set south {wXp1 wXp2 wXp3 wXp4 gXp}
 
-    # rows
-    set ntop [expr {0.9 + [widest $north]}]
-    set yg [expr {$ntop + 0.9}]
-    set yw [expr {$yg + 0.6}]
-    set pbottom [expr {$yw + 0.9}]
-    set yvdd [expr {$pbottom + [widest $south] + 0.9}]
-    lassign [columns 0.4 0.7 {{wXn1 wXp1} {wXn2 wXp2} {wXn3 wXp3} {wXn4 wXp4} {gXn gXp} {gXh}}] centres right
-    lassign $centres c1 c2 c3 c4 c5 c6
-    set width [expr {$right + 0.4}]
-    foreach name $north column [list $c1 $c2 $c3 $c4 $c5 $c6] {
-        global dev
-        place $name $column [expr {$ntop - [dict get $dev($name) w] / 2.0}] n
-    }
-    foreach name $south column [list $c1 $c2 $c3 $c4 $c5] {
-        place $name $column [expr {$pbottom + [dict get $dev($name) w] / 2.0}] s
-    }
+    set c1 [expr {0.4 + [half wXn1 wXp1]}]
+    set c2 [expr {$c1 + [half wXn1 wXp1] + 0.7 + [half wXn2 wXp2]}]
+    set c3 [expr {$c2 + [half wXn2 wXp2] + 0.7 + [half wXn3 wXp3]}]
+    set c4 [expr {$c3 + [half wXn3 wXp3] + 0.7 + [half wXn4 wXp4]}]
+    set c5 [expr {$c4 + [half wXn4 wXp4] + 0.7 + [half gXn gXp]}]
+    set c6 [expr {$c5 + [half gXn gXp] + 0.7 + [half gXh]}]
+    set width [expr {$c6 + [half gXh] + 0.4}]
+    foreach name {wXn1 wXn2 wXn3 wXn4 gXn gXh} x [list $c1 $c2 $c3 $c4 $c5 $c6] { north $name $x }
+    foreach name {wXp1 wXp2 wXp3 wXp4 gXp} x [list $c1 $c2 $c3 $c4 $c5] { south $name $x }
+    set up [expr {$NTOP - 0.25}]
+    set low [expr {$PBOTTOM + 0.3}]
 
     # supplies
-    ptap 0 $width 0
-    ntap 0 $width $yvdd
-    rect nwell 0 [expr {$pbottom - 0.7}] $width [expr {$yvdd + 0.45}]
     to_rail wXn3 [stripes wXn3 even] [expr {[bottom wXn3] + 0.25}] 0
     to_rail wXn4 [stripes wXn4 even] [expr {[bottom wXn4] + 0.25}] 0
     to_rail gXh {1} [expr {[bottom gXh] + 0.25}] 0
     foreach name {wXp1 wXp2 wXp3 wXp4} {
-        to_rail $name [stripes $name even] [expr {[top $name] - 0.25}] $yvdd
+        to_rail $name [stripes $name even] [expr {[top $name] - 0.25}] $YVDD
     }
 
     # window stack
-    set pairs {}
-    foreach name {wXn1 wXn2} { foreach index [stripes $name even] { lappend pairs $name $index } }
-    strap [expr {$ntop - 1.3}] $pairs
-    strap [expr {$ntop - 0.75}] {wXn2 1 wXn3 1}
-    set up [expr {$ntop - 0.25}]
-    set strapped [expr {$pbottom + 0.3}]
-    strap $strapped {wXp1 1 wXp2 1 wXp3 1}
+    strap [expr {$NTOP - 1.3}] [concat [pairs wXn1 [stripes wXn1 even]] [pairs wXn2 [stripes wXn2 even]]]
+    strap [expr {$NTOP - 0.75}] [concat [pairs wXn2 [stripes wXn2 odd]] [pairs wXn3 [stripes wXn3 odd]]]
 
-    # winb from the stack to the inverter, the pass gate and the hold device
+    # winb to the inverter, the pass gate and the hold device
     set x [expr {$c1 + 0.4}]
-    via1 [sx wXn1 1] $up
-    hwire metal2 $up [sx wXn1 1] $x 0.32
-    via2 $x $up
-    via2 $x $yw
-    via2 $x $strapped
-    vwire metal3 $x $up $strapped 0.4
-    hwire metal2 $yw $x $c6 0.32
-    via1 $c4 $yw
-    vbar metal1 $c4 [gatey wXn4] [gatey wXp4] 0.3
-    via1 [expr {$c5 - 1.2}] $yw
-    vbar metal1 [expr {$c5 - 1.2}] $yw [gatey gXp] 0.3
-    via1 $c6 $yw
-    vbar metal1 $c6 [gatey gXh] $yw 0.3
+    drop $up [pairs wXn1 [stripes wXn1 odd]] $x
+    drop $low [concat [pairs wXp1 [stripes wXp1 odd]] [pairs wXp2 [stripes wXp2 odd]] [pairs wXp3 [stripes wXp3 odd]]] $x
+    riser $x $up $low
+    via2 $x [track 1]
+    hwire metal2 [track 1] $x $c6 0.32
+    tie wXn4 wXp4 $c4
+    via1 $c4 [track 1]
+    gstub gXp [expr {$c5 + [lindex [dict get $dev(gXp) fingers] 0]}] [track 1]
+    gstub gXh $c6 [track 1]
 
-    # win from the inverter to the pass gate
+    # win to the pass gate
     set x [expr {$c4 + 0.4}]
-    via1 [sx wXn4 1] $up
-    hwire metal2 $up [sx wXn4 1] $x 0.32
-    via2 $x $up
-    set pairs {}
-    foreach index [stripes wXp4 odd] { lappend pairs wXp4 $index }
-    strap $strapped $pairs
-    via2 $x $strapped
-    via2 $x $yg
-    vwire metal3 $x $up $strapped 0.4
+    drop $up [pairs wXn4 [stripes wXn4 odd]] $x
+    drop $low [pairs wXp4 [stripes wXp4 odd]] $x
+    riser $x $up $low
+    via2 $x [track 0]
     set gx [expr {$c5 + [lindex [dict get $dev(gXn) fingers] end]}]
-    hwire metal2 $yg $x $gx 0.32
-    via1 $gx $yg
-    vbar metal1 $gx [gatey gXn] $yg 0.3
+    hwire metal2 [track 0] $x $gx 0.32
+    gstub gXn $gx [track 0]
 
-    # inputs a, b and rstb on the gate ties
-    set pins {}
-    foreach column [list $c1 $c2 $c3] north {wXn1 wXn2 wXn3} south {wXp1 wXp2 wXp3} port {A B RSTB} {
-        vbar metal1 $column [gatey $north] [gatey $south] 0.3
+    # inputs on the gate ties
+    foreach column [list $c1 $c2 $c3] n {wXn1 wXn2 wXn3} p {wXp1 wXp2 wXp3} port {A B RSTB} {
+        tie $n $p $column
         set x [expr {$column - 0.4}]
-        via1 $column $yg
-        hwire metal2 $yg $column $x 0.32
-        via2 $x $yg
-        vwire metal3 $x -0.25 $yg 0.4
-        dict set pins $port [list $x -0.25]
+        via1 $column [track 0]
+        hwire metal2 [track 0] $column $x 0.32
+        via2 $x [track 0]
+        pinstub lo_tile $port $x [track 0]
     }
 
-    # clock and output through the pass gate
+    # clock and output through the pass gate, two straps each side
     set ck [expr {$c5 - 0.5}]
     set lo [expr {$c5 + 0.3}]
-    set even {}; set odd {}
-    foreach index [stripes gXn even] { lappend even gXn $index }
-    foreach index [stripes gXn odd] { lappend odd gXn $index }
     set lower [expr {[bottom gXn] + 0.4}]
-    strap $lower $even
-    strap [expr {$ntop - 1.2}] $even
-    strap $up [concat $odd {gXh 0}]
-    strap [expr {($lower + $ntop - 1.2) / 2.0}] $odd
-    set even {}; set odd {}
-    foreach index [stripes gXp even] { lappend even gXp $index }
-    foreach index [stripes gXp odd] { lappend odd gXp $index }
-    set upper [expr {[top gXp] - 0.3}]
-    strap $strapped $even
-    strap [expr {$strapped + 1.2}] $even
-    strap $upper $odd
-    strap [expr {$strapped + 2.4}] $odd
-    foreach y [list $lower [expr {$ntop - 1.2}] $strapped [expr {$strapped + 1.2}]] { via2 $ck $y }
-    vwire metal3 $ck -0.25 [expr {$strapped + 1.2}] 0.5
-    foreach y [list $up [expr {($lower + $ntop - 1.2) / 2.0}] $upper [expr {$strapped + 2.4}]] { via2 $lo $y }
-    set ytop [expr {$yvdd + 0.45}]
-    vwire metal3 $lo [expr {($lower + $ntop - 1.2) / 2.0}] $ytop 0.5
-    dict set pins CK [list $ck -0.25]
-    dict set pins LO [list $lo $ytop]
-
-    set tile [dict create width $width height $ytop vdd $yvdd pins $pins]
-}
-
-proc tile_labels {} {
-    global tile
-    dict for {port place} [dict get $tile pins] { pin $port metal3 {*}$place }
-    pin VSS metal1 0.2 0
-    pin VDD metal1 0.2 [dict get $tile vdd]
+    set middle [expr {$NTOP - 1.2}]
+    drop $lower [pairs gXn [stripes gXn even]] $ck
+    drop $middle [pairs gXn [stripes gXn even]] $ck
+    drop $low [pairs gXp [stripes gXp even]] $ck
+    drop [expr {$low + 1.2}] [pairs gXp [stripes gXp even]] $ck
+    pinstub lo_tile CK $ck [expr {$low + 1.2}]
+    drop $up [concat [pairs gXn [stripes gXn odd]] {gXh 0}] $lo
+    drop [expr {($lower + $middle) / 2.0}] [pairs gXn [stripes gXn odd]] $lo
+    drop [expr {$low + 2.4}] [pairs gXp [stripes gXp odd]] $lo
+    drop [expr {[top gXp] - 0.3}] [pairs gXp [stripes gXp odd]] $lo
+    riser $lo [expr {($lower + $middle) / 2.0}] $TOP
+    rect metal3 [expr {$lo - 0.2}] [expr {$TOP - 0.4}] [expr {$lo + 0.2}] $TOP
+    finish lo_tile $width
+    pin LO metal3 $lo [expr {$TOP - 0.2}]
+    global tile_lo
+    set tile_lo $lo
 }
 
 lo_tile
-tile_labels
 gds write [file join $out lo_tile.gds]
 puts "layout written"
 quit -noprompt
