@@ -430,7 +430,344 @@ proc lo_tile {} {
     set tile_lo $lo
 }
 
+# inverter from two devices of one subcircuit: line drivers, aligner halves, static lines
+proc inverter {cell subckt nel pel} {
+    global NTOP PBOTTOM YVDD dev
+    begin $cell
+    device n $subckt $nel
+    device p $subckt $pel
+    set h [expr {max([half n p], 0.6)}]
+    set c [expr {0.4 + $h}]
+    north n $c
+    south p $c
+    set width [expr {$c + $h + 0.4}]
+
+    to_rail n [stripes n even] [within n [expr {[bottom n] + 0.25}]] 0
+    to_rail p [stripes p even] [within p [expr {[top p] - 0.25}]] $YVDD
+
+    # risers alternate between output and input across the n device
+    set reach [expr {max([extent n] - 0.2, 0.4)}]
+    set outs {}
+    set ins {}
+    for {set x [expr {$c + 0.4}]} {$x <= $c + $reach + 1e-6} {set x [expr {$x + 1.6}]} { lappend outs $x }
+    for {set x [expr {$c - 1.2}]} {$x >= $c - $reach - 1e-6} {set x [expr {$x - 1.6}]} { lappend outs $x }
+    for {set x [expr {$c - 0.4}]} {$x >= $c - $reach - 1e-6} {set x [expr {$x - 1.6}]} { lappend ins $x }
+    for {set x [expr {$c + 1.2}]} {$x <= $c + $reach + 1e-6} {set x [expr {$x + 1.6}]} { lappend ins $x }
+
+    set nys [list [within n [expr {$NTOP - 0.25}]]]
+    if {[dict get $dev(n) w] >= 2} { lappend nys [expr {$NTOP - [dict get $dev(n) w] / 2.0}] }
+    set pys [list [within p [expr {$PBOTTOM + 0.3}]]]
+    if {[dict get $dev(p) w] >= 2} { lappend pys [expr {$PBOTTOM + [dict get $dev(p) w] / 2.0}] }
+    foreach y $nys { span $y [pairs n [stripes n odd]] $outs }
+    foreach y $pys { span $y [pairs p [stripes p odd]] $outs }
+    foreach x $outs { pinstub $cell Y $x [lindex $pys end] }
+
+    set fingers [dict get $dev(n) fingers]
+    set ties [list $c]
+    for {set k 1} {1} {incr k} {
+        set d [expr {1.2 * $k}]
+        if {$d > [lindex $fingers end] + 0.01} break
+        lappend ties [expr {$c + $d}] [expr {$c - $d}]
+    }
+    foreach x $ties {
+        tie n p $x
+        via1 $x [track 0]
+    }
+    set all [lsort -real [concat $ties $ins]]
+    hwire metal2 [track 0] [lindex $all 0] [lindex $all end] 0.32
+    foreach x $ins {
+        via2 $x [track 0]
+        pinstub $cell A $x [track 0]
+    }
+    finish $cell $width
+}
+
+# stripes joined on metal2 at y, with an m3 via at each riser x
+proc span {y pairs xs} {
+    set all $xs
+    foreach {name index} $pairs {
+        set sxi [sx $name $index]
+        via1 $sxi $y
+        lappend all $sxi
+    }
+    set all [lsort -real $all]
+    rect metal2 [expr {[lindex $all 0] - 0.13}] [expr {$y - 0.16}] [expr {[lindex $all end] + 0.13}] [expr {$y + 0.16}]
+    foreach x $xs { via2 $x $y }
+}
+
+# w = a.b: a nand stack and an inverter
+proc lo_and {} {
+    global NTOP PBOTTOM YVDD
+    begin lo_and
+    foreach element {Xn1 Xn2 Xn3 Xp1 Xp2 Xp3} { device $element lo_and $element }
+    set c1 [expr {0.4 + max([half Xn1 Xp1], 0.6)}]
+    set c2 [expr {$c1 + 1.6}]
+    set c3 [expr {$c2 + 1.6}]
+    foreach n {Xn1 Xn2 Xn3} p {Xp1 Xp2 Xp3} x [list $c1 $c2 $c3] {
+        north $n $x
+        south $p $x
+        tie $n $p $x
+    }
+    set ny [within Xn1 [expr {$NTOP - 0.21}]]
+    set plow [within Xp1 [expr {$PBOTTOM + 0.2}]]
+    set phigh [within Xp1 [expr {[top Xp1] - 0.16}]]
+
+    strap $ny {Xn1 1 Xn2 0}
+    to_rail Xn2 {1} $ny 0
+    to_rail Xn3 {0} $ny 0
+    foreach name {Xp1 Xp3} { to_rail $name {0} $phigh $YVDD }
+    to_rail Xp2 {1} $phigh $YVDD
+
+    set x [expr {$c1 - 0.4}]
+    drop $ny {Xn1 0} $x
+    drop $plow {Xp1 1 Xp2 0} $x
+    riser $x $ny $plow
+    via2 $x [track 1]
+    hwire metal2 [track 1] $x $c3 0.32
+    via1 $c3 [track 1]
+
+    foreach column [list $c1 $c2] port {A B} {
+        set x [expr {$column + 0.4}]
+        via1 $column [track 0]
+        hwire metal2 [track 0] $column $x 0.32
+        via2 $x [track 0]
+        pinstub lo_and $port $x [track 0]
+    }
+    set x [expr {$c3 + 0.4}]
+    drop $ny {Xn3 1} $x
+    drop $plow {Xp3 1} $x
+    pinstub lo_and W $x $plow
+    finish lo_and [expr {$c3 + 0.8}]
+}
+
+# y = not(ck.run + tck.tm)
+proc lo_receiver {} {
+    global NTOP PBOTTOM YVDD
+    begin lo_receiver
+    foreach element {Xnc Xnr Xnt Xnm Xpc Xpr Xpt Xpm} { device $element lo_receiver $element }
+    set c1 [expr {0.4 + max([half Xnm Xpm], 0.6)}]
+    set c2 [expr {$c1 + [half Xnm Xpm] + 0.7 + max([half Xnt Xpt], 0.4)}]
+    set c3 [expr {$c2 + max([half Xnt Xpt], 0.4) + 0.7 + [half Xnc Xpc]}]
+    set c4 [expr {$c3 + [half Xnc Xpc] + 0.7 + [half Xnr Xpr]}]
+    set width [expr {$c4 + max([half Xnr Xpr], 0.6) + 0.4}]
+    foreach n {Xnm Xnt Xnc Xnr} p {Xpm Xpt Xpc Xpr} x [list $c1 $c2 $c3 $c4] {
+        north $n $x
+        south $p $x
+    }
+    set ny [within Xnt [expr {$NTOP - 0.21}]]
+    set plow [within Xpt [expr {$PBOTTOM + 0.2}]]
+    set phigh [within Xpt [expr {[top Xpt] - 0.16}]]
+    set xy [expr {$c3 + 0.4}]
+
+    # clock and run stack, test stack
+    strap $ny {Xnm 1 Xnt 0}
+    strap [expr {$NTOP - 2.0}] [concat [pairs Xnc [stripes Xnc odd]] [pairs Xnr [stripes Xnr even]]]
+    to_rail Xnm {0} $ny 0
+    to_rail Xnr [stripes Xnr odd] [expr {[bottom Xnr] + 0.25}] 0
+    strap $plow [concat [pairs Xpm [stripes Xpm odd]] {Xpt 0} [pairs Xpc [stripes Xpc even]] {Xpr 0}]
+    to_rail Xpm [stripes Xpm even] [expr {[top Xpm] - 0.25}] $YVDD
+    to_rail Xpt {1} $phigh $YVDD
+
+    # output
+    drop $ny [concat {Xnt 1} [pairs Xnc [stripes Xnc even]]] $xy
+    drop $phigh [concat [pairs Xpc [stripes Xpc odd]] {Xpr 1}] $xy
+    pinstub lo_receiver Y $xy $phigh
+
+    foreach n {Xnm Xnt Xnc Xnr} p {Xpm Xpt Xpc Xpr} column [list $c1 $c2 $c3 $c4] port {TM TCK CK RUN} side {-1 -1 -1 1} {
+        tie $n $p $column
+        set x [expr {$column + 0.4 * $side}]
+        via1 $column [track 0]
+        hwire metal2 [track 0] $column $x 0.32
+        via2 $x [track 0]
+        pinstub lo_receiver $port $x [track 0]
+    }
+    finish lo_receiver $width
+}
+
+# g = not(a + rst), h = not g
+proc lo_latchclk {} {
+    global NTOP PBOTTOM YVDD
+    begin lo_latchclk
+    foreach element {Xn1 Xn2 Xn3 Xp1 Xp2 Xp3} { device $element lo_latchclk $element }
+    set c1 [expr {0.4 + max([half Xn2 Xp1], 0.6)}]
+    set c2 [expr {$c1 + [half Xn2 Xp1] + 0.7 + [half Xn1 Xp2]}]
+    set c3 [expr {$c2 + [half Xn1 Xp2] + 0.7 + [half Xn3 Xp3]}]
+    set width [expr {$c3 + max([half Xn3 Xp3], 0.6) + 0.4}]
+    foreach n {Xn2 Xn1 Xn3} p {Xp1 Xp2 Xp3} x [list $c1 $c2 $c3] {
+        north $n $x
+        south $p $x
+        tie $n $p $x
+    }
+    set up [within Xn1 [expr {$NTOP - 0.25}]]
+    set low [expr {$PBOTTOM + 0.3}]
+
+    to_rail Xn2 {0} [expr {[bottom Xn2] + 0.25}] 0
+    to_rail Xn1 {1} [expr {[bottom Xn1] + 0.25}] 0
+    to_rail Xn3 {0} [expr {[bottom Xn3] + 0.25}] 0
+    foreach name {Xp1 Xp3} { to_rail $name [stripes $name even] [expr {[top $name] - 0.25}] $YVDD }
+    strap [expr {$PBOTTOM + 1.2}] [concat [pairs Xp1 [stripes Xp1 odd]] [pairs Xp2 [stripes Xp2 odd]]]
+
+    # g, also the gate of the inverter
+    set xg [expr {$c2 - 0.35}]
+    drop $up {Xn2 1 Xn1 0} $xg
+    drop $low [pairs Xp2 [stripes Xp2 even]] $xg
+    pinstub lo_latchclk G $xg $low
+    via2 $xg [track 1]
+    hwire metal2 [track 1] $xg $c3 0.32
+    via1 $c3 [track 1]
+
+    set xh [expr {$c3 + 0.4}]
+    drop [within Xn3 [expr {$NTOP - 0.25}]] [pairs Xn3 {1}] $xh
+    drop $low [pairs Xp3 [stripes Xp3 odd]] $xh
+    pinstub lo_latchclk H $xh $low
+
+    foreach column [list $c1 $c2] port {RST A} side {-1 1} {
+        set x [expr {$column + 0.4 * $side}]
+        via1 $column [track 0]
+        hwire metal2 [track 0] $column $x 0.32
+        via2 $x [track 0]
+        pinstub lo_latchclk $port $x [track 0]
+    }
+    finish lo_latchclk $width
+}
+
+# transparent latch with clocked keepers and reset
+# Columns from the left: reset, keeper stack of m, pass gate of d, pass gate
+# of db, keeper stack of mb, then the two output inverters. The p devices of
+# the two stacks sit 0.5 um off their n devices, so that the en and enb stubs
+# of one column do not meet.
+proc lo_latch {} {
+    global NTOP PBOTTOM YVDD
+    begin lo_latch
+    foreach element {Xnt1 Xpt1 Xnt2 Xpt2 Xnk1 Xnk2 Xpk1 Xpk2 Xnk3 Xnk4 Xpk3 Xpk4 Xnr Xns Xps Xnsb Xpsb} {
+        device $element lo_latch $element
+    }
+    set cd 0.8
+    set cc [expr {$cd + 1.6}]
+    set cb [expr {$cd + 3.2}]
+    set ca [expr {$cd + 4.8}]
+    set cg [expr {$cd + 6.4}]
+    set cf [expr {$cd + 8.0}]
+    set ce [expr {$cd + 9.6}]
+    set ch [expr {$ce + 1.0 + [half Xnk4 Xpk4] + [half Xns Xps]}]
+    set ci [expr {$ch + 0.7 + [half Xns Xps] + [half Xnsb Xpsb]}]
+    set width [expr {$ci + max(0.8, [half Xnsb Xpsb] + 0.4)}]
+    foreach name {Xnr Xnk2 Xnk1 Xnt1 Xnt2 Xnk3 Xnk4 Xns Xnsb} x [list $cd $cc $cb $ca $cg $cf $ce $ch $ci] {
+        north $name $x
+    }
+    foreach name {Xpk2 Xpk1 Xpt1 Xpt2 Xpk3 Xpk4 Xps Xpsb} x [list [expr {$cc + 0.5}] $cb $ca $cg $cf [expr {$ce - 0.5}] $ch $ci] {
+        south $name $x
+    }
+    set ny [within Xnk1 [expr {$NTOP - 0.21}]]
+    set py [within Xpk1 [expr {$PBOTTOM + 0.21}]]
+    set phigh [within Xpk1 [expr {[top Xpk1] - 0.16}]]
+
+    # keeper stacks and the m, mb nodes
+    strap $ny {Xnk2 1 Xnk1 0}
+    strap $ny {Xnk3 1 Xnk4 0}
+    strap $py {Xpk2 1 Xpk1 0}
+    strap $py {Xpk3 1 Xpk4 0}
+    set xm [expr {$cb + 0.8}]
+    set xmb [expr {$cg + 0.8}]
+    drop $ny {Xnk1 1 Xnt1 0} $xm
+    drop $py {Xpk1 1 Xpt1 0} $xm
+    riser $xm $ny $py
+    drop $ny {Xnt2 1 Xnk3 0} $xmb
+    drop $py {Xpt2 1 Xpk3 0} $xmb
+    riser $xmb $ny $py
+    set xr [expr {$cd + 0.4}]
+    drop $ny {Xnr 1} $xr
+    riser $xr $ny [track 2]
+    foreach x [list $xm $xr] { via2 $x [track 2] }
+    via2 $xmb [track 3]
+    hwire metal2 [track 2] $xr $ci 0.32
+    hwire metal2 [track 3] $cb $ch 0.32
+    foreach n {Xnk1 Xnk3 Xns Xnsb} p {Xpk1 Xpk3 Xps Xpsb} x [list $cb $cf $ch $ci] level {3 2 3 2} {
+        tie $n $p $x
+        via1 $x [track $level]
+    }
+
+    # supplies
+    to_rail Xnr {0} $ny 0
+    to_rail Xnk2 {0} $ny 0
+    to_rail Xnk4 {1} $ny 0
+    foreach name {Xns Xnsb} { to_rail $name [stripes $name even] [expr {[bottom $name] + 0.25}] 0 }
+    to_rail Xpk2 {0} $phigh $YVDD
+    to_rail Xpk4 {1} $phigh $YVDD
+    foreach name {Xps Xpsb} { to_rail $name [stripes $name even] [expr {[top $name] - 0.25}] $YVDD }
+
+    # data in, outputs
+    set up [within Xnt1 [expr {$NTOP - 0.25}]]
+    set low [expr {$PBOTTOM + 0.3}]
+    foreach n {Xnt1 Xnt2 Xns Xnsb} p {Xpt1 Xpt2 Xps Xpsb} nidx {{1} {0} odd odd} x [list [expr {$ca + 0.4}] [expr {$cg - 0.4}] [expr {$ch + 0.4}] [expr {$ci + 0.4}]] port {D DB S SB} {
+        if {$nidx eq "odd"} { set ni [stripes $n odd]; set pi [stripes $p odd] } else { set ni $nidx; set pi $nidx }
+        drop [within $n $up] [pairs $n $ni] $x
+        drop [within $p $low] [pairs $p $pi] $x
+        pinstub lo_latch $port $x [within $p $low]
+    }
+
+    # en, enb and reset
+    foreach name {Xnt1 Xnt2} x [list $ca $cg] { gstub $name $x [track 0] }
+    gstub Xpk2 [expr {$cc + 0.5}] [track 0]
+    gstub Xpk4 [expr {$ce - 0.5}] [track 0]
+    hwire metal2 [track 0] [expr {$cc + 0.5}] [expr {$ce - 0.5}] 0.32
+    via2 $cb [track 0]
+    pinstub lo_latch EN $cb [track 0]
+    foreach name {Xpt1 Xpt2 Xnk2 Xnk4} x [list $ca $cg $cc $ce] { gstub $name $x [track 1] }
+    hwire metal2 [track 1] $cc $ce 0.32
+    via2 $cf [track 1]
+    pinstub lo_latch ENB $cf [track 1]
+    gstub Xnr $cd [track 0]
+    hwire metal2 [track 0] $cd [expr {$cd - 0.4}] 0.32
+    via2 [expr {$cd - 0.4}] [track 0]
+    pinstub lo_latch RST [expr {$cd - 0.4}] [track 0]
+    finish lo_latch $width
+}
+
+# row-end dummies with gates, sources and drains on the rails
+proc dummy {cell nwidth pwidth} {
+    global YVDD
+    begin $cell
+    generate dn sky130_fd_pr__nfet_01v8 $nwidth 2
+    generate dp sky130_fd_pr__pfet_01v8 $pwidth 2
+    set c [expr {0.4 + [half dn dp]}]
+    north dn $c
+    south dp $c
+    to_rail dn {0 1 2} [within dn [expr {[bottom dn] + 0.25}]] 0
+    to_rail dp {0 1 2} [within dp [expr {[top dp] - 0.25}]] $YVDD
+    set x [sx dn 0]
+    rect metal1 [expr {$x - 0.115}] [expr {[top dn] - 0.3}] [expr {$x + 0.2}] [gatey dn]
+    set x [sx dp 0]
+    rect metal1 [expr {$x - 0.115}] [gatey dp] [expr {$x + 0.2}] [expr {[bottom dp] + 0.3}]
+    finish $cell [expr {$c + [half dn dp] + 0.4}]
+}
+
+proc spacer {cell width} {
+    begin $cell
+    finish $cell $width
+}
+
+proc finger {cell element} {
+    global size
+    lassign $size($cell/$element) model w nf
+    expr {$w / $nf}
+}
+
 lo_tile
-gds write [file join $out lo_tile.gds]
+inverter lo_inv lo_inv Xn Xp
+inverter lo_stage2 lo_stage2 Xn Xp
+inverter lo_stage3 lo_stage3 Xn Xp
+foreach stage {1 2 3} { inverter lo_align${stage}_half lo_align$stage Xna Xpa }
+lo_and
+lo_receiver
+lo_latchclk
+lo_latch
+dummy lo_dummy_left [finger lo_gate Xh] [finger lo_gate Xp]
+dummy lo_dummy_right [finger lo_window Xn1] [finger lo_window Xp1]
+
+foreach cell [array names widths] {
+    load $cell
+    gds write [file join $out $cell.gds]
+}
 puts "layout written"
 quit -noprompt
