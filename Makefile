@@ -33,14 +33,14 @@ PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
 .PHONY: layout layout-plot
 
-layout: build/layout/lo_tile.gds
+layout: build/layout/rx_lo.gds
 
-build/layout/lo_tile.gds: layout/rx_lo.tcl spice/rx_lo.spice
+build/layout/rx_lo.gds: layout/rx_lo.tcl spice/rx_lo.spice
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_lo.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep -q "^layout written" build/layout.log || (tail -20 build/layout.log; exit 1)
 
 layout-plot: doc/rx_lo_layout.png
 
-doc/rx_lo_layout.png: build/layout/lo_tile.gds layout/plot.py
+doc/rx_lo_layout.png: build/layout/rx_lo.gds layout/plot.py
 	$(PYTHON_KLAYOUT) layout/plot.py $< $@ --width 800

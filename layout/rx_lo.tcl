@@ -753,6 +753,248 @@ proc finger {cell element} {
     expr {$w / $nf}
 }
 
+# top cell: two mirrored rows around a routed channel
+proc grid {value} { expr {round($value * 200.0) / 200.0} }
+
+proc bbox {cell} {
+    global bboxes
+    if {![info exists bboxes($cell)]} {
+        load $cell
+        select top cell
+        set bboxes($cell) [lmap v [box values] { um $v }]
+        load rx_lo
+    }
+    return $bboxes($cell)
+}
+
+# upper row cells sit on y = base, lower row cells are mirrored about y = 0
+proc put {cell inst x half base} {
+    global placed
+    lassign [bbox $cell] lx ly ux uy
+    box values 0 0 0 0
+    getcell $cell
+    identify $inst
+    if {$half eq "lower"} {
+        upsidedown
+        move to [u [expr {$x + $lx}]] [u [expr {-$base - $uy}]]
+    } else {
+        move to [u [expr {$x + $lx}]] [u [expr {$base + $ly}]]
+    }
+    select clear
+    set placed($inst) [list $cell $x $half]
+}
+
+# x of every riser of one port of a placed instance
+proc stubs {inst port} {
+    global placed pins
+    lassign $placed($inst) cell x
+    set list {}
+    foreach {name local} $pins($cell) {
+        if {$name eq $port} { lappend list [grid [expr {$x + $local}]] }
+    }
+    return $list
+}
+
+proc rx_lo {} {
+    global widths placed EDGE YVDD TOP tile_lo
+    load rx_lo
+
+    # twins side by side, upper then lower, with the nets of their ports
+    set sequence {
+        lo_dummy_right dul {} lo_dummy_right dll {}
+        lo_and xtckp {A TCLK B tm W tck_p} lo_and xtckn {A tclkb B tm W tck_n}
+        lo_inv xrun {A TMODE Y run} lo_inv xtclkb {A TCLK Y tclkb}
+        lo_inv xtm {A run Y tm} lo_inv xrstb {A LORST Y rstb}
+        lo_spacer_inv su1 {} lo_inv xrst {A rstb Y rst}
+        lo_cross5 cross1u {} lo_cross5 cross1l {}
+        lo_latch xl0 {D s7 DB s3 EN g_p ENB h_p RST rst S s0 SB s4} lo_latch xl1 {D s0 DB s4 EN g_n ENB h_n RST rst S s1 SB s5}
+        lo_latch xl2 {D s1 DB s5 EN g_p ENB h_p RST rst S s2 SB s6} lo_latch xl3 {D s2 DB s6 EN g_n ENB h_n RST rst S s3 SB s7}
+        lo_cross8 cross2u {} lo_cross8 cross2l {}
+        lo_latchclk xgp {A p1 RST rst G g_p H h_p} lo_latchclk xgn {A n1 RST rst G g_n H h_n}
+        lo_receiver xrxp {CK CLKP RUN run TCK tck_p TM tm Y p1} lo_receiver xrxn {CK CLKN RUN run TCK tck_n TM tm Y n1}
+        lo_cross2 cross3u {} lo_cross2 cross3l {}
+        lo_align1_half xal1b {A n1 Y p1} lo_align1_half xal1a {A p1 Y n1}
+        lo_stage2 xs2p {A p1 Y p2} lo_stage2 xs2n {A n1 Y n2}
+        lo_cross2 cross4u {} lo_cross2 cross4l {}
+        lo_align2_half xal2b {A n2 Y p2} lo_align2_half xal2a {A p2 Y n2}
+        lo_stage3 xs3p {A p2 Y clkb} lo_stage3 xs3n {A n2 Y clk}
+        lo_align3_half xal3a {A clk Y clkb} lo_align3_half xal3b {A clkb Y clk}
+        lo_dummy_left dur {} lo_dummy_left dlr {}
+        lo_clockcross cross5u {} lo_clockcross cross5l {}
+        lo_dummy_left dut {} lo_dummy_left dlt {}
+        lo_tile xt0 {A s7 B s5 RSTB rstb CK clk} lo_tile xt7 {A s6 B s4 RSTB rstb CK clkb}
+        lo_tile xt1 {A s0 B s6 RSTB rstb CK clkb} lo_tile xt6 {A s5 B s3 RSTB rstb CK clk}
+        lo_tile xt2 {A s1 B s7 RSTB rstb CK clk} lo_tile xt5 {A s4 B s2 RSTB rstb CK clkb}
+        lo_tile xt3 {A s2 B s0 RSTB rstb CK clkb} lo_tile xt4 {A s3 B s1 RSTB rstb CK clk}
+        lo_dummy_right duu {} lo_dummy_right dlu {}
+    }
+
+    # channel: port lanes counted from each row, then the four clock lines
+    set lanes {
+        upper {TMODE p1} upper {TCLK p2} upper {tm n1} upper {run n2} upper {tck_p} upper {CLKP}
+        upper {rst} upper {g_p} upper {h_p} upper {s3} upper {s4} upper {s0} upper {s1} upper {s2}
+        upper {s5} upper {s6} upper {s7} upper {rstb} upper {}
+        lower {LORST n1} lower {tclkb n2} lower {tm p1} lower {run p2} lower {tck_n} lower {CLKN}
+        lower {rst} lower {g_n} lower {h_n} lower {TCLK} lower {s0} lower {s7} lower {s1} lower {s2}
+        lower {s3} lower {s4} lower {s5} lower {s6} lower {rstb}
+    }
+    set count 19
+    set line 1.2
+    set inner [expr {0.3 + $line / 2.0}]
+    set outer [expr {$inner + $line + 0.6}]
+    set last [expr {$outer + $line / 2.0 + 0.6 + 0.2}]
+    set edge [expr {$last + 0.8 * ($count - 1) + 0.7}]
+    set base [expr {$edge - $EDGE}]
+    set lane_y {}
+    foreach half {upper lower} {
+        for {set k 0} {$k < $count} {incr k} {
+            set y [expr {$edge - 0.7 - 0.8 * $k}]
+            dict set lane_y $half $k [expr {$half eq "upper" ? $y : -$y}]
+        }
+    }
+    set clock [dict create clk [list $outer [expr {-$inner}]] clkb [list $inner [expr {-$outer}]]]
+
+    # placement
+    set x 0.0
+    set nets [dict create]
+    foreach {ucell uinst uports lcell linst lports} $sequence {
+        foreach cell [list $ucell $lcell] inst [list $uinst $linst] ports [list $uports $lports] half {upper lower} {
+            put $cell $inst $x $half $base
+            foreach {port net} $ports {
+                foreach sx [stubs $inst $port] { dict lappend nets $half/$net $sx }
+            }
+        }
+        set x [grid [expr {$x + $widths($ucell)}]]
+    }
+    set right $x
+
+    # crossings between the two halves, in the spacer columns
+    set crossings {
+        cross1u {TCLK tm run rst rstb} cross2u {s0 s1 s2 s3 s4 s5 s6 s7}
+        cross3u {p1 n1} cross4u {p2 n2}
+    }
+    set crossing [dict create]
+    foreach {inst list} $crossings {
+        set x0 [lindex $placed($inst) 1]
+        set slot 0
+        foreach net $list {
+            dict set crossing $net [grid [expr {$x0 + 0.8 + 0.8 * $slot}]]
+            incr slot
+        }
+    }
+
+    # left edge: ports; both ends: supply straps
+    set left -5.0
+    set ports {TMODE upper TCLK upper CLKP upper LORST lower CLKN lower}
+
+    # lanes
+    set spans {}
+    set laneof {}
+    set k 0
+    set previous ""
+    foreach {half list} $lanes {
+        if {$half ne $previous} { set k 0; set previous $half }
+        set y [dict get $lane_y $half $k]
+        foreach net $list {
+            set xs {}
+            if {[dict exists $nets $half/$net]} { set xs [dict get $nets $half/$net] }
+            set ends $xs
+            if {[dict exists $crossing $net]} { lappend ends [dict get $crossing $net] }
+            if {[dict exists $ports $net] && [dict get $ports $net] eq $half} { lappend ends $left }
+            if {[llength $ends] < 2} { error "lane $half $net has [llength $ends] ends" }
+            set ends [lsort -real $ends]
+            set x1 [lindex $ends 0]
+            set x2 [lindex $ends end]
+            foreach {other o1 o2} [dict get [dict merge [dict create $half/$k {}] $spans] $half/$k] {
+                if {$x1 < $o2 + 0.8 && $o1 < $x2 + 0.8} { error "lanes $net and $other meet on $half $k" }
+            }
+            dict lappend spans $half/$k $net $x1 $x2
+            dict set laneof $half/$net $k
+            hwire metal4 $y $x1 $x2 0.4
+            foreach sx $xs { tap $sx $y $edge $half }
+        }
+        incr k
+    }
+    foreach {net sx} $crossing {
+        set ys {}
+        foreach half {upper lower} {
+            lappend ys [dict get $lane_y $half [dict get $laneof $half/$net]]
+        }
+        vwire metal3 $sx {*}$ys 0.4
+        foreach y $ys { via3 $sx $y }
+    }
+
+    # clock lines, every tap crossing both lines of its half
+    set x0 [lindex $placed(cross5u) 1]
+    set bridge [dict create clk [grid [expr {$x0 + 1.0}]] clkb [grid [expr {$x0 + 2.8}]]]
+    foreach net {clk clkb} {
+        foreach half {upper lower} y [dict get $clock $net] {
+            set xs [lsort -real [concat [dict get $nets $half/$net] [dict get $bridge $net]]]
+            hwire metal4 $y [lindex $xs 0] [lindex $xs end] $line
+            set end [expr {$half eq "upper" ? $edge : -$edge}]
+            set far [expr {$half eq "upper" ? $inner - 0.3 : 0.3 - $inner}]
+            foreach sx [dict get $nets $half/$net] {
+                vbar metal3 $sx $end $far 0.4
+                via3 $sx $y
+            }
+        }
+        lassign [dict get $clock $net] yup ylow
+        set sx [dict get $bridge $net]
+        vwire metal3 $sx $yup $ylow 1.0
+        foreach y [list $yup $ylow] {
+            foreach dx {-0.25 0.25} { via3 [expr {$sx + $dx}] $y }
+        }
+    }
+
+    # outputs at the outer edges of the tile rows
+    foreach inst {xt0 xt1 xt2 xt3 xt4 xt5 xt6 xt7} port {LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7} {
+        lassign $placed($inst) cell x half
+        set sx [grid [expr {$x + $tile_lo}]]
+        set y [expr {$base + $TOP}]
+        if {$half eq "lower"} { set y [expr {-$y}] }
+        set inward [expr {$half eq "upper" ? $y - 1.0 : $y + 1.0}]
+        rect metal3 [expr {$sx - 0.2}] $inward [expr {$sx + 0.2}] $y
+        pin $port metal3 $sx [expr {($y + $inward) / 2.0}]
+    }
+    foreach {port half} $ports {
+        set k [dict get $laneof $half/$port]
+        pin $port metal4 [expr {$left + 0.3}] [dict get $lane_y $half $k]
+    }
+
+    # supply straps at both ends, joined to the rails of both rows
+    foreach end {left right} {
+        set xss [expr {$end eq "left" ? -2.0 : $right + 2.0}]
+        set xdd [expr {$end eq "left" ? -3.6 : $right + 3.6}]
+        set xr [expr {$end eq "left" ? 0.0 : $right}]
+        foreach sign {1 -1} {
+            set yss [expr {$sign * $base}]
+            set ydd [expr {$sign * ($base + $YVDD)}]
+            hwire metal1 $yss $xss $xr 0.48
+            hwire metal1 $ydd $xdd $xr 0.48
+            foreach xv [list $xss $xdd] yv [list $yss $ydd] {
+                foreach dx {-0.25 0.25} {
+                    via1 [expr {$xv + $dx}] $yv
+                    via2 [expr {$xv + $dx}] $yv
+                }
+                rect metal2 [expr {$xv - 0.45}] [expr {$yv - 0.2}] [expr {$xv + 0.45}] [expr {$yv + 0.2}]
+            }
+        }
+        vwire metal3 $xss [expr {-$base}] $base 1.0
+        vwire metal3 $xdd [expr {-$base - $YVDD}] [expr {$base + $YVDD}] 1.0
+        if {$end eq "left"} {
+            pin VSS metal3 $xss 0
+            pin VDD metal3 $xdd 0
+        }
+    }
+}
+
+# a riser from the row edge to a lane, with its via
+proc tap {x y edge half} {
+    set e [expr {$half eq "upper" ? $edge : -$edge}]
+    vbar metal3 $x $y $e 0.4
+    via3 $x $y
+}
+
 lo_tile
 inverter lo_inv lo_inv Xn Xp
 inverter lo_stage2 lo_stage2 Xn Xp
@@ -762,12 +1004,19 @@ lo_and
 lo_receiver
 lo_latchclk
 lo_latch
+spacer lo_spacer_inv $widths(lo_inv)
+spacer lo_cross5 4.8
+spacer lo_cross8 7.2
+spacer lo_cross2 2.4
+spacer lo_clockcross 4.0
 dummy lo_dummy_left [finger lo_gate Xh] [finger lo_gate Xp]
 dummy lo_dummy_right [finger lo_window Xn1] [finger lo_window Xp1]
 
-foreach cell [array names widths] {
+foreach cell [lsort [array names widths]] {
     load $cell
     gds write [file join $out $cell.gds]
 }
+rx_lo
+gds write [file join $out rx_lo.gds]
 puts "layout written"
 quit -noprompt
