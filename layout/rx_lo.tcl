@@ -235,11 +235,13 @@ proc strap {y pairs} {
 
 # stripes down or up to a rail on metal2
 proc to_rail {name indices y rail} {
+    global landings current
     foreach index $indices {
         set x [sx $name $index]
         via1 $x $y
         vwire metal2 $x $y $rail 0.26
         via1 $x $rail
+        lappend landings($current) $x $rail
     }
 }
 
@@ -308,9 +310,12 @@ proc south {name x} {
 }
 
 proc begin {name} {
-    global pins
+    global pins landings crossers current
     load $name
+    set current $name
     set pins($name) {}
+    set landings($name) {}
+    set crossers($name) {}
 }
 
 # an input or output reaching the channel edge of the row on metal3
@@ -322,13 +327,35 @@ proc pinstub {cell port x y} {
 }
 
 proc finish {cell width} {
-    global pins widths EDGE PBOTTOM YVDD TOP
+    global pins widths landings crossers EDGE PBOTTOM YVDD TOP
     ptap 0 $width 0
     ntap 0 $width $YVDD
     rect nwell 0 [expr {$PBOTTOM - 0.7}] $width $TOP
+
+    # supply bands on metal4, fed by stacks on rail landings that no riser passes
+    rect metal4 0 -0.24 $width 2.0
+    rect metal4 0 [expr {$YVDD - 2.0}] $width [expr {$YVDD + 0.24}]
+    set busy(0) {}
+    foreach {port x} $pins($cell) { lappend busy(0) $x }
+    set busy($YVDD) $crossers($cell)
+    set stacked(0) {}
+    set stacked($YVDD) {}
+    foreach {x rail} [lsort -real -stride 2 -index 0 $landings($cell)] {
+        if {$x < 0.6 || $x > $width - 0.6} continue
+        set free 1
+        foreach other [concat $busy($rail) $stacked($rail)] {
+            if {abs($other - $x) < 0.8} { set free 0 }
+        }
+        if {!$free} continue
+        via2 $x $rail
+        rect metal3 [expr {$x - 0.25}] [expr {$rail - 0.25}] [expr {$x + 0.25}] [expr {$rail + 0.25}]
+        via3 $x $rail
+        lappend stacked($rail) $x
+    }
+
     foreach {port x} $pins($cell) { pin $port metal3 $x [expr {$EDGE + 0.2}] }
-    pin VSS metal1 [expr {$width / 2.0}] 0
-    pin VDD metal1 [expr {$width / 2.0}] $YVDD
+    pin VSS metal1 0.3 0
+    pin VDD metal1 0.3 $YVDD
     set widths($cell) $width
 }
 
@@ -424,6 +451,8 @@ proc lo_tile {} {
     drop [expr {[top gXp] - 0.3}] [pairs gXp [stripes gXp odd]] $lo
     riser $lo [expr {($lower + $middle) / 2.0}] $TOP
     rect metal3 [expr {$lo - 0.2}] [expr {$TOP - 0.4}] [expr {$lo + 0.2}] $TOP
+    global crossers
+    lappend crossers(lo_tile) $lo
     finish lo_tile $width
     pin LO metal3 $lo [expr {$TOP - 0.2}]
     global tile_lo
@@ -978,6 +1007,14 @@ proc rx_lo {} {
                 }
                 rect metal2 [expr {$xv - 0.45}] [expr {$yv - 0.2}] [expr {$xv + 0.45}] [expr {$yv + 0.2}]
             }
+        }
+        foreach sign {1 -1} {
+            set band [expr {$sign * ($base + 0.88)}]
+            hwire metal4 $band $xss $xr 2.24
+            foreach dx {-0.25 0.25} { via3 [expr {$xss + $dx}] [expr {$sign * ($base + 0.2)}] }
+            set band [expr {$sign * ($base + $YVDD - 0.88)}]
+            hwire metal4 $band $xdd $xr 2.24
+            foreach dx {-0.25 0.25} { via3 [expr {$xdd + $dx}] $band }
         }
         vwire metal3 $xss [expr {-$base}] $base 1.0
         vwire metal3 $xdd [expr {-$base - $YVDD}] [expr {$base + $YVDD}] 1.0
