@@ -125,9 +125,8 @@ proc device {name cell element} {
 }
 
 proc generate {name model finger nf} {
-    global dev scratch
+    global dev scratch made
     # a new instance may not land on an equal one, so each starts apart
-    global made
     incr made
     box values [u [expr {-200.0 - 30.0 * $made}]] 0 [u [expr {-200.0 - 30.0 * $made}]] 0
     magic::gencell sky130::$model $name w $finger l 0.15 nf $nf guard 0
@@ -164,9 +163,8 @@ proc generate {name model finger nf} {
     foreach r [dict get $rects ${kind}mos] {
         lappend fingers [um [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]]
     }
-    set dev($name) [dict create kind $kind w $finger nf $nf \
-        stripes [lsort -real $stripes] fingers [lsort -real $fingers] contacts $contacts \
-        ll [list [um $x1] [um $y1]] ur [list [um $x2] [um $y2]] half [um $half] x 0 y 0]
+    set dev($name) [dict create w $finger stripes [lsort -real $stripes] fingers [lsort -real $fingers] \
+        contacts $contacts ll [list [um $x1] [um $y1]] half [um $half] x 0 y 0]
 }
 
 # move a device so that its origin lies at x y, and tie its gates on one side
@@ -179,7 +177,6 @@ proc place {name x y side} {
     select clear
     dict set d x $x
     dict set d y $y
-    dict set d side $side
     set w [dict get $d w]
     set fingers [dict get $d fingers]
     set first [expr {$x + [lindex $fingers 0]}]
@@ -221,16 +218,17 @@ proc stripes {name parity} {
 }
 proc extent {name} { global dev; dict get $dev($name) half }
 
-# a metal2 strap at y over the given stripes of one or more devices: {name index ...}
-proc strap {y pairs} {
-    set xs {}
+# a metal2 strap at y over stripes {name index ...}, with an m3 via at each riser x
+proc strap {y pairs args} {
+    set all $args
     foreach {name index} $pairs {
         set x [sx $name $index]
         via1 $x $y
-        lappend xs $x
+        lappend all $x
     }
-    set xs [lsort -real $xs]
-    rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.16}]
+    set all [lsort -real $all]
+    rect metal2 [expr {[lindex $all 0] - 0.13}] [expr {$y - 0.16}] [expr {[lindex $all end] + 0.13}] [expr {$y + 0.16}]
+    foreach x $args { via2 $x $y }
 }
 
 # stripes down or up to a rail on metal2
@@ -250,18 +248,8 @@ proc within {name y} {
     expr {min(max($y, [bottom $name] + 0.16), [top $name] - 0.16)}
 }
 
-# stripes joined on metal2 at y and carried to an m3 riser at x
-proc drop {y pairs x} {
-    set xs [list $x]
-    foreach {name index} $pairs {
-        set sxi [sx $name $index]
-        via1 $sxi $y
-        lappend xs $sxi
-    }
-    set xs [lsort -real $xs]
-    rect metal2 [expr {[lindex $xs 0] - 0.13}] [expr {$y - 0.16}] [expr {[lindex $xs end] + 0.13}] [expr {$y + 0.16}]
-    via2 $x $y
-}
+proc odd {name} { pairs $name [stripes $name odd] }
+proc even {name} { pairs $name [stripes $name even] }
 
 proc pairs {name indices} {
     set list {}
@@ -321,8 +309,7 @@ proc begin {name} {
 # an input or output reaching the channel edge of the row on metal3
 proc pinstub {cell port x y} {
     global pins EDGE
-    riser $x $EDGE $y
-    rect metal3 [expr {$x - 0.2}] $EDGE [expr {$x + 0.2}] $y
+    vbar metal3 $x $EDGE [expr {$y + 0.185}] 0.4
     lappend pins($cell) $port $x
 }
 
@@ -359,13 +346,6 @@ proc finish {cell width} {
     set widths($cell) $width
 }
 
-proc widest {names} {
-    global dev
-    set w 0
-    foreach name $names { set w [expr {max($w, [dict get $dev($name) w])}] }
-    return $w
-}
-
 proc half {args} {
     set h 0
     foreach name $args { set h [expr {max($h, [extent $name])}] }
@@ -400,13 +380,13 @@ proc lo_tile {} {
     }
 
     # window stack
-    strap [expr {$NTOP - 1.3}] [concat [pairs wXn1 [stripes wXn1 even]] [pairs wXn2 [stripes wXn2 even]]]
-    strap [expr {$NTOP - 0.75}] [concat [pairs wXn2 [stripes wXn2 odd]] [pairs wXn3 [stripes wXn3 odd]]]
+    strap [expr {$NTOP - 1.3}] [concat [even wXn1] [even wXn2]]
+    strap [expr {$NTOP - 0.75}] [concat [odd wXn2] [odd wXn3]]
 
     # winb to the inverter, the pass gate and the hold device
     set x [expr {$c1 + 0.4}]
-    drop $up [pairs wXn1 [stripes wXn1 odd]] $x
-    drop $low [concat [pairs wXp1 [stripes wXp1 odd]] [pairs wXp2 [stripes wXp2 odd]] [pairs wXp3 [stripes wXp3 odd]]] $x
+    strap $up [odd wXn1] $x
+    strap $low [concat [odd wXp1] [odd wXp2] [odd wXp3]] $x
     riser $x $up $low
     via2 $x [track 1]
     hwire metal2 [track 1] $x $c6 0.32
@@ -417,8 +397,8 @@ proc lo_tile {} {
 
     # win to the pass gate
     set x [expr {$c4 + 0.4}]
-    drop $up [pairs wXn4 [stripes wXn4 odd]] $x
-    drop $low [pairs wXp4 [stripes wXp4 odd]] $x
+    strap $up [odd wXn4] $x
+    strap $low [odd wXp4] $x
     riser $x $up $low
     via2 $x [track 0]
     set gx [expr {$c5 + [lindex [dict get $dev(gXn) fingers] end]}]
@@ -440,23 +420,20 @@ proc lo_tile {} {
     set lo [expr {$c5 + 0.3}]
     set lower [expr {[bottom gXn] + 0.4}]
     set middle [expr {$NTOP - 1.2}]
-    drop $lower [pairs gXn [stripes gXn even]] $ck
-    drop $middle [pairs gXn [stripes gXn even]] $ck
-    drop $low [pairs gXp [stripes gXp even]] $ck
-    drop [expr {$low + 1.2}] [pairs gXp [stripes gXp even]] $ck
+    strap $lower [even gXn] $ck
+    strap $middle [even gXn] $ck
+    strap $low [even gXp] $ck
+    strap [expr {$low + 1.2}] [even gXp] $ck
     pinstub lo_tile CK $ck [expr {$low + 1.2}]
-    drop $up [concat [pairs gXn [stripes gXn odd]] {gXh 0}] $lo
-    drop [expr {($lower + $middle) / 2.0}] [pairs gXn [stripes gXn odd]] $lo
-    drop [expr {$low + 2.4}] [pairs gXp [stripes gXp odd]] $lo
-    drop [expr {[top gXp] - 0.3}] [pairs gXp [stripes gXp odd]] $lo
-    riser $lo [expr {($lower + $middle) / 2.0}] $TOP
-    rect metal3 [expr {$lo - 0.2}] [expr {$TOP - 0.4}] [expr {$lo + 0.2}] $TOP
+    strap $up [concat [odd gXn] {gXh 0}] $lo
+    strap [expr {($lower + $middle) / 2.0}] [odd gXn] $lo
+    strap [expr {$low + 2.4}] [odd gXp] $lo
+    strap [expr {[top gXp] - 0.3}] [odd gXp] $lo
+    vbar metal3 $lo [expr {($lower + $middle) / 2.0 - 0.185}] $TOP 0.4
     global crossers
     lappend crossers(lo_tile) $lo
     finish lo_tile $width
     pin LO metal3 $lo [expr {$TOP - 0.2}]
-    global tile_lo
-    set tile_lo $lo
 }
 
 # inverter from two devices of one subcircuit: line drivers, aligner halves, static lines
@@ -487,8 +464,8 @@ proc inverter {cell subckt nel pel} {
     if {[dict get $dev(n) w] >= 2} { lappend nys [expr {$NTOP - [dict get $dev(n) w] / 2.0}] }
     set pys [list [within p [expr {$PBOTTOM + 0.3}]]]
     if {[dict get $dev(p) w] >= 2} { lappend pys [expr {$PBOTTOM + [dict get $dev(p) w] / 2.0}] }
-    foreach y $nys { span $y [pairs n [stripes n odd]] $outs }
-    foreach y $pys { span $y [pairs p [stripes p odd]] $outs }
+    foreach y $nys { strap $y [odd n] {*}$outs }
+    foreach y $pys { strap $y [odd p] {*}$outs }
     foreach x $outs { pinstub $cell Y $x [lindex $pys end] }
 
     set fingers [dict get $dev(n) fingers]
@@ -509,19 +486,6 @@ proc inverter {cell subckt nel pel} {
         pinstub $cell A $x [track 0]
     }
     finish $cell $width
-}
-
-# stripes joined on metal2 at y, with an m3 via at each riser x
-proc span {y pairs xs} {
-    set all $xs
-    foreach {name index} $pairs {
-        set sxi [sx $name $index]
-        via1 $sxi $y
-        lappend all $sxi
-    }
-    set all [lsort -real $all]
-    rect metal2 [expr {[lindex $all 0] - 0.13}] [expr {$y - 0.16}] [expr {[lindex $all end] + 0.13}] [expr {$y + 0.16}]
-    foreach x $xs { via2 $x $y }
 }
 
 # w = a.b: a nand stack and an inverter
@@ -548,8 +512,8 @@ proc lo_and {} {
     to_rail Xp2 {1} $phigh $YVDD
 
     set x [expr {$c1 - 0.4}]
-    drop $ny {Xn1 0} $x
-    drop $plow {Xp1 1 Xp2 0} $x
+    strap $ny {Xn1 0} $x
+    strap $plow {Xp1 1 Xp2 0} $x
     riser $x $ny $plow
     via2 $x [track 1]
     hwire metal2 [track 1] $x $c3 0.32
@@ -563,8 +527,8 @@ proc lo_and {} {
         pinstub lo_and $port $x [track 0]
     }
     set x [expr {$c3 + 0.4}]
-    drop $ny {Xn3 1} $x
-    drop $plow {Xp3 1} $x
+    strap $ny {Xn3 1} $x
+    strap $plow {Xp3 1} $x
     pinstub lo_and W $x $plow
     finish lo_and [expr {$c3 + 0.8}]
 }
@@ -590,16 +554,16 @@ proc lo_receiver {} {
 
     # clock and run stack, test stack
     strap $ny {Xnm 1 Xnt 0}
-    strap [expr {$NTOP - 2.0}] [concat [pairs Xnc [stripes Xnc odd]] [pairs Xnr [stripes Xnr even]]]
+    strap [expr {$NTOP - 2.0}] [concat [odd Xnc] [even Xnr]]
     to_rail Xnm {0} $ny 0
     to_rail Xnr [stripes Xnr odd] [expr {[bottom Xnr] + 0.25}] 0
-    strap $plow [concat [pairs Xpm [stripes Xpm odd]] {Xpt 0} [pairs Xpc [stripes Xpc even]] {Xpr 0}]
+    strap $plow [concat [odd Xpm] {Xpt 0} [even Xpc] {Xpr 0}]
     to_rail Xpm [stripes Xpm even] [expr {[top Xpm] - 0.25}] $YVDD
     to_rail Xpt {1} $phigh $YVDD
 
     # output
-    drop $ny [concat {Xnt 1} [pairs Xnc [stripes Xnc even]]] $xy
-    drop $phigh [concat [pairs Xpc [stripes Xpc odd]] {Xpr 1}] $xy
+    strap $ny [concat {Xnt 1} [even Xnc]] $xy
+    strap $phigh [concat [odd Xpc] {Xpr 1}] $xy
     pinstub lo_receiver Y $xy $phigh
 
     foreach n {Xnm Xnt Xnc Xnr} p {Xpm Xpt Xpc Xpr} column [list $c1 $c2 $c3 $c4] port {TM TCK CK RUN} side {-1 -1 -1 1} {
@@ -634,20 +598,20 @@ proc lo_latchclk {} {
     to_rail Xn1 {1} [expr {[bottom Xn1] + 0.25}] 0
     to_rail Xn3 {0} [expr {[bottom Xn3] + 0.25}] 0
     foreach name {Xp1 Xp3} { to_rail $name [stripes $name even] [expr {[top $name] - 0.25}] $YVDD }
-    strap [expr {$PBOTTOM + 1.2}] [concat [pairs Xp1 [stripes Xp1 odd]] [pairs Xp2 [stripes Xp2 odd]]]
+    strap [expr {$PBOTTOM + 1.2}] [concat [odd Xp1] [odd Xp2]]
 
     # g, also the gate of the inverter
     set xg [expr {$c2 - 0.35}]
-    drop $up {Xn2 1 Xn1 0} $xg
-    drop $low [pairs Xp2 [stripes Xp2 even]] $xg
+    strap $up {Xn2 1 Xn1 0} $xg
+    strap $low [even Xp2] $xg
     pinstub lo_latchclk G $xg $low
     via2 $xg [track 1]
     hwire metal2 [track 1] $xg $c3 0.32
     via1 $c3 [track 1]
 
     set xh [expr {$c3 + 0.4}]
-    drop [within Xn3 [expr {$NTOP - 0.25}]] [pairs Xn3 {1}] $xh
-    drop $low [pairs Xp3 [stripes Xp3 odd]] $xh
+    strap [within Xn3 [expr {$NTOP - 0.25}]] [pairs Xn3 {1}] $xh
+    strap $low [odd Xp3] $xh
     pinstub lo_latchclk H $xh $low
 
     foreach column [list $c1 $c2] port {RST A} side {-1 1} {
@@ -698,14 +662,14 @@ proc lo_latch {} {
     strap $py {Xpk3 1 Xpk4 0}
     set xm [expr {$cb + 0.8}]
     set xmb [expr {$cg + 0.8}]
-    drop $ny {Xnk1 1 Xnt1 0} $xm
-    drop $py {Xpk1 1 Xpt1 0} $xm
+    strap $ny {Xnk1 1 Xnt1 0} $xm
+    strap $py {Xpk1 1 Xpt1 0} $xm
     riser $xm $ny $py
-    drop $ny {Xnt2 1 Xnk3 0} $xmb
-    drop $py {Xpt2 1 Xpk3 0} $xmb
+    strap $ny {Xnt2 1 Xnk3 0} $xmb
+    strap $py {Xpt2 1 Xpk3 0} $xmb
     riser $xmb $ny $py
     set xr [expr {$cd + 0.4}]
-    drop $ny {Xnr 1} $xr
+    strap $ny {Xnr 1} $xr
     riser $xr $ny [track 2]
     foreach x [list $xm $xr] { via2 $x [track 2] }
     via2 $xmb [track 3]
@@ -730,8 +694,8 @@ proc lo_latch {} {
     set low [expr {$PBOTTOM + 0.3}]
     foreach n {Xnt1 Xnt2 Xns Xnsb} p {Xpt1 Xpt2 Xps Xpsb} nidx {{1} {0} odd odd} x [list [expr {$ca + 0.4}] [expr {$cg - 0.4}] [expr {$ch + 0.4}] [expr {$ci + 0.4}]] port {D DB S SB} {
         if {$nidx eq "odd"} { set ni [stripes $n odd]; set pi [stripes $p odd] } else { set ni $nidx; set pi $nidx }
-        drop [within $n $up] [pairs $n $ni] $x
-        drop [within $p $low] [pairs $p $pi] $x
+        strap [within $n $up] [pairs $n $ni] $x
+        strap [within $p $low] [pairs $p $pi] $x
         pinstub lo_latch $port $x [within $p $low]
     }
 
@@ -824,8 +788,15 @@ proc stubs {inst port} {
     return $list
 }
 
+# a riser from the row edge to a lane, with its via
+proc tap {x y edge half} {
+    set e [expr {$half eq "upper" ? $edge : -$edge}]
+    vbar metal3 $x $y $e 0.4
+    via3 $x $y
+}
+
 proc rx_lo {} {
-    global widths placed EDGE YVDD TOP tile_lo
+    global widths placed crossers EDGE YVDD TOP
     load rx_lo
 
     # twins side by side, upper then lower, with the nets of their ports
@@ -862,12 +833,15 @@ proc rx_lo {} {
     set lanes {
         upper {TMODE p1} upper {TCLK p2} upper {tm n1} upper {run n2} upper {tck_p} upper {CLKP}
         upper {rst} upper {g_p} upper {h_p} upper {s3} upper {s4} upper {s0} upper {s1} upper {s2}
-        upper {s5} upper {s6} upper {s7} upper {rstb} upper {}
+        upper {s5} upper {s6} upper {s7} upper {rstb}
         lower {LORST n1} lower {tclkb n2} lower {tm p1} lower {run p2} lower {tck_n} lower {CLKN}
         lower {rst} lower {g_n} lower {h_n} lower {TCLK} lower {s0} lower {s7} lower {s1} lower {s2}
         lower {s3} lower {s4} lower {s5} lower {s6} lower {rstb}
     }
-    set count 19
+    set count 0
+    foreach half {upper lower} {
+        set count [expr {max($count, [llength [lsearch -all -exact $lanes $half]])}]
+    }
     set line 1.2
     set inner [expr {0.3 + $line / 2.0}]
     set outer [expr {$inner + $line + 0.6}]
@@ -912,7 +886,7 @@ proc rx_lo {} {
         }
     }
 
-    # left edge: ports; both ends: supply straps
+    # ports enter at the left edge
     set left -5.0
     set ports {TMODE upper TCLK upper CLKP upper LORST lower CLKN lower}
 
@@ -934,8 +908,10 @@ proc rx_lo {} {
             set ends [lsort -real $ends]
             set x1 [lindex $ends 0]
             set x2 [lindex $ends end]
-            foreach {other o1 o2} [dict get [dict merge [dict create $half/$k {}] $spans] $half/$k] {
-                if {$x1 < $o2 + 0.8 && $o1 < $x2 + 0.8} { error "lanes $net and $other meet on $half $k" }
+            if {[dict exists $spans $half/$k]} {
+                foreach {other o1 o2} [dict get $spans $half/$k] {
+                    if {$x1 < $o2 + 0.8 && $o1 < $x2 + 0.8} { error "lanes $net and $other meet on $half $k" }
+                }
             }
             dict lappend spans $half/$k $net $x1 $x2
             dict set laneof $half/$net $k
@@ -978,7 +954,7 @@ proc rx_lo {} {
     # outputs at the outer edges of the tile rows
     foreach inst {xt0 xt1 xt2 xt3 xt4 xt5 xt6 xt7} port {LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7} {
         lassign $placed($inst) cell x half
-        set sx [grid [expr {$x + $tile_lo}]]
+        set sx [grid [expr {$x + [lindex $crossers(lo_tile) 0]}]]
         set y [expr {$base + $TOP}]
         if {$half eq "lower"} { set y [expr {-$y}] }
         set inward [expr {$half eq "upper" ? $y - 1.0 : $y + 1.0}]
@@ -1023,13 +999,6 @@ proc rx_lo {} {
             pin VDD metal3 $xdd 0
         }
     }
-}
-
-# a riser from the row edge to a lane, with its via
-proc tap {x y edge half} {
-    set e [expr {$half eq "upper" ? $edge : -$edge}]
-    vbar metal3 $x $y $e 0.4
-    via3 $x $y
 }
 
 lo_tile
