@@ -121,16 +121,34 @@ proc mag_rects {file} {
 proc device {name cell element} {
     global size
     lassign $size($cell/$element) model w nf
-    generate $name $model [expr {$w / $nf}] $nf
+    # a finger off the 5 nm grid is drawn wrong by the generator, so it is rounded
+    generate $name $model [expr {round(double($w) / $nf * 200.0) / 200.0}] $nf
 }
 
 proc generate {name model finger nf} {
     global dev scratch made
+    # The kit's gencell names its cells by a short hash of the parameters, and two
+    # sizes can share a name (a pfet of w 3 nf 2 and one of w 4 nf 6 do), the second
+    # then drawn over the first. Each size gets a name of its own here instead,
+    # filled by the kit's draw procedure as gencell would.
+    set def [string map {. p} [regsub {sky130_fd_pr__(\w)fet_01v8} $model {lo_\1fet}]_w${finger}_nf$nf]
+    if {[cellname list exists $def] eq 0} {
+        set params [magic::gencell_defaults $model sky130 [dict create w $finger l 0.15 nf $nf guard 0]]
+        set params [sky130::${model}_check $params]
+        cellname create $def
+        magic::pushstack $def
+        sky130::${model}_draw $params
+        property library sky130
+        property gencell $model
+        property parameters $params
+        magic::popstack
+    }
     # a new instance may not land on an equal one, so each starts apart
     incr made
     box values [u [expr {-200.0 - 30.0 * $made}]] 0 [u [expr {-200.0 - 30.0 * $made}]] 0
-    magic::gencell sky130::$model $name w $finger l 0.15 nf $nf guard 0
-    set def [instance list celldef $name]
+    getcell $def
+    identify $name
+    select clear
     if {![file exists [file join $scratch $def.mag]]} {
         set here [pwd]
         cd $scratch
@@ -743,7 +761,7 @@ proc spacer {cell width} {
 proc finger {cell element} {
     global size
     lassign $size($cell/$element) model w nf
-    expr {$w / $nf}
+    expr {round(double($w) / $nf * 200.0) / 200.0}
 }
 
 # top cell: two mirrored rows around a routed channel
