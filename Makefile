@@ -37,7 +37,7 @@ layout: build/layout/rx_lo.gds
 
 build/layout/rx_lo.gds: layout/rx_lo.tcl spice/rx_lo.spice
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_lo.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_lo.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep -q "^layout written" build/layout.log || (tail -20 build/layout.log; exit 1)
 
 layout-plot: doc/rx_lo_layout.png

@@ -3,6 +3,7 @@ set out [file join $root build layout]
 set scratch [file join $out devices]
 file delete -force $scratch
 file mkdir $out $scratch
+units internal
 snap internal
 drc off
 
@@ -102,8 +103,8 @@ proc ntap {x1 x2 y} {
 }
 
 # kit transistors
-# The generated cell is read back from its .mag file, so that the stripes and
-# gate contacts are taken from the drawing and not from the generator's rules.
+# each generated cell is read back from its .mag file, so that stripes and gate
+# contacts come from the drawing and not from a copy of the generator's rules
 proc mag_rects {file} {
     set rects [dict create]
     set layer ""
@@ -121,16 +122,16 @@ proc mag_rects {file} {
 proc device {name cell element} {
     global size
     lassign $size($cell/$element) model w nf
-    # a finger off the 5 nm grid is drawn wrong by the generator, so it is rounded
+    # in floating point, since tcl makes 8 / 3 into 2, and onto the 5 nm grid
     generate $name $model [expr {round(double($w) / $nf * 200.0) / 200.0}] $nf
 }
 
 proc generate {name model finger nf} {
     global dev scratch made
-    # The kit's gencell names its cells by a short hash of the parameters, and two
-    # sizes can share a name (a pfet of w 3 nf 2 and one of w 4 nf 6 do), the second
-    # then drawn over the first. Each size gets a name of its own here instead,
-    # filled by the kit's draw procedure as gencell would.
+    # gencell names its cells by a short hash of the parameters, and two sizes can
+    # share a name (pfets of w 3 nf 2 and w 4 nf 6 do), the second then drawn over
+    # the first. each size gets a name of its own here, filled by the kit's draw
+    # procedure as gencell would fill it.
     set def [string map {. p} [regsub {sky130_fd_pr__(\w)fet_01v8} $model {lo_\1fet}]_w${finger}_nf$nf]
     if {[cellname list exists $def] eq 0} {
         set params [magic::gencell_defaults $model sky130 [dict create w $finger l 0.15 nf $nf guard 0]]
@@ -643,10 +644,8 @@ proc lo_latchclk {} {
 }
 
 # transparent latch with clocked keepers and reset
-# Columns from the left: reset, keeper stack of m, pass gate of d, pass gate
-# of db, keeper stack of mb, then the two output inverters. The p devices of
-# the two stacks sit 0.5 um off their n devices, so that the en and enb stubs
-# of one column do not meet.
+# the p devices of the two keeper stacks sit 0.5 um off their n devices, so that
+# the en and enb stubs of one column do not meet
 proc lo_latch {} {
     global NTOP PBOTTOM YVDD
     begin lo_latch
@@ -1019,28 +1018,33 @@ proc rx_lo {} {
     }
 }
 
-lo_tile
-inverter lo_inv lo_inv Xn Xp
-inverter lo_stage2 lo_stage2 Xn Xp
-inverter lo_stage3 lo_stage3 Xn Xp
-foreach stage {1 2 3} { inverter lo_align${stage}_half lo_align$stage Xna Xpa }
-lo_and
-lo_receiver
-lo_latchclk
-lo_latch
-spacer lo_spacer_inv $widths(lo_inv)
-spacer lo_cross5 4.8
-spacer lo_cross8 7.2
-spacer lo_cross2 2.4
-spacer lo_clockcross 4.0
-dummy lo_dummy_left [finger lo_gate Xh] [finger lo_gate Xp]
-dummy lo_dummy_right [finger lo_window Xn1] [finger lo_window Xp1]
+if {[catch {
+    lo_tile
+    inverter lo_inv lo_inv Xn Xp
+    inverter lo_stage2 lo_stage2 Xn Xp
+    inverter lo_stage3 lo_stage3 Xn Xp
+    foreach stage {1 2 3} { inverter lo_align${stage}_half lo_align$stage Xna Xpa }
+    lo_and
+    lo_receiver
+    lo_latchclk
+    lo_latch
+    spacer lo_spacer_inv $widths(lo_inv)
+    spacer lo_cross5 4.8
+    spacer lo_cross8 7.2
+    spacer lo_cross2 2.4
+    spacer lo_clockcross 4.0
+    dummy lo_dummy_left [finger lo_gate Xh] [finger lo_gate Xp]
+    dummy lo_dummy_right [finger lo_window Xn1] [finger lo_window Xp1]
 
-foreach cell [lsort [array names widths]] {
-    load $cell
-    gds write [file join $out $cell.gds]
+    foreach cell [lsort [array names widths]] {
+        load $cell
+        gds write [file join $out $cell.gds]
+    }
+    rx_lo
+    gds write [file join $out rx_lo.gds]
+} problem]} {
+    puts "layout failed: $problem"
+} else {
+    puts "layout written"
 }
-rx_lo
-gds write [file join $out rx_lo.gds]
-puts "layout written"
 quit -noprompt
