@@ -1,5 +1,6 @@
 phases: eight-phase generator into both switch banks through the lo route
 .include spice/rx315.spice
+.include spice/rx_npath.spice
 
 .param fclk=1.26e9
 .param tper={1/fclk}

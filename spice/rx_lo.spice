@@ -1,7 +1,7 @@
 .subckt lo_inv A Y VDD VSS
-* minimum size, for static lines
-Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* static lines
+Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends lo_inv
 
 .subckt lo_and A B W VDD VSS
@@ -20,11 +20,11 @@ Xp3 W wn VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.
 * so they add little to the edge and its mismatch
 Xnc Y CK na VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xnr na RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xnt Y TCK nb VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-Xnm nb TM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xnt Y TCK nb VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xnm nb TM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpc Y CK pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xpr Y RUN pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-Xpt pm TCK VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+Xpr Y RUN pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xpt pm TCK VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xpm pm TM VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 .ends lo_receiver
 
@@ -39,10 +39,10 @@ Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=15.08 pd=10
 .ends lo_stage3
 
 .subckt lo_align1 A B VDD VSS
-Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 .ends lo_align1
 
 .subckt lo_align2 A B VDD VSS
