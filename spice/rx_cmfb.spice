@@ -10,10 +10,12 @@ XCSN OUTN CMS sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 
 * error amplifier
 * tail of 8 op-amp fingers, 4 times the bias current
+* the pair's V_SG leaves it about 110 mV above V_dsat at slow_cold, where it carries about 69 uA
 XMT CT IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* lvt pair works with both gates near 0.5 V; l = 1 lowers gm/Id, so the common-mode loop crosses below the differential one
-XMS DS CMS CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMR DR VCM CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* lvt pair works with both gates near 0.5 V
+* l = 0.5 keeps V_SG low for the tail's headroom, and the common-mode loop still crosses below the differential one
+XMS DS CMS CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMR DR VCM CT CT sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * 4 fingers at half the tail keep the pole of the load gates near 250 MHz
 XMDS DS DS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 XMDR DR DR VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74

@@ -1,17 +1,20 @@
 .subckt rx_lna IN OUT IBN VDD VSS
 
-* tail mirror, 50 uA in, 2.5 mA out (1:50)
-XMD IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-* 1200 um keeps V_dsat near 0.2 V so the tail stays nearly saturated at slow_cold
-XMT T IBN VDD VDD sky130_fd_pr__pfet_01v8 l=0.5 w=1200 nf=200 ad=174 as=175.7 pd=1258 ps=1271
+* tail mirror, 16:600 from 50 uA
+* l = 0.35 and 3600 um bring V_dsat to about 70 mV at slow_cold, where the core leaves the tail
+* about 135 mV, so the tail stays saturated there at about 1.4 mA (1.7 mA at tt)
+XMD IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
+XMT T IBN VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=3600 nf=600 ad=522 as=523.74 pd=3774 ps=3786.58
 
-* tail bypass, 40 x 40 um (3.2 pF) keeps T quiet above 100 MHz
-XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* tail bypass, 90 x 90 um (16 pF)
+* 16 pF holds T near 30 ohm at 320 MHz, so the pmos keeps nearly all of its G_m there
+* and the tail's drain junction does not carry the supply into the output
+XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
-* inverter core, G_m near 41 mS at tt and 37 mS at slow_cold, C_in about 0.65 pF
-* lvt devices leave room for the tail at 1.62 V and -40 C
-XMP OUT IN T VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=300 nf=60 ad=43.5 as=44.95 pd=317.4 ps=328
-XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.18 w=100 nf=25 ad=15.08 as=15.08 pd=111.5 ps=111.5
+* inverter core, G_m near 40 mS at tt and 32 mS at slow_hot, C_in about 0.75 pF
+* the wide nmos lowers the trip point, which leaves the tail its headroom at 1.62 V and -40 C
+XMP OUT IN T VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=270 nf=54 ad=39.15 as=40.6 pd=285.66 ps=296.24
+XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.18 w=240 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
 
 * self-bias at the trip point, 50 kohm loads the input little at RF
 XRB OUT IN VSS sky130_fd_pr__res_high_po w=0.69 l=105
