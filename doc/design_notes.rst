@@ -6,14 +6,66 @@ These notes keep each design failure met while the receiver was built, with its 
 Transconductor
 --------------
 
-The first rx_lna used pfet_01v8 and nfet_01v8 devices under a PMOS tail. At tt it drew 0.63 mA instead of 2.5 mA with the tail in triode (40 mV across it), because the sum of both gate-source voltages at the trip point nearly filled the supply. The core moved to pfet_01v8_lvt (300 um, l = 0.35 um) and nfet_01v8_lvt (100 um, l = 0.18 um), and the tail widened to 1200 um. A DC deck of the block alone then gave 2.5 mA and a G_m of 41 mS at tt and 37 mS at slow_cold, with 0.64 pF of gate capacitance.
+rx_lna is a complementary inverter of pfet_01v8_lvt (270 um, l = 0.35 um) and nfet_01v8_lvt (240 um, l = 0.18 um), self-biased at its trip point by 50 kohm of res_high_po from the output to RFIN. A pfet_01v8 tail of 3600 um at l = 0.35 um mirrors the 50 uA of rx_bias at 16:600, and a 16 pF MIM cap holds the tail node near 30 ohm at 320 MHz. A DC deck of rx_lna with rx_bias (a scratch deck, not kept) gives the operating points below.
 
-The output resistance of the lvt core is about 430 ohm at tt, below the 1 kohm of the plan. It costs conversion gain through the current division between r_o, Cc and the mixer and is left for a later revision.
+.. list-table:: rx_lna operating point, DC deck of rx_lna with rx_bias
+   :header-rows: 1
+
+   * - corner
+     - tail V_DS (mV)
+     - tail V_DSAT (mV)
+     - tail current (mA)
+     - G_m (mS)
+     - G_m at 320 MHz (mS)
+     - gate capacitance (pF)
+     - supply rejection at 320 MHz (dB)
+   * - tt
+     - 476
+     - 85
+     - 1.66
+     - 39.8
+     - 37.9
+     - 0.65
+     - 37.8
+   * - slow_cold
+     - 135
+     - 71
+     - 1.37
+     - 40.4
+     - 38.4
+     - 0.60
+     - 32.6
+   * - slow_hot
+     - 345
+     - 104
+     - 1.69
+     - 32.5
+     - 31.4
+     - 0.67
+     - 36.3
+   * - fast_cold
+     - 645
+     - 71
+     - 1.66
+     - 47.6
+     - 44.3
+     - 0.63
+     - 36.8
+
+The input capacitance at 320 MHz with the output shorted is 0.70 to 0.77 pF, above the gate capacitance because the larger bypass grounds the PMOS source.
+
+The first rx_lna used pfet_01v8 and nfet_01v8 devices under a PMOS tail. At tt it drew 0.63 mA instead of 2.5 mA with the tail in triode (40 mV across it), because the sum of both gate-source voltages at the trip point nearly filled the supply. The core moved to pfet_01v8_lvt (300 um, l = 0.35 um) and nfet_01v8_lvt (100 um, l = 0.18 um), and the tail widened to 1200 um.
+
+That second revision left the tail in triode at slow_cold, with 82 mV across it against a V_DSAT of 145 mV and 1.57 mA instead of 2.28 mA, because the core needed about 1.54 V at that current. The supply then reached the output through the tail's channel, and the supply rejection at 320 MHz fell from 30 dB at tt to 13 dB. The 3.2 pF bypass was 155 ohm at 320 MHz, which degenerated the PMOS, so G_m at 320 MHz was only 24 mS at slow_hot against 32 mS at DC. The NMOS was widened to lower the trip point and the PMOS narrowed to hold the gate capacitance. The tail was widened and shortened for a lower V_DSAT, with its ratio cut from 1:50 to 16:600, and the bypass grew to 16 pF. The rx bench (first-cut generator) then gave cg_db = 25.8, s11_db = -18.1 and power_mw = 18.2 at tt, and cg_db = 24.6 and s11_db = -12.8 at slow_hot.
+
+The output resistance is 482 ohm at tt, below the 1 kohm of the plan. It costs conversion gain through the current division between r_o, Cc and the mixer and is left for a later revision.
 
 Input match and gain
 --------------------
 
 The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 19.7, s11_db = -8.6, overshoot_pct = 2.6 and power_mw = 19.3. The fitted input impedance was 85 - j38 ohm. The real part was high because the effective transconductance after the current division is well below the device G_m, so RF/R2 was lowered from 2 to 1.1. The gain was 6 dB below the first-order figure 0.487 G_m R2, so R2 was raised to 1.5 kohm with C2 lowered to 7.5 pF (pole still at 14 MHz) and CF resized to keep RF CF = R2 C2. The rx bench at tt then gave cg_db = 23.7, s11_db = -15.2, overshoot_pct = 0.08 and power_mw = 19.3.
+
+The rx bench starts from an operating point in which the generator's latches may hold every LO gate low. M and FB then start near 0 V, and the charge step when the first path closes decays over about 250 ns. At slow_cold this read as an overshoot of 3.8% with the second transconductor and 8.9% with the third. With M and FB started at 0.3 VDD the same corner gave 0.20% and 0.22%, so the bench now starts both common nodes at the baseband level.
 
 Co-simulation
 -------------
@@ -146,6 +198,79 @@ The diode node of the CM loop made a pole near 130 MHz and the CM phase margin w
 The first loop crossed over at 45 MHz. The Miller capacitor was cut from 2 pF to 1 pF, for 124 MHz at 81 deg.
 
 A systematic output CM offset of 25 mV came from the load-to-diode ratio of the CM loop. A first trim had the wrong sign and doubled it, and 20 fingers brought it to about 2 mV at tt.
+
+At slow_cold the error-amplifier tail of rx_cmfb had 155 mV across it against a V_DSAT of 159 mV and carried 64 of its 80 uA, because the lvt pair at l = 1 um needed 0.98 V of V_SG. The TIA output common mode then sat 18 mV below VCM in the opamp_loop bench, against 2 mV at tt. The pair moved to l = 0.5 um, which lowers V_SG to 0.86 V and leaves the tail 268 mV against 159 mV at 69 uA. The output common mode now lies between 0.6 and 9.4 mV above VCM at the four corners, and the opamp_loop bench gives a common-mode phase margin of 66.6 to 69.3 deg, with the common-mode loop still crossing over below the TIA loop.
+
+Crossed corners
+---------------
+
+The project corners pair slow devices with high R and C and fast devices with low R and C. The crossings ss_lowrc (ss, 1.62 V, -40 C, low R and C), ff_highrc (ff, 1.98 V, -40 C, high R and C) and ff_hot_low (ff, 1.62 V, 125 C, low R and C) were each run once on opamp_loop, startup, startup_hot and rx, and ss_hot_lowrc (ss, 1.62 V, 125 C, low R and C) on all but rx, from a development configuration outside CI, with the first-cut generator. Every row held.
+
+.. list-table:: Crossed corners, one run each
+   :header-rows: 1
+
+   * - bench
+     - figure
+     - ss_lowrc
+     - ff_highrc
+     - ff_hot_low
+     - ss_hot_lowrc
+   * - opamp_loop
+     - tia_pm_deg
+     - 79.8
+     - 91.2
+     - 86.6
+     - 78.8
+   * - opamp_loop
+     - combiner_pm_deg
+     - 108.4
+     - 117.4
+     - 104.2
+     - 101.9
+   * - opamp_loop
+     - cm_pm_deg
+     - 60.8
+     - 74.4
+     - 70.4
+     - 62.1
+   * - startup
+     - settle_us
+     - 2.71
+     - 3.22
+     - 2.77
+     - 2.60
+   * - startup_hot
+     - settle_us
+     - 3.10
+     - 3.68
+     - 3.28
+     - 3.10
+   * - rx
+     - cg_db
+     - 24.23
+     - 28.22
+     - 21.88
+     - not run
+   * - rx
+     - s11_db
+     - -16.57
+     - -13.04
+     - -13.17
+     - not run
+   * - rx
+     - overshoot_pct
+     - 0.01
+     - 0.32
+     - 0.05
+     - not run
+   * - rx
+     - power_mw
+     - 15.03
+     - 20.31
+     - 16.60
+     - not run
+
+The common-mode phase margin is lowest at the low-R and low-C slow crossings (60.8 deg at ss_lowrc). At ff_hot_low the TIA input pair is at the edge of triode, with 233 mV across it against a V_DSAT of 213 mV, and the TIA loop gain falls to 10 (40 at tt). The desense and testmode benches were not run at the crossings.
 
 Run times
 ---------

@@ -61,8 +61,8 @@ Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32
 
 .subckt lo_latchclk A RST G H VDD VSS
 * g = not(a + rst), h = not g
-* g rises through the pfet stack and falls at once, so the latches of the
-* two clock phases never open together
+* g rises through the pfet stack and falls through one nfet, which keeps the
+* overlap of the two phases' latch clocks to 30 to 50 ps
 Xn1 G A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xn2 G RST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp1 pg RST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
