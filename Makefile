@@ -1,7 +1,13 @@
 PYTHON ?= python3
+CORNER ?= tt
+SIMFLAGS ?=
+JOBS ?=
+CORES := $(if $(JOBS),-j $(JOBS))
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
+BENCHES := rx phases testmode opamp_loop startup startup_hot desense
+REVIEWS := review_reference review_rotated_path review_raised_r2 review_tripled_miller
 
-.PHONY: all rtl sim test check clean
+.PHONY: all rtl packages sim test check review clean $(BENCHES) $(REVIEWS)
 
 all: rtl
 
@@ -11,10 +17,16 @@ build/rx_seq.vvp: rtl/rx_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
-sim: rtl
-	signoff sim signoff/rx315.toml rx --corner tt
+packages:
+	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || $(PYTHON) -m pip install numpy pytest
 
-test: rtl
+# one bench at one corner, for example make phases CORNER=slow_cold
+$(BENCHES): rtl packages
+	signoff sim signoff/rx315.toml $@ --corner $(CORNER) $(CORES) $(SIMFLAGS)
+
+sim: rx
+
+test: rtl packages
 	$(PYTHON) -m pytest -q tests
 
 check: test
@@ -22,8 +34,16 @@ check: test
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run $$config $(CORES) || exit 1; \
 	done
+
+# review cases, each in a patched copy under build/review
+review: review_rotated_path review_raised_r2 review_tripled_miller
+
+$(REVIEWS): rtl packages
+	tests/cases/review $(@:review_%=%)
+
+review_tripled_miller: review_reference
 
 clean:
 	rm -rf build

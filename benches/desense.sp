@@ -42,6 +42,9 @@ Clqn qoutn 0 1p
 
 .control
 save v(rfin) i(vmeas) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd)
+* keep trtol at its default of 7, because ngspice lowers it to 1 for the sequencer's
+* code models, which doubles the time points of the whole receiver
+set xtrtol=7
 tran 20p 600n
 linearize
 let iin = i(vmeas)
@@ -51,3 +54,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata desense.dat rfin iin ioutp ioutn qoutp qoutn idd vsup
 .endc
+
+.end

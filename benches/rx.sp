@@ -41,6 +41,9 @@ Clqn qoutn 0 1p
 
 .control
 save v(rfin) i(vmeas) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd)
+* keep trtol at its default of 7, because ngspice lowers it to 1 for the sequencer's
+* code models, which doubles the time points of the whole receiver
+set xtrtol=7
 tran 20p 400n
 linearize
 let iin = i(vmeas)
@@ -50,3 +53,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata rx.dat rfin iin ioutp ioutn qoutp qoutn idd vsup
 .endc
+
+.end

@@ -64,3 +64,5 @@ let fb = v(xdut.fb)
 wrdata startup_hot.dat rfin x vcm tail iblna ibt0 ibc0 o0p o0n o1p o1n o2p o2n o3p o3n ioutp ioutn qoutp qoutn bb0 bb4 m fb
 
 .endc
+
+.end

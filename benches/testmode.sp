@@ -37,7 +37,8 @@ Vten test_en 0 pwl(0 0
 + 9250.100n {vdd}
 + 15750.000n {vdd}
 + 15750.100n 0)
-Vstb tstrobe 0 pulse(0 {vdd} 500n 0.1n 0.1n 4.9n 800n 22)
+* the last strobe, at 16.5 us, ends the second session, and the record stops 100 ns later
+Vstb tstrobe 0 pulse(0 {vdd} 500n 0.1n 0.1n 4.9n 800n 21)
 Xseq tstrobe test_en rst_n tmode tclk lorst path0 path1 path2 rx_seq_cosim
 
 Xdut rfin clkp clkn tmode tclk lorst ibias ioutp ioutn qoutp qoutn vdd 0 rx315
@@ -56,7 +57,12 @@ save v(xdut.bb0) v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4) v(xdut.bb5) v(x
 save v(xdut.o0p) v(xdut.o0n) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
 save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 save v(path0) v(path1) v(path2) v(tstrobe) v(test_en) v(tmode)
-tran 0.5n 18100n 0 0.5n
+* keep trtol at its default of 7, because ngspice lowers it to 1 for the sequencer's
+* code models, which doubles the time points of the whole receiver
+set xtrtol=7
+* steps up to 2 ns, which the solver takes only while the clock is stopped,
+* and the record keeps its 0.5 ns grid
+tran 0.5n 16600n 0 2n
 linearize
 let iin = i(vmeas)
 let idd = -i(vdd)
@@ -89,3 +95,5 @@ set wr_singlescale
 set wr_vecnames
 wrdata testmode.dat rfin iin ioutp ioutn qoutp qoutn idd vsup bb0 bb1 bb2 bb3 bb4 bb5 bb6 bb7 o0p o0n o1p o1n o2p o2n o3p o3n lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 path0 path1 path2 tstrobe test_en tmode
 .endc
+
+.end

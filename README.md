@@ -80,7 +80,22 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the sequencer for co-simulation and runs the receiver at the typical corner, printing its figures |
-| `make check` | runs the tests and `signoff run` on each configuration in signoff/ |
+| `make sim` | builds the sequencer for co-simulation, installs numpy and pytest where they are missing, and runs the receiver at the typical corner, printing its figures |
+| `make check` | the same set-up, then the tests and `signoff run` on each configuration in signoff/ |
 
-The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45 (XSPICE d_cosim with Icarus Verilog), Icarus Verilog, Python 3 with numpy and pytest, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs the packages and calls `make check`.
+Each bench also has its own target, which runs it through `signoff sim` at one corner (tt unless CORNER is given) and prints its figures and rows. JOBS limits the cores that signoff uses, here and in `make check`, and SIMFLAGS passes further options to `signoff sim`.
+
+| command | bench |
+|---|---|
+| `make rx` | whole receiver in run mode, 320 MHz tone |
+| `make phases CORNER=slow_cold` | phase generator into both switch banks |
+| `make testmode` | running and held path gains in test mode |
+| `make opamp_loop` | loop gains of the TIA, combiner and common-mode loops |
+| `make startup`, `make startup_hot` | start-up from a supply ramp, and from every op-amp output at VDD |
+| `make desense` | 320 MHz tone with a 335 MHz blocker |
+
+For example, `make testmode JOBS=3 SIMFLAGS="--samples 0"` runs the nominal testmode bench alone on at most three cores.
+
+`make review` runs the review cases of tests/cases. Each case is a patch that is applied to its own copy of the project under build/review, and its bench is run nominally at tt. The target prints each figure with the outcome that the case requires, and fails when a case does not behave as required. The cases take about an hour of CPU time, so they are run by hand and not in CI.
+
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45 (XSPICE d_cosim with Icarus Verilog), Icarus Verilog, Python 3 with pip, patch, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs make and patch and calls `make check`.
