@@ -3,11 +3,11 @@ CORNER ?= tt
 SIMFLAGS ?=
 JOBS ?=
 CORES := $(if $(JOBS),-j $(JOBS))
-CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/study_%.toml,$(wildcard signoff/*.toml))
 BENCHES := rx phases testmode opamp_loop startup startup_hot desense
 REVIEWS := review_reference review_rotated_path review_raised_r2 review_tripled_miller
 
-.PHONY: all rtl packages sim test check review clean $(BENCHES) $(REVIEWS)
+.PHONY: all rtl packages sim test check review stages clean $(BENCHES) $(REVIEWS)
 
 all: rtl
 
@@ -29,13 +29,17 @@ sim: rx
 test: rtl packages
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config $(CORES) || exit 1; \
 	done
+
+# mismatch split of the phase generator by stage, 30 samples at slow_cold, outside CI
+stages: rtl packages
+	signoff sim signoff/study_stages.toml stages --corner slow_cold $(CORES)
 
 # review cases, each in a patched copy under build/review
 review: review_rotated_path review_raised_r2 review_tripled_miller

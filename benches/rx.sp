@@ -30,6 +30,9 @@ Vstb tstrobe 0 0
 Xseq tstrobe test_en rst_n tmode tclk lorst path0 path1 path2 rx_seq_cosim
 
 Xdut rfin clkp clkn tmode tclk lorst ibias ioutp ioutn qoutp qoutn vdd 0 rx315
+* both bank common nodes start at the baseband level, whatever state the
+* generator's latches start in
+.ic v(xdut.m)={0.3*vdd} v(xdut.fb)={0.3*vdd}
 
 * next stage, 20 kohm differential and 1 pF per pin
 Rli ioutp ioutn 20k

@@ -98,22 +98,57 @@ The phases bench measures every edge at the gates of both banks, at half VDD and
      - nominal
      - 30 mismatch samples
    * - edge_error_ps
-     - 0.006
-     - 0.60 to 3.14
+     - 0.03
+     - 0.79 to 3.20
    * - even_odd_skew_ps
      - 0.00
-     - -0.31 to 0.41
+     - -0.29 to 0.40
    * - width_spread_ps (largest less smallest mean pulse width of the eight paths)
-     - 0.01
-     - 0.90 to 5.19
+     - 0.02
+     - 1.13 to 6.13
    * - open_margin_ps, close_margin_ps at 1.7357 GHz
-     - 79.9, 81.0
+     - 88.0, 88.7
      -
    * - lo_power_mw (1.26 GHz)
-     - 6.85
+     - 6.71
      -
 
-Window margins at fast_cold are 73.8 ps (opening) and 80.0 ps (closing) at both clock rates.
+At fast_cold the window margins are 72.5 ps (opening) and 78.9 ps (closing) at both clock rates, and the generator draws 11.1 mW. With CLKP at 51% duty and CLKN 3 ps late (row clock_distortion) the nominal edge error is 4.44 ps at slow_cold and 4.27 ps at fast_cold. A 2% duty error at CLKP alone gave 7.59 ps with the first, stronger aligner.
+
+Drawn generator
+~~~~~~~~~~~~~~~
+
+layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, two latches, the latch clock, the receiver, the second and third stages and one half of each aligner, followed by four pulse tiles, with LO0 to LO3 above LO7 to LO4. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 183 um by 68 um. doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
+
+The kit's gencell names a device cell by a short hash of its parameters, and two sizes can share a name (a pfet of 3 um with 2 fingers and one of 4 um with 6 fingers), so the second was drawn over the first. The script makes one named cell for each size and fills it with the kit's own draw procedure, which gencell calls.
+
+signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and Magic, LVS matches (572 finger devices, 32 of them dummies, against 234 schematic devices), and the planted fault that exchanges the LO2 and LO3 port labels fails LVS. Its row lo_edge_error (nominal edge error into both banks through the route estimate) misses at slow_cold on the extracted netlist.
+
+.. list-table:: Drawn generator, extracted (capacitance only), phases bench of signoff/rx_lo.toml, nominal devices, 1.26 GHz
+   :header-rows: 1
+
+   * - corner
+     - edge_error_ps
+     - open_margin_ps
+     - close_margin_ps
+     - lo_power_mw
+   * - tt
+     - 0.53
+     - 109.7
+     - 114.3
+     - 13.4
+   * - slow_cold
+     - 34.8
+     - -38.6
+     - -30.1
+     - 10.2
+   * - fast_cold
+     - 0.13
+     - 148.6
+     - 174.3
+     - 16.5
+
+The wiring doubles the window delay. At slow_cold the window gate's nand output falls 310 to 355 ps after the clock line's edge and the transmission gate's nfet gate follows 50 to 90 ps later, against 210 ps on the schematic, so each window still overlaps the neighbouring pulse of its clock line. The s lines carry 46 to 68 fF of wire, g and h 23 to 28 fF and each clock line 143 fF. A resizing that kept the finger counts (wider nand stack, window inverter, latch pass gates and outputs, latch clock, and a weaker second stage) brought slow_cold to an edge error of 1.25 ps with a closing margin of only 9 ps at 1.26 GHz, failed at 1.7357 GHz, and left 34 ps of opening margin at fast_cold on the schematic, so it was not kept. The window delay spreads by 3.5 to 4 between fast_cold and slow_cold, which leaves almost no room at 1.7357 GHz once the wiring is included. The next revision must retime the windows, or take the latch clocks from a point that leads the clock lines by more, and shorten the s lanes. The extracted generator also draws 13.4 mW at tt against 8.8 mW on the schematic, which would take the receiver close to the 30 mW limit. Until both are mended, signoff/rx315.toml simulates the schematic of rx_lo, and the rows of the drawn generator are listed in signoff/pending.
 
 Earlier structure
 ~~~~~~~~~~~~~~~~~
@@ -180,6 +215,8 @@ The first windows closed 210 to 270 ps after their pulse at tt and 1.7357 GHz, b
 The latch clocks g and h were then made by separate gates from the two receiver outputs, so that the pass gates of a latch would open together. The counter divided by two at slow_cold and 1.7357 GHz, because h of one latch pair fell through its nfet stack while h of the other pair still rose through one pfet, and both pairs were transparent for about 100 ps. h is again an inverter of g, and g rises through a pfet stack and falls at once, so the pairs never open together.
 
 The closing edge then lagged the opening edge by about 30 ps, because the NAND3 opens through its nfet stack and closes through one pfet. The stack was narrowed to 4 um and the pull-ups widened to 10 um, which balanced the margins at 80 ps (slow_cold, 1.7357 GHz) and 74 ps (fast_cold).
+
+Test mode could not step with the first sizes of the new generator. The cross-coupled pair after the receiver (4 um and 8 um) held p1 and n1 against the receiver's test path of two 0.42 um nfets and two 0.84 um pfets in series, so the same LO stayed high in every dwell and testmode counted 14 dwells whose high gate was not LO[PATH]. The first aligner was cut to 1 um and 2 um and the test path widened to 1 um nfets and 4 um pfets. The minimum static-line inverters also released the reset about 2 ns late at slow_cold, and were widened to 1 um and 2 um. A scratch deck of rx_lo then held paths 0 to 7 in turn at tt, slow_cold and fast_cold. The weaker aligner raised the edge error of the distorted clock case from 3.84 to 4.44 ps at slow_cold.
 
 Test mode
 ---------

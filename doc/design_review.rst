@@ -72,3 +72,108 @@ The plan was reviewed before design work by reading the requirements and the pla
      - blocks a row
      - The tester records the signed I and Q gains of each held path. The model uses them separately, and the magnitude stays for the path-gain row.
      - testmode prints gain_i_k and gain_q_k; their use in the HR model is not built yet (pending).
+
+Review of the first cut
+-----------------------
+
+The first cut was read netlist by netlist, with short single-device runs of rx_lo at slow_cold (ss, 1.62 V, -40 C). Each case below names the run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - Eight stages of 0.42 to 1.28 um devices between CLKP and each LO gate, none shared by the CLK and CLKB chains and four private to one path, gave 5 to 6 ps of random sigma per edge against the plan's 1.1 ps. Upsizing the same structure would need about 30 times the gate area.
+     - blocks a row
+     - New structure: one receiver for both pins, two shared driver stages with an aligner after each, and one transmission gate a path. The stage split was run for both structures.
+     - make stages (study_stages.toml, 30 samples at slow_cold): every shared stage 0.15 to 0.63 ps and the gate 0.32 to 0.38 ps, against 0.72 to 3.75 ps for the first structure. phases at slow_cold, 30 samples, on the schematic: edge_error_ps 0.79 to 3.20 (row phase_edge_error).
+   * - F2
+     - The input clock's duty and pin skew passed straight to the even/odd spacing. A 1% duty error gave spacings of 406.7 and 387.2 ps, and no bench drove a clock that was not ideal.
+     - blocks a row
+     - Both clock lines come from one receiver whose two halves are cross-coupled, so a duty error or skew at one pin is shared by the even and odd edges.
+     - project row clock_distortion (phases at slow_cold, CLKP at 51% duty and CLKN 3 ps late, nominal devices): 4.44 ps. The README states the tolerated distortion.
+   * - F3
+     - A held path shows no pulse, so every pulse width must lie within about 4.9 ps of the mean (about 1.3 ps sigma) for the path-gain row, and the first generator spread the widths from 414 to 455 ps.
+     - blocks a row
+     - Both edges of every pulse come from the shared clock lines. The even and odd widths differ only by the clk high-time error, and the private part is the transmission gate's on-resistance.
+     - phases prints width_spread_ps (1.13 to 6.13 ps over 30 samples at slow_cold); make stages prints the clk high-time sigma; testmode at tt, 3 samples (row test_path_gains).
+   * - F4
+     - The LO lines reach two banks beside sixteen 5 pF hold caps. About 300 um of minimum met1 is 270 ohm and 50 fF a bank, against the 30 fF estimate on each line, and LO0 and LO7 are adjacent phases but not neighbours in a straight bus.
+     - degrades margin
+     - The route is an RC estimate from a floorplan (200 um of met2, 0.3 um wide, to each bank: 83 ohm and 30 fF a branch), equal on all eight lines, in every bench that holds the banks. The pulse tiles are drawn as a ring in phase order, LO0 to LO3 above LO7 to LO4.
+     - spice/rx315.spice (rx_lo_route); layout/rx_lo.tcl; phases measures at the bank ends of the route.
+   * - F5
+     - At slow_cold a switch conducts above about 1.2 V, and the LO rise was twice the fall, so a spread of slews moves the real switching instant where the half-VDD edge does not show it.
+     - blocks a row
+     - Edges are measured at half VDD and at the switch's turn-on level (the gate voltage at which one switch finger with its source at VCM carries 0.1 uA W/L), and edge_error_ps is the worse.
+     - phases prints edge_error_mid_ps, edge_error_on_ps and turn_on_v (1.30 V at tt, 1.32 V at slow_cold, 1.37 V at fast_cold); tests/test_edges.py has a slow-rise case that only the turn-on level catches.
+   * - F6
+     - The rx_lna tail was in triode at slow_cold (75 mV against a V_DSAT of 149 mV, 1.45 mA), for about 12.5 dB of supply rejection, and its comment said it stayed nearly saturated.
+     - degrades margin
+     - Wider NMOS core and narrower PMOS, a 3600 um tail at l = 0.35 um mirrored 16:600, and a 16 pF bypass.
+     - DC deck of rx_lna (design notes, Transconductor): 135 mV against 71 mV at slow_cold, 32.6 dB supply rejection; rx at every corner.
+   * - F7
+     - The rx_cmfb tail had 156 mV against a V_DSAT of 164 mV at slow_cold, carried 63 of its 80 uA, and the output common mode sat 24 mV below VCM.
+     - degrades margin
+     - Error-amplifier pair at l = 0.5 um.
+     - opamp_loop at every corner (cm_pm_deg 66.6 to 69.3); the operating point in the design notes (268 mV against 159 mV, common mode within 9.4 mV of VCM).
+   * - F8
+     - The README's test command failed on a fresh machine, because only .ci/run installed pytest.
+     - blocks landing
+     - The Makefile installs numpy and pytest when they are missing, and .ci/run calls make check alone.
+     - a fresh clone with an empty HOME runs make check.
+   * - F9
+     - CI took about 230 CPU minutes, about two hours on a 2-core machine.
+     - blocks landing
+     - ngspice lowers the truncation-error tolerance to 1 for the sequencer's code models, which doubled the time points of every whole-receiver bench. The benches set it back to its default.
+     - the CPU minutes of the whole CI run are recorded in the design notes (Run times).
+
+Review of the new phase generator
+---------------------------------
+
+The new generator was reviewed from the specification and a description of the generator with its netlist alone, working concrete cases through it in short ngspice runs at ss, tt and ff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Test mode could not step. The cross-coupled pair after the receiver (4 um and 8 um) held p1 and n1 against the receiver's test path of two 0.42 um nfets and two 0.84 um pfets in series, so LO7 stayed high in every dwell at tt, ss and ff.
+     - blocks a row
+     - The first aligner was cut to 1 um and 2 um and the test path widened to 1 um nfets and 4 um pfets.
+     - testmode at tt, 3 samples (rows testmode_path_mismatches and test_path_gains); a scratch deck of rx_lo stepped through paths 0 to 7 at tt, slow_cold and fast_cold.
+   * - G2
+     - Reset was slow and released in the wrong order. The minimum-size rstb and rst inverters drove 112 um of NAND3 gate, rstb rose 0.87 ns before rst fell, and with windows 7 and 0 open at state 0 the phase order stepped back once after every release (an LO7 runt of 0.58 V).
+     - cosmetic
+     - The static-line inverters were widened to 1 um and 2 um. The release order is unchanged, and the generator's order after a release is not checked by any bench.
+     - open; listed in signoff/pending.
+   * - G3
+     - The worst window-open margin is at slow_hot and 1.7357 GHz (58.7 ps), which no row looked at.
+     - degrades margin
+     - The window margin rows run at slow_hot too.
+     - rows window_open_margin and window_close_margin at fast_cold, slow_cold and slow_hot.
+   * - G4
+     - The latch clocks of the two phases overlap by 30 to 50 ps, because g falls through a 1.5 um nfet, and the comment claimed they never open together. The ring still counted at every corner tried.
+     - degrades margin
+     - The comment now states the overlap.
+     - phases counts the eight phases in every run (a missing edge fails the measurement), 30 samples at slow_cold.
+   * - G5
+     - The clk to clkb skew was not defined. clk rises 5.6 ps after clkb falls at half VDD at slow_cold, while the rising edges are evenly spaced.
+     - cosmetic
+     - even_odd_skew_ps is the skew of the odd pulse centres against the even ones, from the LO edges at the banks (half the difference of the even-to-odd and odd-to-even mean spacings, rising and falling).
+     - rx315/edges.py and its tests.
+   * - G6
+     - At fast_cold the clock line couples through an open transmission gate and pushes winb to -0.27 V and win to 2.14 V.
+     - cosmetic
+     - None yet.
+     - open; listed in signoff/pending.
