@@ -122,7 +122,7 @@ layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with eve
 
 The kit's gencell names a device cell by a short hash of its parameters, and two sizes can share a name (a pfet of 3 um with 2 fingers and one of 4 um with 6 fingers), so the second was drawn over the first. The script makes one named cell for each size and fills it with the kit's own draw procedure, which gencell calls.
 
-signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and Magic, LVS matches (572 finger devices, 32 of them dummies, against 234 schematic devices), and the planted fault that exchanges the LO2 and LO3 port labels fails LVS. Its row lo_edge_error (nominal edge error into both banks through the route estimate) misses at slow_cold on the extracted netlist.
+signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and Magic, LVS matches (the schematic's 234 devices are drawn as 572 fingers, 32 of them dummies), and the planted fault that exchanges the LO2 and LO3 port labels fails LVS. Its row lo_edge_error (nominal edge error into both banks through the route estimate) misses at slow_cold on the extracted netlist.
 
 .. list-table:: Drawn generator, extracted (capacitance only), phases bench of signoff/rx_lo.toml, nominal devices, 1.26 GHz
    :header-rows: 1
@@ -133,22 +133,22 @@ signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and
      - close_margin_ps
      - lo_power_mw
    * - tt
-     - 0.53
-     - 109.7
-     - 114.3
-     - 13.4
+     - 0.55
+     - 113.5
+     - 118.4
+     - 13.1
    * - slow_cold
-     - 34.8
-     - -38.6
-     - -30.1
+     - 29.1
+     - -21.9
+     - -13.4
      - 10.2
    * - fast_cold
      - 0.13
-     - 148.6
-     - 174.3
-     - 16.5
+     - 146.2
+     - 171.7
+     - 16.1
 
-The wiring doubles the window delay. At slow_cold the window gate's nand output falls 310 to 355 ps after the clock line's edge and the transmission gate's nfet gate follows 50 to 90 ps later, against 210 ps on the schematic, so each window still overlaps the neighbouring pulse of its clock line. The s lines carry 46 to 68 fF of wire, g and h 23 to 28 fF and each clock line 143 fF. A resizing that kept the finger counts (wider nand stack, window inverter, latch pass gates and outputs, latch clock, and a weaker second stage) brought slow_cold to an edge error of 1.25 ps with a closing margin of only 9 ps at 1.26 GHz, failed at 1.7357 GHz, and left 34 ps of opening margin at fast_cold on the schematic, so it was not kept. The window delay spreads by 3.5 to 4 between fast_cold and slow_cold, which leaves almost no room at 1.7357 GHz once the wiring is included. The next revision must retime the windows, or take the latch clocks from a point that leads the clock lines by more, and shorten the s lanes. The extracted generator also draws 13.4 mW at tt against 8.8 mW on the schematic, which would take the receiver close to the 30 mW limit. Until both are mended, signoff/rx315.toml simulates the schematic of rx_lo, and the rows of the drawn generator are listed in signoff/pending.
+The wiring doubles the window delay. At slow_cold the window gate's nand output falls 310 to 355 ps after the clock line's edge and the transmission gate's nfet gate follows 50 to 90 ps later, against 210 ps on the schematic, so each window still overlaps the neighbouring pulse of its clock line. The s lines carry 46 to 68 fF of wire, g and h 23 to 28 fF and each clock line 143 fF. A resizing that kept the finger counts (wider nand stack, window inverter, latch pass gates and outputs, latch clock, and a weaker second stage) brought slow_cold to an edge error of 1.25 ps with a closing margin of only 9 ps at 1.26 GHz, failed at 1.7357 GHz, and left 34 ps of opening margin at fast_cold on the schematic, so it was not kept. The window delay spreads by 3.5 to 4 between fast_cold and slow_cold, which leaves almost no room at 1.7357 GHz once the wiring is included. The next revision must retime the windows, or take the latch clocks from a point that leads the clock lines by more, and shorten the s lanes. The extracted generator also draws 13.1 mW at tt against 8.8 mW on the schematic, which would take the receiver close to the 30 mW limit. Until both are mended, signoff/rx315.toml simulates the schematic of rx_lo, and the rows of the drawn generator are listed in signoff/pending.
 
 Earlier structure
 ~~~~~~~~~~~~~~~~~
@@ -222,6 +222,8 @@ Test mode
 ---------
 
 The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell. The three mismatch samples of the CI run then gave 0.096, 0.279 and 0.163 dB. The running gain of a path carries its own LO pulse width, which a held path cannot show, and the pulse widths spread by several percent under mismatch. A rough check against the mean gate voltage of each LO line over 200 to 400 ns (a proxy for pulse area at the 0.5 ns step of the record) correlated with the errors in sample 2 (0.77) but not in sample 3 (0.04), so the cause is not settled.
+
+The new generator shares both edges of every pulse between the paths of one parity, and the three mismatch samples of testmode at tt then gave path_gain_error_db = 0.059, 0.111 and 0.063 dB (second attempt, against 0.096, 0.279 and 0.163 dB with the first generator). To separate the suspects, each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.005 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA: in sample 2 both paths of TIA 0 read 0.17 dB below the mean in the running record and 0.08 dB above it in test mode at the TIA output. In test mode a single input carries the signal, so by the circuit equations (not yet checked in a run) the TIA's input nodes swing with about half its output through its common-mode loop, and the held path's current divides between the TIA and the transconductor's output resistance through that swing. A TIA whose common-mode loop or gain differs by mismatch therefore reads differently in test mode than in running mode. This is the suspect for the next attempt, and the row stays unmet with its best figure of 0.111 dB.
 
 Baseband amplifiers
 -------------------

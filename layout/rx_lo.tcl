@@ -250,6 +250,20 @@ proc strap {y pairs args} {
     foreach x $args { via2 $x $y }
 }
 
+# a strap at y2 off the device, reached on metal2 from vias at y1 on its stripes
+proc lift {name indices y1 y2 risers} {
+    set all $risers
+    foreach index $indices {
+        set x [sx $name $index]
+        via1 $x $y1
+        vwire metal2 $x $y1 $y2 0.26
+        lappend all $x
+    }
+    set all [lsort -real $all]
+    hwire metal2 $y2 [lindex $all 0] [lindex $all end] 0.32
+    foreach x $risers { via2 $x $y2 }
+}
+
 # stripes down or up to a rail on metal2
 proc to_rail {name indices y rail} {
     global landings current
@@ -467,8 +481,10 @@ proc inverter {cell subckt nel pel} {
     south p $c
     set width [expr {$c + $h + 0.4}]
 
-    to_rail n [stripes n even] [within n [expr {[bottom n] + 0.25}]] 0
-    to_rail p [stripes p even] [within p [expr {[top p] - 0.25}]] $YVDD
+    set nrail [within n [expr {[bottom n] + 0.25}]]
+    set prail [within p [expr {[top p] - 0.25}]]
+    to_rail n [stripes n even] $nrail 0
+    to_rail p [stripes p even] $prail $YVDD
 
     # risers alternate between output and input across the n device
     set reach [expr {max([extent n] - 0.2, 0.4)}]
@@ -483,9 +499,21 @@ proc inverter {cell subckt nel pel} {
     if {[dict get $dev(n) w] >= 2} { lappend nys [expr {$NTOP - [dict get $dev(n) w] / 2.0}] }
     set pys [list [within p [expr {$PBOTTOM + 0.3}]]]
     if {[dict get $dev(p) w] >= 2} { lappend pys [expr {$PBOTTOM + [dict get $dev(p) w] / 2.0}] }
-    foreach y $nys { strap $y [odd n] {*}$outs }
-    foreach y $pys { strap $y [odd p] {*}$outs }
-    foreach x $outs { pinstub $cell Y $x [lindex $pys end] }
+    # a finger too short to keep the output strap clear of the rail vias has the
+    # strap beyond its channel end
+    if {abs([lindex $nys 0] - $nrail) < 0.46} {
+        lift n [stripes n odd] [lindex $nys 0] [expr {$NTOP + 0.3}] $outs
+    } else {
+        foreach y $nys { strap $y [odd n] {*}$outs }
+    }
+    set yout [lindex $pys end]
+    if {abs([lindex $pys 0] - $prail) < 0.46} {
+        set yout [expr {$PBOTTOM - 0.3}]
+        lift p [stripes p odd] [lindex $pys 0] $yout $outs
+    } else {
+        foreach y $pys { strap $y [odd p] {*}$outs }
+    }
+    foreach x $outs { pinstub $cell Y $x $yout }
 
     set fingers [dict get $dev(n) fingers]
     set ties [list $c]

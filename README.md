@@ -28,6 +28,17 @@ rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotiv
 | PATH[2:0] | out | path held on in test mode |
 | VDD, VSS | supply | 1.62 to 1.98 V |
 
+## Clock input
+
+CLKP and CLKN each drive one half of a cross-coupled receiver, so the two clock lines of the generator cross at one instant, and a duty error or skew at one pin is shared by the even and odd phases. A pin skew alone moves both clock lines together and leaves the spacing of the phases unchanged.
+
+| clock at the pins | edge error, slow_cold, nominal devices (phases bench, schematic) |
+|---|---|
+| ideal (50% duty, no skew) | 0.03 ps |
+| CLKP at 51% duty, CLKN 3 ps late | 4.44 ps |
+
+The worst of the 30 mismatch samples at slow_cold adds at most 3.2 ps to an ideal clock. The generator therefore holds the 8 ps edge-error limit for a duty error of up to 1% on one pin together with 3 ps of pin skew. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moves every odd phase against the even ones by 7.9 ps a percent, which no receiver can undo, so by that arithmetic (not simulated) the source must hold its differential duty within about 0.5%.
+
 ## Results
 
 The table is spec/table.md of `signoff run signoff/rx315.toml` in a fresh clone of commit 7c73453 (the CI run of that commit, 8 cores, about 30 minutes, verdict SIGNOFF OPEN). Every figure comes from the schematic netlists with estimated wire loads, because no block is drawn yet, and none is extracted. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
