@@ -63,12 +63,16 @@ The output resistance is 482 ohm at tt, below the 1 kohm of the plan. It costs c
 Input match and gain
 --------------------
 
+R2 is 1.5 kohm with C2 = 7.5 pF (a 14 MHz pole), and RF is about 1.65 kohm with CF sized for RF CF = R2 C2, so the input impedance is close to (RF/R2)/G_m after the current division at the transconductor's output. The rx bench with the new generator gives cg_db = 25.6, s11_db = -19.2, overshoot_pct = 0.09 and power_mw = 25.2 at tt (schematic, run by signoff sim).
+
 The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 19.7, s11_db = -8.6, overshoot_pct = 2.6 and power_mw = 19.3. The fitted input impedance was 85 - j38 ohm. The real part was high because the effective transconductance after the current division is well below the device G_m, so RF/R2 was lowered from 2 to 1.1. The gain was 6 dB below the first-order figure 0.487 G_m R2, so R2 was raised to 1.5 kohm with C2 lowered to 7.5 pF (pole still at 14 MHz) and CF resized to keep RF CF = R2 C2. The rx bench at tt then gave cg_db = 23.7, s11_db = -15.2, overshoot_pct = 0.08 and power_mw = 19.3.
 
 The rx bench starts from an operating point in which the generator's latches may hold every LO gate low. M and FB then start near 0 V, and the charge step when the first path closes decays over about 250 ns. At slow_cold this read as an overshoot of 3.8% with the second transconductor and 8.9% with the third. With M and FB started at 0.3 VDD the same corner gave 0.20% and 0.22%, so the bench now starts both common nodes at the baseband level.
 
 Co-simulation
 -------------
+
+Every whole-receiver bench runs rx_seq in Icarus through d_cosim, with one-threshold adc bridges on its inputs and dac bridges on its outputs, all with explicit 50 ps delays.
 
 Icarus misses an active-low reset that is already low when the simulation starts, and every sequencer output then stays unknown (driven at VDD/2 by the bridge). Every bench therefore starts RST_N high and pulls it low within the first nanosecond.
 
@@ -221,12 +225,16 @@ Test mode could not step with the first sizes of the new generator. The cross-co
 Test mode
 ---------
 
+rx_seq holds one path at a time with the clock pins static, and the testmode bench runs the receiver for 400 ns with the clock on, then two test sessions of nine strobes 800 ns apart, reading |I + jQ| for each dwell against the running gain across each path's own R2 || C2.
+
 The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell. The three mismatch samples of the CI run then gave 0.096, 0.279 and 0.163 dB. The running gain of a path carries its own LO pulse width, which a held path cannot show, and the pulse widths spread by several percent under mismatch. A rough check against the mean gate voltage of each LO line over 200 to 400 ns (a proxy for pulse area at the 0.5 ns step of the record) correlated with the errors in sample 2 (0.77) but not in sample 3 (0.04), so the cause is not settled.
 
 The new generator shares both edges of every pulse between the paths of one parity, and the three mismatch samples of testmode at tt then gave path_gain_error_db = 0.059, 0.111 and 0.063 dB (second attempt, against 0.096, 0.279 and 0.163 dB with the first generator). To separate the suspects, each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.005 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA: in sample 2 both paths of TIA 0 read 0.17 dB below the mean in the running record and 0.08 dB above it in test mode at the TIA output. In test mode a single input carries the signal, so by the circuit equations (not yet checked in a run) the TIA's input nodes swing with about half its output through its common-mode loop, and the held path's current divides between the TIA and the transconductor's output resistance through that swing. A TIA whose common-mode loop or gain differs by mismatch therefore reads differently in test mode than in running mode. This is the suspect for the next attempt, and the row stays unmet with its best figure of 0.111 dB.
 
 Baseband amplifiers
 -------------------
+
+Each TIA and combiner amplifier is rx_opamp (an lvt PMOS input pair at l = 0.5 um, an lvt NMOS second stage and a Miller capacitor with its zero resistor) with rx_cmfb, which senses the outputs through res_high_po and injects into the first-stage output nodes. The opamp_loop bench gives phase margins of at least 83 deg for the TIA, 109 deg for the combiner and 66 deg for the common-mode loop at the four corners.
 
 The lvt input pair at l = 0.35 um had an intrinsic gain near 7, which gave a TIA loop gain of 13. The pair moved to l = 0.5 um and 128 um.
 
