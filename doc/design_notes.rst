@@ -317,7 +317,7 @@ The project corners pair slow devices with high R and C and fast devices with lo
      - 16.60
      - not run
 
-The common-mode phase margin is lowest at the low-R and low-C slow crossings (60.8 deg at ss_lowrc). At ff_hot_low the TIA input pair is at the edge of triode, with 233 mV across it against a V_DSAT of 213 mV, and the TIA loop gain falls to 10 (40 at tt). The desense and testmode benches were not run at the crossings.
+The common-mode phase margin is lowest at the low-R and low-C slow crossings (60.8 deg at ss_lowrc). At ff_hot_low the TIA input pair is at the edge of triode, with 233 mV across it against a V_DSAT of 213 mV, and the TIA loop gain falls to 10 (40 at tt). The phases bench was run at the crossings with the new generator, at both clock rates. The generator holds no kit resistor or capacitor, so ss_lowrc repeats slow_cold and ff_highrc repeats fast_cold. The nominal edge error stays below 0.4 ps, and the smallest window margin is 61.5 ps (opening, ss_hot_lowrc at 1.7357 GHz), with 118.6 ps at ff_hot_low. The desense and testmode benches were not run at the crossings.
 
 Run times
 ---------
