@@ -69,6 +69,8 @@ The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 1
 
 The rx bench starts from an operating point in which the generator's latches may hold every LO gate low. M and FB then start near 0 V, and the charge step when the first path closes decays over about 250 ns. At slow_cold this read as an overshoot of 3.8% with the second transconductor and 8.9% with the third. With M and FB started at 0.3 VDD the same corner gave 0.20% and 0.22%, so the bench now starts both common nodes at the baseband level.
 
+The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI run of commit e81494f, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small.
+
 Co-simulation
 -------------
 
@@ -80,7 +82,7 @@ An adc_bridge with a band between in_low and in_high reads a slow edge as 0, unk
 
 A second transient analysis in one ngspice run leaves the Icarus outputs at 0, and reset does not restore them. The start-up check is therefore two benches, startup (supply ramp) and startup_hot (every op-amp output started at VDD).
 
-The d_cosim instance roughly doubles the number of transient time points of the receiver (5088 against 2824 over 40 ns at tt, with 1191 rejected points against 86), whatever the bridge delays or the Verilog time precision. The cost was accepted, because every whole-receiver bench must run the sequencer. KLU is used in every transient deck, which saves about a quarter of the time.
+The d_cosim instance doubled the number of transient time points of the receiver, whatever the bridge delays or the Verilog time precision, because ngspice lowers its truncation-error tolerance for code models. The whole-receiver benches set it back (see Run times). KLU is used in every transient deck, which saves about a quarter of the time.
 
 Phase generator
 ---------------
@@ -322,7 +324,8 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
-The rx bench takes about 15 CPU minutes at tt with KLU and the co-simulated sequencer (400 ns of transient, 16 minutes with the default sparse solver). The testmode bench takes about 12 minutes a sample with its strobes 800 ns apart, and the desense bench about 25 minutes a corner.
+The CI run of commit e81494f (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 19 minutes 18 seconds on 8 cores, while three other single-thread simulations ran on the machine, and 93.4 CPU minutes (5549 s of user and 55 s of system time). Both configurations ended SIGNOFF OPEN. On a 2-core machine the same run needs about 50 minutes. The spec check of signoff/rx315.toml took 1010 s and that of signoff/rx_lo.toml 107 s.
 
-The CI run of commit ca408a1 (pytest and `signoff run signoff/rx315.toml` with its fault) took about 33 minutes on 8 cores in a fresh clone, of which the spec check took 1342 s. It ended SIGNOFF FAIL, because test_path_gains missed its limit in two of three mismatch samples and had no pending row yet. With that row listed, the CI run of commit 7c73453 took about 30 minutes and ended SIGNOFF OPEN, with the same figures.
+Most of the saving came from the whole-receiver benches. ngspice lowers the truncation-error tolerance to 1 when a circuit holds XSPICE code models, and the d_cosim instance of the sequencer therefore roughly doubled the time points of the receiver (5088 against 2824 over 40 ns at tt, with 1191 rejected points against 86). The rx, testmode and desense benches now set xtrtol back to the default of 7, which the sequencer's digital events do not need.
 
+Before that, the rx bench took about 15 CPU minutes at tt with KLU and the co-simulated sequencer (400 ns of transient), the testmode bench about 12 minutes a sample and the desense bench about 25 minutes a corner. The CI run of commit 7c73453 took about 30 minutes on 8 cores and about 230 CPU minutes.

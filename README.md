@@ -41,37 +41,48 @@ The worst of the 30 mismatch samples at slow_cold adds at most 3.2 ps to an idea
 
 ## Results
 
-The table is spec/table.md of `signoff run signoff/rx315.toml` in a fresh clone of commit 7c73453 (the CI run of that commit, 8 cores, about 30 minutes, verdict SIGNOFF OPEN). Every figure comes from the schematic netlists with estimated wire loads, because no block is drawn yet, and none is extracted. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit e81494f, made by .ci/run in a fresh clone with an empty HOME on 8 cores (19 minutes, 93 CPU minutes, verdict SIGNOFF OPEN for both configurations). In signoff/rx315.toml every figure comes from the schematic netlists, with the estimated LO route and wire loads. rx_lo is drawn, but its extracted netlist still misses its window timing at slow_cold, so the receiver rows judge its schematic, as the status column says. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 23.713 | dB | tt | 23.713 | 23.713 | met on the schematic |
-| Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 22.857 | dB | slow_hot | 22.857 | 24.286 | met on the schematic |
-| S11 at 320 MHz | at most -8 | -10.618 | dB | slow_hot | -15.627 | -10.618 | met on the schematic |
-| Supply power, clock generation included | at most 30 | 19.299 | mW | tt | 19.299 | 19.299 | met on the schematic |
-| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 3.7938 | % | slow_cold | 0.011962 | 3.7938 | met on the schematic |
-| Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 41.504 | ps | slow_cold sample 7 | 9.1044 | 41.504 | missed on the schematic |
+| Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 25.634 | dB | tt | 25.634 | 25.634 | met on the schematic |
+| Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 24.407 | dB | slow_hot | 24.407 | 25.975 | met on the schematic |
+| S11 at 320 MHz | at most -8 | -11.728 | dB | slow_hot | -19.187 | -11.728 | met on the schematic |
+| Supply power, clock generation included | at most 30 | 25.181 | mW | tt | 25.181 | 25.181 | met on the schematic |
+| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.38011 | % | slow_hot | 0.01672 | 0.38011 | met on the schematic |
+| Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 3.197 | ps | slow_cold sample 30 | 0.7914 | 3.197 | met on the schematic |
 | HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 |  | dB |  |  |  | not measured |
 | HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 |  | dB |  |  |  | not measured |
-| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.27895 | dB | tt sample 2 | 0.095635 | 0.27895 | missed on the schematic |
+| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.11119 | dB | tt sample 2 | 0.058568 | 0.11119 | missed on the schematic |
 | Model conversion gain against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
-| TIA loop phase margin, receiver loads | at least 55 | 83.636 | deg | tt | 83.636 | 87.539 | met on the schematic |
-| Combiner amplifier loop phase margin, output load | at least 55 | 109.35 | deg | fast_cold | 109.35 | 116.51 | met on the schematic |
-| Common-mode loop phase margin, worst of the TIA and combiner loads | at least 55 | 68.016 | deg | fast_cold | 68.016 | 69.011 | met on the schematic |
-| Time from the end of the supply ramp until bias, common-mode and self-biased nodes settle within 1% | at most 10 | 4.55 | us | slow_hot | 2.555 | 4.55 | met on the schematic |
+| TIA loop phase margin, receiver loads | at least 55 | 83.515 | deg | tt | 83.515 | 87.189 | met on the schematic |
+| Combiner amplifier loop phase margin, output load | at least 55 | 109.34 | deg | fast_cold | 109.34 | 116.5 | met on the schematic |
+| Common-mode loop phase margin, worst of the TIA and combiner loads | at least 55 | 66.568 | deg | fast_cold | 66.568 | 69.279 | met on the schematic |
+| Time from the end of the supply ramp until bias, common-mode and self-biased nodes settle within 1% | at most 10 | 3.69 | us | slow_cold | 2.315 | 3.69 | met on the schematic |
 | Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured |
 | Sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
 | Worst setup slack of the routed sequencer, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 | Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 |  | dB |  |  |  | not measured (stretch) |
-| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.12893 | dB | tt | -0.65453 | 0.12893 | met on the schematic (stretch) |
-| Settling after every op-amp output starts at VDD, supply on | at most 10 | 5.01 | us | slow_hot | 2.965 | 5.01 | met on the schematic |
-| Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 66.632 | ps | fast_cold fclk=1260000000.0 | 66.632 | 180.98 | met on the schematic |
-| Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 65.132 | ps | fast_cold fclk=1260000000.0 | 65.132 | 164.36 | met on the schematic |
-| Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | -0.0002 | ps | slow_cold | -0.0002 | -0.0002 | met on the schematic |
+| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.94712 | dB | slow_cold | 0.19722 | 0.94712 | met on the schematic (stretch) |
+| Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.08 | us | slow_cold | 2.78 | 4.08 | met on the schematic |
+| Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 61.512 | ps | slow_hot fclk=1735700000.0 | 61.512 | 170.95 | met on the schematic |
+| Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 78.898 | ps | fast_cold fclk=1260000000.0 | 78.898 | 167.1 | met on the schematic |
+| Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 2e-06 | ps | slow_cold | 2e-06 | 2e-06 | met on the schematic |
+| Edge error with CLKP at 51% duty and CLKN 3 ps late, nominal devices | at most 8 | 4.437 | ps | slow_cold dutyp=0.51 skewn=3e-12 | 4.437 | 4.437 | met on the schematic |
 | Test-mode dwells whose one high LO gate is not LO[PATH], two sessions without reset | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Paths with no test-mode dwell over two sessions | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
+
+signoff/rx_lo.toml judges the drawn generator alone, extracted (capacitance only), with nominal devices. Its layout has no DRC error in KLayout or Magic and matches its schematic in LVS, and the planted fault that exchanges two LO port labels fails LVS.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Worst adjacent-phase edge error of the drawn generator alone, nominal devices, into both banks through the route estimate | at most 8 | 29.06 | ps | slow_cold | 0.13243 | 29.06 | missed on the extracted layout |
+
+![rx_lo layout](doc/rx_lo_layout.png)
+
+The picture is made from the built GDS by `make layout-plot`.
 
 ## Files
 
