@@ -346,6 +346,15 @@ proc pinstub {cell port x y} {
     lappend pins($cell) $port $x
 }
 
+# gate input: from the tie column over track 0 to a pin riser beside it
+proc gate_pin {cell port column offset} {
+    set x [expr {$column + $offset}]
+    via1 $column [track 0]
+    hwire metal2 [track 0] $column $x 0.32
+    via2 $x [track 0]
+    pinstub $cell $port $x [track 0]
+}
+
 proc finish {cell width} {
     global pins widths landings crossers EDGE PBOTTOM YVDD TOP
     ptap 0 $width 0
@@ -441,11 +450,7 @@ proc lo_tile {} {
     # inputs on the gate ties
     foreach column [list $c1 $c2 $c3] n {wXn1 wXn2 wXn3} p {wXp1 wXp2 wXp3} port {A B RSTB} {
         tie $n $p $column
-        set x [expr {$column - 0.4}]
-        via1 $column [track 0]
-        hwire metal2 [track 0] $column $x 0.32
-        via2 $x [track 0]
-        pinstub lo_tile $port $x [track 0]
+        gate_pin lo_tile $port $column -0.4
     }
 
     # clock and output through the pass gate, two straps each side
@@ -567,11 +572,7 @@ proc lo_and {} {
     via1 $c3 [track 1]
 
     foreach column [list $c1 $c2] port {A B} {
-        set x [expr {$column + 0.4}]
-        via1 $column [track 0]
-        hwire metal2 [track 0] $column $x 0.32
-        via2 $x [track 0]
-        pinstub lo_and $port $x [track 0]
+        gate_pin lo_and $port $column 0.4
     }
     set x [expr {$c3 + 0.4}]
     strap $ny {Xn3 1} $x
@@ -615,11 +616,7 @@ proc lo_receiver {} {
 
     foreach n {Xnm Xnt Xnc Xnr} p {Xpm Xpt Xpc Xpr} column [list $c1 $c2 $c3 $c4] port {TM TCK CK RUN} side {-1 -1 -1 1} {
         tie $n $p $column
-        set x [expr {$column + 0.4 * $side}]
-        via1 $column [track 0]
-        hwire metal2 [track 0] $column $x 0.32
-        via2 $x [track 0]
-        pinstub lo_receiver $port $x [track 0]
+        gate_pin lo_receiver $port $column [expr {0.4 * $side}]
     }
     finish lo_receiver $width
 }
@@ -662,11 +659,7 @@ proc lo_latchclk {} {
     pinstub lo_latchclk H $xh $low
 
     foreach column [list $c1 $c2] port {RST A} side {-1 1} {
-        set x [expr {$column + 0.4 * $side}]
-        via1 $column [track 0]
-        hwire metal2 [track 0] $column $x 0.32
-        via2 $x [track 0]
-        pinstub lo_latchclk $port $x [track 0]
+        gate_pin lo_latchclk $port $column [expr {0.4 * $side}]
     }
     finish lo_latchclk $width
 }
