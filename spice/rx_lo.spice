@@ -18,8 +18,11 @@ Xp3 W wn VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.
 * y = not(ck.run + tck.tm), the clock devices next to the output
 * run and tm devices are twice the clock devices and always on in run mode,
 * so they add little to the edge and its mismatch
+* 8 um clock nfet keeps the pin load near 40 fF behind 50 ohm and its
+* threshold sigma near 3 mV
 Xnc Y CK na VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xnr na RUN VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* test path strong enough to flip the first aligner with the pins static
 Xnt Y TCK nb VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xnm nb TM VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xpc Y CK pm VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -29,16 +32,20 @@ Xpm pm TM VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.
 .ends lo_receiver
 
 .subckt lo_stage2 A Y VDD VSS
+* fanout of about three into the third stage
 Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 .ends lo_stage2
 
 .subckt lo_stage3 A Y VDD VSS
+* drives one lo line (about 110 fF with both banks and the route), four gate
+* diffusions and the clock line wire, with 40 ps edges at tt
 Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
 .ends lo_stage3
 
 .subckt lo_align1 A B VDD VSS
+* weak, so the receiver's test path can still flip it with the pins static
 Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
 Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
 Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
@@ -46,6 +53,7 @@ Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 nf=2 ad=0.29 as=0.58 pd=2.58 
 .ends lo_align1
 
 .subckt lo_align2 A B VDD VSS
+* half the stage it ties, so it pulls the edges together without stalling them
 Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
@@ -53,6 +61,7 @@ Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.1
 .ends lo_align2
 
 .subckt lo_align3 A B VDD VSS
+* a third of the stage it ties
 Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -100,6 +109,8 @@ Xpsb SB m VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.5
 
 .subckt lo_window A B RSTB WIN WINB VDD VSS
 * winb = not(a.b.rstb), win = not winb
+* the 4 um stack against 10 um pull-ups balances the window's opening and
+* closing delays, about 80 ps of margin each at slow_cold and 1.7357 GHz
 Xn1 WINB A n1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xn2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xn3 n2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -113,6 +124,8 @@ Xp4 WIN WINB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd
 .subckt lo_gate CK WIN WINB LO VDD VSS
 * transmission gate from the shared clock line, so both edges of lo are the
 * clock's own and only the gate's small on-resistance is private to a path
+* 12 and 24 um keep the gate's share of the lo edge near 45 ps at slow_cold,
+* for about 0.35 ps of delay sigma
 Xn CK WIN LO VSS sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 Xp CK WINB LO VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * holds lo low while the window is shut
