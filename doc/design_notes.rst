@@ -195,19 +195,21 @@ The first generator had eight stages between CLKP and each LO gate (mux, reset N
    * - new
      - receiver, CLKP and CLKN side
      - every edge of one parity
-     - 0.32, 0.47
+     - 0.26, 0.49
    * - new
      - second stage, both sides
      - every edge of one parity
-     - 0.63, 0.32
+     - 0.76, 0.37
    * - new
      - third stage, both sides
      - every edge of one parity
-     - 0.15, 0.29
+     - 0.18, 0.31
    * - new
      - transmission gate and route, clock line to LO at the main bank
      - one path
-     - 0.32 to 0.38
+     - 0.32 to 0.36
+
+In the new structure the shared stages move the even edges against the odd ones only through the skew of the clkb pulse centre against the clk pulse centre, whose sigma is 0.13 ps, and through the high time of clk, whose sigma of 1.16 ps makes the even pulses wider or narrower than the odd ones (stages bench, the last run of make stages).
 
 Even pulses came out 40 ps narrower than odd ones, because with TCLK low the two pull-ups of the run/test mux differed. Both test clocks are now gated low in run mode by equal gates (lo_and), which the new receiver keeps.
 

@@ -91,7 +91,7 @@ The first cut was read netlist by netlist, with short single-device runs of rx_l
      - Eight stages of 0.42 to 1.28 um devices between CLKP and each LO gate, none shared by the CLK and CLKB chains and four private to one path, gave 5 to 6 ps of random sigma per edge against the plan's 1.1 ps. Upsizing the same structure would need about 30 times the gate area.
      - blocks a row
      - New structure: one receiver for both pins, two shared driver stages with an aligner after each, and one transmission gate a path. The stage split was run for both structures.
-     - make stages (study_stages.toml, 30 samples at slow_cold): every shared stage 0.15 to 0.63 ps and the gate 0.32 to 0.38 ps, against 0.72 to 3.75 ps for the first structure. phases at slow_cold, 30 samples, on the schematic: edge_error_ps 0.79 to 3.20 (row phase_edge_error).
+     - make stages (study_stages.toml, 30 samples at slow_cold): every shared stage 0.18 to 0.76 ps and the gate 0.32 to 0.36 ps, against 0.72 to 3.75 ps for the first structure; clk to clkb centre skew sigma 0.13 ps. phases at slow_cold, 30 samples, on the schematic: edge_error_ps 0.79 to 3.20 (row phase_edge_error).
    * - F2
      - The input clock's duty and pin skew passed straight to the even/odd spacing. A 1% duty error gave spacings of 406.7 and 387.2 ps, and no bench drove a clock that was not ideal.
      - blocks a row
