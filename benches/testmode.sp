@@ -57,9 +57,8 @@ save v(xdut.bb0) v(xdut.bb1) v(xdut.bb2) v(xdut.bb3) v(xdut.bb4) v(xdut.bb5) v(x
 save v(xdut.o0p) v(xdut.o0n) v(xdut.o1p) v(xdut.o1n) v(xdut.o2p) v(xdut.o2n) v(xdut.o3p) v(xdut.o3n)
 save v(xdut.lo0) v(xdut.lo1) v(xdut.lo2) v(xdut.lo3) v(xdut.lo4) v(xdut.lo5) v(xdut.lo6) v(xdut.lo7)
 save v(path0) v(path1) v(path2) v(tstrobe) v(test_en) v(tmode)
-* keep trtol at its default of 7, because ngspice lowers it to 1 for the sequencer's
-* code models, which doubles the time points of the whole receiver
-set xtrtol=7
+* trtol stays at the 1 that ngspice sets for the sequencer's code models, unlike rx and
+* desense, because the running gain of each path under mismatch moves by up to 0.08 dB at 7
 * steps up to 2 ns, which the solver takes only while the clock is stopped,
 * and the record keeps its 0.5 ns grid
 tran 0.5n 16600n 0 2n

@@ -96,6 +96,6 @@ Each bench also has its own target, which runs it through `signoff sim` at one c
 
 For example, `make testmode JOBS=3 SIMFLAGS="--samples 0"` runs the nominal testmode bench alone on at most three cores.
 
-`make review` runs the review cases of tests/cases. Each case is a patch that is applied to its own copy of the project under build/review, and its bench is run nominally at tt. The target prints each figure with the outcome that the case requires, and fails when a case does not behave as required. The cases take about half an hour of CPU time, so they are run by hand and not in CI.
+`make review` runs the review cases of tests/cases. Each case is a patch that is applied to its own copy of the project under build/review, and its bench is run nominally at tt. The target prints each figure with the outcome that the case requires, and fails when a case does not behave as required. The cases take about half an hour of CPU time (`make -j 3 review` runs three at a time), so they are run by hand and not in CI.
 
 The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45 (XSPICE d_cosim with Icarus Verilog), Icarus Verilog, Python 3 with pip, patch, and the SKY130 PDK under `$PDK_ROOT`. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs make and patch and calls `make check`.
