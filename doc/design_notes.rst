@@ -328,6 +328,6 @@ Run times
 
 The CI run of commit e81494f (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 19 minutes 18 seconds on 8 cores, while three other single-thread simulations ran on the machine, and 93.4 CPU minutes (5549 s of user and 55 s of system time). Both configurations ended SIGNOFF OPEN. By its CPU time the same run needs about 50 minutes on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1010 s and that of signoff/rx_lo.toml 107 s.
 
-Most of the saving came from the whole-receiver benches. ngspice lowers the truncation-error tolerance to 1 when a circuit holds XSPICE code models, and the d_cosim instance of the sequencer therefore roughly doubled the time points of the receiver (5088 against 2824 over 40 ns at tt, with 1191 rejected points against 86). The rx, testmode and desense benches now set xtrtol back to the default of 7, which the sequencer's digital events do not need.
+Most of the saving came from the whole-receiver benches. ngspice lowers the truncation-error tolerance to 1 when a circuit holds XSPICE code models, and the d_cosim instance of the sequencer therefore roughly doubled the time points of the receiver (5088 against 2824 over 40 ns at tt, with 1191 rejected points against 86). The rx and desense benches now set xtrtol back to the default of 7, which the sequencer's digital events do not need. The testmode bench keeps the tolerance of 1, because at 7 the running gain of each path under mismatch moved by up to 0.08 dB, which is most of the 0.1 dB limit of test_path_gains. It gains its time instead from steps of up to 2 ns, which the solver takes only while the clock is stopped, and from a record that ends 100 ns after the last strobe.
 
 Before that, the rx bench took about 15 CPU minutes at tt with KLU and the co-simulated sequencer (400 ns of transient), the testmode bench about 12 minutes a sample and the desense bench about 25 minutes a corner. The CI run of commit 7c73453 took about 30 minutes on 8 cores and about 230 CPU minutes.

@@ -130,7 +130,7 @@ The first cut was read netlist by netlist, with short single-device runs of rx_l
    * - F9
      - CI took about 230 CPU minutes, about two hours on a 2-core machine.
      - blocks landing
-     - ngspice lowers the truncation-error tolerance to 1 for the sequencer's code models, which doubled the time points of every whole-receiver bench. The benches set it back to its default.
+     - ngspice lowers the truncation-error tolerance to 1 for the sequencer's code models, which doubled the time points of every whole-receiver bench. The rx and desense benches set it back to its default, and testmode keeps it, because its running gains under mismatch moved by up to 0.08 dB at the default.
      - the CPU minutes of the whole CI run are recorded in the design notes (Run times).
 
 Review of the new phase generator
