@@ -233,7 +233,9 @@ rx_seq holds one path at a time with the clock pins static, and the testmode ben
 
 The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell. The three mismatch samples of the CI run then gave 0.096, 0.279 and 0.163 dB. The running gain of a path carries its own LO pulse width, which a held path cannot show, and the pulse widths spread by several percent under mismatch. A rough check against the mean gate voltage of each LO line over 200 to 400 ns (a proxy for pulse area at the 0.5 ns step of the record) correlated with the errors in sample 2 (0.77) but not in sample 3 (0.04), so the cause is not settled.
 
-The new generator shares both edges of every pulse between the paths of one parity, and the three mismatch samples of testmode at tt then gave path_gain_error_db = 0.059, 0.111 and 0.063 dB (second attempt, against 0.096, 0.279 and 0.163 dB with the first generator). To separate the suspects, each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.005 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA. In sample 2 the differential output of TIA 0 at 5 MHz is 2.5% below the other three in the running record (31.75 mV against 32.51 to 32.63 mV), while in test mode the eight held paths read within 0.4% of each other at the TIA outputs. The test-mode readings are therefore sound, and the deficit is in the running gain of TIA 0. In test mode the TIA input nodes swing with 0.47 to 0.48 of the differential output through the common-mode path (1.7% in running mode), but that ratio varies by only 0.6% between the TIAs, which moves the held current through the 3.2 kohm of Cc at 5 MHz by about 0.1%, so it is not the cause. The running gain passes through the translational loop, whose feedback through RF, the feedback bank and Cf acts at 320 MHz in running mode and is blocked by Cf at 5 MHz in test mode. The loop and the parts of it that belong to one TIA (RF_k, RF_k+4, the feedback switches and hold caps, and the TIA's own offset) are the suspects for the next attempt. The row stays unmet with its best figure of 0.111 dB.
+The new generator shares both edges of every pulse between the paths of one parity. The three mismatch samples of testmode at tt then gave path_gain_error_db = 0.055, 0.099 and 0.052 dB, so the row is met on the schematic, with little room in sample 2 (first generator 0.096, 0.279 and 0.163 dB). With the code-model tolerance at the default of 7 the same samples read 0.059, 0.111 and 0.063 dB, which is why testmode keeps the tolerance of 1 (see Run times).
+
+Each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.01 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA. In sample 2 the differential output of TIA 0 at 5 MHz is 2.3% below the other three in the running record (31.80 mV against 32.54 to 32.59 mV), while in test mode the eight held paths read within 0.4% of each other at the TIA outputs. The test-mode readings are therefore sound, and the deficit is in the running gain of TIA 0. In test mode the TIA input nodes swing with 0.47 to 0.48 of the differential output through the common-mode path (1.7% in running mode), but that ratio varies by only 0.6% between the TIAs, which moves the held current through the 3.2 kohm of Cc at 5 MHz by about 0.1%, so it is not the cause. The running gain passes through the translational loop, whose feedback through RF, the feedback bank and Cf acts at 320 MHz in running mode and is blocked by Cf at 5 MHz in test mode. The parts of the loop that belong to one TIA (RF_k and RF_k+4, the feedback switches and hold caps, and the TIA's own offset) are where more margin for the row would come from.
 
 Baseband amplifiers
 -------------------

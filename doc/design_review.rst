@@ -16,7 +16,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The running gain of path k was read at the output of op-amp (k mod 4), where the CM loop makes paths k and k+4 identical. With R2 at 1.4% sigma the path-gain row fails in most 3-sample runs even when test mode reads every path right, and a test mode that swaps k and k+4 passes.
      - blocks a row
      - The running gain of path k is the 5 MHz amplitude across its own R2 || C2 (BBk to the output that feeds it).
-     - testmode at tt, 3 mismatch samples (rx315/testmode_figures.py), where the row is still unmet and listed in signoff/pending; the patched copies that rotate PATH by four or raise one R2 by 2% are not built yet and are listed as pending.
+     - testmode at tt, 3 mismatch samples (rx315/testmode_figures.py), row test_path_gains met at 0.052 to 0.099 dB; make review runs the patched copies that rotate PATH by four (with path 0's R2 raised 2%: 0.109 dB, listed in signoff/pending for its thin margin) and that raise one R2 by 2% (within 0.1 dB).
    * - R2
      - The first strobe enters test mode with every path off and the second holds path 0, so eight strobes hold only paths 0 to 6.
      - blocks a row
@@ -101,7 +101,7 @@ The first cut was read netlist by netlist, with short single-device runs of rx_l
      - A held path shows no pulse, so every pulse width must lie within about 4.9 ps of the mean (about 1.3 ps sigma) for the path-gain row, and the first generator spread the widths from 414 to 455 ps.
      - blocks a row
      - Both edges of every pulse come from the shared clock lines. The even and odd widths differ only by the clk high-time error, and the private part is the transmission gate's on-resistance.
-     - phases prints width_spread_ps (1.13 to 6.13 ps over 30 samples at slow_cold); make stages prints the clk high-time sigma; testmode at tt, 3 samples (row test_path_gains).
+     - phases prints width_spread_ps (1.13 to 6.13 ps over 30 samples at slow_cold); make stages prints the clk high-time sigma (1.16 ps); testmode at tt, 3 samples, row test_path_gains met at 0.052 to 0.099 dB.
    * - F4
      - The LO lines reach two banks beside sixteen 5 pF hold caps. About 300 um of minimum met1 is 270 ohm and 50 fF a bank, against the 30 fF estimate on each line, and LO0 and LO7 are adjacent phases but not neighbours in a straight bus.
      - degrades margin
@@ -151,7 +151,7 @@ The new generator was reviewed from the specification and a description of the g
      - Test mode could not step. The cross-coupled pair after the receiver (4 um and 8 um) held p1 and n1 against the receiver's test path of two 0.42 um nfets and two 0.84 um pfets in series, so LO7 stayed high in every dwell at tt, ss and ff.
      - blocks a row
      - The first aligner was cut to 1 um and 2 um and the test path widened to 1 um nfets and 4 um pfets.
-     - testmode at tt, 3 samples (rows testmode_path_mismatches and test_path_gains); a scratch deck of rx_lo stepped through paths 0 to 7 at tt, slow_cold and fast_cold.
+     - testmode at tt, 3 samples (rows testmode_path_mismatches, 0 in every sample, and test_path_gains); a scratch deck of rx_lo stepped through paths 0 to 7 at tt, slow_cold and fast_cold.
    * - G2
      - Reset was slow and released in the wrong order. The minimum-size rstb and rst inverters drove 112 um of NAND3 gate, rstb rose 0.87 ns before rst fell, and with windows 7 and 0 open at state 0 the phase order stepped back once after every release (an LO7 runt of 0.58 V).
      - cosmetic
