@@ -36,7 +36,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The translational loop's two close poles (R2 C2 and RF C_H) give 17 to 43 deg at fast_cold, yet a settling figure read after 200 ns could never fail.
      - degrades margin
      - Loop stability is judged by the overshoot of the output envelope after the tone switches on. RF carries CF with RF CF = R2 C2.
-     - rx.overshoot_pct at every corner; the copy with the TIA Miller cap tripled is not built yet (pending).
+     - rx.overshoot_pct at every corner; make review runs the copy with the TIA Miller cap tripled, which read 0.58% against 0.084% unpatched (rx at tt, nominal, with the first-cut generator).
    * - R6
      - The TIA input CM equals its output CM. With the outputs above about 0.85 V at slow_cold the lvt input pair is cut off, and a CM loop acting through the pair never recovers. A ramp from 0 V cannot show this state.
      - blocks every row
