@@ -69,7 +69,7 @@ The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 1
 
 The rx bench starts from an operating point in which the generator's latches may hold every LO gate low. M and FB then start near 0 V, and the charge step when the first path closes decays over about 250 ns. At slow_cold this read as an overshoot of 3.8% with the second transconductor and 8.9% with the third. With M and FB started at 0.3 VDD the same corner gave 0.20% and 0.22%, so the bench now starts both common nodes at the baseband level.
 
-The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI run of commit e81494f, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small.
+The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI runs of commits e81494f and 5dbc5e1, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small.
 
 Co-simulation
 -------------
@@ -328,7 +328,7 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
-The CI run of commit e81494f (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 19 minutes 18 seconds on 8 cores, while three other single-thread simulations ran on the machine, and 93.4 CPU minutes (5549 s of user and 55 s of system time). Both configurations ended SIGNOFF OPEN. By its CPU time the same run needs about 50 minutes on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1010 s and that of signoff/rx_lo.toml 107 s.
+The CI run of commit 5dbc5e1 (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 108.2 CPU minutes (6431 s of user and 59 s of system time) and ended SIGNOFF OPEN for both configurations. It took 24 minutes 39 seconds on 8 cores while a second full run and three testmode samples shared the machine. The CI run of commit e81494f, with testmode at the default code-model tolerance, took 93.4 CPU minutes and 19 minutes 18 seconds. By its CPU time the run needs about an hour on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1357 s and that of signoff/rx_lo.toml 82 s.
 
 Most of the saving came from the whole-receiver benches. ngspice lowers the truncation-error tolerance to 1 when a circuit holds XSPICE code models, and the d_cosim instance of the sequencer therefore roughly doubled the time points of the receiver (5088 against 2824 over 40 ns at tt, with 1191 rejected points against 86). The rx and desense benches now set xtrtol back to the default of 7, which the sequencer's digital events do not need. The testmode bench keeps the tolerance of 1, because at 7 the running gain of each path under mismatch moved by up to 0.08 dB, which is most of the 0.1 dB limit of test_path_gains. It gains its time instead from steps of up to 2 ns, which the solver takes only while the clock is stopped, and from a record that ends 100 ns after the last strobe.
 

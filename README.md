@@ -41,7 +41,7 @@ The worst of the 30 mismatch samples at slow_cold adds at most 3.2 ps to an idea
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit e81494f, made by .ci/run in a fresh clone with an empty HOME on 8 cores (19 minutes, 93 CPU minutes, verdict SIGNOFF OPEN for both configurations). In signoff/rx315.toml every figure comes from the schematic netlists, with the estimated LO route and wire loads. rx_lo is drawn, but its extracted netlist still misses its window timing at slow_cold, so the receiver rows judge its schematic, as the status column says. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit 5dbc5e1, made by .ci/run in a fresh clone with an empty HOME on 8 cores (25 minutes while another full run shared the machine, 108 CPU minutes, verdict SIGNOFF OPEN for both configurations). In signoff/rx315.toml every figure comes from the schematic netlists, with the estimated LO route and wire loads. rx_lo is drawn, but its extracted netlist still misses its window timing at slow_cold, so the receiver rows judge its schematic, as the status column says. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -53,7 +53,7 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 3.197 | ps | slow_cold sample 30 | 0.7914 | 3.197 | met on the schematic |
 | HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 |  | dB |  |  |  | not measured |
 | HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 |  | dB |  |  |  | not measured |
-| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.11119 | dB | tt sample 2 | 0.058568 | 0.11119 | missed on the schematic |
+| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.099328 | dB | tt sample 2 | 0.052048 | 0.099328 | met on the schematic |
 | Model conversion gain against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
 | TIA loop phase margin, receiver loads | at least 55 | 83.515 | deg | tt | 83.515 | 87.189 | met on the schematic |
 | Combiner amplifier loop phase margin, output load | at least 55 | 109.34 | deg | fast_cold | 109.34 | 116.5 | met on the schematic |
