@@ -233,9 +233,40 @@ rx_seq holds one path at a time with the clock pins static, and the testmode ben
 
 The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell. The three mismatch samples of the CI run then gave 0.096, 0.279 and 0.163 dB. The running gain of a path carries its own LO pulse width, which a held path cannot show, and the pulse widths spread by several percent under mismatch. A rough check against the mean gate voltage of each LO line over 200 to 400 ns (a proxy for pulse area at the 0.5 ns step of the record) correlated with the errors in sample 2 (0.77) but not in sample 3 (0.04), so the cause is not settled.
 
-The new generator shares both edges of every pulse between the paths of one parity. The three mismatch samples of testmode at tt then gave path_gain_error_db = 0.055, 0.099 and 0.052 dB, so the row is met on the schematic, with little room in sample 2 (first generator 0.096, 0.279 and 0.163 dB). With the code-model tolerance at the default of 7 the same samples read 0.059, 0.111 and 0.063 dB, which is why testmode keeps the tolerance of 1 (see Run times).
+The new generator shares both edges of every pulse between the paths of one parity. The three mismatch samples of testmode at tt then gave path_gain_error_db = 0.055, 0.099 and 0.052 dB, so the row is met on the schematic, with little room in sample 2 (first generator 0.096, 0.279 and 0.163 dB). With the code-model tolerance at the default of 7 the same samples read 0.059, 0.111 and 0.063 dB, which is why testmode keeps the tolerance of 1 (see Run times). At a tolerance of 1 the running gain of one path of a first-generator sample still moved by 0.01 dB when reltol was tightened to 1e-4, so the figure is settled to about 0.01 dB, which is all the room that sample 2 leaves.
 
 Each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.01 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA. In sample 2 the differential output of TIA 0 at 5 MHz is 2.3% below the other three in the running record (31.80 mV against 32.54 to 32.59 mV), while in test mode the eight held paths read within 0.4% of each other at the TIA outputs. The test-mode readings are therefore sound, and the deficit is in the running gain of TIA 0. In test mode the TIA input nodes swing with 0.47 to 0.48 of the differential output through the common-mode path (1.7% in running mode), but that ratio varies by only 0.6% between the TIAs, which moves the held current through the 3.2 kohm of Cc at 5 MHz by about 0.1%, so it is not the cause. The running gain passes through the translational loop, whose feedback through RF, the feedback bank and Cf acts at 320 MHz in running mode and is blocked by Cf at 5 MHz in test mode. The parts of the loop that belong to one TIA (RF_k and RF_k+4, the feedback switches and hold caps, and the TIA's own offset) are where more margin for the row would come from.
+
+Review cases
+~~~~~~~~~~~~
+
+Three review cases check that the testmode and rx benches see the errors they are meant to see. Each is a patch in tests/cases that `make review` applies to its own copy of the project under build/review, and its bench is run nominally at tt. The figures come from runs with the first-cut generator and the benches as they are now.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - change
+     - bench and figure
+     - required
+     - reading
+   * - raised_r2
+     - R2 of path 0 raised 2% (l = 12.163 um)
+     - testmode, path_gain_error_db
+     - at most 0.1 dB
+     - 0.020 dB
+   * - rotated_path
+     - PATH of rx_seq rotated by four, with R2 of path 0 raised 2%
+     - testmode, path_gain_error_db
+     - more than 0.2 dB
+     - 0.109 dB
+   * - tripled_miller
+     - Miller capacitors of rx_opamp tripled in area
+     - rx, overshoot_pct
+     - above the unpatched 0.084%
+     - 0.583%
+
+The rotated case misses its margin. The 2% raise lifts the gain of path 0 by 1.2% and that of path 4, which shares TIA 0, by 0.2%, so the rotation adds only 0.085 dB to the nominal 0.013 dB. The same run reads path_mismatches = 16, so the row testmode_path_mismatches catches a rotated PATH directly.
 
 Baseband amplifiers
 -------------------
