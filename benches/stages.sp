@@ -1,28 +1,15 @@
 stages: delay of each stage of the eight-phase generator, for its mismatch split
 .include spice/rx315.spice
+.include spice/rx_npath.spice
 
 .param fclk=1.26e9
 .param tper={1/fclk}
 .param tedge=50p
+.param dutyp=0.5
+.param skewn=0
+.csparam tper={1/fclk}
 
-vdd vdd 0 {vdd}
-vss vss 0 0
-vcm vcm 0 {0.3*vdd}
-
-vclkp clkp_src 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5*tper-tedge} {tper})
-vclkn clkn_src 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5*tper-tedge} {tper})
-rclkp clkp_src clkp 50
-rclkn clkn_src clkn 50
-
-vtmode tmode 0 0
-vtclk tclk 0 0
-vlorst lorst 0 pwl(0 {vdd} {4.75*tper} {vdd} {4.75*tper+50p} 0)
-
-xlo clkp clkn tmode tclk lorst lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss rx_lo
-xroute lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lom0 lom1 lom2 lom3 lom4 lom5 lom6 lom7
-+ lof0 lof1 lof2 lof3 lof4 lof5 lof6 lof7 vss rx_lo_route
-xmain vcm vcm vcm vcm vcm vcm vcm vcm vcm lom0 lom1 lom2 lom3 lom4 lom5 lom6 lom7 vss rx_npath
-xfb vcm vcm vcm vcm vcm vcm vcm vcm vcm lof0 lof1 lof2 lof3 lof4 lof5 lof6 lof7 vss rx_npath
+.include benches/lo_fixture.inc
 
 .control
 save vdd clkp clkn xlo.p1 xlo.n1 xlo.p2 xlo.n2 xlo.clk xlo.clkb lom0 lom1 lom2 lom3 lom4 lom5 lom6 lom7
@@ -31,7 +18,7 @@ meas tran vmid avg v(vdd) from=10n to=12n
 let half = 0.5*vmid
 
 * one clkp rise at 11 clock periods, then every stage edge that follows it
-let tfrom = 10.9/1.26e9
+let tfrom = 10.9*tper
 meas tran t_clkp when v(clkp)=half rise=1 td=$&tfrom
 meas tran t_clkn when v(clkn)=half fall=1 td=$&tfrom
 meas tran t_p1 when v(xlo.p1)=half fall=1 td=$&tfrom
@@ -50,8 +37,8 @@ let stage2_n = (t_n2 - t_n1)*1e12
 let stage3_p = (t_clkb - t_p2)*1e12
 let stage3_n = (t_clk - t_n2)*1e12
 * skew of the clkb pulse centre against the clk pulse centre, and clk's high time error
-let clock_skew = (t_clkb_rise + t_clkb_fall - t_clk - t_clk_fall)*0.5e12 - 0.5e12/1.26e9
-let clk_width = (t_clk_fall - t_clk)*1e12 - 0.5e12/1.26e9
+let clock_skew = (t_clkb_rise + t_clkb_fall - t_clk - t_clk_fall)*0.5e12 - 0.5e12*tper
+let clk_width = (t_clk_fall - t_clk)*1e12 - 0.5e12*tper
 echo "receiver_p_ps = $&receiver_p"
 echo "receiver_n_ps = $&receiver_n"
 echo "stage2_p_ps = $&stage2_p"
