@@ -359,7 +359,7 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
-The CI run of commit 5dbc5e1 (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 108.2 CPU minutes (6431 s of user and 59 s of system time) and ended SIGNOFF OPEN for both configurations. It took 24 minutes 39 seconds on 8 cores while a second full run and three testmode samples shared the machine. The CI run of commit e81494f, with testmode at the default code-model tolerance, took 93.4 CPU minutes and 19 minutes 18 seconds. By its CPU time the run needs about an hour on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1357 s and that of signoff/rx_lo.toml 82 s.
+The CI run of commit e522f65 (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 103.2 CPU minutes (6133 s of user and 57 s of system time) and 19 minutes 12 seconds on 8 cores, and ended SIGNOFF OPEN for both configurations. The run of commit 5dbc5e1 gave the same tables in 108.2 CPU minutes, while a second full run shared the machine, and the run of commit e81494f, with testmode at the default code-model tolerance, took 93.4 CPU minutes. By its CPU time the run needs about an hour on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1046 s and that of signoff/rx_lo.toml 70 s.
 
 Most of the saving came from the whole-receiver benches. ngspice lowers the truncation-error tolerance to 1 when a circuit holds XSPICE code models, and the d_cosim instance of the sequencer therefore roughly doubled the time points of the receiver (5088 against 2824 over 40 ns at tt, with 1191 rejected points against 86). The rx and desense benches now set xtrtol back to the default of 7, which the sequencer's digital events do not need. The testmode bench keeps the tolerance of 1, because at 7 the running gain of each path under mismatch moved by up to 0.08 dB, which is most of the 0.1 dB limit of test_path_gains. It gains its time instead from steps of up to 2 ns, which the solver takes only while the clock is stopped, and from a record that ends 100 ns after the last strobe.
 

@@ -41,7 +41,7 @@ The worst of the 30 mismatch samples at slow_cold adds at most 3.2 ps to an idea
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit 5dbc5e1, made by .ci/run in a fresh clone with an empty HOME on 8 cores (25 minutes while another full run shared the machine, 108 CPU minutes, verdict SIGNOFF OPEN for both configurations). In signoff/rx315.toml every figure comes from the schematic netlists, with the estimated LO route and wire loads. rx_lo is drawn, but its extracted netlist still misses its window timing at slow_cold, so the receiver rows judge its schematic, as the status column says. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit e522f65, made by .ci/run in a fresh clone with an empty HOME on 8 cores (19 minutes, 103 CPU minutes, verdict SIGNOFF OPEN for both configurations). In signoff/rx315.toml every figure comes from the schematic netlists, with the estimated LO route and wire loads. rx_lo is drawn, but its extracted netlist still misses its window timing at slow_cold, so the receiver rows judge its schematic, as the status column says. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
