@@ -10,10 +10,10 @@ vclkn clkn_src 0 pulse({vdd} 0 {skewn} {tedge} {tedge} {0.5*tper-tedge} {tper})
 rclkp clkp_src clkp 50
 rclkn clkn_src clkn 50
 
-* run mode, reset released while clkp is low
+* run mode, reset released after trel clock periods (4.75: while clkp is low)
 vtmode tmode 0 0
 vtclk tclk 0 0
-vlorst lorst 0 pwl(0 {vdd} {4.75*tper} {vdd} {4.75*tper+50p} 0)
+vlorst lorst 0 pwl(0 {vdd} {trel*tper} {vdd} {trel*tper+50p} 0)
 
 xlo clkp clkn tmode tclk lorst lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 vdd vss rx_lo
 xroute lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7 lom0 lom1 lom2 lom3 lom4 lom5 lom6 lom7

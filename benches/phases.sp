@@ -7,6 +7,8 @@ phases: eight-phase generator into both switch banks through the lo route
 .param tedge=50p
 .param dutyp=0.5
 .param skewn=0
+* reset released at trel clock periods, while clkp is low unless trel says otherwise
+.param trel=4.75
 
 .include benches/lo_fixture.inc
 

@@ -7,6 +7,8 @@ stages: delay of each stage of the eight-phase generator, for its mismatch split
 .param tedge=50p
 .param dutyp=0.5
 .param skewn=0
+* reset released at trel clock periods, while clkp is low unless trel says otherwise
+.param trel=4.75
 .csparam tper={1/fclk}
 
 .include benches/lo_fixture.inc

@@ -91,7 +91,7 @@ Each pin drives a receiver gate (lo_receiver), followed by two inverters (lo_sta
 
 Each path has a pulse tile of a window gate (lo_window) and a transmission gate (lo_gate). The transmission gate connects LO k to clk (even k) or clkb (odd k) while window k is open, and a small nfet holds LO k low while it is shut. Both edges of every LO pulse are therefore edges of the shared clock lines, and only the on-resistance of the transmission gate is private to a path. The window opens and closes while its clock line is low, so neither window edge reaches a switch gate.
 
-The Johnson counter of four latches is clocked from the receiver outputs through lo_latchclk, which also holds the latches in reset. The windows are NAND3 gates of two latch outputs and the reset, with an inverter for the transmission gate's nfet. Reset therefore shuts every window and never touches the clock path, and the clock lines keep running during reset.
+The Johnson counter of four latches is clocked from the receiver outputs through lo_latchclk, which also holds the latches shut in reset and lets them go two inverters after the latches' own reset devices (rstd). Its pass nfets are lvt devices. The windows are NAND3 gates of two latch outputs and the reset, with an inverter for the transmission gate's nfet. Reset therefore shuts every window and never touches the clock path, and the clock lines keep running during reset.
 
 The LO lines leave the generator and reach both banks through the route estimate rx_lo_route in spice/rx315.spice. The generator is placed between the two banks, and each line runs 200 um of met2 (0.3 um wide) to each bank, which gives 83 ohm and 30 fF a branch. The estimate is equal on all eight lines and stands until the route is drawn.
 
@@ -124,37 +124,63 @@ At fast_cold the window margins are 72.5 ps (opening) and 78.9 ps (closing) at b
 Drawn generator
 ~~~~~~~~~~~~~~~
 
-layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, two latches, the latch clock, the receiver, the second and third stages and one half of each aligner, followed by four pulse tiles, with LO0 to LO3 above LO7 to LO4. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 183 um by 68 um. doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
+layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, the receiver, the second and third stages and one half of each aligner, then the latch clock and two latches of the counter, and then four pulse tiles, with LO0 to LO3 above LO7 to LO4, so that the counter's outputs run only as far as the tiles. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 194.5 um by 66.3 um. doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
 
-The kit's gencell names a device cell by a short hash of its parameters, and two sizes can share a name (a pfet of 3 um with 2 fingers and one of 4 um with 6 fingers), so the second was drawn over the first. The script makes one named cell for each size and fills it with the kit's own draw procedure, which gencell calls.
+The kit's gencell names a device cell by a short hash of its parameters, and two sizes can share a name (a pfet of 3 um with 2 fingers and one of 4 um with 6 fingers), so the second was drawn over the first. The script makes one named cell for each size and fills it with the kit's own draw procedure, which gencell calls. The lvt pass gates of the latches are drawn by the kit's lvt generator, whose channel layer the script reads as well.
 
-signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and Magic, LVS matches (the schematic's 234 devices are drawn as 572 fingers, 32 of them dummies), and the planted fault that exchanges the LO2 and LO3 port labels fails LVS. Its row lo_edge_error (nominal edge error into both banks through the route estimate) misses at slow_cold on the extracted netlist.
+signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and Magic, LVS matches, and the planted fault that exchanges the LO2 and LO3 port labels fails LVS. Its row lo_edge_error (nominal edge error into both banks through the route estimate, 1.26 GHz) is met at tt, slow_cold and fast_cold on the extracted netlist. signoff/rx315.toml simulates the extracted generator in every bench, and only the part of the LO route that the layout does not contain (rx_lo_route, to both banks) stays as an estimate.
 
-.. list-table:: Drawn generator, extracted (capacitance only), phases bench of signoff/rx_lo.toml, nominal devices, 1.26 GHz
+.. list-table:: Drawn generator, extracted (capacitance only), phases bench, nominal devices (build/w runs of the generator alone through signoff/rx_lo.toml's configuration with slow_hot added)
    :header-rows: 1
 
    * - corner
+     - clock
      - edge_error_ps
      - open_margin_ps
      - close_margin_ps
      - lo_power_mw
    * - tt
-     - 0.55
-     - 113.5
-     - 118.4
-     - 13.1
+     - 1.26 GHz
+     - 0.41
+     - 112.2
+     - 153.7
+     - 11.6
    * - slow_cold
-     - 29.1
-     - -21.9
-     - -13.4
-     - 10.2
+     - 1.26 GHz
+     - 0.73
+     - 145.0
+     - 117.6
+     -
+   * - slow_cold
+     - 1.7357 GHz
+     - 1.78
+     - 80.9
+     - 40.0
+     -
+   * - slow_hot
+     - 1.7357 GHz
+     - 1.65
+     - 74.8
+     - 66.4
+     -
    * - fast_cold
-     - 0.13
-     - 146.2
-     - 171.7
-     - 16.1
+     - 1.7357 GHz
+     - 0.31
+     - 79.1
+     - 110.2
+     -
 
-The wiring doubles the window delay. At slow_cold the window gate's nand output falls 310 to 355 ps after the clock line's edge and the transmission gate's nfet gate follows 50 to 90 ps later, against 210 ps on the schematic, so each window still overlaps the neighbouring pulse of its clock line. The s lines carry 46 to 68 fF of wire, g and h 23 to 28 fF and each clock line 143 fF. A resizing that kept the finger counts (wider nand stack, window inverter, latch pass gates and outputs, latch clock, and a weaker second stage) brought slow_cold to an edge error of 1.25 ps with a closing margin of only 9 ps at 1.26 GHz, failed at 1.7357 GHz, and left 34 ps of opening margin at fast_cold on the schematic, so it was not kept. The window delay spreads by 3.5 to 4 between fast_cold and slow_cold, which leaves almost no room at 1.7357 GHz once the wiring is included. The next revision must retime the windows, or take the latch clocks from a point that leads the clock lines by more, and shorten the s lanes. The extracted generator also draws 13.1 mW at tt against 8.8 mW on the schematic, which would take the receiver close to the 30 mW limit. Until both are mended, signoff/rx315.toml simulates the schematic of rx_lo, and the rows of the drawn generator are listed in signoff/pending.
+Window timing of the drawn generator took three attempts.
+
+The first drawing missed at slow_cold: edge error 29.1 ps with window margins of -21.9 and -13.4 ps at 1.26 GHz, and 13.1 mW at tt against 8.8 mW on the schematic. The wiring doubled the window delay: the s lines carried 46 to 68 fF of wire, g and h 23 to 28 fF and each clock line 143 fF, because the counter sat at the far end of the control cells. At slow_cold the nand of a window fell 310 to 355 ps after its clock line's edge and the transmission gate's nfet gate followed 50 to 90 ps later, so each window still overlapped the neighbouring pulse of its clock line. The window delay spreads by about 3 between fast_cold and slow_cold, and the extracted delays ran from 146 ps (fast_cold) to 432 ps (slow_cold).
+
+The second attempt replaced the counter and its eight window gates by a ring of eight latches, one a path, whose outputs drive the transmission gates directly, with the latches clocked by the clock lines themselves. It was drawn, matched LVS and ran at 1.26 GHz at every corner, and in the receiver at tt it gave 25.26 dB, -19.1 dB of match and 28.7 mW; its phase_edge_error over the 30 samples at slow_cold was 1.05 to 4.39 ps. It was not kept, for three reasons. A latch that is transparent in reset fights the reset devices, since the clock lines run on in reset, and at 1.7357 GHz and slow_cold the pass gates won and the ring left reset with a wrong pattern. A variant that instead made each latch hand its successor that latch's own reset value, and retimed the release to the clock, still left reset with a wrong pattern at one of eight release instants spread over a clock period at tt and at two of eight at slow_cold. And in test mode the drawn ring gave test_path_gains of 0.079 to 0.136 dB over the three samples at tt, two above the limit. Its windows also missed at 1.7357 GHz at slow_cold and slow_hot, since each latch's data path had to settle within half a clock period.
+
+The third attempt, the generator now drawn, keeps the counter and its windows and shortens the delay from the clock line's edge to each window edge. The latch clocks and latches moved from the far end of the control cells to the tiles; this shortened the s lines only a little (42 to 60 fF of wire against 46 to 68 fF), since each still runs along the tiles, and left g and h at 24 to 29 fF. The latch pass nfets became lvt devices, which carry most of a rising swing at slow_cold while the pfet pass gate still waits for h. The latch outputs (6/12 um), the latch clock pfets (16 um) and its inverter (8/12 um) and the window nand (6 um stack, 12 um pull-ups) were widened for the wire they now drive, and the third stage was cut to two thirds (32/64 um) for power. Every window margin is now met on the extracted generator at both clock rates, the generator draws 13.0 mW at tt (phases bench, 1.26 GHz), and the schematic alone, without its wiring, opens its windows early (48.1 ps of opening margin at fast_cold and 1.7357 GHz in a run of an intermediate sizing), which is why the receiver is judged on the extracted generator only.
+
+An intermediate sizing also cut the second stage and both aligners to half. It met the margins at 1.26 GHz and drew 11.6 mW, but one of the 30 mismatch samples at slow_cold gave an edge error of 9.8 ps: the even pulses were 374 ps wide and the odd ones 357 ps, a duty error of clk that the smaller, slower stages let mismatch make. With the second stage and the aligners back at their sizes (16/32, 8/16 and 16/32 um) the same 30 samples give 0.98 to 4.67 ps.
+
+The first mismatch run of this generator in the receiver configuration lost one of its 30 samples at slow_cold (sample 8): the counter left reset in its cycle of unused states, so only the even windows opened and phases found no odd edge. The latch clocks had started while the latches' reset devices were still letting go. The latch clocks now take their reset from two inverters after rst (rstd), so the counter leaves reset in state 0 whatever the clock is doing, and row reset_release runs the generator with reset let go at 4.0, 4.25, 4.5 and 4.75 clock periods at slow_cold. A scratch sweep of eight release instants over one clock period, at tt and at slow_cold, gave the same edges every time.
 
 Earlier structure
 ~~~~~~~~~~~~~~~~~
@@ -354,7 +380,7 @@ The project corners pair slow devices with high R and C and fast devices with lo
      - 16.60
      - not run
 
-The common-mode phase margin is lowest at the low-R and low-C slow crossings (60.8 deg at ss_lowrc). At ff_hot_low the TIA input pair is at the edge of triode, with 233 mV across it against a V_DSAT of 213 mV, and the TIA loop gain falls to 10 (40 at tt). The phases bench was run at the crossings with the new generator, at both clock rates. The generator holds no kit resistor or capacitor, so ss_lowrc repeats slow_cold and ff_highrc repeats fast_cold. The nominal edge error stays below 0.4 ps, and the smallest window margin is 61.5 ps (opening, ss_hot_lowrc at 1.7357 GHz), with 118.6 ps at ff_hot_low. The desense and testmode benches were not run at the crossings.
+The common-mode phase margin is lowest at the low-R and low-C slow crossings (60.8 deg at ss_lowrc). At ff_hot_low the TIA input pair is at the edge of triode, with 233 mV across it against a V_DSAT of 213 mV, and the TIA loop gain falls to 10 (40 at tt). The phases bench was run at the crossings with the schematic of the new generator, at both clock rates: the nominal edge error stayed below 0.4 ps, and the smallest window margin was 61.5 ps (opening, ss_hot_lowrc at 1.7357 GHz), with 118.6 ps at ff_hot_low. The drawn generator was run again at ff_hot_low, extracted, from the same development configuration: edge error 0.32 ps at 1.26 GHz and 0.41 ps at 1.7357 GHz, window margins of at least 94.8 ps. The generator holds no kit resistor or capacitor and its extracted wiring does not follow the R and C corners, so ss_lowrc repeats slow_cold, ff_highrc repeats fast_cold and ss_hot_lowrc repeats slow_hot. The desense and testmode benches were not run at the crossings.
 
 Run times
 ---------

@@ -155,8 +155,8 @@ The new generator was reviewed from the specification and a description of the g
    * - G2
      - Reset was slow and released in the wrong order. The minimum-size rstb and rst inverters drove 112 um of NAND3 gate, rstb rose 0.87 ns before rst fell, and with windows 7 and 0 open at state 0 the phase order stepped back once after every release (an LO7 runt of 0.58 V).
      - cosmetic
-     - The static-line inverters were widened to 1 um and 2 um. The release order is unchanged, and the generator's order after a release is not checked by any bench.
-     - open; listed in signoff/pending.
+     - The static-line inverters were widened to 1 um and 2 um. The latch clocks now start two inverters after the latches' reset devices let go, because one of 30 mismatch samples of the drawn generator at slow_cold left reset in the counter's cycle of unused states (only the even windows opened). The windows are still let go before the counter.
+     - row reset_release (phases at slow_cold, reset let go at 4.0, 4.25, 4.5 and 4.75 clock periods); the step back and the runt at the release itself are not checked, so the item stays open in signoff/pending.
    * - G3
      - The worst window-open margin is at slow_hot and 1.7357 GHz (58.7 ps), which no row looked at.
      - degrades margin

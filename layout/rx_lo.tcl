@@ -14,7 +14,7 @@ proc read_sizes {file} {
     set handle [open $file]
     foreach line [split [read $handle] \n] {
         if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> cell]} continue
-        if {[regexp -nocase {^(x\S+)\s.*\s(sky130_fd_pr__[np]fet_01v8)\s(.*)$} $line -> name model params]} {
+        if {[regexp -nocase {^(x\S+)\s.*\s(sky130_fd_pr__[np]fet_01v8(?:_lvt)?)\s(.*)$} $line -> name model params]} {
             set nf 1
             regexp -nocase {\mw=([0-9.]+)} $params -> w
             regexp -nocase {\mnf=([0-9]+)} $params -> nf
@@ -179,7 +179,9 @@ proc generate {name model finger nf} {
         set half [expr {max($half, abs([lindex $r 0]), abs([lindex $r 2]))}]
     }
     set fingers {}
-    foreach r [dict get $rects ${kind}mos] {
+    # lvt devices draw their channel on a layer of its own
+    set mos [expr {[dict exists $rects ${kind}moslvt] ? "${kind}moslvt" : "${kind}mos"}]
+    foreach r [dict get $rects $mos] {
         lappend fingers [um [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}]]
     }
     set dev($name) [dict create w $finger stripes [lsort -real $stripes] fingers [lsort -real $fingers] \
@@ -640,7 +642,7 @@ proc lo_latchclk {} {
 
     to_rail Xn2 {0} [expr {[bottom Xn2] + 0.25}] 0
     to_rail Xn1 {1} [expr {[bottom Xn1] + 0.25}] 0
-    to_rail Xn3 {0} [expr {[bottom Xn3] + 0.25}] 0
+    to_rail Xn3 [stripes Xn3 even] [expr {[bottom Xn3] + 0.25}] 0
     foreach name {Xp1 Xp3} { to_rail $name [stripes $name even] [expr {[top $name] - 0.25}] $YVDD }
     strap [expr {$PBOTTOM + 1.2}] [concat [odd Xp1] [odd Xp2]]
 
@@ -654,7 +656,7 @@ proc lo_latchclk {} {
     via1 $c3 [track 1]
 
     set xh [expr {$c3 + 0.4}]
-    strap [within Xn3 [expr {$NTOP - 0.25}]] [pairs Xn3 {1}] $xh
+    strap [within Xn3 [expr {$NTOP - 0.25}]] [odd Xn3] $xh
     strap $low [odd Xp3] $xh
     pinstub lo_latchclk H $xh $low
 
@@ -844,11 +846,8 @@ proc rx_lo {} {
         lo_inv xrun {A TMODE Y run} lo_inv xtclkb {A TCLK Y tclkb}
         lo_inv xtm {A run Y tm} lo_inv xrstb {A LORST Y rstb}
         lo_spacer_inv su1 {} lo_inv xrst {A rstb Y rst}
-        lo_cross5 cross1u {} lo_cross5 cross1l {}
-        lo_latch xl0 {D s7 DB s3 EN g_p ENB h_p RST rst S s0 SB s4} lo_latch xl1 {D s0 DB s4 EN g_n ENB h_n RST rst S s1 SB s5}
-        lo_latch xl2 {D s1 DB s5 EN g_p ENB h_p RST rst S s2 SB s6} lo_latch xl3 {D s2 DB s6 EN g_n ENB h_n RST rst S s3 SB s7}
-        lo_cross8 cross2u {} lo_cross8 cross2l {}
-        lo_latchclk xgp {A p1 RST rst G g_p H h_p} lo_latchclk xgn {A n1 RST rst G g_n H h_n}
+        lo_inv xrd1 {A rst Y rstdb} lo_inv xrd2 {A rstdb Y rstd}
+        lo_cross8 cross1u {} lo_cross8 cross1l {}
         lo_receiver xrxp {CK CLKP RUN run TCK tck_p TM tm Y p1} lo_receiver xrxn {CK CLKN RUN run TCK tck_n TM tm Y n1}
         lo_cross2 cross3u {} lo_cross2 cross3l {}
         lo_align1_half xal1b {A n1 Y p1} lo_align1_half xal1a {A p1 Y n1}
@@ -858,6 +857,10 @@ proc rx_lo {} {
         lo_stage3 xs3p {A p2 Y clkb} lo_stage3 xs3n {A n2 Y clk}
         lo_align3_half xal3a {A clk Y clkb} lo_align3_half xal3b {A clkb Y clk}
         lo_dummy_left dur {} lo_dummy_left dlr {}
+        lo_latchclk xgp {A p1 RST rstd G g_p H h_p} lo_latchclk xgn {A n1 RST rstd G g_n H h_n}
+        lo_cross8 cross2u {} lo_cross8 cross2l {}
+        lo_latch xl0 {D s7 DB s3 EN g_p ENB h_p RST rst S s0 SB s4} lo_latch xl1 {D s0 DB s4 EN g_n ENB h_n RST rst S s1 SB s5}
+        lo_latch xl2 {D s1 DB s5 EN g_p ENB h_p RST rst S s2 SB s6} lo_latch xl3 {D s2 DB s6 EN g_n ENB h_n RST rst S s3 SB s7}
         lo_clockcross cross5u {} lo_clockcross cross5l {}
         lo_dummy_left dut {} lo_dummy_left dlt {}
         lo_tile xt0 {A s7 B s5 RSTB rstb CK clk} lo_tile xt7 {A s6 B s4 RSTB rstb CK clkb}
@@ -870,10 +873,10 @@ proc rx_lo {} {
     # channel: port lanes counted from each row, then the four clock lines
     set lanes {
         upper {TMODE p1} upper {TCLK p2} upper {tm n1} upper {run n2} upper {tck_p} upper {CLKP}
-        upper {rst} upper {g_p} upper {h_p} upper {s3} upper {s4} upper {s0} upper {s1} upper {s2}
+        upper {rst} upper {rstdb} upper {rstd} upper {g_p} upper {h_p} upper {s3} upper {s4} upper {s0} upper {s1} upper {s2}
         upper {s5} upper {s6} upper {s7} upper {rstb}
         lower {LORST n1} lower {tclkb n2} lower {tm p1} lower {run p2} lower {tck_n} lower {CLKN}
-        lower {rst} lower {g_n} lower {h_n} lower {TCLK} lower {s0} lower {s7} lower {s1} lower {s2}
+        lower {rst} lower {rstdb} lower {rstd} lower {g_n} lower {h_n} lower {TCLK} lower {s0} lower {s7} lower {s1} lower {s2}
         lower {s3} lower {s4} lower {s5} lower {s6} lower {rstb}
     }
     set count 0
@@ -911,7 +914,7 @@ proc rx_lo {} {
 
     # crossings between the two halves, in the spacer columns
     set crossings {
-        cross1u {TCLK tm run rst rstb} cross2u {s0 s1 s2 s3 s4 s5 s6 s7}
+        cross1u {TCLK tm run rst rstb rstdb rstd} cross2u {s0 s1 s2 s3 s4 s5 s6 s7}
         cross3u {p1 n1} cross4u {p2 n2}
     }
     set crossing [dict create]

@@ -83,7 +83,8 @@ CB_O3N O3N VSS 250f
 
 .ends rx315
 
-* lo route from the generator to both banks, an estimate until it is drawn
+* lo route from the drawn generator to both banks, the part of the lo lines
+* that the generator's layout does not contain, an estimate until the top level is drawn
 * the generator sits between the banks and each line runs 200 um of met2,
 * 0.3 um wide, to the switch row of each bank: 83 ohm and 30 fF a branch
 * (0.15 fF/um with both neighbours at minimum space), two pi sections each

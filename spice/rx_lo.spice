@@ -32,16 +32,21 @@ Xpm pm TM VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.
 .ends lo_receiver
 
 .subckt lo_stage2 A Y VDD VSS
-* fanout of about three into the third stage
+* fanout of two into the third stage, so that its input edges stay sharp and
+* the duty error that mismatch gives clk stays small: a half-size stage with a
+* half-size aligner gave 9.8 ps of edge error in one of 30 samples at slow_cold
+* (drawn generator), all of it the clk against clkb pulse width
 Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 .ends lo_stage2
 
 .subckt lo_stage3 A Y VDD VSS
-* drives one lo line (about 110 fF with both banks and the route), four gate
-* diffusions and the clock line wire, with 40 ps edges at tt
-Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=48 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=96 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
+* drives the clock line (about 140 fF of wire in the drawn generator), four
+* gate diffusions and one lo line with both banks and the route; two thirds of
+* the earlier 48/96 for power, with lo edges (20 to 80%) of 93 ps rising and
+* 51 ps falling at tt, 138 and 55 ps at slow_cold (drawn generator, phases)
+Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 .ends lo_stage3
 
 .subckt lo_align1 A B VDD VSS
@@ -61,7 +66,7 @@ Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.1
 .ends lo_align2
 
 .subckt lo_align3 A B VDD VSS
-* a third of the stage it ties
+* half the stage it ties, which holds clk and clkb together at the clock lines
 Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
@@ -72,19 +77,24 @@ Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32
 * g = not(a + rst), h = not g
 * g rises through the pfet stack and falls through one nfet, which keeps the
 * overlap of the two phases' latch clocks to 30 to 50 ps
+* 16 um pfets and the 8/12 um inverter drive g and h with their wiring in the
+* drawn generator (about 25 fF a line), which sets how soon the windows follow
+* the clock lines
 Xn1 G A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xn2 G RST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xp1 pg RST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xp2 G A pg VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xn3 H G VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
-Xp3 H G VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xp1 pg RST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xp2 G A pg VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xn3 H G VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+Xp3 H G VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 .ends lo_latchclk
 
 .subckt lo_latch D DB EN ENB RST S SB VDD VSS
 * transparent while EN is high, m follows D and mb follows DB
-Xnt1 D EN m VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* lvt nfet pass gates carry most of a rising swing at slow_cold, where the
+* pfet pass gate opens late in the edge of h
+Xnt1 D EN m VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpt1 D ENB m VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xnt2 DB EN mb VSS sky130_fd_pr__nfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xnt2 DB EN mb VSS sky130_fd_pr__nfet_01v8_lvt l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xpt2 DB ENB mb VDD sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * clocked keepers at minimum size, off while transparent
@@ -100,23 +110,24 @@ Xpk4 k4 EN VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=0.42 ad=0.1218 as=0.1218 pd=
 * reset pulls m low against a keeper, the other keeper then lifts mb
 Xnr m RST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=0.84 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* outputs, each loads two window gates and two pass gates
-Xns S mb VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xps S mb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xnsb SB m VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xpsb SB m VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* outputs, each loads two window gates, two pass gates and 40 to 50 fF of wire
+Xns S mb VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xps S mb VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+Xnsb SB m VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xpsb SB m VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 .ends lo_latch
 
 .subckt lo_window A B RSTB WIN WINB VDD VSS
 * winb = not(a.b.rstb), win = not winb
-* the 4 um stack against 10 um pull-ups balances the window's opening and
-* closing delays, about 80 ps of margin each at slow_cold and 1.7357 GHz
-Xn1 WINB A n1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xn2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xn3 n2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xp1 WINB A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xp2 WINB B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-Xp3 WINB RSTB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=10 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* the 6 um stack and 12 um pull-ups set the window's opening and closing
+* delays with the wiring of the drawn generator; at 1.7357 GHz its margins are
+* 95 and 58 ps at slow_cold, 84 and 92 ps at slow_hot, 99 and 129 ps at fast_cold
+Xn1 WINB A n1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xn2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xn3 n2 RSTB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+Xp1 WINB A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+Xp2 WINB B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+Xp3 WINB RSTB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 Xn4 WIN WINB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xp4 WIN WINB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 .ends lo_window
@@ -142,6 +153,11 @@ xtckp TCLK tm tck_p VDD VSS lo_and
 xtckn tclkb tm tck_n VDD VSS lo_and
 xrstb LORST rstb VDD VSS lo_inv
 xrst rstb rst VDD VSS lo_inv
+* the latch clocks start two inverters after the latches' reset devices have
+* let go, so the counter leaves reset in its state 0 and never in the cycle of
+* unused states
+xrd1 rst rstdb VDD VSS lo_inv
+xrd2 rstdb rstd VDD VSS lo_inv
 
 * clock receiver and drivers, one chain a pin
 xrxp CLKP run tck_p tm p1 VDD VSS lo_receiver
@@ -155,8 +171,8 @@ xs3n n2 clk VDD VSS lo_stage3
 xal3 clk clkb VDD VSS lo_align3
 
 * latch clocks, held low in reset
-xgp p1 rst g_p h_p VDD VSS lo_latchclk
-xgn n1 rst g_n h_n VDD VSS lo_latchclk
+xgp p1 rstd g_p h_p VDD VSS lo_latchclk
+xgn n1 rstd g_n h_n VDD VSS lo_latchclk
 
 * johnson counter, s4..s7 are the complements of s0..s3
 xl0 s7 s3 g_p h_p rst s0 s4 VDD VSS lo_latch
