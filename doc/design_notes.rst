@@ -69,7 +69,7 @@ The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 1
 
 The rx bench starts from an operating point in which the generator's latches may hold every LO gate low. M and FB then start near 0 V, and the charge step when the first path closes decays over about 250 ns. At slow_cold this read as an overshoot of 3.8% with the second transconductor and 8.9% with the third. With M and FB started at 0.3 VDD the same corner gave 0.20% and 0.22%, so the bench now starts both common nodes at the baseband level.
 
-The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI runs of commits e81494f and 5dbc5e1, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small.
+The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI runs of commits e81494f and 5dbc5e1, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small. With the drawn generator, extracted, the blocker takes 2.04 dB at slow_cold (0.22 dB at tt) in the CI run of e1a63c9, and the stretch row is missed; it is listed in signoff/pending. The drawn generator's third stage is two thirds of the schematic's, and its LO edges rise in 138 ps (20 to 80%) at slow_cold, so the switches of both banks conduct for longer at each edge; whether that is the cause was not separated by a run.
 
 Co-simulation
 -------------
@@ -97,78 +97,69 @@ The LO lines leave the generator and reach both banks through the route estimate
 
 The phases bench measures every edge at the gates of both banks, at half VDD and at the switch's turn-on level. The turn-on level is the gate voltage at which one switch finger with its source at VCM carries 0.1 uA W/L (1.30 V at tt, 1.32 V at slow_cold and 1.37 V at fast_cold), and edge_error_ps is the worse of the two levels.
 
-.. list-table:: Phase generator at slow_cold, schematic with the route estimate, phases bench
+.. list-table:: Phase generator at slow_cold, drawn generator extracted, with the route estimate, phases bench of signoff/rx315.toml (CI run of e1a63c9)
    :header-rows: 1
 
    * - figure
      - nominal
      - 30 mismatch samples
    * - edge_error_ps
-     - 0.03
-     - 0.79 to 3.20
+     - 0.51
+     - 0.98 to 4.67
    * - even_odd_skew_ps
-     - 0.00
-     - -0.29 to 0.40
+     - 0.31
+     - -0.88 to 0.99
    * - width_spread_ps (largest less smallest mean pulse width of the eight paths)
-     - 0.02
-     - 1.13 to 6.13
+     - 0.47
+     - 0.80 to 7.61
    * - open_margin_ps, close_margin_ps at 1.7357 GHz
-     - 88.0, 88.7
+     - 94.6, 58.3
      -
    * - lo_power_mw (1.26 GHz)
-     - 6.71
+     - 9.95
      -
 
-At fast_cold the window margins are 72.5 ps (opening) and 78.9 ps (closing) at both clock rates, and the generator draws 11.1 mW. With CLKP at 51% duty and CLKN 3 ps late (row clock_distortion) the nominal edge error is 4.44 ps at slow_cold and 4.27 ps at fast_cold. A 2% duty error at CLKP alone gave 7.59 ps with the first, stronger aligner.
+At fast_cold the window margins are 101.6 ps (opening) and 131.0 ps (closing) at 1.26 GHz and 99.4 and 129.5 ps at 1.7357 GHz, and the generator draws 16.1 mW at 1.26 GHz; at slow_hot and 1.7357 GHz they are 83.5 and 92.3 ps. With CLKP at 51% duty and CLKN 3 ps late (row clock_distortion) the nominal edge error is 5.16 ps at slow_cold. On the schematic of the earlier sizes the 30 samples had given 0.79 to 3.20 ps of edge error and the distorted clock 4.44 ps. A 2% duty error at CLKP alone gave 7.59 ps with the first, stronger aligner.
 
 Drawn generator
 ~~~~~~~~~~~~~~~
 
-layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, the receiver, the second and third stages and one half of each aligner, then the latch clock and two latches of the counter, and then four pulse tiles, with LO0 to LO3 above LO7 to LO4, so that the counter's outputs run only as far as the tiles. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 194.5 um by 66.3 um. doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
+layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, the receiver, the second and third stages and one half of each aligner, then the latch clock and two latches of the counter, and then four pulse tiles, with LO0 to LO3 above LO7 to LO4, so that the counter's outputs run only as far as the tiles. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 201.8 um by 69.5 um. doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
 
 The kit's gencell names a device cell by a short hash of its parameters, and two sizes can share a name (a pfet of 3 um with 2 fingers and one of 4 um with 6 fingers), so the second was drawn over the first. The script makes one named cell for each size and fills it with the kit's own draw procedure, which gencell calls. The lvt pass gates of the latches are drawn by the kit's lvt generator, whose channel layer the script reads as well.
 
 signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and Magic, LVS matches, and the planted fault that exchanges the LO2 and LO3 port labels fails LVS. Its row lo_edge_error (nominal edge error into both banks through the route estimate, 1.26 GHz) is met at tt, slow_cold and fast_cold on the extracted netlist. signoff/rx315.toml simulates the extracted generator in every bench, and only the part of the LO route that the layout does not contain (rx_lo_route, to both banks) stays as an estimate.
 
-.. list-table:: Drawn generator, extracted (capacitance only), phases bench, nominal devices (build/w runs of the generator alone through signoff/rx_lo.toml's configuration with slow_hot added)
+.. list-table:: Drawn generator, extracted (capacitance only), phases bench, nominal devices (CI run of e1a63c9: edge error and power at 1.26 GHz from signoff/rx_lo.toml, margins from signoff/rx315.toml)
    :header-rows: 1
 
    * - corner
-     - clock
      - edge_error_ps
-     - open_margin_ps
-     - close_margin_ps
      - lo_power_mw
+     - margins at 1.26 GHz (ps)
+     - margins at 1.7357 GHz (ps)
    * - tt
-     - 1.26 GHz
-     - 0.41
-     - 112.2
-     - 153.7
-     - 11.6
-   * - slow_cold
-     - 1.26 GHz
-     - 0.73
-     - 145.0
-     - 117.6
+     - 0.32
+     - 13.0
+     - 140.3, 180.7
      -
    * - slow_cold
-     - 1.7357 GHz
-     - 1.78
-     - 80.9
-     - 40.0
-     -
+     - 0.51
+     - 10.0
+     - 161.4, 110.9
+     - 94.6, 58.3
    * - slow_hot
-     - 1.7357 GHz
-     - 1.65
-     - 74.8
-     - 66.4
      -
+     -
+     - 144.4, 120.4
+     - 83.5, 92.3
    * - fast_cold
-     - 1.7357 GHz
-     - 0.31
-     - 79.1
-     - 110.2
-     -
+     - 0.22
+     - 16.1
+     - 101.6, 131.0
+     - 99.4, 129.5
+
+The margins are opening, then closing.
 
 Window timing of the drawn generator took three attempts.
 
@@ -259,7 +250,7 @@ rx_seq holds one path at a time with the clock pins static, and the testmode ben
 
 The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell. The three mismatch samples of the CI run then gave 0.096, 0.279 and 0.163 dB. The running gain of a path carries its own LO pulse width, which a held path cannot show, and the pulse widths spread by several percent under mismatch. A rough check against the mean gate voltage of each LO line over 200 to 400 ns (a proxy for pulse area at the 0.5 ns step of the record) correlated with the errors in sample 2 (0.77) but not in sample 3 (0.04), so the cause is not settled.
 
-The new generator shares both edges of every pulse between the paths of one parity. The three mismatch samples of testmode at tt then gave path_gain_error_db = 0.055, 0.099 and 0.052 dB, so the row is met on the schematic, with little room in sample 2 (first generator 0.096, 0.279 and 0.163 dB). With the code-model tolerance at the default of 7 the same samples read 0.059, 0.111 and 0.063 dB, which is why testmode keeps the tolerance of 1 (see Run times). At a tolerance of 1 the running gain of one path of a first-generator sample still moved by 0.01 dB when reltol was tightened to 1e-4, so the figure is settled to about 0.01 dB, which is all the room that sample 2 leaves.
+The new generator shares both edges of every pulse between the paths of one parity. The three mismatch samples of testmode at tt then gave path_gain_error_db = 0.055, 0.099 and 0.052 dB, so the row is met on the schematic, with little room in sample 2 (first generator 0.096, 0.279 and 0.163 dB). With the code-model tolerance at the default of 7 the same samples read 0.059, 0.111 and 0.063 dB, which is why testmode keeps the tolerance of 1 (see Run times). At a tolerance of 1 the running gain of one path of a first-generator sample still moved by 0.01 dB when reltol was tightened to 1e-4, so the figure is settled to about 0.01 dB, which is all the room that sample 2 leaves. With the drawn generator, extracted, the same three samples give 0.060, 0.041 and 0.072 dB (CI run of e1a63c9). An intermediate sizing of the drawn generator, with the second stage and the aligners at half size, had given 0.058, 0.111 and 0.100 dB.
 
 Each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.01 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA. In sample 2 the differential output of TIA 0 at 5 MHz is 2.3% below the other three in the running record (31.80 mV against 32.54 to 32.59 mV), while in test mode the eight held paths read within 0.4% of each other at the TIA outputs. The test-mode readings are therefore sound, and the deficit is in the running gain of TIA 0. In test mode the TIA input nodes swing with 0.47 to 0.48 of the differential output through the common-mode path (1.7% in running mode), but that ratio varies by only 0.6% between the TIAs, which moves the held current through the 3.2 kohm of Cc at 5 MHz by about 0.1%, so it is not the cause. The running gain passes through the translational loop, whose feedback through RF, the feedback bank and Cf acts at 320 MHz in running mode and is blocked by Cf at 5 MHz in test mode. The parts of the loop that belong to one TIA (RF_k and RF_k+4, the feedback switches and hold caps, and the TIA's own offset) are where more margin for the row would come from.
 
@@ -384,6 +375,8 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 
 Run times
 ---------
+
+The CI run of commit e1a63c9 (.ci/run in a fresh clone with an empty HOME), the first with the drawn generator in the receiver configuration, took 202.0 CPU minutes (12031 s of user and 90 s of system time) and 34 minutes 29 seconds on 8 cores, with a scratch run of two phases decks beside it for about two minutes. The run of commit 5a2eb61 gave the same tables in 172.6 CPU minutes and 31 minutes 19 seconds; the only change between the two is the order of the benches in signoff/rx315.toml, which did not change the order in which signoff started the runs. Both are over the aim of 30 minutes on 8 cores, and the second over 200 CPU minutes. The extracted generator made the receiver benches slower: a testmode sample took 20 to 22.5 CPU minutes (about 12 before), and the three samples start only when the four rx runs and the 30 phases samples have left cores free, about 9 minutes into the run. A 10 ps largest step in phases (a third less time, figures within 0.3 ps in two runs) and running both configurations side by side in make check are drafted but were not run in CI; the item is listed in signoff/pending.
 
 The CI run of commit e522f65 (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 103.2 CPU minutes (6133 s of user and 57 s of system time) and 19 minutes 12 seconds on 8 cores, and ended SIGNOFF OPEN for both configurations. The run of commit 5dbc5e1 gave the same tables in 108.2 CPU minutes, while a second full run shared the machine, and the run of commit e81494f, with testmode at the default code-model tolerance, took 93.4 CPU minutes. By its CPU time the run needs about an hour on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1046 s and that of signoff/rx_lo.toml 70 s.
 

@@ -91,7 +91,7 @@ The first cut was read netlist by netlist, with short single-device runs of rx_l
      - Eight stages of 0.42 to 1.28 um devices between CLKP and each LO gate, none shared by the CLK and CLKB chains and four private to one path, gave 5 to 6 ps of random sigma per edge against the plan's 1.1 ps. Upsizing the same structure would need about 30 times the gate area.
      - blocks a row
      - New structure: one receiver for both pins, two shared driver stages with an aligner after each, and one transmission gate a path. The stage split was run for both structures.
-     - make stages (study_stages.toml, 30 samples at slow_cold): every shared stage 0.18 to 0.76 ps and the gate 0.32 to 0.36 ps, against 0.72 to 3.75 ps for the first structure; clk to clkb centre skew sigma 0.13 ps. phases at slow_cold, 30 samples, on the schematic: edge_error_ps 0.79 to 3.20 (row phase_edge_error).
+     - make stages (study_stages.toml, 30 samples at slow_cold): every shared stage 0.18 to 0.76 ps and the gate 0.32 to 0.36 ps, against 0.72 to 3.75 ps for the first structure; clk to clkb centre skew sigma 0.13 ps. phases at slow_cold, 30 samples (row phase_edge_error): edge_error_ps 0.79 to 3.20 on the schematic of the earlier sizes, 0.98 to 4.67 on the drawn generator, extracted (CI run of e1a63c9).
    * - F2
      - The input clock's duty and pin skew passed straight to the even/odd spacing. A 1% duty error gave spacings of 406.7 and 387.2 ps, and no bench drove a clock that was not ideal.
      - blocks a row
@@ -101,12 +101,12 @@ The first cut was read netlist by netlist, with short single-device runs of rx_l
      - A held path shows no pulse, so every pulse width must lie within about 4.9 ps of the mean (about 1.3 ps sigma) for the path-gain row, and the first generator spread the widths from 414 to 455 ps.
      - blocks a row
      - Both edges of every pulse come from the shared clock lines. The even and odd widths differ only by the clk high-time error, and the private part is the transmission gate's on-resistance.
-     - phases prints width_spread_ps (1.13 to 6.13 ps over 30 samples at slow_cold); make stages prints the clk high-time sigma (1.16 ps); testmode at tt, 3 samples, row test_path_gains met at 0.052 to 0.099 dB.
+     - phases prints width_spread_ps (0.80 to 7.61 ps over 30 samples at slow_cold on the drawn generator, extracted; 1.13 to 6.13 ps on the schematic); make stages prints the clk high-time sigma (1.16 ps, schematic); testmode at tt, 3 samples, row test_path_gains met at 0.041 to 0.072 dB on the drawn generator (0.052 to 0.099 dB on the schematic).
    * - F4
      - The LO lines reach two banks beside sixteen 5 pF hold caps. About 300 um of minimum met1 is 270 ohm and 50 fF a bank, against the 30 fF estimate on each line, and LO0 and LO7 are adjacent phases but not neighbours in a straight bus.
      - degrades margin
      - The route is an RC estimate from a floorplan (200 um of met2, 0.3 um wide, to each bank: 83 ohm and 30 fF a branch), equal on all eight lines, in every bench that holds the banks. The pulse tiles are drawn as a ring in phase order, LO0 to LO3 above LO7 to LO4.
-     - spice/rx315.spice (rx_lo_route); layout/rx_lo.tcl; phases measures at the bank ends of the route.
+     - spice/rx315.spice (rx_lo_route); layout/rx_lo.tcl; signoff/rx315.toml simulates the generator extracted from its layout, with the route estimate only beyond it; phases measures at the bank ends of the route.
    * - F5
      - At slow_cold a switch conducts above about 1.2 V, and the LO rise was twice the fall, so a spread of slews moves the real switching instant where the half-VDD edge does not show it.
      - blocks a row

@@ -32,28 +32,28 @@ rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotiv
 
 CLKP and CLKN each drive one half of a cross-coupled receiver, so the two clock lines of the generator cross at one instant, and a duty error or skew at one pin is shared by the even and odd phases. A pin skew alone moves both clock lines together and leaves the spacing of the phases unchanged.
 
-| clock at the pins | edge error, slow_cold, nominal devices (phases bench, schematic) |
+| clock at the pins | edge error, slow_cold, nominal devices (phases bench, drawn generator, extracted) |
 |---|---|
-| ideal (50% duty, no skew) | 0.03 ps |
-| CLKP at 51% duty, CLKN 3 ps late | 4.44 ps |
+| ideal (50% duty, no skew) | 0.51 ps |
+| CLKP at 51% duty, CLKN 3 ps late | 5.16 ps |
 
-The worst of the 30 mismatch samples at slow_cold adds at most 3.2 ps to an ideal clock. The generator therefore holds the 8 ps edge-error limit for a duty error of up to 1% on one pin together with 3 ps of pin skew. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moves every odd phase against the even ones by 7.9 ps a percent, which no receiver can undo, so by that arithmetic (not simulated) the source must hold its differential duty within about 0.5%.
+The worst of the 30 mismatch samples at slow_cold adds at most 4.2 ps to an ideal clock, and the distorted clock adds 4.65 ps with nominal devices. The two were not run together; their sum, 9.3 ps, is above the 8 ps limit, so by that sum, with the distortion's share scaled linearly, the generator holds the limit under mismatch for about 0.7% of duty error on one pin with 2 ps of pin skew, and for 1% with 3 ps only with nominal devices. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moves every odd phase against the even ones by 7.9 ps a percent, which no receiver can undo, so by that arithmetic (not simulated) the source must hold its differential duty within about 0.5%.
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit e522f65, made by .ci/run in a fresh clone with an empty HOME on 8 cores (19 minutes, 103 CPU minutes, verdict SIGNOFF OPEN for both configurations). In signoff/rx315.toml every figure comes from the schematic netlists, with the estimated LO route and wire loads. rx_lo is drawn, but its extracted netlist still misses its window timing at slow_cold, so the receiver rows judge its schematic, as the status column says. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit e1a63c9, made by .ci/run in a fresh clone with an empty HOME on 8 cores (34 minutes, 202 CPU minutes, both over the project's aim of 30 minutes and 200 CPU minutes, as signoff/pending says; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics; every one of them holds the extracted generator. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending, with the stretch row on blocker desense, missed with the drawn generator.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 25.634 | dB | tt | 25.634 | 25.634 | met on the schematic |
-| Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 24.407 | dB | slow_hot | 24.407 | 25.975 | met on the schematic |
-| S11 at 320 MHz | at most -8 | -11.728 | dB | slow_hot | -19.187 | -11.728 | met on the schematic |
-| Supply power, clock generation included | at most 30 | 25.181 | mW | tt | 25.181 | 25.181 | met on the schematic |
-| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.38011 | % | slow_hot | 0.01672 | 0.38011 | met on the schematic |
-| Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 3.197 | ps | slow_cold sample 30 | 0.7914 | 3.197 | met on the schematic |
+| Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 25.348 | dB | tt | 25.348 | 25.348 | met on the schematic |
+| Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 23.982 | dB | slow_hot | 23.982 | 25.575 | met on the schematic |
+| S11 at 320 MHz | at most -8 | -9.7627 | dB | slow_hot | -19.364 | -9.7627 | met on the schematic |
+| Supply power, clock generation included | at most 30 | 29.397 | mW | tt | 29.397 | 29.397 | met on the schematic |
+| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.32682 | % | slow_hot | 0.017084 | 0.32682 | met on the schematic |
+| Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 4.6666 | ps | slow_cold sample 10 | 0.98236 | 4.6666 | met on the schematic |
 | HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 |  | dB |  |  |  | not measured |
 | HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 |  | dB |  |  |  | not measured |
-| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.099328 | dB | tt sample 2 | 0.052048 | 0.099328 | met on the schematic |
+| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.071782 | dB | tt sample 3 | 0.040636 | 0.071782 | met on the schematic |
 | Model conversion gain against the transistors, magnitude of the difference | at most 1 |  | dB |  |  |  | not measured |
 | TIA loop phase margin, receiver loads | at least 55 | 83.515 | deg | tt | 83.515 | 87.189 | met on the schematic |
 | Combiner amplifier loop phase margin, output load | at least 55 | 109.34 | deg | fast_cold | 109.34 | 116.5 | met on the schematic |
@@ -65,12 +65,13 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured |
 | Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 |  | dB |  |  |  | not measured (stretch) |
-| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.94712 | dB | slow_cold | 0.19722 | 0.94712 | met on the schematic (stretch) |
+| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 2.0436 | dB | slow_cold | 0.21763 | 2.0436 | missed on the schematic (stretch) |
 | Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.08 | us | slow_cold | 2.78 | 4.08 | met on the schematic |
-| Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 61.512 | ps | slow_hot fclk=1735700000.0 | 61.512 | 170.95 | met on the schematic |
-| Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 78.898 | ps | fast_cold fclk=1260000000.0 | 78.898 | 167.1 | met on the schematic |
-| Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 2e-06 | ps | slow_cold | 2e-06 | 2e-06 | met on the schematic |
-| Edge error with CLKP at 51% duty and CLKN 3 ps late, nominal devices | at most 8 | 4.437 | ps | slow_cold dutyp=0.51 skewn=3e-12 | 4.437 | 4.437 | met on the schematic |
+| Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 83.51 | ps | slow_hot fclk=1735700000.0 | 83.51 | 161.39 | met on the schematic |
+| Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 58.304 | ps | slow_cold fclk=1735700000.0 | 58.304 | 130.99 | met on the schematic |
+| Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 0.30994 | ps | slow_cold | 0.30994 | 0.30994 | met on the schematic |
+| Edge error with CLKP at 51% duty and CLKN 3 ps late, nominal devices | at most 8 | 5.1633 | ps | slow_cold dutyp=0.51 skewn=3e-12 | 5.1633 | 5.1633 | met on the schematic |
+| Edge error after reset lets go at four instants over a clock period, nominal devices | at most 8 | 0.51073 | ps | slow_cold trel=4.0 | 0.51072 | 0.51073 | met on the schematic |
 | Test-mode dwells whose one high LO gate is not LO[PATH], two sessions without reset | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Paths with no test-mode dwell over two sessions | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
@@ -78,7 +79,7 @@ signoff/rx_lo.toml judges the drawn generator alone, extracted (capacitance only
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worst adjacent-phase edge error of the drawn generator alone, nominal devices, into both banks through the route estimate | at most 8 | 29.06 | ps | slow_cold | 0.13243 | 29.06 | missed on the extracted layout |
+| Worst adjacent-phase edge error of the drawn generator alone, nominal devices, into both banks through the route estimate | at most 8 | 0.51072 | ps | slow_cold | 0.22066 | 0.51072 | met |
 
 ![rx_lo layout](doc/rx_lo_layout.png)
 
