@@ -32,10 +32,21 @@ test: rtl packages
 check: test layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	@# the configurations run side by side, each into its own log, because the
+	@# receiver's last benches leave most cores idle; the logs follow in order
+	@mkdir -p build
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		(signoff run $$config $(CORES) > build/check_$$name.log 2>&1; echo $$? > build/check_$$name.rc) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		signoff run $$config $(CORES) || exit 1; \
-	done
+		cat build/check_$$name.log; \
+		[ "$$(cat build/check_$$name.rc)" = 0 ] || status=1; \
+	done; \
+	exit $$status
 
 # mismatch split of the phase generator by stage, 30 samples at slow_cold, outside CI
 stages: rtl packages
