@@ -41,7 +41,7 @@ The worst of the 30 mismatch samples at slow_cold adds at most 4.2 ps to an idea
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit e1a63c9, made by .ci/run in a fresh clone with an empty HOME on 8 cores (34 minutes, 202 CPU minutes, both over the project's aim of 30 minutes and 200 CPU minutes, as signoff/pending says; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics; every one of them holds the extracted generator. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending, with the stretch row on blocker desense, missed with the drawn generator.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit 94fca18, made by .ci/run in a fresh clone with an empty HOME on 8 cores (28 minutes, 166.8 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics; every one of them holds the extracted generator. Rows without a figure belong to parts that are not built yet, and every missed or unbuilt row is listed in signoff/pending, with the stretch row on blocker desense, missed with the drawn generator.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | S11 at 320 MHz | at most -8 | -9.7627 | dB | slow_hot | -19.364 | -9.7627 | met on the schematic |
 | Supply power, clock generation included | at most 30 | 29.397 | mW | tt | 29.397 | 29.397 | met on the schematic |
 | Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.32682 | % | slow_hot | 0.017084 | 0.32682 | met on the schematic |
-| Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 4.6666 | ps | slow_cold sample 10 | 0.98236 | 4.6666 | met on the schematic |
+| Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 4.7036 | ps | slow_cold sample 10 | 0.97457 | 4.7036 | met on the schematic |
 | HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 |  | dB |  |  |  | not measured |
 | HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 |  | dB |  |  |  | not measured |
 | Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.071782 | dB | tt sample 3 | 0.040636 | 0.071782 | met on the schematic |
@@ -67,11 +67,11 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 |  | dB |  |  |  | not measured (stretch) |
 | Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 2.0436 | dB | slow_cold | 0.21763 | 2.0436 | missed on the schematic (stretch) |
 | Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.08 | us | slow_cold | 2.78 | 4.08 | met on the schematic |
-| Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 83.51 | ps | slow_hot fclk=1735700000.0 | 83.51 | 161.39 | met on the schematic |
-| Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 58.304 | ps | slow_cold fclk=1735700000.0 | 58.304 | 130.99 | met on the schematic |
-| Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 0.30994 | ps | slow_cold | 0.30994 | 0.30994 | met on the schematic |
-| Edge error with CLKP at 51% duty and CLKN 3 ps late, nominal devices | at most 8 | 5.1633 | ps | slow_cold dutyp=0.51 skewn=3e-12 | 5.1633 | 5.1633 | met on the schematic |
-| Edge error after reset lets go at four instants over a clock period, nominal devices | at most 8 | 0.51073 | ps | slow_cold trel=4.0 | 0.51072 | 0.51073 | met on the schematic |
+| Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 83.838 | ps | slow_hot fclk=1735700000.0 | 83.838 | 161.07 | met on the schematic |
+| Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 58.309 | ps | slow_cold fclk=1735700000.0 | 58.309 | 131.23 | met on the schematic |
+| Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 0.31424 | ps | slow_cold | 0.31424 | 0.31424 | met on the schematic |
+| Edge error with CLKP at 51% duty and CLKN 3 ps late, nominal devices | at most 8 | 5.0663 | ps | slow_cold dutyp=0.51 skewn=3e-12 | 5.0663 | 5.0663 | met on the schematic |
+| Edge error after reset lets go at four instants over a clock period, nominal devices | at most 8 | 0.50384 | ps | slow_cold trel=4.25 | 0.50383 | 0.50384 | met on the schematic |
 | Test-mode dwells whose one high LO gate is not LO[PATH], two sessions without reset | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 | Paths with no test-mode dwell over two sessions | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic |
 
@@ -79,7 +79,7 @@ signoff/rx_lo.toml judges the drawn generator alone, extracted (capacitance only
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Worst adjacent-phase edge error of the drawn generator alone, nominal devices, into both banks through the route estimate | at most 8 | 0.51072 | ps | slow_cold | 0.22066 | 0.51072 | met |
+| Worst adjacent-phase edge error of the drawn generator alone, nominal devices, into both banks through the route estimate | at most 8 | 0.50384 | ps | slow_cold | 0.21849 | 0.50384 | met |
 
 ![rx_lo layout](doc/rx_lo_layout.png)
 
