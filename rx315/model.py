@@ -1,0 +1,244 @@
+import argparse
+import math
+import re
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+PATHS = 8
+F_LO = 315e6
+
+# combiner unit counts: 12 for the unity weight, 17 for w = 12/17
+WEIGHT = 12 / 17
+
+# 5th percentile of the trials, as the hr rows judge it
+PERCENTILE = 5
+
+
+class ModelError(ValueError):
+    pass
+
+
+def ideal_gains(weight=WEIGHT):
+    """Signed I and Q gains of paths 0..7 with the combiner's nominal weights.
+
+    Path k sits at k x 45 degrees of the LO, path k+4 on the other input of
+    the same TIA, so I takes cos(k pi/4) and Q sin(k pi/4), rounded to the
+    unit counts.
+    """
+    gain_i = np.array([1, weight, 0, -weight, -1, -weight, 0, weight], dtype=float)
+    gain_q = np.array([0, weight, 1, weight, 0, -weight, -1, -weight], dtype=float)
+    return gain_i, gain_q
+
+
+def ideal_edges(f_lo=F_LO):
+    """Rising and falling edges of ideal 12.5% pulses, path k from k T/8 to (k+1) T/8."""
+    t_lo = 1 / f_lo
+    rise = np.arange(PATHS) * t_lo / PATHS
+    return rise, rise + t_lo / PATHS
+
+
+def coefficients(rise, fall, n, f_lo=F_LO):
+    """n-th Fourier coefficient of each path's conduction pulse.
+
+    c_k,n = (exp(-j n w t_r,k) - exp(-j n w t_f,k)) / (j 2 pi n)
+    """
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    omega = 2 * np.pi * f_lo
+    return (np.exp(-1j * n * omega * rise) - np.exp(-1j * n * omega * fall)) / (2j * np.pi * n)
+
+
+def response(gains, rise, fall, n, f_lo=F_LO):
+    """Baseband amplitude at one output from a tone at n f_LO + f_IF, per unit tone."""
+    return abs(np.sum(np.asarray(gains, dtype=float) * coefficients(rise, fall, n, f_lo)))
+
+
+def rejection_db(gains, rise, fall, n, f_lo=F_LO):
+    """HR_n = 20 log10 |sum g_k c_k,1| / |sum g_k c_k,n|."""
+    wanted = response(gains, rise, fall, 1, f_lo)
+    harmonic = response(gains, rise, fall, n, f_lo)
+    if wanted == 0:
+        raise ModelError("the output holds no fundamental response")
+    if harmonic == 0:
+        return math.inf
+    return 20 * math.log10(wanted / harmonic)
+
+
+def check_paths(name, values):
+    values = np.asarray(values, dtype=float)
+    if values.shape[-1] != PATHS:
+        raise ModelError(f"{name} holds {values.shape[-1]} paths, {PATHS} expected")
+    if not np.all(np.isfinite(values)):
+        raise ModelError(f"{name} holds a value that is not finite")
+    return values
+
+
+def part_rejection(gain_i, gain_q, rise, fall, f_lo=F_LO):
+    """HR3 and HR5 on I and on Q of one part."""
+    gain_i, gain_q, rise, fall = (
+        check_paths(name, values)
+        for name, values in (("gain_i", gain_i), ("gain_q", gain_q), ("rise", rise), ("fall", fall))
+    )
+    if np.any(fall <= rise):
+        raise ModelError("a path falls before it rises")
+    return {
+        f"hr{n}_{output}_db": rejection_db(gains, rise, fall, n, f_lo)
+        for n in (3, 5)
+        for output, gains in (("i", gain_i), ("q", gain_q))
+    }
+
+
+# statistics
+
+EVEN = np.arange(PATHS) % 2 == 0
+
+
+@dataclass
+class Spread:
+    """Fitted nominal edges and random sigmas of one corner and sample.
+
+    rise and fall are each path's nominal edges (s), already holding the mean
+    even/odd terms. sigma_rise and sigma_fall are each path's own random edge
+    sigmas. sigma_centre and sigma_width are the random sigmas of the even less
+    odd pulse centre and width, drawn once a trial for every path of a parity.
+    gain_i holds the nominal signed I gains, sigma_weight the relative sigma of
+    each TIA's combiner weight (paths j and j+4) and sigma_path the relative
+    sigma of each path's own R2 and TIA gain.
+    """
+
+    rise: np.ndarray
+    fall: np.ndarray
+    sigma_rise: np.ndarray
+    sigma_fall: np.ndarray
+    sigma_centre: float
+    sigma_width: float
+    gain_i: np.ndarray
+    sigma_weight: np.ndarray
+    sigma_path: np.ndarray
+
+    def __post_init__(self):
+        for name in ("rise", "fall", "sigma_rise", "sigma_fall", "gain_i", "sigma_path"):
+            setattr(self, name, check_paths(name, getattr(self, name)))
+        self.sigma_weight = np.asarray(self.sigma_weight, dtype=float)
+        if self.sigma_weight.shape != (PATHS // 2,):
+            raise ModelError(f"sigma_weight holds {self.sigma_weight.size} TIAs, {PATHS // 2} expected")
+        sigmas = np.concatenate([self.sigma_rise, self.sigma_fall, self.sigma_weight,
+                                 self.sigma_path, [self.sigma_centre, self.sigma_width]])
+        if not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
+            raise ModelError("a sigma is negative or not finite")
+
+
+def draw(spread, trials, seed, f_lo=F_LO):
+    """HR3 and HR5 on I of each trial, drawn around the nominal part."""
+    if trials < 1:
+        raise ModelError(f"{trials} trials")
+    generator = np.random.default_rng(seed)
+    parity = np.where(EVEN, 0.5, -0.5)
+    hr3 = np.empty(trials)
+    hr5 = np.empty(trials)
+    for trial in range(trials):
+        centre = generator.normal(0, spread.sigma_centre)
+        width = generator.normal(0, spread.sigma_width)
+        rise = (spread.rise + generator.normal(0, spread.sigma_rise)
+                + parity * (centre - width / 2))
+        fall = (spread.fall + generator.normal(0, spread.sigma_fall)
+                + parity * (centre + width / 2))
+        weight = np.tile(1 + generator.normal(0, spread.sigma_weight), 2)
+        path = 1 + generator.normal(0, spread.sigma_path)
+        gains = spread.gain_i * weight * path
+        hr3[trial] = rejection_db(gains, rise, fall, 3, f_lo)
+        hr5[trial] = rejection_db(gains, rise, fall, 5, f_lo)
+    return hr3, hr5
+
+
+def percentile(values, share=PERCENTILE):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or np.any(np.isnan(values)):
+        raise ModelError("no trials to rank")
+    return float(np.percentile(values, share))
+
+
+# production use
+
+PART_LINE = re.compile(r"^\s*([a-z_0-9]+)\s*=\s*(\S+)\s*$")
+
+
+def read_part(path):
+    """Read a part file of name = value lines.
+
+    gain_i_k and gain_q_k are the tester's signed gains of held path k, as
+    the testmode bench prints them. rise_k_ps and fall_k_ps are the
+    generator's characterised edges of path k at the switch's turn-on level,
+    against the ideal 12.5% pulse from k T/8 to (k+1) T/8. f_lo_hz is optional.
+    """
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise ModelError(f"{path}: {error.strerror}") from None
+    values = {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        content = line.split("#", 1)[0]
+        if not content.strip():
+            continue
+        match = PART_LINE.match(content)
+        if not match:
+            raise ModelError(f"{path}:{number}: not a 'name = number' line")
+        name, field = match.groups()
+        if name in values:
+            raise ModelError(f"{path}:{number}: {name} given twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {name} is not a number ({field})") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: {name} is not finite")
+        values[name] = (value, number)
+
+    known = {f"{kind}_{k}" for kind in ("gain_i", "gain_q") for k in range(PATHS)}
+    known |= {f"{edge}_{k}_ps" for edge in ("rise", "fall") for k in range(PATHS)}
+    known.add("f_lo_hz")
+    for name, (_, number) in values.items():
+        if name not in known:
+            raise ModelError(f"{path}:{number}: unknown field {name}")
+    missing = sorted(known - {"f_lo_hz"} - set(values))
+    if missing:
+        raise ModelError(f"{path}: missing {', '.join(missing)}")
+
+    f_lo = values.get("f_lo_hz", (F_LO, 0))[0]
+    if f_lo <= 0:
+        raise ModelError(f"{path}:{values['f_lo_hz'][1]}: f_lo_hz must be positive")
+    ideal_rise, ideal_fall = ideal_edges(f_lo)
+
+    def series(pattern):
+        return np.array([values[pattern.format(k)][0] for k in range(PATHS)])
+
+    return {
+        "gain_i": series("gain_i_{}"),
+        "gain_q": series("gain_q_{}"),
+        "rise": ideal_rise + series("rise_{}_ps") * 1e-12,
+        "fall": ideal_fall + series("fall_{}_ps") * 1e-12,
+        "f_lo": f_lo,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m rx315.model",
+        description="HR3 and HR5 of one part from its test-mode gains and the generator's edges")
+    parser.add_argument("part", help="file of gain_i_k, gain_q_k, rise_k_ps and fall_k_ps lines")
+    arguments = parser.parse_args(argv)
+    try:
+        part = read_part(arguments.part)
+        figures = part_rejection(**part)
+    except ModelError as error:
+        print(f"rx315.model: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
