@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/study_%.toml,$(
 BENCHES := rx phases testmode opamp_loop startup startup_hot desense
 REVIEWS := review_reference review_rotated_path review_raised_r2 review_tripled_miller
 
-.PHONY: all rtl packages sim test check review stages clean $(BENCHES) $(REVIEWS)
+.PHONY: all rtl packages sim test check review stages hr_check clean $(BENCHES) $(REVIEWS)
 
 all: rtl
 
@@ -51,6 +51,12 @@ check: test layout
 # mismatch split of the phase generator by stage, 30 samples at slow_cold, outside CI
 stages: rtl packages
 	signoff sim signoff/study_stages.toml stages --corner slow_cold $(CORES)
+
+# transistor HR at 3 f_LO and 5 f_LO against the model fed with the same samples, outside CI
+hr_check: rtl packages layout
+	signoff sim signoff/study_hr_check.toml tones testmode $(CORES) --out build/signoff/study_hr_check \
+		|| echo "hr_check: signoff sim missed a row or failed (above); the comparison follows"
+	$(PYTHON) -m rx315.hr_check build/signoff/study_hr_check/spec
 
 # review cases, each in a patched copy under build/review
 review: review_rotated_path review_raised_r2 review_tripled_miller

@@ -1,0 +1,238 @@
+import numpy as np
+import pytest
+
+from rx315 import model
+from rx315.model import EVEN, F_LO, PATHS, ModelError
+
+GAIN_I, GAIN_Q = model.ideal_gains()
+RISE, FALL = model.ideal_edges()
+
+
+def alternate(even, odd):
+    return np.where(EVEN, even, odd)
+
+
+def widths(even, odd, centre=(RISE + FALL) / 2):
+    width = alternate(even, odd)
+    return centre - width / 2, centre + width / 2
+
+
+def quiet_spread(**changes):
+    fields = dict(
+        rise=RISE, fall=FALL, sigma_rise=np.zeros(PATHS), sigma_fall=np.zeros(PATHS),
+        sigma_centre=0.0, sigma_width=0.0, gain_i=GAIN_I, sigma_weight=np.zeros(4),
+        sigma_path=np.zeros(PATHS))
+    fields.update(changes)
+    return model.Spread(**fields)
+
+
+# harmonic response
+
+def test_ideal_pulses_leave_only_the_weight_rounding():
+    figures = model.part_rejection(GAIN_I, GAIN_Q, RISE, FALL)
+    assert figures["hr3_i_db"] == pytest.approx(63.13, abs=0.01)
+    assert figures["hr5_i_db"] == pytest.approx(67.57, abs=0.01)
+    assert figures["hr3_q_db"] == pytest.approx(figures["hr3_i_db"], abs=1e-6)
+
+
+def test_exact_weights_and_pulses_reject_completely():
+    gain_i, _ = model.ideal_gains(weight=1 / np.sqrt(2))
+    assert model.rejection_db(gain_i, RISE, FALL, 3) > 200
+
+
+def test_fundamental_coefficient_of_a_12_5_percent_pulse():
+    c = model.coefficients(RISE[:1], FALL[:1], 1)
+    assert abs(c[0]) == pytest.approx(np.sin(np.pi / 8) / np.pi, rel=1e-9)
+
+
+@pytest.mark.parametrize("offset, expected", [(1e-12, 46.4), (2e-12, 40.4)])
+def test_alternating_centres(offset, expected):
+    # 0.83/(w_LO delta), delta the even less odd centre, twice the offset
+    shift = alternate(offset, -offset)
+    figures = model.part_rejection(GAIN_I, GAIN_Q, RISE + shift, FALL + shift)
+    assert figures["hr3_i_db"] == pytest.approx(expected, abs=0.1)
+    assert figures["hr5_i_db"] == pytest.approx(expected, abs=0.1)
+
+
+def test_even_odd_width_difference_at_the_turn_on_width():
+    rise, fall = widths(258.25e-12, 253.75e-12)
+    figures = model.part_rejection(GAIN_I, GAIN_Q, rise, fall)
+    assert figures["hr3_i_db"] == pytest.approx(42.8, abs=0.1)
+
+
+def test_width_difference_costs_less_on_a_wider_pulse():
+    narrow = model.rejection_db(GAIN_I, *widths(258.25e-12, 253.75e-12), 3)
+    wide = model.rejection_db(GAIN_I, *widths(332.25e-12, 327.75e-12), 3)
+    assert wide > narrow + 1
+
+
+def test_centre_sign_does_not_matter_but_size_does():
+    shift = alternate(1e-12, -1e-12)
+    plus = model.rejection_db(GAIN_I, RISE + shift, FALL + shift, 3)
+    minus = model.rejection_db(GAIN_I, RISE - shift, FALL - shift, 3)
+    assert plus == pytest.approx(minus, abs=0.01)
+    assert model.rejection_db(GAIN_I, RISE + 2 * shift, FALL + 2 * shift, 3) < plus - 5
+
+
+def test_one_weight_error_reaches_i_alone():
+    gain_i = GAIN_I.copy()
+    gain_i[[1, 5]] *= (12 / 16) / model.WEIGHT
+    gain_q = GAIN_Q.copy()
+    figures = model.part_rejection(gain_i, gain_q, RISE, FALL)
+    assert figures["hr3_i_db"] == pytest.approx(35.4, abs=0.1)
+    assert figures["hr3_q_db"] == pytest.approx(63.13, abs=0.01)
+
+
+def test_common_delay_and_common_gain_change_nothing():
+    base = model.part_rejection(GAIN_I, GAIN_Q, RISE, FALL)
+    moved = model.part_rejection(3 * GAIN_I, 3 * GAIN_Q, RISE + 50e-12, FALL + 50e-12)
+    for name in base:
+        assert moved[name] == pytest.approx(base[name], abs=1e-6)
+
+
+@pytest.mark.parametrize("name", ["gain_i", "gain_q", "rise", "fall"])
+def test_wrong_path_count_fails(name):
+    arguments = dict(gain_i=GAIN_I, gain_q=GAIN_Q, rise=RISE, fall=FALL)
+    arguments[name] = arguments[name][:7]
+    with pytest.raises(ModelError, match="7 paths"):
+        model.part_rejection(**arguments)
+
+
+def test_pulse_falling_before_it_rises_fails():
+    with pytest.raises(ModelError, match="falls before"):
+        model.part_rejection(GAIN_I, GAIN_Q, FALL, RISE)
+
+
+def test_not_finite_input_fails():
+    gain_i = GAIN_I.copy()
+    gain_i[2] = np.nan
+    with pytest.raises(ModelError, match="not finite"):
+        model.part_rejection(gain_i, GAIN_Q, RISE, FALL)
+
+
+# statistics
+
+def test_quiet_spread_draws_the_nominal_part():
+    hr3, hr5 = model.draw(quiet_spread(), 20, seed=1)
+    assert np.allclose(hr3, 63.131, atol=1e-3)
+    assert np.allclose(hr5, 67.568, atol=1e-3)
+
+
+def test_even_odd_centre_sigma_sets_the_percentile():
+    # |delta| of 2.2 ps or more in 5% of trials, where a fixed 2.2 ps gives 39.6 dB
+    spread = quiet_spread(sigma_centre=2.2e-12 / 1.96, gain_i=model.ideal_gains(1 / np.sqrt(2))[0])
+    hr3, _ = model.draw(spread, 4000, seed=3)
+    fixed = model.rejection_db(spread.gain_i, RISE + alternate(1.1e-12, -1.1e-12),
+                               FALL + alternate(1.1e-12, -1.1e-12), 3)
+    assert model.percentile(hr3) == pytest.approx(fixed, abs=0.3)
+
+
+def test_draws_repeat_with_the_seed_and_differ_without_it():
+    spread = quiet_spread(sigma_rise=np.full(PATHS, 1e-12), sigma_path=np.full(PATHS, 0.005))
+    first, _ = model.draw(spread, 50, seed=7)
+    again, _ = model.draw(spread, 50, seed=7)
+    other, _ = model.draw(spread, 50, seed=8)
+    assert np.array_equal(first, again)
+    assert not np.array_equal(first, other)
+
+
+def test_gain_sigma_lowers_the_rejection():
+    hr3, _ = model.draw(quiet_spread(sigma_path=np.full(PATHS, 0.01)), 200, seed=1)
+    assert model.percentile(hr3) < 45
+
+
+def test_percentile_ignores_order():
+    values = np.array([50.0, 40.0, 45.0, 60.0, 38.0])
+    assert model.percentile(values) == model.percentile(values[::-1])
+    assert model.percentile(values) < 40
+
+
+def test_percentile_of_nothing_fails():
+    with pytest.raises(ModelError):
+        model.percentile([])
+
+
+def test_negative_sigma_fails():
+    with pytest.raises(ModelError, match="sigma"):
+        quiet_spread(sigma_centre=-1e-12)
+
+
+def test_wrong_weight_count_fails():
+    with pytest.raises(ModelError, match="TIAs"):
+        quiet_spread(sigma_weight=np.zeros(8))
+
+
+# production use
+
+def part_text(weight=model.WEIGHT, **changes):
+    gain_i, gain_q = model.ideal_gains(weight)
+    lines = {}
+    for k in range(PATHS):
+        lines[f"gain_i_{k}"] = f"{0.25 * gain_i[k]:.9f}"
+        lines[f"gain_q_{k}"] = f"{0.25 * gain_q[k]:.9f}"
+        lines[f"rise_{k}_ps"] = "70.0"
+        lines[f"fall_{k}_ps"] = "-70.0"
+    lines.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in lines.items() if value is not None)
+
+
+def test_part_file_gives_the_part(tmp_path, capsys):
+    late = {f"{edge}_{k}_ps": value for k in range(0, PATHS, 2)
+            for edge, value in (("rise", "70.1"), ("fall", "-69.9"))}
+    path = tmp_path / "part.txt"
+    path.write_text(part_text(weight=1 / np.sqrt(2), **late))
+    assert model.main([str(path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"hr3_i_db", "hr3_q_db", "hr5_i_db", "hr5_q_db"}
+
+    # even centres 0.1 ps late: HR3 = (2/3)/(w_LO delta) |c1|/|c3| to first order
+    share = (1 / F_LO / 8 - 140e-12) * F_LO
+    ratio = 3 * np.sin(np.pi * share) / np.sin(3 * np.pi * share)
+    expected = 20 * np.log10(2 / 3 / (2 * np.pi * F_LO * 0.1e-12) * ratio)
+    assert float(printed["hr3_i_db"]) == pytest.approx(expected, abs=0.05)
+
+
+def test_committed_example_part(capsys):
+    assert model.main(["tests/cases/part_example.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert 30 < float(printed["hr3_i_db"]) < 80
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"gain_q_5": None}, "missing gain_q_5"),
+    ({"gain_i_3": "0.1x"}, ":13: gain_i_3 is not a number"),
+    ({"gain_i_8": "0.1"}, "unknown field gain_i_8"),
+    ({"rise_1_ps": "nan"}, "rise_1_ps is not finite"),
+])
+def test_bad_part_file_names_the_fault(tmp_path, capsys, changes, message):
+    path = tmp_path / "part.txt"
+    path.write_text(part_text(**changes))
+    assert model.main([str(path)]) == 2
+    assert message in capsys.readouterr().err
+
+
+def test_line_that_is_no_field_fails(tmp_path, capsys):
+    path = tmp_path / "part.txt"
+    path.write_text(part_text() + "gain_i_0 0.25\n")
+    assert model.main([str(path)]) == 2
+    assert ":33: not a 'name = number' line" in capsys.readouterr().err
+
+
+def test_repeated_field_fails(tmp_path, capsys):
+    path = tmp_path / "part.txt"
+    path.write_text(part_text() + "gain_i_0 = 0.25\n")
+    assert model.main([str(path)]) == 2
+    assert "gain_i_0 given twice" in capsys.readouterr().err
+
+
+def test_missing_file_fails(tmp_path, capsys):
+    assert model.main([str(tmp_path / "none.txt")]) == 2
+    assert "none.txt" in capsys.readouterr().err
+
+
+def test_other_lo_frequency_is_taken(tmp_path):
+    path = tmp_path / "part.txt"
+    path.write_text(part_text(f_lo_hz="433.92e6"))
+    part = model.read_part(path)
+    assert part["f_lo"] == pytest.approx(433.92e6)
+    assert part["rise"][1] == pytest.approx(1 / 433.92e6 / 8 + 70e-12)
