@@ -9,7 +9,7 @@ from rx315.waves import WaveError
 
 PATHS = 8
 FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
-TONE_FOLDER = re.compile(r"^(?P<key>.+)_ftone_(?P<tone>[0-9.e+]+)$")
+TONE_FOLDER = re.compile(r"^(?P<before>.+?)_ftone_(?P<tone>[0-9.e+-]+?)(?P<after>_sample_[0-9]+)?$")
 
 # a model that misses the transistors by more than this has a term to explain
 TOLERANCE_DB = 3.0
@@ -45,7 +45,7 @@ def collect(spec):
         match = TONE_FOLDER.match(folder.name)
         if not match:
             raise WaveError(f"{folder}: no ftone in the folder name")
-        tones.setdefault(match["key"], {})[float(match["tone"])] = figures(folder)
+        tones.setdefault(match["before"] + (match["after"] or ""), {})[float(match["tone"])] = figures(folder)
     tests = {folder.name: figures(folder) for folder in sorted((spec / "testmode").glob("*"))}
     if not tones:
         raise WaveError(f"{spec}: no tone runs")

@@ -131,6 +131,16 @@ def test_check_without_a_harmonic_fails(tmp_path, capsys):
     assert "harmonics [5]" in capsys.readouterr().err
 
 
+def test_sample_folders_pair_with_their_testmode_run(tmp_path, capsys):
+    spec = tmp_path / "spec"
+    for tone, harmonic, cg in ((320e6, 1, 25.0), (950e6, 3, -20.0), (1580e6, 5, -22.0)):
+        write_run(spec / "tones" / f"slow_cold_ftone_{tone:.1f}_sample_2", tone_lines(harmonic, cg))
+    write_run(spec / "testmode" / "slow_cold_sample_2", held_gain_lines())
+    hr_check.main([str(spec)])
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["slow_cold_sample_2 hr5_transistor_db"]) == pytest.approx(47.0)
+
+
 def test_check_of_an_empty_folder_fails(tmp_path, capsys):
     assert hr_check.main([str(tmp_path)]) == 1
     assert "no tone runs" in capsys.readouterr().err
