@@ -1,0 +1,563 @@
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rx315 import model
+from rx315.edges import crossings
+from rx315.model import EVEN, PATHS, ModelError
+from rx315.waves import WaveError, read
+
+F_CLK = 1.26e9
+T_LO = 4 / F_CLK
+TRIALS = 200
+
+GENERATORS = 12
+COMBINERS = 20
+AMPLIFIERS = 12
+
+# reset is released while clkp is low; the phase order steps back once after a
+# release, so the record starts one and a half LO periods later
+RELEASE_PERIODS = 1.75
+SETTLE_START = RELEASE_PERIODS / F_CLK + 1.5 * T_LO
+ANALYSED_PERIODS = 2
+
+# input branches of each TIA's d_j on the plus and minus summing nodes of i
+I_BRANCHES = {0: ("d0p", "d0n"), 1: ("d1p", "d1n"), 3: ("d3n", "d3p")}
+FEEDBACK = ("ioutn", "ioutp")
+STEP_V = 0.1
+
+IF_FREQUENCY = 5e6
+
+SPICE_INIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
+PARITY = np.where(EVEN, 0.5, -0.5)
+
+
+class FitError(ValueError):
+    pass
+
+
+# edge tables
+
+def edge_table(time, lines, level, anchor, periods=ANALYSED_PERIODS, t_lo=T_LO):
+    """Rising and falling edge offsets of each line at level, one row an instance.
+
+    lines holds, for each instance, the eight LO lines of paths 0..7. Path k of
+    period m is expected to rise near anchor + m t_lo + k t_lo/8, and falls on
+    the first crossing after that rise. Offsets are taken against the ideal
+    12.5% pulse from k t_lo/8 to (k+1) t_lo/8 after anchor and averaged over
+    the periods.
+    """
+    rise = np.empty((len(lines), PATHS))
+    fall = np.empty((len(lines), PATHS))
+    for instance, paths in enumerate(lines):
+        if len(paths) != PATHS:
+            raise FitError(f"instance {instance} holds {len(paths)} lines, {PATHS} expected")
+        for k, signal in enumerate(paths):
+            rises = crossings(time, signal, level, rising=True)
+            falls = crossings(time, signal, level, rising=False)
+            rise_offsets = []
+            fall_offsets = []
+            for m in range(periods):
+                expected = anchor + m * t_lo + k * t_lo / PATHS
+                near = rises[np.abs(rises - expected) < t_lo / (2 * PATHS)]
+                if len(near) != 1:
+                    raise FitError(f"instance {instance} path {k} has {len(near)} rising edges "
+                                   f"near {expected:.4e} s, 1 expected")
+                later = falls[falls > near[0]]
+                if len(later) == 0 or later[0] - near[0] > 2 * t_lo / PATHS:
+                    raise FitError(f"instance {instance} path {k} does not fall after "
+                                   f"its rise at {near[0]:.4e} s")
+                rise_offsets.append(near[0] - expected)
+                fall_offsets.append(later[0] - expected - t_lo / PATHS)
+            rise[instance, k] = np.mean(rise_offsets)
+            fall[instance, k] = np.mean(fall_offsets)
+    return rise, fall
+
+
+def first_rise(time, signal, level, start):
+    rises = crossings(time, signal, level, rising=True)
+    rises = rises[rises >= start]
+    if len(rises) == 0:
+        raise FitError(f"no rising edge after {start:.4e} s")
+    return float(rises[0])
+
+
+# edge fit
+
+def even_odd_terms(rise, fall):
+    """Even less odd pulse centre and width of each instance."""
+    centre = (rise + fall) / 2
+    width = fall - rise
+    return (centre[:, EVEN].mean(axis=1) - centre[:, ~EVEN].mean(axis=1),
+            width[:, EVEN].mean(axis=1) - width[:, ~EVEN].mean(axis=1))
+
+
+def edge_basis():
+    """Common delay, even/odd centre and even/odd width as patterns of the 16 edges."""
+    common = np.ones(2 * PATHS)
+    centre = np.concatenate([PARITY, PARITY])
+    width = np.concatenate([-PARITY / 2, PARITY / 2])
+    return np.column_stack([common, centre, width])
+
+
+def fit_edges(rise, fall):
+    """Nominal edges, per-edge sigmas and the even/odd terms over instances.
+
+    rise and fall hold one row of edge offsets (s) for each instance. The per-edge
+    sigmas are taken after each instance's common delay and even/odd terms are
+    removed, and corrected for the degrees of freedom that the fit takes.
+    """
+    rise = np.asarray(rise, dtype=float)
+    fall = np.asarray(fall, dtype=float)
+    if rise.ndim != 2 or rise.shape != fall.shape or rise.shape[1] != PATHS:
+        raise FitError(f"edge tables of shape {rise.shape} and {fall.shape}, "
+                       f"(instances, {PATHS}) expected")
+    if not (np.all(np.isfinite(rise)) and np.all(np.isfinite(fall))):
+        raise FitError("an edge is missing or not finite")
+    count = rise.shape[0]
+    if count < 3:
+        raise FitError(f"{count} instances are too few for a sigma")
+
+    centre, width = even_odd_terms(rise, fall)
+    edges = np.hstack([rise, fall])
+    deviations = edges - edges.mean(axis=0)
+    basis = edge_basis()
+    hat = basis @ np.linalg.solve(basis.T @ basis, basis.T)
+    residual = deviations - deviations @ hat
+
+    # residual variance of edge j is (1 - 1/n) sum_l (I - H)_jl^2 sigma_l^2
+    keep = np.eye(2 * PATHS) - hat
+    observed = (residual ** 2).sum(axis=0) / (count - 1)
+    variance = np.linalg.solve(keep ** 2, observed)
+    if np.any(variance <= 0):
+        raise FitError("a per-edge sigma fitted to zero or below")
+    sigma = np.sqrt(variance)
+
+    return {
+        "rise": rise.mean(axis=0),
+        "fall": fall.mean(axis=0),
+        "sigma_rise": sigma[:PATHS],
+        "sigma_fall": sigma[PATHS:],
+        "centre_mean": float(centre.mean()),
+        "centre_sigma": float(centre.std(ddof=1)),
+        "width_mean": float(width.mean()),
+        "width_sigma": float(width.std(ddof=1)),
+        "mean_width": float((fall - rise).mean() + T_LO / PATHS),
+    }
+
+
+# combiner and amplifier fits
+
+def fit_weights(branch, feedback):
+    """Differential weight of each TIA's d_j on i for every combiner instance.
+
+    branch maps each TIA to its plus-side and minus-side input branch currents,
+    feedback holds the plus-side and minus-side feedback currents, one value an
+    instance each. The weight is the mean of the two sides' ratios.
+    """
+    plus_feedback, minus_feedback = (np.asarray(side, dtype=float) for side in feedback)
+    if np.any(plus_feedback == 0) or np.any(minus_feedback == 0):
+        raise FitError("a feedback branch carries no current")
+    weights = {}
+    for tia, (plus, minus) in branch.items():
+        weights[tia] = 0.5 * (np.abs(np.asarray(plus) / plus_feedback)
+                              + np.abs(np.asarray(minus) / minus_feedback))
+        if not np.all(np.isfinite(weights[tia])):
+            raise FitError(f"weight of tia {tia} is not finite")
+    return weights
+
+
+def relative_sigma(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.size < 3:
+        raise FitError(f"{values.size} values of {name} are too few for a sigma")
+    sigma = float(values.std(ddof=1) / abs(values.mean()))
+    if not sigma > 0:
+        raise FitError(f"the sigma of {name} fitted to zero")
+    return sigma
+
+
+def nominal_gains(weights, plus_gain, minus_gain):
+    """Signed I gains of paths 0..7 from the TIA weights and the path gains."""
+    pattern = np.array([1, 1, 0, -1, -1, -1, 0, 1], dtype=float)
+    weight = np.array([weights.get(k % 4, 0.0) for k in range(PATHS)])
+    path = np.where(np.arange(PATHS) < 4, plus_gain, minus_gain)
+    return pattern * weight * path
+
+
+def worst(values):
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise FitError("no finite values to rank")
+    return float(values.max()), float(values.min())
+
+
+# ngspice output
+
+def read_figures(text, names):
+    """name = number lines printed by a deck, every name in names present once."""
+    values = {}
+    for line in text.splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        name, field = match.groups()
+        if name not in names:
+            continue
+        if name in values:
+            raise FitError(f"{name} printed twice")
+        try:
+            value = float(field)
+        except ValueError:
+            raise FitError(f"{name} is not a number ({field})") from None
+        if not math.isfinite(value):
+            raise FitError(f"{name} is not finite")
+        values[name] = value
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise FitError(f"missing {', '.join(missing[:4])}" + (" and more" if len(missing) > 4 else ""))
+    return values
+
+
+ERROR_LINE = re.compile(r"^(error|.*\berror\b:|.*simulation(s)? aborted|.*doAnalyses|"
+                        r".*timestep too small|.*no such vector|.*measure.*failed)", re.I)
+
+
+def check_log(text, deck):
+    for line in text.splitlines():
+        if ERROR_LINE.match(line.strip()):
+            raise FitError(f"{deck}: {line.strip()}")
+
+
+def simulate(folder, name, text):
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text(SPICE_INIT)
+    log = folder / f"{name}.log"
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT, env=environment).returncode
+    output = log.read_text()
+    if status != 0:
+        raise FitError(f"{deck.name}: ngspice exited with {status}")
+    check_log(output, deck.name)
+    return output
+
+
+# decks
+
+def preamble(title, header, netlist, root):
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
+            f".include {root}/spice/rx315.spice\n.include {root}/spice/rx_amp.spice\n\n")
+
+
+def generator_deck(title, header, netlist, root, count, vdd):
+    stop = SETTLE_START + (ANALYSED_PERIODS + 0.5) * T_LO
+    lines = [preamble(title, header, netlist, root)]
+    lines.append(f""".param tper={1 / F_CLK}
+.param tedge=50p
+
+vdd vdd 0 {{vdd}}
+vss vss 0 0
+vcm vcm 0 {{0.3*vdd}}
+vclkp clkp_src 0 pulse(0 {{vdd}} 0 {{tedge}} {{tedge}} {{0.5*tper-tedge}} {{tper}})
+vclkn clkn_src 0 pulse({{vdd}} 0 0 {{tedge}} {{tedge}} {{0.5*tper-tedge}} {{tper}})
+vtmode tmode 0 0
+vtclk tclk 0 0
+vlorst lorst 0 pwl(0 {{vdd}} {{{RELEASE_PERIODS}*tper}} {{vdd}} {{{RELEASE_PERIODS}*tper+50p}} 0)
+
+""")
+    for n in range(count):
+        lo = " ".join(f"lo{n}_{k}" for k in range(PATHS))
+        main = " ".join(f"lom{n}_{k}" for k in range(PATHS))
+        feed = " ".join(f"lof{n}_{k}" for k in range(PATHS))
+        lines.append(f"""
+rclkp{n} clkp_src clkp{n} 50
+rclkn{n} clkn_src clkn{n} 50
+xlo{n} clkp{n} clkn{n} tmode tclk lorst {lo} vdd vss rx_lo
+xroute{n} {lo} {main} {feed} vss rx_lo_route
+xmain{n} vcm {"vcm " * PATHS}{main} vss rx_npath
+xfb{n} vcm {"vcm " * PATHS}{feed} vss rx_npath
+""")
+    saved = " ".join(f"lom{n}_{k}" for n in range(count) for k in range(PATHS))
+    lines.append(f"""
+.control
+save clkp_src {saved}
+tran 1p {stop:.6e} {SETTLE_START - 0.5 * T_LO:.6e} 10p
+linearize
+set wr_singlescale
+set wr_vecnames
+wrdata generator.dat clkp_src {saved}
+.endc
+.end
+""")
+    return "".join(lines)
+
+
+def turn_on_deck(title, header, netlist, root, vdd):
+    # the turn-on level of the phases bench, from a dc sweep rather than its slow ramp
+    return preamble(title, header, netlist, root) + f"""vdd vdd 0 {{vdd}}
+vss vss 0 0
+vcm vcm 0 {{0.3*vdd}}
+vgon gon 0 0
+vdon don vcm 50m
+xon don gon vcm vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+.control
+dc vgon 0 {vdd:g} 1m
+let idon = -i(vdon)
+meas dc von find v(gon) when idon=2u
+echo "turn_on_v = $&von"
+.endc
+.end
+"""
+
+
+def combiner_deck(title, header, netlist, root, count, vdd):
+    inputs = ["d0p", "d0n", "d1p", "d1n", "d2p", "d2n", "d3p", "d3n",
+              "ioutp", "ioutn", "qoutp", "qoutn"]
+    lines = [preamble(title, header, netlist, root)]
+    lines.append(f"vcm vcm 0 {0.3 * vdd:.6g}\n")
+    for name in inputs:
+        lines.append(f"v{name} {name} 0 {0.3 * vdd:.6g}\n")
+    lines.append("\n* summing nodes held at vcm\n")
+    for n in range(count):
+        lines.append(f"vsip{n} sip{n} vcm 0\nvsin{n} sin{n} vcm 0\n"
+                     f"vsqp{n} sqp{n} vcm 0\nvsqn{n} sqn{n} vcm 0\n"
+                     f"xhrc{n} d0p d0n d1p d1n d2p d2n d3p d3n sip{n} sin{n} sqp{n} sqn{n} "
+                     f"ioutp ioutn qoutp qoutn 0 rx_hrc\n")
+    driven = sorted({name for pair in I_BRANCHES.values() for name in pair} | set(FEEDBACK))
+    lines.append("\n.control\nop\n")
+    for name in ["base"] + driven:
+        if name != "base":
+            lines.append(f"alter v{name} dc = {0.3 * vdd + STEP_V:.6g}\nop\n")
+        for n in range(count):
+            lines.append(f"let x = i(vsip{n})\necho \"{name}_p_{n} = $&x\"\n"
+                         f"let x = i(vsin{n})\necho \"{name}_n_{n} = $&x\"\n")
+        if name != "base":
+            lines.append(f"alter v{name} dc = {0.3 * vdd:.6g}\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines), driven
+
+
+def amplifier_deck(title, header, netlist, root, count):
+    lines = [preamble(title, header, netlist, root)]
+    lines.append("vdd vdd 0 {vdd}\nvss vss 0 0\n")
+    for bias in range((count + 3) // 4):
+        lines.append(f"""
+* bias as in the receiver, 20 uA into rx_bias
+iref{bias} vdd ib{bias} 20u
+xbias{bias} ib{bias} vcm{bias} ibl{bias} ibt{bias}_0 ibt{bias}_1 ibt{bias}_2 ibt{bias}_3 ibc{bias}_0 ibc{bias}_1 vdd vss rx_bias
+""")
+    for n in range(count):
+        bias = n // 4
+        lines.append(f"""
+xtia{n} bbp{n} bbm{n} op{n} on{n} vcm{bias} ibt{bias}_{n % 4} vdd vss rx_amp
+xr2p{n} on{n} bbp{n} vss sky130_fd_pr__res_high_po w=2.85 l=11.9
+xc2p{n} bbp{n} on{n} sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xr2m{n} op{n} bbm{n} vss sky130_fd_pr__res_high_po w=2.85 l=11.9
+xc2m{n} bbm{n} op{n} sky130_fd_pr__cap_mim_m3_1 w=61 l=61
+xchp{n} bbp{n} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xchm{n} bbm{n} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrfp{n} op{n} fp{n} vss sky130_fd_pr__res_high_po w=2.85 l=13.21
+xcfp{n} fp{n} op{n} sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+xchfp{n} fp{n} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrfm{n} on{n} fm{n} vss sky130_fd_pr__res_high_po w=2.85 l=13.21
+xcfm{n} fm{n} on{n} sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+xchfm{n} fm{n} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlip{n} op{n} vcm{bias} vss rx_hrc_17
+xlqp{n} op{n} vcm{bias} vss rx_hrc_17
+xlin{n} on{n} vcm{bias} vss rx_hrc_17
+xlqn{n} on{n} vcm{bias} vss rx_hrc_17
+cbp{n} op{n} vss 250f
+cbn{n} on{n} vss 250f
+iinp{n} vss bbp{n} dc 0 ac 1
+iinm{n} vss bbm{n} dc 0 ac 0
+""")
+    lines.append(f"\n.control\nac lin 1 {IF_FREQUENCY:g} {IF_FREQUENCY:g}\n")
+    for n in range(count):
+        lines.append(f"let z = mag(v(op{n}) - v(on{n}))\necho \"plus_{n} = $&z\"\n")
+    for n in range(count):
+        lines.append(f"alter @iinp{n}[acmag] = 0\nalter @iinm{n}[acmag] = 1\n")
+    lines.append(f"ac lin 1 {IF_FREQUENCY:g} {IF_FREQUENCY:g}\n")
+    for n in range(count):
+        lines.append(f"let z = mag(v(op{n}) - v(on{n}))\necho \"minus_{n} = $&z\"\n")
+    lines.append(".endc\n.end\n")
+    return "".join(lines)
+
+
+# bench
+
+def environment(nominal):
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER")
+    if not nominal:
+        names += ("SIGNOFF_SEED",)
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise FitError(f"{', '.join(missing)} not set")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    if not folder.is_dir():
+        raise FitError(f"SIGNOFF_DIR {folder} is not a folder")
+    return {
+        "folder": folder,
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "seed": None if nominal else int(os.environ["SIGNOFF_SEED"]),
+        "title": f"hr {os.environ['SIGNOFF_CORNER']}" + ("" if nominal else f" sample seed {os.environ['SIGNOFF_SEED']}"),
+    }
+
+
+def run_generator(setting, root, count):
+    folder = setting["folder"]
+    text = generator_deck(f"{setting['title']}: generators into their banks", setting["header"],
+                          setting["netlist"], root, count, setting["vdd"])
+    simulate(folder, "generator", text)
+    log = simulate(folder, "turn_on", turn_on_deck(f"{setting['title']}: switch turn-on level",
+                                                   setting["header"], setting["netlist"], root,
+                                                   setting["vdd"]))
+    level = read_figures(log, ["turn_on_v"])["turn_on_v"]
+    if not 0 < level < setting["vdd"]:
+        raise FitError(f"turn-on level {level:.4g} V lies outside the supply")
+    names = [[f"lom{n}_{k}" for k in range(PATHS)] for n in range(count)]
+    try:
+        waves = read(folder / "generator.dat", [name for row in names for name in row])
+    except WaveError as error:
+        raise FitError(str(error)) from None
+    time = waves["time"]
+    anchors = [first_rise(time, waves[row[0]], level, SETTLE_START) for row in names]
+    anchor = float(np.median(anchors))
+    lines = [[waves[name] for name in row] for row in names]
+    rise, fall = edge_table(time, lines, level, anchor)
+    return level, rise, fall
+
+
+def run_combiner(setting, root, count):
+    text, driven = combiner_deck(f"{setting['title']}: combiners with held summing nodes",
+                                 setting["header"], setting["netlist"], root, count, setting["vdd"])
+    log = simulate(setting["folder"], "combiner", text)
+    names = [f"{name}_{side}_{n}" for name in ["base"] + driven for side in "pn" for n in range(count)]
+    values = read_figures(log, names)
+
+    def series(name, side):
+        return np.array([values[f"{name}_{side}_{n}"] - values[f"base_{side}_{n}"]
+                         for n in range(count)])
+
+    branch = {tia: (series(plus, "p"), series(minus, "n"))
+              for tia, (plus, minus) in I_BRANCHES.items()}
+    feedback = (series(FEEDBACK[0], "p"), series(FEEDBACK[1], "n"))
+    return fit_weights(branch, feedback)
+
+
+def run_amplifier(setting, root, count):
+    text = amplifier_deck(f"{setting['title']}: TIAs with their R2 pairs and loads",
+                          setting["header"], setting["netlist"], root, count)
+    log = simulate(setting["folder"], "amplifier", text)
+    names = [f"{side}_{n}" for side in ("plus", "minus") for n in range(count)]
+    values = read_figures(log, names)
+    plus = np.array([values[f"plus_{n}"] for n in range(count)])
+    minus = np.array([values[f"minus_{n}"] for n in range(count)])
+    if np.any(plus <= 0) or np.any(minus <= 0):
+        raise FitError("a TIA path has no transimpedance")
+    return plus, minus
+
+
+def nominal_figures(level, rise, fall, weights, plus, minus):
+    ideal_rise, ideal_fall = model.ideal_edges()
+    gain_i = nominal_gains({tia: float(values.mean()) for tia, values in weights.items()},
+                           float(plus.mean()), float(minus.mean()))
+    centre, width = even_odd_terms(rise, fall)
+    edges_rise = ideal_rise + rise.mean(axis=0)
+    edges_fall = ideal_fall + fall.mean(axis=0)
+    return gain_i, edges_rise, edges_fall, {
+        "hr3_db": model.rejection_db(gain_i, edges_rise, edges_fall, 3),
+        "hr5_db": model.rejection_db(gain_i, edges_rise, edges_fall, 5),
+        "weight": float(np.mean([weights[1].mean(), weights[3].mean()]) / weights[0].mean()),
+        "turn_on_v": level,
+        "width_on_ps": float((fall - rise).mean() + T_LO / PATHS) * 1e12,
+        "centre_mean_ps": float(centre.mean()) * 1e12,
+        "width_mean_ps": float(width.mean()) * 1e12,
+        "transimpedance_ohm": float(np.concatenate([plus, minus]).mean()),
+    }
+
+
+def bench(setting, root, nominal):
+    generators, combiners, amplifiers = (1, 1, 1) if nominal else (GENERATORS, COMBINERS, AMPLIFIERS)
+    level, rise, fall = run_generator(setting, root, generators)
+    weights = run_combiner(setting, root, combiners)
+    plus, minus = run_amplifier(setting, root, amplifiers)
+    gain_i, edges_rise, edges_fall, figures = nominal_figures(level, rise, fall, weights, plus, minus)
+    if nominal:
+        return figures
+
+    fit = fit_edges(rise, fall)
+    sigma_weight = {tia: relative_sigma(values, f"weight {tia}") for tia, values in weights.items()}
+    sigma_plus = relative_sigma(plus, "plus-input gain")
+    sigma_minus = relative_sigma(minus, "minus-input gain")
+    spread = model.Spread(
+        rise=edges_rise, fall=edges_fall,
+        sigma_rise=fit["sigma_rise"], sigma_fall=fit["sigma_fall"],
+        sigma_centre=fit["centre_sigma"], sigma_width=fit["width_sigma"],
+        gain_i=gain_i,
+        sigma_weight=[sigma_weight.get(tia, 0.0) for tia in range(PATHS // 2)],
+        sigma_path=np.where(np.arange(PATHS) < 4, sigma_plus, sigma_minus))
+    hr3, hr5 = model.draw(spread, TRIALS, setting["seed"])
+    edge_sigmas = np.concatenate([fit["sigma_rise"], fit["sigma_fall"]])
+    largest, smallest = worst(edge_sigmas)
+    result = {
+        "hr3_p5_db": model.percentile(hr3),
+        "hr5_p5_db": model.percentile(hr5),
+        "hr3_nominal_db": figures["hr3_db"],
+        "hr5_nominal_db": figures["hr5_db"],
+        "centre_mean_ps": fit["centre_mean"] * 1e12,
+        "centre_sigma_ps": fit["centre_sigma"] * 1e12,
+        "width_mean_ps": fit["width_mean"] * 1e12,
+        "width_sigma_ps": fit["width_sigma"] * 1e12,
+        "edge_sigma_max_ps": largest * 1e12,
+        "edge_sigma_min_ps": smallest * 1e12,
+    }
+    for tia, sigma in sigma_weight.items():
+        result[f"weight_sigma_{tia}_pct"] = sigma * 100
+    result["path_gain_sigma_max_pct"] = max(sigma_plus, sigma_minus) * 100
+    for name in ("weight", "turn_on_v", "width_on_ps", "transimpedance_ohm"):
+        result[name] = figures[name]
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m rx315.hr_bench",
+        description="HR3 and HR5 on I from mismatch decks of the generator, the combiner and one TIA")
+    parser.add_argument("--nominal", action="store_true",
+                        help="one instance of each block and no trials")
+    arguments = parser.parse_args(argv)
+    try:
+        setting = environment(arguments.nominal)
+        figures = bench(setting, Path.cwd().resolve(), arguments.nominal)
+        for name, value in figures.items():
+            if not math.isfinite(value):
+                raise FitError(f"{name} is not finite")
+    except (FitError, ModelError, WaveError) as error:
+        print(f"hr: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

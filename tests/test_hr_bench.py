@@ -1,0 +1,223 @@
+import numpy as np
+import pytest
+
+from rx315 import hr_bench, model
+from rx315.hr_bench import T_LO, FitError
+from rx315.model import EVEN, PATHS
+
+PS = 1e-12
+PARITY = np.where(EVEN, 0.5, -0.5)
+
+
+# edge tables from waveforms
+
+def pulse_lines(rise_offsets, fall_offsets, anchor, periods=3, step=1 * PS):
+    time = np.arange(0, anchor + (periods + 1) * T_LO, step)
+    lines = []
+    for k in range(PATHS):
+        signal = np.zeros_like(time)
+        for m in range(periods):
+            rise = anchor + m * T_LO + k * T_LO / PATHS + rise_offsets[k]
+            fall = anchor + m * T_LO + (k + 1) * T_LO / PATHS + fall_offsets[k]
+            # 40 ps ramps centred on each edge
+            up = np.clip((time - rise) / (40 * PS) + 0.5, 0, 1)
+            down = np.clip((time - fall) / (40 * PS) + 0.5, 0, 1)
+            signal += up - down
+        lines.append(signal)
+    return time, lines
+
+
+def test_edge_table_gives_each_offset():
+    rise = np.array([0, 3, -2, 1, 0, 0, 5, -4]) * PS
+    fall = np.array([-70, -71, -69, -70, -72, -68, -70, -75]) * PS
+    time, lines = pulse_lines(rise, fall, anchor=2e-9)
+    found_rise, found_fall = hr_bench.edge_table(time, [lines, lines], 0.5, 2e-9)
+    assert found_rise.shape == (2, PATHS)
+    assert np.allclose(found_rise[1], rise, atol=0.01 * PS)
+    assert np.allclose(found_fall[0], fall, atol=0.01 * PS)
+
+
+def test_edge_table_tells_rise_from_fall():
+    rise = np.full(PATHS, 70 * PS)
+    fall = np.full(PATHS, -70 * PS)
+    time, lines = pulse_lines(rise, fall, anchor=2e-9)
+    found_rise, found_fall = hr_bench.edge_table(time, [lines], 0.5, 2e-9)
+    assert np.allclose(found_rise, 70 * PS, atol=0.01 * PS)
+    assert np.allclose(found_fall, -70 * PS, atol=0.01 * PS)
+
+
+def test_missing_edge_fails():
+    time, lines = pulse_lines(np.zeros(PATHS), np.zeros(PATHS), anchor=2e-9)
+    lines[5] = np.zeros_like(time)
+    with pytest.raises(FitError, match="path 5 has 0 rising edges"):
+        hr_bench.edge_table(time, [lines], 0.5, 2e-9)
+
+
+def test_missing_line_of_an_instance_fails():
+    time, lines = pulse_lines(np.zeros(PATHS), np.zeros(PATHS), anchor=2e-9)
+    with pytest.raises(FitError, match="instance 1 holds 7 lines"):
+        hr_bench.edge_table(time, [lines, lines[:7]], 0.5, 2e-9)
+
+
+def test_short_record_fails():
+    time, lines = pulse_lines(np.zeros(PATHS), np.zeros(PATHS), anchor=2e-9, periods=1)
+    with pytest.raises(FitError, match="rising edges"):
+        hr_bench.edge_table(time, [lines], 0.5, 2e-9, periods=2)
+
+
+# edge fit
+
+SIGMA_RISE = np.linspace(0.3, 1.0, PATHS) * PS
+SIGMA_FALL = np.linspace(1.0, 0.4, PATHS) * PS
+
+
+def synthetic_edges(count, seed=5, centre=(0.3 * PS, 0.4 * PS), width=(4.5 * PS, 2.0 * PS)):
+    generator = np.random.default_rng(seed)
+    nominal_rise = 70 * PS + generator.normal(0, 2 * PS, PATHS)
+    nominal_fall = -70 * PS + generator.normal(0, 2 * PS, PATHS)
+    delay = generator.normal(0, 5 * PS, (count, 1))
+    centres = generator.normal(*centre, (count, 1))
+    widths = generator.normal(*width, (count, 1))
+    rise = (nominal_rise + delay + PARITY * (centres - widths / 2)
+            + generator.normal(0, 1, (count, PATHS)) * SIGMA_RISE)
+    fall = (nominal_fall + delay + PARITY * (centres + widths / 2)
+            + generator.normal(0, 1, (count, PATHS)) * SIGMA_FALL)
+    return rise, fall, nominal_rise, nominal_fall
+
+
+def test_fit_recovers_per_edge_sigmas():
+    fit = hr_bench.fit_edges(*synthetic_edges(4000)[:2])
+    assert np.allclose(fit["sigma_rise"], SIGMA_RISE, rtol=0.05)
+    assert np.allclose(fit["sigma_fall"], SIGMA_FALL, rtol=0.05)
+
+
+def test_fit_recovers_even_odd_terms():
+    rise, fall, nominal_rise, nominal_fall = synthetic_edges(4000)
+    fit = hr_bench.fit_edges(rise, fall)
+    centre, width = hr_bench.even_odd_terms(nominal_rise[None, :], nominal_fall[None, :])
+    assert fit["centre_mean"] == pytest.approx(centre[0] + 0.3 * PS, abs=0.03 * PS)
+    assert fit["width_mean"] == pytest.approx(width[0] + 4.5 * PS, abs=0.1 * PS)
+
+    # the per-edge parts stay in the instance terms
+    own = np.sum(SIGMA_RISE ** 2 + SIGMA_FALL ** 2)
+    assert fit["centre_sigma"] == pytest.approx(np.sqrt((0.4 * PS) ** 2 + own / 64), rel=0.05)
+    assert fit["width_sigma"] == pytest.approx(np.sqrt((2.0 * PS) ** 2 + own / 16), rel=0.05)
+
+
+def test_fit_of_few_instances_is_near():
+    fit = hr_bench.fit_edges(*synthetic_edges(12, seed=9)[:2])
+    assert 0.5 < np.mean(fit["sigma_rise"] / SIGMA_RISE) < 1.5
+    assert 0.5 < np.mean(fit["sigma_fall"] / SIGMA_FALL) < 1.5
+
+
+def test_nominal_edges_hold_the_mean_terms():
+    fit = hr_bench.fit_edges(*synthetic_edges(4000)[:2])
+    centre, width = hr_bench.even_odd_terms(fit["rise"][None, :], fit["fall"][None, :])
+    assert centre[0] == pytest.approx(fit["centre_mean"], abs=1e-18)
+    assert width[0] == pytest.approx(fit["width_mean"], abs=1e-18)
+
+
+def test_identical_instances_fail():
+    rise, fall = synthetic_edges(1)[:2]
+    with pytest.raises(FitError, match="zero"):
+        hr_bench.fit_edges(np.repeat(rise, 12, axis=0), np.repeat(fall, 12, axis=0))
+
+
+def test_too_few_instances_fail():
+    with pytest.raises(FitError, match="too few"):
+        hr_bench.fit_edges(*synthetic_edges(2)[:2])
+
+
+def test_missing_edge_in_table_fails():
+    rise, fall = synthetic_edges(12)[:2]
+    fall[3, 6] = np.nan
+    with pytest.raises(FitError, match="missing"):
+        hr_bench.fit_edges(rise, fall)
+
+
+def test_table_of_wrong_width_fails():
+    rise, fall = synthetic_edges(12)[:2]
+    with pytest.raises(FitError, match="shape"):
+        hr_bench.fit_edges(rise[:, :7], fall[:, :7])
+
+
+# weights and gains
+
+def test_weights_from_branch_currents():
+    feedback = (np.full(3, 1e-5), np.full(3, -1e-5))
+    branch = {0: (np.full(3, -1e-5), np.full(3, 1e-5)),
+              1: (np.array([-12 / 17, -0.70, -0.71]) * 1e-5, np.full(3, 12 / 17 * 1e-5))}
+    weights = hr_bench.fit_weights(branch, feedback)
+    assert np.allclose(weights[0], 1)
+    assert weights[1][0] == pytest.approx(12 / 17)
+    assert weights[1][1] == pytest.approx((0.70 + 12 / 17) / 2)
+
+
+def test_feedback_without_current_fails():
+    with pytest.raises(FitError, match="no current"):
+        hr_bench.fit_weights({0: (np.ones(3), np.ones(3))}, (np.ones(3), np.array([1, 0, 1])))
+
+
+def test_relative_sigma():
+    values = 1000 * (1 + 0.003 * np.array([-1, 0, 1]))
+    assert hr_bench.relative_sigma(values, "r2") == pytest.approx(0.003)
+    with pytest.raises(FitError, match="zero"):
+        hr_bench.relative_sigma(np.full(5, 1000.0), "r2")
+    with pytest.raises(FitError, match="too few"):
+        hr_bench.relative_sigma([1000.0, 1001.0], "r2")
+
+
+def test_gains_follow_the_ideal_pattern():
+    weight = 12 / 17
+    gains = hr_bench.nominal_gains({0: 1.0, 1: weight, 3: weight}, 1500.0, 1500.0)
+    assert np.allclose(gains, 1500 * model.ideal_gains(weight)[0])
+
+
+def test_gains_take_each_input_own_gain():
+    gains = hr_bench.nominal_gains({0: 1.0, 1: 0.7, 3: 0.7}, 1500.0, 1400.0)
+    assert gains[0] == pytest.approx(1500)
+    assert gains[4] == pytest.approx(-1400)
+    assert gains[7] == pytest.approx(0.7 * 1400)
+
+
+@pytest.mark.parametrize("values", [[0.4, 1.1, 0.7], [0.7, 1.1, 0.4], [1.1, 0.4, 0.7]])
+def test_worst_in_any_order(values):
+    assert hr_bench.worst(values) == (1.1, 0.4)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(FitError):
+        hr_bench.worst([])
+
+
+# ngspice output
+
+def test_figures_are_read():
+    text = "Circuit: hr\nturn_on_v = 1.3045\nplus_0 = 1519.05\nNote: done\n"
+    assert hr_bench.read_figures(text, ["turn_on_v", "plus_0"]) == {
+        "turn_on_v": 1.3045, "plus_0": 1519.05}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("plus_0 = 1519.05\n", "missing plus_1"),
+    ("plus_0 = 1519.05\nplus_1 = 15x9\n", "plus_1 is not a number"),
+    ("plus_0 = 1519.05\nplus_1 = nan\n", "plus_1 is not finite"),
+    ("plus_0 = 1519.05\nplus_1 = 1.0\nplus_0 = 1.0\n", "plus_0 printed twice"),
+])
+def test_garbled_output_fails(text, message):
+    with pytest.raises(FitError, match=message):
+        hr_bench.read_figures(text, ["plus_0", "plus_1"])
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector lom3_4",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "Error on line 12 : xlo0 clkp0 ...",
+])
+def test_simulation_error_in_log_fails(line):
+    with pytest.raises(FitError, match="generator.sp"):
+        hr_bench.check_log(f"Circuit: hr\n{line}\n", "generator.sp")
+
+
+def test_clean_log_passes():
+    hr_bench.check_log("Circuit: hr\nNo. of Data Rows : 1105\nturn_on_v = 1.30\n", "generator.sp")

@@ -131,6 +131,8 @@ Each bench also has its own target, which runs it through `signoff sim` at one c
 | `make opamp_loop` | loop gains of the TIA, combiner and common-mode loops |
 | `make startup`, `make startup_hot` | start-up from a supply ramp, and from every op-amp output at VDD |
 | `make desense` | 320 MHz tone with a 335 MHz blocker |
+| `make hr CORNER=slow_cold` | HR3 and HR5 on I in both mismatch samples, from decks of separate generator, combiner and TIA instances and 200 model trials |
+| `make hr_nominal` | HR3 and HR5 on I of the nominal part, one instance of each block |
 
 `make hr_check` runs the transistor HR check outside CI: the whole receiver with tones at f_LO, 3 f_LO and 5 f_LO (each 5 MHz above) and the testmode bench, at tt and in two mismatch samples at slow_cold (signoff/study_hr_check.toml), and the model's HR3 and HR5 for the same samples from their own LO edges and signed path gains.
 
