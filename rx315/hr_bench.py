@@ -21,11 +21,12 @@ GENERATORS = 12
 COMBINERS = 20
 AMPLIFIERS = 12
 
-# reset is released while clkp is low; the phase order steps back once after a
-# release, so the record starts one and a half LO periods later
-RELEASE_PERIODS = 1.75
-SETTLE_START = RELEASE_PERIODS / F_CLK + 1.5 * T_LO
-ANALYSED_PERIODS = 2
+# the counter starts in its reset state from .ic on the latch nodes, with no
+# reset at all, because a reset release steps the phase order back once and
+# costs two LO periods more; the first LO period after the start is not used
+SETTLE_START = 0.6 * T_LO
+ANALYSED_PERIODS = 1
+LATCHES = 4
 
 # input branches of each TIA's d_j on the plus and minus summing nodes of i
 I_BRANCHES = {0: ("d0p", "d0n"), 1: ("d1p", "d1n"), 3: ("d3n", "d3p")}
@@ -40,6 +41,10 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
+
+# sigmas below these are the noise of the record and of ngspice's printed digits
+EDGE_FLOOR = 0.01e-12
+GAIN_FLOOR = 1e-5
 
 FIGURE_LINE = re.compile(r"^([a-z_0-9]+) = (\S+)$")
 PARITY = np.where(EVEN, 0.5, -0.5)
@@ -105,6 +110,13 @@ def even_odd_terms(rise, fall):
             width[:, EVEN].mean(axis=1) - width[:, ~EVEN].mean(axis=1))
 
 
+def instance_sigma(values, name):
+    sigma = float(np.std(values, ddof=1))
+    if not sigma > EDGE_FLOOR:
+        raise FitError(f"the {name} sigma fitted to zero")
+    return sigma
+
+
 def edge_basis():
     """Common delay, even/odd centre and even/odd width as patterns of the 16 edges."""
     common = np.ones(2 * PATHS)
@@ -138,12 +150,12 @@ def fit_edges(rise, fall):
     hat = basis @ np.linalg.solve(basis.T @ basis, basis.T)
     residual = deviations - deviations @ hat
 
-    # residual variance of edge j is (1 - 1/n) sum_l (I - H)_jl^2 sigma_l^2
-    keep = np.eye(2 * PATHS) - hat
-    observed = (residual ** 2).sum(axis=0) / (count - 1)
-    variance = np.linalg.solve(keep ** 2, observed)
-    if np.any(variance <= 0):
-        raise FitError("a per-edge sigma fitted to zero or below")
+    # the fit takes 3 of 16 degrees of freedom from every edge alike; an exact
+    # unfolding of unequal sigmas fails on about 4% of 12-instance draws, so the
+    # smaller sigmas read somewhat high, towards the mean
+    variance = (residual ** 2).sum(axis=0) / ((count - 1) * (1 - np.trace(hat) / (2 * PATHS)))
+    if np.any(variance <= EDGE_FLOOR ** 2):
+        raise FitError("a per-edge sigma fitted to zero")
     sigma = np.sqrt(variance)
 
     return {
@@ -152,9 +164,9 @@ def fit_edges(rise, fall):
         "sigma_rise": sigma[:PATHS],
         "sigma_fall": sigma[PATHS:],
         "centre_mean": float(centre.mean()),
-        "centre_sigma": float(centre.std(ddof=1)),
+        "centre_sigma": instance_sigma(centre, "even/odd centre"),
         "width_mean": float(width.mean()),
-        "width_sigma": float(width.std(ddof=1)),
+        "width_sigma": instance_sigma(width, "even/odd width"),
         "mean_width": float((fall - rise).mean() + T_LO / PATHS),
     }
 
@@ -185,7 +197,7 @@ def relative_sigma(values, name):
     if values.size < 3:
         raise FitError(f"{values.size} values of {name} are too few for a sigma")
     sigma = float(values.std(ddof=1) / abs(values.mean()))
-    if not sigma > 0:
+    if not sigma > GAIN_FLOOR:
         raise FitError(f"the sigma of {name} fitted to zero")
     return sigma
 
@@ -233,7 +245,8 @@ def read_figures(text, names):
 
 
 ERROR_LINE = re.compile(r"^(error|.*\berror\b:|.*simulation(s)? aborted|.*doAnalyses|"
-                        r".*timestep too small|.*no such vector|.*measure.*failed)", re.I)
+                        r".*timestep too small|.*no such vector|.*measure.*failed|"
+                        r".*non-existent node)", re.I)
 
 
 def check_log(text, deck):
@@ -266,7 +279,7 @@ def preamble(title, header, netlist, root):
 
 
 def generator_deck(title, header, netlist, root, count, vdd):
-    stop = SETTLE_START + (ANALYSED_PERIODS + 0.5) * T_LO
+    stop = SETTLE_START + (ANALYSED_PERIODS + 0.75) * T_LO
     lines = [preamble(title, header, netlist, root)]
     lines.append(f""".param tper={1 / F_CLK}
 .param tedge=50p
@@ -278,7 +291,7 @@ vclkp clkp_src 0 pulse(0 {{vdd}} 0 {{tedge}} {{tedge}} {{0.5*tper-tedge}} {{tper
 vclkn clkn_src 0 pulse({{vdd}} 0 0 {{tedge}} {{tedge}} {{0.5*tper-tedge}} {{tper}})
 vtmode tmode 0 0
 vtclk tclk 0 0
-vlorst lorst 0 pwl(0 {{vdd}} {{{RELEASE_PERIODS}*tper}} {{vdd}} {{{RELEASE_PERIODS}*tper+50p}} 0)
+vlorst lorst 0 0
 
 """)
     for n in range(count):
@@ -293,8 +306,14 @@ xroute{n} {lo} {main} {feed} vss rx_lo_route
 xmain{n} vcm {"vcm " * PATHS}{main} vss rx_npath
 xfb{n} vcm {"vcm " * PATHS}{feed} vss rx_npath
 """)
+        state = " ".join(f"v(xlo{n}.xl{latch}_m)=0 v(xlo{n}.xl{latch}_mb)={{vdd}} "
+                         f"v(xlo{n}.s{latch})=0 v(xlo{n}.s{latch + LATCHES})={{vdd}}"
+                         for latch in range(LATCHES))
+        lines.append(f".ic {state}\n")
     saved = " ".join(f"lom{n}_{k}" for n in range(count) for k in range(PATHS))
+    # klu halves the time of a dozen instances against the default sparse solver
     lines.append(f"""
+.options klu
 .control
 save clkp_src {saved}
 tran 1p {stop:.6e} {SETTLE_START - 0.5 * T_LO:.6e} 10p

@@ -85,10 +85,27 @@ def synthetic_edges(count, seed=5, centre=(0.3 * PS, 0.4 * PS), width=(4.5 * PS,
     return rise, fall, nominal_rise, nominal_fall
 
 
-def test_fit_recovers_per_edge_sigmas():
+def test_fit_recovers_equal_per_edge_sigmas():
+    rise, fall, _, _ = synthetic_edges(4000)
+    generator = np.random.default_rng(2)
+    rise += generator.normal(0, 1.5 * PS, rise.shape)
+    fall += generator.normal(0, 1.5 * PS, fall.shape)
+    fit = hr_bench.fit_edges(rise, fall)
+    expected = np.sqrt(np.concatenate([SIGMA_RISE, SIGMA_FALL]) ** 2 + (1.5 * PS) ** 2)
+    sigma = np.concatenate([fit["sigma_rise"], fit["sigma_fall"]])
+    assert np.allclose(sigma, expected, rtol=0.08)
+
+
+def test_unequal_sigmas_lean_towards_their_mean():
     fit = hr_bench.fit_edges(*synthetic_edges(4000)[:2])
-    assert np.allclose(fit["sigma_rise"], SIGMA_RISE, rtol=0.05)
-    assert np.allclose(fit["sigma_fall"], SIGMA_FALL, rtol=0.05)
+    # each edge takes (I - H)_jl^2 of every edge's variance, over 13/16
+    basis = hr_bench.edge_basis()
+    keep = np.eye(2 * PATHS) - basis @ np.linalg.solve(basis.T @ basis, basis.T)
+    variance = np.concatenate([SIGMA_RISE, SIGMA_FALL]) ** 2
+    expected = np.sqrt(keep ** 2 @ variance / (13 / 16))
+    sigma = np.concatenate([fit["sigma_rise"], fit["sigma_fall"]])
+    assert np.allclose(sigma, expected, rtol=0.05)
+    assert sigma[0] > SIGMA_RISE[0] * 1.1
 
 
 def test_fit_recovers_even_odd_terms():
