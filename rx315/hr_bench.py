@@ -20,6 +20,7 @@ TRIALS = 200
 GENERATORS = 12
 COMBINERS = 20
 AMPLIFIERS = 12
+TIAS_PER_BIAS = 4
 
 # the counter starts in its reset state from .ic on the latch nodes, with no
 # reset at all, because a reset release steps the phase order back once and
@@ -167,7 +168,6 @@ def fit_edges(rise, fall):
         "centre_sigma": instance_sigma(centre, "even/odd centre"),
         "width_mean": float(width.mean()),
         "width_sigma": instance_sigma(width, "even/odd width"),
-        "mean_width": float((fall - rise).mean() + T_LO / PATHS),
     }
 
 
@@ -192,11 +192,20 @@ def fit_weights(branch, feedback):
     return weights
 
 
-def relative_sigma(values, name):
+def relative_sigma(values, name, group=None):
+    """Relative sigma of values about their mean, or about the mean of each run of group values."""
     values = np.asarray(values, dtype=float)
     if values.size < 3:
         raise FitError(f"{values.size} values of {name} are too few for a sigma")
-    sigma = float(values.std(ddof=1) / abs(values.mean()))
+    group = group or values.size
+    if values.size % group:
+        raise FitError(f"{values.size} values of {name} do not fill groups of {group}")
+    groups = values.size // group
+    if values.size - groups < 2:
+        raise FitError(f"{values.size} values of {name} are too few for a sigma")
+    spread = values.reshape(groups, group)
+    spread = spread - spread.mean(axis=1, keepdims=True)
+    sigma = float(np.sqrt((spread ** 2).sum() / (values.size - groups)) / abs(values.mean()))
     if not sigma > GAIN_FLOOR:
         raise FitError(f"the sigma of {name} fitted to zero")
     return sigma
@@ -376,16 +385,16 @@ def combiner_deck(title, header, netlist, root, count, vdd):
 def amplifier_deck(title, header, netlist, root, count):
     lines = [preamble(title, header, netlist, root)]
     lines.append("vdd vdd 0 {vdd}\nvss vss 0 0\n")
-    for bias in range((count + 3) // 4):
+    for bias in range((count + TIAS_PER_BIAS - 1) // TIAS_PER_BIAS):
         lines.append(f"""
 * bias as in the receiver, 20 uA into rx_bias
 iref{bias} vdd ib{bias} 20u
 xbias{bias} ib{bias} vcm{bias} ibl{bias} ibt{bias}_0 ibt{bias}_1 ibt{bias}_2 ibt{bias}_3 ibc{bias}_0 ibc{bias}_1 vdd vss rx_bias
 """)
     for n in range(count):
-        bias = n // 4
+        bias = n // TIAS_PER_BIAS
         lines.append(f"""
-xtia{n} bbp{n} bbm{n} op{n} on{n} vcm{bias} ibt{bias}_{n % 4} vdd vss rx_amp
+xtia{n} bbp{n} bbm{n} op{n} on{n} vcm{bias} ibt{bias}_{n % TIAS_PER_BIAS} vdd vss rx_amp
 xr2p{n} on{n} bbp{n} vss sky130_fd_pr__res_high_po w=2.85 l=11.9
 xc2p{n} bbp{n} on{n} sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 xr2m{n} op{n} bbm{n} vss sky130_fd_pr__res_high_po w=2.85 l=11.9
@@ -525,8 +534,10 @@ def bench(setting, root, nominal):
 
     fit = fit_edges(rise, fall)
     sigma_weight = {tia: relative_sigma(values, f"weight {tia}") for tia, values in weights.items()}
-    sigma_plus = relative_sigma(plus, "plus-input gain")
-    sigma_minus = relative_sigma(minus, "minus-input gain")
+    # the four TIAs on one rx_bias share its reference and VCM, as in one receiver,
+    # so only their spread about their own mean is mismatch between paths
+    sigma_plus = relative_sigma(plus, "plus-input gain", group=TIAS_PER_BIAS)
+    sigma_minus = relative_sigma(minus, "minus-input gain", group=TIAS_PER_BIAS)
     spread = model.Spread(
         rise=edges_rise, fall=edges_fall,
         sigma_rise=fit["sigma_rise"], sigma_fall=fit["sigma_fall"],
@@ -551,7 +562,7 @@ def bench(setting, root, nominal):
     }
     for tia, sigma in sigma_weight.items():
         result[f"weight_sigma_{tia}_pct"] = sigma * 100
-    result["path_gain_sigma_max_pct"] = max(sigma_plus, sigma_minus) * 100
+    result["path_gain_sigma_max_pct"] = worst([sigma_plus, sigma_minus])[0] * 100
     for name in ("weight", "turn_on_v", "width_on_ps", "transimpedance_ohm"):
         result[name] = figures[name]
     return result

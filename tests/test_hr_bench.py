@@ -184,6 +184,17 @@ def test_relative_sigma():
         hr_bench.relative_sigma([1000.0, 1001.0], "r2")
 
 
+def test_relative_sigma_within_groups():
+    generator = np.random.default_rng(4)
+    own = generator.normal(0, 0.003, 4000)
+    shared = np.repeat(generator.normal(0, 0.02, 1000), 4)
+    values = 1500 * (1 + shared + own)
+    assert hr_bench.relative_sigma(values, "gain", group=4) == pytest.approx(0.003, rel=0.05)
+    assert hr_bench.relative_sigma(values, "gain") > 0.015
+    with pytest.raises(FitError, match="groups of 4"):
+        hr_bench.relative_sigma(values[:-1], "gain", group=4)
+
+
 def test_gains_follow_the_ideal_pattern():
     weight = 12 / 17
     gains = hr_bench.nominal_gains({0: 1.0, 1: weight, 3: weight}, 1500.0, 1500.0)
