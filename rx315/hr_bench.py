@@ -22,9 +22,9 @@ COMBINERS = 20
 AMPLIFIERS = 12
 TIAS_PER_BIAS = 4
 
-# the counter starts in its reset state from .ic on the latch nodes, with no
-# reset at all, because a reset release steps the phase order back once and
-# costs two LO periods more; the first LO period after the start is not used
+# the counter starts in its reset state from .ic on the latch nodes and reset
+# stays low, because a reset release steps the phase order back once and costs
+# two more LO periods. The first LO period is not analysed.
 SETTLE_START = 0.6 * T_LO
 ANALYSED_PERIODS = 1
 LATCHES = 4
@@ -151,9 +151,9 @@ def fit_edges(rise, fall):
     hat = basis @ np.linalg.solve(basis.T @ basis, basis.T)
     residual = deviations - deviations @ hat
 
-    # the fit takes 3 of 16 degrees of freedom from every edge alike; an exact
+    # the fit takes 3 of the 16 degrees of freedom of every edge alike. An exact
     # unfolding of unequal sigmas fails on about 4% of 12-instance draws, so the
-    # smaller sigmas read somewhat high, towards the mean
+    # smaller sigmas are left reading somewhat high, towards the mean.
     variance = (residual ** 2).sum(axis=0) / ((count - 1) * (1 - np.trace(hat) / (2 * PATHS)))
     if np.any(variance <= EDGE_FLOOR ** 2):
         raise FitError("a per-edge sigma fitted to zero")
@@ -394,6 +394,8 @@ xbias{bias} ib{bias} vcm{bias} ibl{bias} ibt{bias}_0 ibt{bias}_1 ibt{bias}_2 ibt
     for n in range(count):
         bias = n // TIAS_PER_BIAS
         lines.append(f"""
+* TIA with R2 || C2, the bank's hold caps, RF || CF into the feedback bank's
+* hold caps, and the combiner branches of TIA 1, all as placed in rx315
 xtia{n} bbp{n} bbm{n} op{n} on{n} vcm{bias} ibt{bias}_{n % TIAS_PER_BIAS} vdd vss rx_amp
 xr2p{n} on{n} bbp{n} vss sky130_fd_pr__res_high_po w=2.85 l=11.9
 xc2p{n} bbp{n} on{n} sky130_fd_pr__cap_mim_m3_1 w=61 l=61
