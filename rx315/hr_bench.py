@@ -18,6 +18,8 @@ T_LO = 4 / F_CLK
 TRIALS = 200
 
 GENERATORS = 12
+GENERATORS_PER_DECK = 6
+SECOND_DECK_SEED = 100003
 COMBINERS = 20
 AMPLIFIERS = 12
 TIAS_PER_BIAS = 4
@@ -287,9 +289,12 @@ def preamble(title, header, netlist, root):
             f".include {root}/spice/rx315.spice\n.include {root}/spice/rx_amp.spice\n\n")
 
 
-def generator_deck(title, header, netlist, root, count, vdd):
+def generator_deck(title, header, netlist, root, instances, vdd, seed=None):
     stop = SETTLE_START + (ANALYSED_PERIODS + 0.75) * T_LO
     lines = [preamble(title, header, netlist, root)]
+    if seed is not None:
+        # ngspice takes the first seed option, so this one must come before the header's
+        lines[0] = lines[0].replace("\n", f"\n.option seed={seed}\n", 1)
     lines.append(f""".param tper={1 / F_CLK}
 .param tedge=50p
 
@@ -303,7 +308,7 @@ vtclk tclk 0 0
 vlorst lorst 0 0
 
 """)
-    for n in range(count):
+    for n in instances:
         lo = " ".join(f"lo{n}_{k}" for k in range(PATHS))
         main = " ".join(f"lom{n}_{k}" for k in range(PATHS))
         feed = " ".join(f"lof{n}_{k}" for k in range(PATHS))
@@ -319,7 +324,7 @@ xfb{n} vcm {"vcm " * PATHS}{feed} vss rx_npath
                          f"v(xlo{n}.s{latch})=0 v(xlo{n}.s{latch + LATCHES})={{vdd}}"
                          for latch in range(LATCHES))
         lines.append(f".ic {state}\n")
-    saved = " ".join(f"lom{n}_{k}" for n in range(count) for k in range(PATHS))
+    saved = " ".join(f"lom{n}_{k}" for n in instances for k in range(PATHS))
     # klu halves the time of a dozen instances against the default sparse solver
     lines.append(f"""
 .options klu
@@ -452,11 +457,38 @@ def environment(nominal):
     }
 
 
+def generator_halves(count, seed):
+    """Instances of each generator deck, and the seed option that each deck adds.
+
+    About 0.5 GB a generator instance is spent at the operating point, so the
+    instances of a mismatch sample run in two decks, to keep four samples
+    running at once within the machine's memory. A second run of the header's
+    seed would repeat the first deck's draws, so the second deck draws from a
+    seed derived from the sample's.
+    """
+    if seed is None or count < 2 * GENERATORS_PER_DECK:
+        return [(range(count), None)]
+    half = count // 2
+    return [(range(half), None), (range(half, count), seed + SECOND_DECK_SEED)]
+
+
 def run_generator(setting, root, count):
     folder = setting["folder"]
-    text = generator_deck(f"{setting['title']}: generators into their banks", setting["header"],
-                          setting["netlist"], root, count, setting["vdd"])
-    simulate(folder, "generator", text)
+    waves = {}
+    for number, (instances, seed) in enumerate(generator_halves(count, setting["seed"])):
+        name = f"generator{number}"
+        text = generator_deck(f"{setting['title']}: generators into their banks, deck {number}",
+                              setting["header"], setting["netlist"], root, instances,
+                              setting["vdd"], seed)
+        simulate(folder, name, text.replace("generator.dat", f"{name}.dat"))
+        columns = [f"lom{n}_{k}" for n in instances for k in range(PATHS)]
+        try:
+            part = read(folder / f"{name}.dat", columns)
+        except WaveError as error:
+            raise FitError(str(error)) from None
+        if waves and not np.array_equal(part["time"], waves["time"]):
+            raise FitError(f"{name}.dat is not on the time grid of the first deck")
+        waves.update(part)
     log = simulate(folder, "turn_on", turn_on_deck(f"{setting['title']}: switch turn-on level",
                                                    setting["header"], setting["netlist"], root,
                                                    setting["vdd"]))
@@ -464,10 +496,6 @@ def run_generator(setting, root, count):
     if not 0 < level < setting["vdd"]:
         raise FitError(f"turn-on level {level:.4g} V lies outside the supply")
     names = [[f"lom{n}_{k}" for k in range(PATHS)] for n in range(count)]
-    try:
-        waves = read(folder / "generator.dat", [name for row in names for name in row])
-    except WaveError as error:
-        raise FitError(str(error)) from None
     time = waves["time"]
     anchors = [first_rise(time, waves[row[0]], level, SETTLE_START) for row in names]
     anchor = float(np.median(anchors))

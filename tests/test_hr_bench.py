@@ -249,3 +249,21 @@ def test_simulation_error_in_log_fails(line):
 
 def test_clean_log_passes():
     hr_bench.check_log("Circuit: hr\nNo. of Data Rows : 1105\nturn_on_v = 1.30\n", "generator.sp")
+
+
+def test_generator_instances_split_in_two_decks_with_their_own_draws():
+    halves = hr_bench.generator_halves(12, seed=7)
+    assert [list(instances) for instances, _ in halves] == [list(range(6)), list(range(6, 12))]
+    assert halves[0][1] is None
+    assert halves[1][1] not in (None, 7)
+    assert hr_bench.generator_halves(12, seed=8)[1][1] != halves[1][1]
+    assert hr_bench.generator_halves(1, seed=None) == [(range(1), None)]
+
+
+def test_second_deck_seed_comes_before_the_header():
+    text = hr_bench.generator_deck("title", "HEADER.spice", "NETLIST.spice", "ROOT",
+                                   range(6, 8), 1.62, seed=100010)
+    lines = text.splitlines()
+    assert lines[1] == ".option seed=100010"
+    assert lines[2] == ".include HEADER.spice"
+    assert "xlo6 " in text and "xlo7 " in text and "xlo0 " not in text
