@@ -10,15 +10,15 @@ rx315 test mode, running and held path gains
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 
-* clock for 400 ns (504 cycles), then held with CLKP low
-Vckp ckp_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} 504)
-Vckn ckn_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} 504)
+* clock for 300 ns (378 cycles), then held with CLKP low
+Vckp ckp_s 0 pulse(0 {vdd} 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} 378)
+Vckn ckn_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk} 378)
 Rckp ckp_s clkp 50
 Rckn ckn_s clkn 50
 
-* 320 MHz from 50 ns while running, 5 MHz once the clock stops, -40 dBm available
-* both tones pass through zero at 400 ns, so the switch-over is smooth
-Brf rf_s 0 v = (time < 50n) ? 0 : (time < 400n) ? 6.325m*sin(2*pi*320e6*(time-50n)) : 6.325m*sin(2*pi*5e6*(time-400n))
+* 320 MHz while running, 5 MHz once the clock stops, -40 dBm available
+* both tones pass through zero at 300 ns, so the switch-over is smooth
+Brf rf_s 0 v = (time < 300n) ? 6.325m*sin(2*pi*320e6*time) : 6.325m*sin(2*pi*5e6*(time-300n))
 Rrf rf_s rf_r 50
 Cdc rf_r rf_m 100p
 Vmeas rf_m rfin 0
@@ -29,16 +29,16 @@ Vmeas rf_m rfin 0
 * reset starts high and falls, because Icarus misses a reset already low at time zero
 Vrst rst_n 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0 2n 0 2.05n {vdd})
 Vten test_en 0 pwl(0 0
-+ 450.000n 0
-+ 450.100n {vdd}
-+ 6950.000n {vdd}
-+ 6950.100n 0
-+ 9250.000n 0
-+ 9250.100n {vdd}
-+ 15750.000n {vdd}
-+ 15750.100n 0)
-* the last strobe, at 16.5 us, ends the second session, and the record stops 100 ns later
-Vstb tstrobe 0 pulse(0 {vdd} 500n 0.1n 0.1n 4.9n 800n 21)
++ 350.000n 0
++ 350.100n {vdd}
++ 6850.000n {vdd}
++ 6850.100n 0
++ 9150.000n 0
++ 9150.100n {vdd}
++ 15650.000n {vdd}
++ 15650.100n 0)
+* the last strobe, at 16.4 us, ends the second session, and the record stops 100 ns later
+Vstb tstrobe 0 pulse(0 {vdd} 400n 0.1n 0.1n 4.9n 800n 21)
 Xseq tstrobe test_en rst_n tmode tclk lorst path0 path1 path2 rx_seq_cosim
 
 Xdut rfin clkp clkn tmode tclk lorst ibias ioutp ioutn qoutp qoutn vdd 0 rx315
@@ -64,7 +64,7 @@ save v(path0) v(path1) v(path2) v(tstrobe) v(test_en) v(tmode)
 * desense, because the running gain of each path under mismatch moves by up to 0.08 dB at 7
 * steps up to 2 ns, which the solver takes only while the clock is stopped,
 * and the record keeps its 0.5 ns grid
-tran 0.5n 16600n 0 2n
+tran 0.5n 16500n 0 2n
 linearize
 let iin = i(vmeas)
 let idd = -i(vdd)

@@ -9,7 +9,7 @@ from rx315.waves import WaveError, db, read, report, run_dir, step
 
 PATHS = 8
 SESSIONS = 2
-RUN = (200e-9, 400e-9)
+RUN = (100e-9, 300e-9)
 FIT_LENGTH = 200e-9
 MIN_DWELL = 250e-9
 

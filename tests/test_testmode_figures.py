@@ -190,6 +190,6 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
 
 def test_short_record_fails():
     waves = record()
-    keep = waves["time"] < 350e-9
+    keep = waves["time"] < 250e-9
     with pytest.raises(WaveError, match="cover"):
         tm.analyse({name: values[keep] for name, values in waves.items()})
