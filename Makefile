@@ -4,7 +4,7 @@ SIMFLAGS ?=
 JOBS ?=
 CORES := $(if $(JOBS),-j $(JOBS))
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/study_%.toml,$(wildcard signoff/*.toml))
-BENCHES := rx phases testmode opamp_loop startup startup_hot desense
+BENCHES := rx phases testmode opamp_loop startup startup_hot desense model
 REVIEWS := review_reference review_rotated_path review_raised_r2 review_tripled_miller
 
 .PHONY: all rtl packages sim test check review stages clean $(BENCHES) $(REVIEWS)

@@ -1,0 +1,251 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from rx315 import gain, rx_figures
+from rx315.fourier import fit_window
+from rx315.waves import WaveError, db, read, report, run_dir
+
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ("passives", "switch", "lna", "tia", "combiner", "lo")
+F_LO = 315e6
+F_RF = 320e6
+F_IF = 5e6
+LO_PERIODS = 2
+
+# the same start-up settings as signoff's own runs
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def inline(path, seen=()):
+    """Deck text with every relative .include read in place and $ROOT filled in."""
+    if path in seen:
+        raise BenchError(f"{path} includes itself")
+    lines = []
+    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+        match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and not os.path.isabs(match.group(1)):
+            lines.append(inline(ROOT / match.group(1), seen + (path,)))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def compose(source, target, header, netlist):
+    title, _, body = inline(source).partition("\n")
+    target.write_text(f"{title}\n{header}\n.include {netlist}\n{body}\n")
+
+
+def simulate(name, source, folder, header, netlist):
+    deck = folder / f"{name}.sp"
+    compose(source, deck, header, netlist)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if done.returncode != 0:
+        raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {log}")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if errors:
+        raise BenchError(f"{name}: {errors[0]} (see {log})")
+    return text
+
+
+def values(text, name, count=1):
+    """Numbers echoed as 'name = a b ...'; a missing or empty line fails."""
+    found = re.findall(rf"^{name} = (.*)$", text, re.MULTILINE)
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} lines '{name} = ...' in the log")
+    try:
+        numbers = [float(field) for field in found[0].split()]
+    except ValueError:
+        raise BenchError(f"{name} = {found[0]!r} is not numeric") from None
+    if len(numbers) != count or not np.all(np.isfinite(numbers)):
+        raise BenchError(f"{name} = {found[0]!r}, {count} numbers expected")
+    return numbers if count > 1 else numbers[0]
+
+
+def table(path, columns):
+    """A wrdata file whose first column is its sweep, as a dict of columns."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such file")
+    names = path.read_text().partition("\n")[0].split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 16:
+        raise BenchError(f"{path}: {data.shape} for {len(names)} columns")
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise BenchError(f"{path}: missing columns {', '.join(missing)}")
+    return {name: data[:, names.index(name)] for name in columns}
+
+
+def conduction(lo_waves, gate, conductance, f_lo=F_LO, periods=LO_PERIODS):
+    """Conductance of each switch over one LO period, the mean of the last whole periods."""
+    time = lo_waves["time"]
+    dt = float(np.median(np.diff(time)))
+    samples = int(round(1 / (f_lo * dt)))
+    if abs(samples * dt * f_lo - 1) > 0.01:
+        raise BenchError(f"LO period is not a whole number of {dt:g} s steps")
+    if len(time) < periods * samples:
+        raise BenchError(f"LO record holds fewer than {periods} periods")
+    if np.any(np.diff(gate) <= 0):
+        raise BenchError("switch sweep is not monotonic in gate voltage")
+    rows = []
+    for path in range(gain.PATHS):
+        wave = lo_waves[f"lom{path}"][-periods * samples:]
+        rows.append(np.interp(wave, gate, conductance).reshape(periods, samples).mean(axis=0))
+    return np.array(rows)
+
+
+def parameters(folder, logs, vdd):
+    y21 = complex(*values(logs["lna"], "y21", 2))
+    y11 = complex(*values(logs["lna"], "y11", 2))
+    y22 = complex(*values(logs["lna"], "y22", 2))
+    zt = complex(*values(logs["tia"], "zt", 2))
+    sweep = table(folder / "switch.dat", ("gate", "conductance"))
+    omega = 2 * np.pi * F_RF
+    return {
+        "gm": abs(y21),
+        "ro": 1 / y22.real,
+        "cx": y22.imag / omega,
+        "y_in": y11,
+        "cin": y11.imag / omega,
+        "gate": sweep["gate"],
+        "conductance": np.maximum(sweep["conductance"], 0.0),
+        "ron": 1 / float(np.interp(vdd, sweep["gate"], sweep["conductance"])),
+        # the wire estimate of M from rx315.spice rides on the bank's own capacitance
+        "cm": values(logs["switch"], "cm_f") + 100e-15,
+        "cc": values(logs["passives"], "cc_f"),
+        "r2": values(logs["passives"], "r2_ohm"),
+        "rf": values(logs["passives"], "rf_ohm"),
+        "c2": values(logs["passives"], "c2_f"),
+        "r2_noise": values(logs["passives"], "r2_noise"),
+        "rf_noise": values(logs["passives"], "rf_noise"),
+        "zt": zt,
+        "combiner": values(logs["combiner"], "combiner_gain"),
+        "lna_noise": [values(logs["lna"], f"noise_{n}") for n in (1,) + gain.FOLDED],
+        "tia_noise": values(logs["tia"], "tia_noise"),
+    }
+
+
+def thermal_ratio(density, ohms, celsius):
+    """Noise power of a resistor over 4kTR, which the kit's poly resistors must reach."""
+    return density ** 2 / (4 * gain.BOLTZMANN * (celsius + 273.15) * ohms)
+
+
+def transistor_gain(waves):
+    figures = rx_figures.figures(waves)
+    i_out, _ = rx_figures.baseband(waves)
+    early_rf = fit_window(waves, "rfin", F_RF, *rx_figures.EARLY)
+    early_if = fit_window(waves, i_out, F_IF, *rx_figures.EARLY)
+    return figures["cg_db"], db(early_if.amplitude / early_rf.amplitude)
+
+
+def figures(part, cg_transistor_db, celsius):
+    r2 = part["r2"]
+    tia_loop = abs(part["zt"]) / (r2 * gain.pole(F_IF, r2, part["c2"]))
+    rows = conduction(part["lo"], part["gate"], part["conductance"])
+    shared = dict(r_o=part["ro"], c_x=part["cx"], c_c=part["cc"], c_m=part["cm"])
+    mixer = gain.mixer_factor(rows, F_LO, F_RF, r_on=part["ron"], **shared)
+    folds = [gain.folding(rows, F_LO, F_IF, harmonic=n, **shared) for n in gain.FOLDED]
+
+    circuit = dict(
+        gm=part["gm"], r_o=part["ro"], c_x=part["cx"], r_on=part["ron"], c_c=part["cc"],
+        r2=r2, c2=part["c2"], f_rf=F_RF, f_if=F_IF,
+    )
+    plain = gain.conversion_gain(**circuit)
+    model = gain.conversion_gain(**circuit, mixer=mixer, combiner=part["combiner"], tia=tia_loop)
+
+    shares = gain.noise_factor(
+        lna_density=part["lna_noise"][0], gm=part["gm"], folds=folds,
+        lna_fold_density=part["lna_noise"][1:], y_in=part["y_in"], f_rf=F_RF,
+        tia_density=part["tia_noise"], cg=model, combiner=part["combiner"],
+        rf_density=part["rf_noise"] / part["rf"], mixer=mixer,
+    )
+    # the poly resistors must show their thermal noise, or the estimate is void
+    r2_ratio = thermal_ratio(part["r2_noise"], r2, celsius)
+    rf_ratio = thermal_ratio(part["rf_noise"], part["rf"], celsius)
+    for name, ratio in (("R2", r2_ratio), ("RF", rf_ratio)):
+        if not 0.8 < ratio < 1.25:
+            raise BenchError(f"{name} makes {ratio:.3f} of its thermal noise in .noise")
+
+    cg_model_db = db(model)
+    return {
+        "gm_ms": 1e3 * part["gm"],
+        "ro_ohm": part["ro"],
+        "cx_ff": 1e15 * part["cx"],
+        "cin_ff": 1e15 * part["cin"],
+        "ron_ohm": part["ron"],
+        "cm_ff": 1e15 * part["cm"],
+        "cc_pf": 1e12 * part["cc"],
+        "r2_ohm": r2,
+        "c2_pf": 1e12 * part["c2"],
+        "rf_ohm": part["rf"],
+        "mixer_factor": mixer,
+        "mixer_loss_db": db(mixer / gain.MIXER_IDEAL),
+        "division_db": db(gain.division(F_RF, part["ro"], part["cx"], part["ron"], part["cc"])),
+        "pole_db": db(gain.pole(F_IF, r2, part["c2"])),
+        "tia_loop_db": db(tia_loop),
+        "combiner_loop_db": db(part["combiner"]),
+        "fold_7": folds[0],
+        "fold_9": folds[1],
+        "lna_noise_pa": 1e12 * part["lna_noise"][0],
+        "tia_noise_nv": 1e9 * part["tia_noise"],
+        "r2_noise_ratio": r2_ratio,
+        "rf_noise_ratio": rf_ratio,
+        "nf_lna_share": shares["lna"],
+        "nf_tia_share": shares["tia"],
+        "nf_rf_share": shares["rf"],
+        "cg_plain_db": db(plain),
+        "cg_model_db": cg_model_db,
+        "cg_transistor_db": cg_transistor_db,
+        "cg_error_db": gain.agreement_db(cg_model_db, cg_transistor_db),
+        # an estimate from .noise of each block: ngspice has no periodic noise analysis
+        "nf_est_db": gain.noise_figure_db(shares),
+    }
+
+
+def main():
+    folder = run_dir()
+    header_path = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header_path or not netlist:
+        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    celsius = float(os.environ["SIGNOFF_TEMP"])
+    header = Path(header_path).read_text()
+    (folder / ".spiceinit").write_text(SPICEINIT)
+
+    logs = {}
+    for name in DECKS:
+        logs[name] = simulate(name, ROOT / "benches" / "model" / f"{name}.sp", folder, header, netlist)
+    part = parameters(folder, logs, vdd)
+    part["lo"] = read(folder / "lo.dat", [f"lom{path}" for path in range(gain.PATHS)])
+
+    simulate("rx", ROOT / "benches" / "rx.sp", folder, header, netlist)
+    cg_db, early_db = transistor_gain(read(folder / "rx.dat", rx_figures.COLUMNS))
+
+    result = figures(part, cg_db, celsius)
+    result["cg_transistor_early_db"] = early_db
+    report(result)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, WaveError, gain.ModelError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,66 @@
+import numpy as np
+import pytest
+
+from rx315 import model_bench
+from rx315.model_bench import BenchError
+
+LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+y21 = 0.0377729 0.00313949
+cm_f = 1.09374E-13
+noise_1 =
+broken = 0.5x
+"""
+
+
+def test_values_read_from_a_log():
+    assert model_bench.values(LOG, "y21", 2) == [0.0377729, 0.00313949]
+    assert model_bench.values(LOG, "cm_f") == pytest.approx(1.09374e-13)
+
+
+@pytest.mark.parametrize("name, count", [("gm", 1), ("noise_1", 1), ("broken", 1), ("y21", 1), ("cm_f", 2)])
+def test_missing_or_garbled_value_fails(name, count):
+    with pytest.raises(BenchError):
+        model_bench.values(LOG, name, count)
+
+
+def test_conduction_of_a_known_record():
+    # lo0 high over the first eighth of each period, the sweep a straight line of 10 mS/V
+    f_lo = 315e6
+    step = 1 / (f_lo * 800)
+    time = step * np.arange(3 * 800)
+    phase = (time * f_lo) % 1
+    waves = {"time": time}
+    for path in range(8):
+        waves[f"lom{path}"] = np.where((phase >= path / 8) & (phase < (path + 1) / 8), 1.8, 0.0)
+    gate = np.linspace(0, 2, 201)
+    rows = model_bench.conduction(waves, gate, 0.01 * gate, f_lo=f_lo)
+    assert rows.shape == (8, 800)
+    assert rows[0, :100] == pytest.approx(np.full(100, 0.018))
+    assert rows[0, 100:] == pytest.approx(np.zeros(700))
+    assert rows[3, 300:400] == pytest.approx(np.full(100, 0.018))
+
+
+def test_short_record_fails():
+    f_lo = 315e6
+    time = np.arange(1000) / (f_lo * 800)
+    waves = {"time": time, **{f"lom{path}": np.zeros(1000) for path in range(8)}}
+    gate = np.linspace(0, 2, 201)
+    with pytest.raises(BenchError):
+        model_bench.conduction(waves, gate, gate, f_lo=f_lo)
+
+
+def test_thermal_ratio_of_a_resistor():
+    density = np.sqrt(4 * 1.380649e-23 * 300.15 * 1500)
+    assert model_bench.thermal_ratio(density, 1500, 27) == pytest.approx(1.0, rel=1e-9)
+    assert model_bench.thermal_ratio(density / 2, 1500, 27) == pytest.approx(0.25, rel=1e-9)
+
+
+def test_table_refuses_a_missing_column(tmp_path):
+    path = tmp_path / "switch.dat"
+    rows = "\n".join(f"{x} {x} {0.01 * x}" for x in np.linspace(0, 2, 20))
+    path.write_text("v-sweep gate conductance\n" + rows + "\n")
+    assert len(model_bench.table(path, ("gate", "conductance"))["gate"]) == 20
+    with pytest.raises(BenchError):
+        model_bench.table(path, ("gate", "current"))
+    with pytest.raises(BenchError):
+        model_bench.table(tmp_path / "none.dat", ("gate",))

@@ -117,6 +117,7 @@ Each bench also has its own target, which runs it through `signoff sim` at one c
 | `make opamp_loop` | loop gains of the TIA, combiner and common-mode loops |
 | `make startup`, `make startup_hot` | start-up from a supply ramp, and from every op-amp output at VDD |
 | `make desense` | 320 MHz tone with a 335 MHz blocker |
+| `make model` | gain and noise model from block decks, against the whole receiver in run mode |
 
 `make layout` draws rx_lo into build/layout/rx_lo.gds (`make check` does it first), and `make layout-plot` remakes doc/rx_lo_layout.png from it. `make stages` runs the mismatch split of the generator by stage (30 samples at slow_cold).
 
