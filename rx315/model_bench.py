@@ -17,6 +17,10 @@ F_RF = 320e6
 F_IF = 5e6
 LO_PERIODS = 2
 
+# the rx deck stopped at 300 ns, with the fit over its last 200 ns
+RX_STOP = ("tran 20p 400n", "tran 20p 300n")
+RX_FIT = (100e-9, 300e-9)
+
 # the same start-up settings as signoff's own runs
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -44,14 +48,19 @@ def inline(path, seen=()):
     return "\n".join(lines)
 
 
-def compose(source, target, header, netlist):
+def compose(source, target, header, netlist, change=None):
     title, _, body = inline(source).partition("\n")
+    if change:
+        old, new = change
+        if body.count(old) != 1:
+            raise BenchError(f"{source.name} holds '{old}' {body.count(old)} times, not once")
+        body = body.replace(old, new)
     target.write_text(f"{title}\n{header}\n.include {netlist}\n{body}\n")
 
 
-def simulate(name, source, folder, header, netlist):
+def simulate(name, source, folder, header, netlist, change=None):
     deck = folder / f"{name}.sp"
-    compose(source, deck, header, netlist)
+    compose(source, deck, header, netlist, change)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -146,12 +155,14 @@ def thermal_ratio(density, ohms, celsius):
     return density ** 2 / (4 * gain.BOLTZMANN * (celsius + 273.15) * ohms)
 
 
-def transistor_gain(waves):
-    figures = rx_figures.figures(waves)
+def transistor_gain(waves, start=RX_FIT[0], stop=RX_FIT[1]):
+    """cg_db of the rx bench, over a window of whole 5 MHz cycles."""
     i_out, _ = rx_figures.baseband(waves)
-    early_rf = fit_window(waves, "rfin", F_RF, *rx_figures.EARLY)
-    early_if = fit_window(waves, i_out, F_IF, *rx_figures.EARLY)
-    return figures["cg_db"], db(early_if.amplitude / early_rf.amplitude)
+    rf = fit_window(waves, "rfin", F_RF, start, stop)
+    tone = fit_window(waves, i_out, F_IF, start, stop)
+    if rf.amplitude == 0:
+        raise BenchError("no tone at RFIN")
+    return db(tone.amplitude / rf.amplitude)
 
 
 def figures(part, cg_transistor_db, celsius):
@@ -235,12 +246,9 @@ def main():
     part = parameters(folder, logs, vdd)
     part["lo"] = read(folder / "lo.dat", [f"lom{path}" for path in range(gain.PATHS)])
 
-    simulate("rx", ROOT / "benches" / "rx.sp", folder, header, netlist)
-    cg_db, early_db = transistor_gain(read(folder / "rx.dat", rx_figures.COLUMNS))
-
-    result = figures(part, cg_db, celsius)
-    result["cg_transistor_early_db"] = early_db
-    report(result)
+    simulate("rx", ROOT / "benches" / "rx.sp", folder, header, netlist, RX_STOP)
+    cg_db = transistor_gain(read(folder / "rx.dat", rx_figures.COLUMNS))
+    report(figures(part, cg_db, celsius))
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ import pytest
 
 from rx315 import model_bench
 from rx315.model_bench import BenchError
+from rx315.waves import WaveError
 
 LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
 y21 = 0.0377729 0.00313949
@@ -64,3 +65,33 @@ def test_table_refuses_a_missing_column(tmp_path):
         model_bench.table(path, ("gate", "current"))
     with pytest.raises(BenchError):
         model_bench.table(tmp_path / "none.dat", ("gate",))
+
+
+def test_transistor_gain_of_a_known_record():
+    time = 10e-12 * np.arange(30001)
+    rfin = 0.6 + 6e-3 * np.cos(2 * np.pi * 320e6 * time)
+    i_out = 0.12 * np.cos(2 * np.pi * 5e6 * time + 0.3)
+    waves = {"time": time, "rfin": rfin, "ioutp": 0.54 + i_out / 2, "ioutn": 0.54 - i_out / 2,
+             "qoutp": np.full_like(time, 0.54), "qoutn": np.full_like(time, 0.54)}
+    assert model_bench.transistor_gain(waves) == pytest.approx(26.0206, abs=1e-3)
+    swapped = {**waves, "ioutp": waves["ioutn"], "ioutn": waves["ioutp"]}
+    assert model_bench.transistor_gain(swapped) == pytest.approx(26.0206, abs=1e-3)
+
+
+def test_transistor_gain_needs_the_whole_window():
+    time = 10e-12 * np.arange(20001)
+    flat = np.full_like(time, 0.54)
+    waves = {"time": time, "rfin": flat, "ioutp": flat, "ioutn": flat, "qoutp": flat, "qoutn": flat}
+    with pytest.raises(WaveError):
+        model_bench.transistor_gain(waves)
+
+
+def test_rx_deck_change_must_match_once(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text("title\ntran 20p 400n\n")
+    target = tmp_path / "out.sp"
+    model_bench.compose(source, target, "* header", "cells.spice", model_bench.RX_STOP)
+    assert "tran 20p 300n" in target.read_text()
+    source.write_text("title\ntran 20p 500n\n")
+    with pytest.raises(BenchError):
+        model_bench.compose(source, target, "* header", "cells.spice", model_bench.RX_STOP)
