@@ -302,6 +302,191 @@ A systematic output CM offset of 25 mV came from the load-to-diode ratio of the 
 
 At slow_cold the error-amplifier tail of rx_cmfb had 155 mV across it against a V_DSAT of 159 mV and carried 64 of its 80 uA, because the lvt pair at l = 1 um needed 0.98 V of V_SG. The TIA output common mode then sat 18 mV below VCM in the opamp_loop bench, against 2 mV at tt. The pair moved to l = 0.5 um, which lowers V_SG to 0.86 V and leaves the tail 268 mV against 159 mV at 69 uA. The output common mode now lies between 0.6 and 9.4 mV above VCM at the four corners, and the opamp_loop bench gives a common-mode phase margin of 66.6 to 69.3 deg, with the common-mode loop still crossing over below the TIA loop.
 
+Model
+-----
+
+The gain and noise model (rx315/gain.py) is written as its equations, and the model bench (rx315/model_bench.py) takes every parameter from a deck of the block at the corner being judged. It compares the model with the conversion gain of the whole receiver in transistors at the same corner, in one command that runs its decks one after another.
+
+The conversion gain from RFIN to the I output is
+
+CG = 2 (1 + sqrt(2) w) m G_m R2 x |Z_X/(Z_X + R_on + 1/(j w Cc))| x 1/|1 + j 2 pi f_IF R2 C2| x k_TIA x k_comb
+
+with w = 12/17. With m = sin(pi/8)/pi and w = 1/sqrt(2) the leading factor is 4 sin(pi/8)/pi = 0.487. Z_X is r_o in parallel with C_X, m is the mixer factor of the real conduction waveform, and k_TIA and k_comb are the closed-loop gains of one TIA and of the combiner over their ideal values, which carry each loop's finite gain.
+
+.. list-table:: Model parameters and the decks in benches/model that give them
+   :header-rows: 1
+
+   * - deck
+     - circuit
+     - parameters
+   * - lna.sp
+     - rx_lna with rx_bias at its self-biased operating point, 320 MHz, with the Cc bottom-plate estimate at X
+     - G_m = abs(y21), r_o and C_X from y22, input admittance y11, short-circuit output noise current at 320 MHz, 7 f_LO and 9 f_LO
+   * - switch.sp
+     - one 24 um switch of rx_npath, source at VCM, 1 mV across it, gate swept from 0 to 2 V; the bank's common node with every switch off
+     - conductance against gate voltage, R_on at VDD, C_M (with the 100 fF wire estimate of M)
+   * - passives.sp
+     - R2, RF, C2 and Cc as the kit's devices
+     - their values at 5 MHz, and the .noise of R2 and RF against 4kTR
+   * - lo.sp
+     - the extracted rx_lo into both banks through rx_lo_route, as in the phases bench, 20 ns
+     - the gate waveforms of the main bank over the last two LO periods
+   * - tia.sp
+     - one rx_amp with its R2 || C2 pair, the hold caps of both banks, RF || CF, a combiner unit and the bottom plates on each output
+     - transimpedance and differential output noise at 5 MHz
+   * - combiner.sp
+     - rx_hrc with both rx_amp, the output load of the receiver, path pair 0 driven by ideal sources at VCM
+     - gain from D0 to I at 5 MHz
+   * - benches/rx.sp
+     - the whole receiver in run mode, stopped at 300 ns
+     - cg_transistor_db, fitted over 100 to 300 ns
+
+The mixer factor m comes from the periodic steady state of a linear circuit whose switches are conductances that vary over the LO period. Each switch's conductance is its swept conductance at the gate voltage of the LO record. The transconductor is a current source with r_o || C_X at X, Cc joins X to M, C_M loads M, and every baseband node is held at ground. The circuit is solved over the tones f_RF + n f_LO (|n| <= 60, which changes m by less than 0.01% against 240 at tt), and m is the I output's baseband current divided by the share that the division passes and by 2 (1 + sqrt(2) w). Ideal 12.5% pulses of 1/R_on give m = sin(pi/8)/pi. The real pulses conduct for less of the period, and in the gaps between them the transconductor's current charges C_X, C_M and Cc rather than flowing into a path, so m falls below the ideal value. The same circuit, driven at 7 f_LO + f_IF and 9 f_LO + f_IF, gives the folding gains of the transconductor's noise (fold_7 and fold_9 against 1/7 and 1/9 for ideal pulses).
+
+With the factors of the plan alone (cg_plain_db) the model reads 1.65 dB above the transistors at tt and 2.27 dB at slow_hot. Three terms close the gap. The mixer factor of the real conduction waveform takes 0.60 dB at tt and 1.15 dB at slow_hot, where R_on is highest and the LO rises slowest. The combiner's finite loop gain takes 0.43 and 0.62 dB, because its noise gain is 3.4 (12 kohm of feedback against 12 and two 17 kohm inputs in parallel) and its op-amps run at half the TIA's current. The TIA's finite loop gain takes 0.06 dB.
+
+.. list-table:: Model bench, nominal devices, signoff sim of signoff/rx315.toml
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - gm_ms
+     - 37.90
+     - 38.44
+     - 31.39
+     - 44.33
+   * - ro_ohm
+     - 514
+     - 611
+     - 633
+     - 396
+   * - cx_ff
+     - 500
+     - 481
+     - 477
+     - 537
+   * - ron_ohm
+     - 59.7
+     - 80.9
+     - 107.7
+     - 35.4
+   * - r2_ohm, c2_pf
+     - 1499, 7.48
+     - 1653, 8.36
+     - 1795, 8.36
+     - 1251, 6.64
+   * - mixer_factor (ideal 0.1218)
+     - 0.1137
+     - 0.1029
+     - 0.1067
+     - 0.1170
+   * - mixer_loss_db
+     - -0.60
+     - -1.47
+     - -1.15
+     - -0.35
+   * - division_db
+     - -1.33
+     - -1.40
+     - -1.67
+     - -1.24
+   * - pole_db
+     - -0.51
+     - -0.75
+     - -0.87
+     - -0.29
+   * - combiner_loop_db
+     - -0.43
+     - -0.40
+     - -0.62
+     - -0.40
+   * - cg_plain_db
+     - 26.99
+     - 27.66
+     - 26.21
+     - 27.10
+   * - cg_model_db
+     - 25.91
+     - 25.77
+     - 24.40
+     - 26.26
+   * - cg_transistor_db
+     - 25.34
+     - 25.33
+     - 23.95
+     - 25.58
+   * - cg_error_db (row model_agreement, at most 1)
+     - 0.57
+     - 0.44
+     - 0.45
+     - 0.69
+   * - nf_est_db (stretch row noise_figure, at most 7)
+     - 5.70
+     - 4.92
+     - 7.73
+     - 4.57
+
+The model reads high by 0.44 to 0.69 dB at every corner. Row model_agreement is met at all four corners, and the stretch row noise_figure is missed at slow_hot, which signoff/pending lists.
+
+The mixer factor falls furthest at slow_cold (1.47 dB), where the switch starts to conduct only 0.3 V below the LO high level, and the conduction gaps are widest.
+
+Noise figure estimate
+~~~~~~~~~~~~~~~~~~~~~
+
+ngspice has no periodic steady-state or periodic noise analysis, so nf_est_db is an estimate from .noise of each block, combined by the model. It takes the short-circuit output noise current of rx_lna (with its tail and rx_bias) at 320 MHz, and at 7 f_LO + f_IF and 9 f_LO + f_IF with the folding gains of the mixer model, the differential output noise of one TIA at 5 MHz (op-amp, common-mode loop, bias and both R2), and the noise of RF upconverted by the feedback bank. The translational loop acts alike on the source and on every noise source in the forward path, so the transconductor and the TIAs are referred to the source through R_s in parallel with the input's own admittance, and the loop's own gain drops out. Noise from the combiner, from the switches and from the folding of the source's own noise is left out. The passives deck checks that R2 and RF make their 4kTR in .noise (ratios of 1.000 at every corner).
+
+.. list-table:: Shares of the noise factor above 1, model bench
+   :header-rows: 1
+
+   * - corner
+     - transconductor
+     - TIA
+     - RF
+     - nf_est_db
+   * - tt
+     - 0.97
+     - 1.74
+     - 0.003
+     - 5.70
+   * - slow_cold
+     - 0.64
+     - 1.46
+     - 0.002
+     - 4.92
+   * - slow_hot
+     - 1.57
+     - 3.35
+     - 0.003
+     - 7.73
+
+The TIA dominates, against the plan's expectation of the transconductor and R2. A breakdown of the TIA deck's .noise at slow_hot (a scratch run of the model bench's tia deck, 20 kHz around 5 MHz) puts 73% of its output noise power in the two first-stage load devices of rx_cmfb (xmlp and xmln, 40 um at l = 0.5 um), 14% in the two R2 and 10% in the input pair. These devices inject their current straight into the op-amp's first-stage output nodes, and their noise is uncorrelated between the two sides, so it is differential. Without them the TIA share at slow_hot would be about 0.9 and the estimate about 5.4 dB. At tt the same devices carry 75% of the TIA output noise power, two thirds of it flicker noise at 5 MHz.
+
+The estimate is optimistic in one further respect. The TIA deck loads each input with its hold cap alone, while in the receiver the mixer also joins the input to M, which raises the op-amp's noise gain at 5 MHz.
+
+Record length and run time
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench's receiver record is the rx deck stopped at 300 ns, with the fit over 100 to 300 ns. In the first runs of the bench, which kept the 400 ns record, the fit over 100 to 300 ns read 25.337 dB against 25.348 dB over 200 to 400 ns at tt (0.011 dB), and 23.948 dB against 23.982 dB at slow_hot (0.034 dB). The 300 ns bench reads 25.337 dB at tt and 23.948 dB at slow_hot, against 25.348 and 23.982 dB from the rx bench in the CI run of 94fca18, and 25.576 dB at fast_cold against 25.575 dB there.
+
+.. list-table:: CPU time of one model run, signoff sim with two corners side by side
+   :header-rows: 1
+
+   * - corner
+     - CPU minutes
+   * - tt
+     - 9.1
+   * - slow_cold
+     - 8.3
+   * - slow_hot
+     - 8.1
+   * - fast_cold
+     - 11.7
+
+The receiver transient is most of it. The LO record takes about 1 CPU minute and the other decks a few seconds. The 400 ns record took 12.4 CPU minutes at tt and 11.2 at slow_hot.
+
 Crossed corners
 ---------------
 

@@ -61,7 +61,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The gain equation 0.487 G_m R2 left out the TIA pole and the current division between r_o, Cc and R_on, so a model built on it reads 0.9 to 1.8 dB high.
      - blocks a row
      - The model carries both factors, with r_o and C_X from a transconductor deck.
-     - the model and its agreement row are not built yet (pending).
+     - the model bench (rx315/gain.py, rx315/model_bench.py), which also carries the mixer factor of the real conduction waveform and the finite loop gains of the combiner and the TIA; row model_agreement met at 0.44 to 0.69 dB at the four corners (see the design notes, section Model).
    * - T1
      - The entry strobe did not restore TCLK. After a nine-strobe session TCLK is low, so a second session without reset holds an odd gate while PATH reads 0, and every later gain is stored under the wrong index. One session with a check of only one gate high cannot show it.
      - blocks a row
