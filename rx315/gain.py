@@ -159,17 +159,13 @@ def noise_factor(
     lna_density, gm, folds, lna_fold_density, y_in, f_rf,
     tia_density, cg, combiner, rf_density, mixer, weight=WEIGHT, source=SOURCE_OHM,
 ):
-    """Noise factor estimate from .noise of the blocks, referred to the source at RFIN.
+    """Shares of the noise factor above 1, from .noise of the blocks (an estimate).
 
-    lna_density is the transconductor's short-circuit output noise current at
-    f_RF (A/sqrt(Hz)), and lna_fold_density the same at 7 f_LO and 9 f_LO, which
-    the 8-path mixer folds onto the wanted band with the gains folds. tia_density
-    is one TIA's differential output noise at f_IF, R2 and the op-amp included.
-    The translational loop acts on the source and on every source in the forward
-    path alike, so those are referred through R_s || Z_open, with Z_open the
-    input's own admittance y_in. The noise current of RF (rf_density, from
-    each of the eight) is upconverted by the feedback bank into RFIN, where it
-    stands beside the source current.
+    Densities are per root hertz: the transconductor's short-circuit output
+    current at f_RF and at the folded harmonics, one TIA's differential output
+    voltage at f_IF, and the current of one RF. The translational loop acts
+    alike on the source and on the forward path, so the transconductor and the
+    TIAs are referred through R_s || 1/y_in, and the loop gain drops out.
     """
     _positive(
         gm=gm, f_rf=f_rf, lna_density=lna_density, tia_density=tia_density, cg=cg,
