@@ -433,6 +433,10 @@ The model reads high by 0.44 to 0.69 dB at every corner. Row model_agreement is 
 
 The mixer factor falls furthest at slow_cold (1.47 dB), where the switch starts to conduct only 0.3 V below the LO high level, and the conduction gaps are widest.
 
+The mixer factor was checked on transistors with a scratch deck (not kept) of rx_lna with rx_bias, Cc, the bottom-plate and wire estimates, and the main bank driven by the extracted generator through the route, with every baseband node held at VCM by a 0 V source. RFIN was driven at 354.375 MHz, so that the 39.375 MHz baseband and every mixing product fit whole cycles into eight LO periods, and M was started at 0.3 VDD. The I combination of the eight path currents, per volt at RFIN, agreed with the model's periodic solution within 0.01 dB at tt and 0.10 dB at slow_cold (model high), while ideal 12.5% pulses read 0.62 and 1.61 dB high.
+
+The rest of the error at tt lies in the baseband and in the translational loop. A scratch copy of the receiver (not kept) with the feedback bank's gates held at VSS, and a second bank on the same LO lines as their load, read 25.54 dB over 100 to 300 ns, still rising by about 0.02 dB every 10 ns, so about 25.56 dB settled, against 25.34 dB with the loop closed. The loop therefore takes about 0.2 dB off the gain from RFIN, which fits the feedback that the banks return to RFIN at 7 f_LO and 9 f_LO and fold back onto the output. The remaining 0.35 dB is between the decks of the TIA and combiner and the receiver, where each TIA input also sees the mixer. Neither term is in the model.
+
 Noise figure estimate
 ~~~~~~~~~~~~~~~~~~~~~
 
