@@ -30,8 +30,36 @@ set ngbehavior=hsa
 """
 
 
+# devices that the decks copy from the receiver, deck instance against rx315 instance
+COPIES = {
+    "passives": {"xr2": "XR2_0", "xrf": "XRF_0", "xc2": "XC2_0", "xcc": "XCC"},
+    "tia": {
+        "xr2_0": "XR2_0", "xr2_4": "XR2_4", "xc2_0": "XC2_0", "xc2_4": "XC2_4",
+        "xrf_0": "XRF_0", "xrf_4": "XRF_4", "xcf_0": "XCF_0", "xcf_4": "XCF_4",
+    },
+}
+
+
 class BenchError(RuntimeError):
     pass
+
+
+def sizes(text, instance):
+    """Model name and w, l of one instance line, or an error when it is missing."""
+    for line in text.splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == instance.lower():
+            model = next(field for field in fields if field.startswith("sky130_"))
+            return model, sorted(field for field in fields if field.startswith(("w=", "l=")))
+    raise BenchError(f"no instance {instance}")
+
+
+def check_copies(receiver, decks):
+    """Refuse a deck whose copy of a receiver device has drifted from spice/rx315.spice."""
+    for deck, pairs in COPIES.items():
+        for copy, original in pairs.items():
+            if sizes(decks[deck], copy) != sizes(receiver, original):
+                raise BenchError(f"{deck}.sp: {copy} differs from {original} of rx315")
 
 
 def inline(path, seen=()):
@@ -239,6 +267,10 @@ def main():
     celsius = float(os.environ["SIGNOFF_TEMP"])
     header = Path(header_path).read_text()
     (folder / ".spiceinit").write_text(SPICEINIT)
+    check_copies(
+        (ROOT / "spice" / "rx315.spice").read_text(),
+        {deck: (ROOT / "benches" / "model" / f"{deck}.sp").read_text() for deck in COPIES},
+    )
 
     logs = {}
     for name in DECKS:

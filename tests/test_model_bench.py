@@ -95,3 +95,18 @@ def test_rx_deck_change_must_match_once(tmp_path):
     source.write_text("title\ntran 20p 500n\n")
     with pytest.raises(BenchError):
         model_bench.compose(source, target, "* header", "cells.spice", model_bench.RX_STOP)
+
+
+def test_deck_copies_match_the_receiver():
+    from pathlib import Path
+    root = Path(model_bench.__file__).resolve().parents[1]
+    receiver = (root / "spice" / "rx315.spice").read_text()
+    decks = {deck: (root / "benches" / "model" / f"{deck}.sp").read_text() for deck in model_bench.COPIES}
+    model_bench.check_copies(receiver, decks)
+
+    drifted = {**decks, "tia": decks["tia"].replace("xr2_4 o0p bb4 0 sky130_fd_pr__res_high_po w=2.85 l=11.9",
+                                                    "xr2_4 o0p bb4 0 sky130_fd_pr__res_high_po w=2.85 l=12.163")}
+    with pytest.raises(BenchError):
+        model_bench.check_copies(receiver, drifted)
+    with pytest.raises(BenchError):
+        model_bench.check_copies(receiver, {**decks, "passives": "title\n"})
