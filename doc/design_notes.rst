@@ -431,7 +431,7 @@ With the factors of the plan alone (cg_plain_db) the model reads 1.65 dB above t
 
 The model reads high by 0.44 to 0.69 dB at every corner. Row model_agreement is met at all four corners, and the stretch row noise_figure is missed at slow_hot, which signoff/pending lists.
 
-The mixer factor falls furthest at slow_cold (1.47 dB), where the switch starts to conduct only 0.3 V below the LO high level, and the conduction gaps are widest.
+The mixer factor falls furthest at slow_cold (1.47 dB), where only the top 0.3 V of the LO swing turns a switch on, so the conduction gaps are widest.
 
 The mixer factor was checked on transistors with a scratch deck (not kept) of rx_lna with rx_bias, Cc, the bottom-plate and wire estimates, and the main bank driven by the extracted generator through the route, with every baseband node held at VCM by a 0 V source. RFIN was driven at 354.375 MHz, so that the 39.375 MHz baseband and every mixing product fit whole cycles into eight LO periods, and M was started at 0.3 VDD. The I combination of the eight path currents, per volt at RFIN, agreed with the model's periodic solution within 0.01 dB at tt and 0.10 dB at slow_cold (model high), while ideal 12.5% pulses read 0.62 and 1.61 dB high.
 
@@ -465,6 +465,11 @@ ngspice has no periodic steady-state or periodic noise analysis, so nf_est_db is
      - 3.35
      - 0.003
      - 7.73
+   * - fast_cold
+     - 0.65
+     - 1.21
+     - 0.003
+     - 4.57
 
 The TIA dominates, against the plan's expectation of the transconductor and R2. A breakdown of the TIA deck's .noise at slow_hot (a scratch run of the model bench's tia deck, 20 kHz around 5 MHz) puts 73% of its output noise power in the two first-stage load devices of rx_cmfb (xmlp and xmln, 40 um at l = 0.5 um), 14% in the two R2 and 10% in the input pair. These devices inject their current straight into the op-amp's first-stage output nodes, and their noise is uncorrelated between the two sides, so it is differential. Without them the TIA share at slow_hot would be about 0.9 and the estimate about 5.4 dB. At tt the same devices carry 75% of the TIA output noise power, two thirds of it flicker noise at 5 MHz.
 
@@ -473,7 +478,7 @@ The estimate is optimistic in one further respect. The TIA deck loads each input
 Record length and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench's receiver record is the rx deck stopped at 300 ns, with the fit over 100 to 300 ns. In the first runs of the bench, which kept the 400 ns record, the fit over 100 to 300 ns read 25.337 dB against 25.348 dB over 200 to 400 ns at tt (0.011 dB), and 23.948 dB against 23.982 dB at slow_hot (0.034 dB). The 300 ns bench reads 25.337 dB at tt and 23.948 dB at slow_hot, against 25.348 and 23.982 dB from the rx bench in the CI run of 94fca18, and 25.576 dB at fast_cold against 25.575 dB there.
+The bench's receiver record is the rx deck stopped at 300 ns, with the fit over 100 to 300 ns. In the first runs of the bench, which kept the 400 ns record, the fit over 100 to 300 ns read 25.337 dB against 25.348 dB over 200 to 400 ns at tt (0.011 dB), and 23.948 dB against 23.982 dB at slow_hot (0.034 dB). The 300 ns bench reads 25.337 dB at tt and 23.948 dB at slow_hot, against 25.348 and 23.982 dB from the rx bench in the CI run of 94fca18.
 
 .. list-table:: CPU time of one model run, signoff sim with two corners side by side
    :header-rows: 1
