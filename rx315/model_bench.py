@@ -252,7 +252,7 @@ def figures(part, cg_transistor_db, celsius):
         "cg_model_db": cg_model_db,
         "cg_transistor_db": cg_transistor_db,
         "cg_error_db": gain.agreement_db(cg_model_db, cg_transistor_db),
-        # an estimate from .noise of each block: ngspice has no periodic noise analysis
+        # an estimate from .noise of each block, since ngspice has no periodic noise analysis
         "nf_est_db": gain.noise_figure_db(shares),
     }
 
