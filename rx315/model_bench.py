@@ -33,6 +33,7 @@ set ngbehavior=hsa
 # devices that the decks copy from the receiver, deck instance against rx315 instance
 COPIES = {
     "passives": {"xr2": "XR2_0", "xrf": "XRF_0", "xc2": "XC2_0", "xcc": "XCC"},
+    "lna": {"cbx": "CB_X"},
     "tia": {
         "xr2_0": "XR2_0", "xr2_4": "XR2_4", "xc2_0": "XC2_0", "xc2_4": "XC2_4",
         "xrf_0": "XRF_0", "xrf_4": "XRF_4", "xcf_0": "XCF_0", "xcf_4": "XCF_4",
@@ -45,13 +46,27 @@ class BenchError(RuntimeError):
 
 
 def sizes(text, instance):
-    """Model name and w, l of one instance line, or an error when it is missing."""
+    """Model name and w, l of one instance line, or the value of a plain capacitor."""
     for line in text.splitlines():
         fields = line.split()
-        if fields and fields[0].lower() == instance.lower():
-            model = next(field for field in fields if field.startswith("sky130_"))
-            return model, sorted(field for field in fields if field.startswith(("w=", "l=")))
+        if not fields or fields[0].lower() != instance.lower():
+            continue
+        if instance[0].lower() == "c" and len(fields) >= 4:
+            return fields[3].lower()
+        model = next((field for field in fields if field.startswith("sky130_")), None)
+        if model is None:
+            raise BenchError(f"{instance} is not a kit device")
+        return model, sorted(field for field in fields if field.startswith(("w=", "l=")))
     raise BenchError(f"no instance {instance}")
+
+
+def farads(value):
+    """A SPICE capacitance such as 100f."""
+    match = re.fullmatch(r"([0-9.]+(?:e-?[0-9]+)?)([fpnu]?)", value)
+    if not match:
+        raise BenchError(f"capacitance {value!r}")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}[match.group(2)]
+    return float(match.group(1)) * scale
 
 
 def check_copies(receiver, decks):
@@ -147,7 +162,7 @@ def conduction(lo_waves, gate, conductance, f_lo=F_LO, periods=LO_PERIODS):
     return np.array(rows)
 
 
-def parameters(folder, logs, vdd):
+def parameters(folder, logs, vdd, wire_m):
     y21 = complex(*values(logs["lna"], "y21", 2))
     y11 = complex(*values(logs["lna"], "y11", 2))
     y22 = complex(*values(logs["lna"], "y22", 2))
@@ -164,7 +179,7 @@ def parameters(folder, logs, vdd):
         "conductance": np.maximum(sweep["conductance"], 0.0),
         "ron": 1 / float(np.interp(vdd, sweep["gate"], sweep["conductance"])),
         # the wire estimate of M from rx315.spice rides on the bank's own capacitance
-        "cm": values(logs["switch"], "cm_f") + 100e-15,
+        "cm": values(logs["switch"], "cm_f") + wire_m,
         "cc": values(logs["passives"], "cc_f"),
         "r2": values(logs["passives"], "r2_ohm"),
         "rf": values(logs["passives"], "rf_ohm"),
@@ -267,15 +282,16 @@ def main():
     celsius = float(os.environ["SIGNOFF_TEMP"])
     header = Path(header_path).read_text()
     (folder / ".spiceinit").write_text(SPICEINIT)
+    receiver = (ROOT / "spice" / "rx315.spice").read_text()
     check_copies(
-        (ROOT / "spice" / "rx315.spice").read_text(),
+        receiver,
         {deck: (ROOT / "benches" / "model" / f"{deck}.sp").read_text() for deck in COPIES},
     )
 
     logs = {}
     for name in DECKS:
         logs[name] = simulate(name, ROOT / "benches" / "model" / f"{name}.sp", folder, header, netlist)
-    part = parameters(folder, logs, vdd)
+    part = parameters(folder, logs, vdd, farads(sizes(receiver, "CW_M")))
     part["lo"] = read(folder / "lo.dat", [f"lom{path}" for path in range(gain.PATHS)])
 
     simulate("rx", ROOT / "benches" / "rx.sp", folder, header, netlist, RX_STOP)

@@ -110,3 +110,15 @@ def test_deck_copies_match_the_receiver():
         model_bench.check_copies(receiver, drifted)
     with pytest.raises(BenchError):
         model_bench.check_copies(receiver, {**decks, "passives": "title\n"})
+
+
+def test_capacitance_values():
+    assert model_bench.farads("100f") == pytest.approx(1e-13)
+    assert model_bench.farads("0.3p") == pytest.approx(3e-13)
+    assert model_bench.farads("1") == 1.0
+    with pytest.raises(BenchError):
+        model_bench.farads("100ff")
+    receiver = "* wire\nCW_M M VSS 100f\nXB x y VSS custom\n"
+    assert model_bench.sizes(receiver, "CW_M") == "100f"
+    with pytest.raises(BenchError):
+        model_bench.sizes(receiver, "XB")
