@@ -494,7 +494,7 @@ The bench's receiver record is the rx deck stopped at 300 ns, with the fit over 
    * - fast_cold
      - 11.7
 
-The receiver transient is most of it. The LO record takes about 1 CPU minute and the other decks a few seconds. The 400 ns record took 12.4 CPU minutes at tt and 11.2 at slow_hot.
+The receiver transient is most of it. The LO record takes about 1 CPU minute and the other decks a few seconds. The 400 ns record took 12.4 CPU minutes at tt and 11.2 at slow_hot. A second run at each corner, after changes that only refuse drifted decks, gave the same figures in 10.2, 8.5, 8.9 and 11.6 CPU minutes (tt, slow_cold, slow_hot, fast_cold) on a machine shared with other runs, so a CI run spends about 37 to 40 CPU minutes on the bench.
 
 Crossed corners
 ---------------
