@@ -23,6 +23,7 @@ xon don gon vcm vss sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 p
 save vdd gon i(vdon) clkp lom0 lom1 lom2 lom3 lom4 lom5 lom6 lom7 lof0 lof1 lof2 lof3 lof4 lof5 lof6 lof7
 + xlo.clk xlo.clkb xlo.win0 xlo.win1 xlo.win2 xlo.win3 xlo.win4 xlo.win5 xlo.win6 xlo.win7
 + xlo.winb0 xlo.winb1 xlo.winb2 xlo.winb3 xlo.winb4 xlo.winb5 xlo.winb6 xlo.winb7 i(vdd)
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
 * a 10 ps largest step moved the nominal slow_cold figures by at most 0.3 ps
 * against 5 ps, at both clock rates, and takes about a third less time
 tran 1p 20n 8n 10p
@@ -40,6 +41,7 @@ set wr_vecnames
 wrdata phases.dat vdd clkp turn_on lom0 lom1 lom2 lom3 lom4 lom5 lom6 lom7 lof0 lof1 lof2 lof3 lof4 lof5 lof6 lof7
 + xlo.clk xlo.clkb xlo.win0 xlo.win1 xlo.win2 xlo.win3 xlo.win4 xlo.win5 xlo.win6 xlo.win7
 + xlo.winb0 xlo.winb1 xlo.winb2 xlo.winb3 xlo.winb4 xlo.winb5 xlo.winb6 xlo.winb7
++ lo0 lo1 lo2 lo3 lo4 lo5 lo6 lo7
 .endc
 
 .end

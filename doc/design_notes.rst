@@ -173,6 +173,64 @@ An intermediate sizing also cut the second stage and both aligners to half. It m
 
 The first mismatch run of this generator in the receiver configuration lost one of its 30 samples at slow_cold (sample 8): the counter left reset in its cycle of unused states, so only the even windows opened and phases found no odd edge. The latch clocks had started while the latches' reset devices were still letting go. The latch clocks now take their reset from two inverters after rst (rstd), so the counter leaves reset in state 0 whatever the clock is doing, and row reset_release runs the generator with reset let go at 4.0, 4.25, 4.5 and 4.75 clock periods at slow_cold. A scratch sweep of eight release instants over one clock period, at tt and at slow_cold, gave the same edges every time.
 
+Power by stage
+~~~~~~~~~~~~~~
+
+The generator's supply current was split by stage in a scratch copy of the phases deck at tt (extracted generator, nominal devices, 1.26 GHz), with a zero-volt source in the supply lead of each group of pfets. The transmission gates draw no supply current of their own. The charge that they pass into the LO lines comes from the third stage, and it was measured with a zero-volt source in series with each LO port.
+
+.. list-table:: Supply power of rx_lo by stage at tt, 1.26 GHz, phases deck with the extracted generator (scratch copy)
+   :header-rows: 1
+
+   * - stage
+     - power (mW)
+   * - receiver
+     - 1.26
+   * - aligners (all three pairs)
+     - 1.61
+   * - second stage
+     - 2.56
+   * - third stage
+     - 4.26
+   * - latch clocks
+     - 1.08
+   * - latches
+     - 1.22
+   * - windows
+     - 1.05
+   * - gates (LO lines and both banks, part of the third stage's figure)
+     - 1.11
+   * - total
+     - 13.04
+
+The clock lines take most of the third stage's power, and the second stage spends its own on the gates of the third stage and the third aligner. The op-amps are the other place where power could be found. Their currents at tt and their phase margins are given below (opamp_loop at tt for the currents, the CI run of 94fca18 for the worst corner).
+
+.. list-table:: Op-amp currents against phase margin (opamp_loop)
+   :header-rows: 1
+
+   * - op-amp
+     - count
+     - current at tt, CM loop included (mA)
+     - power at tt (mW)
+     - phase margin at tt (deg)
+     - worst phase margin, corner (deg)
+     - room above 55 deg (deg)
+   * - TIA
+     - 4
+     - 1.459
+     - 10.50
+     - 83.5
+     - 83.5, tt
+     - 28.5
+   * - combiner
+     - 2
+     - 0.738
+     - 2.66
+     - 109.8
+     - 109.3, fast_cold
+     - 54.3
+
+The common-mode loop has 67.1 deg at tt and 66.6 deg at fast_cold, 11.6 deg above the row, so a cut of op-amp current must keep it as well.
+
 Earlier structure
 ~~~~~~~~~~~~~~~~~
 

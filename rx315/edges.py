@@ -19,8 +19,9 @@ BANKS = {"main": [f"lom{k}" for k in range(PHASES)],
 CLOCK_LINES = ["xlo.clk", "xlo.clkb"]
 WINDOW_LINES = [f"xlo.win{k}" for k in range(PHASES)]
 WINDOW_BAR_LINES = [f"xlo.winb{k}" for k in range(PHASES)]
+GENERATOR_LINES = [f"lo{k}" for k in range(PHASES)]
 COLUMNS = ([SUPPLY, CLOCK_INPUT, TURN_ON] + BANKS["main"] + BANKS["feedback"]
-           + CLOCK_LINES + WINDOW_LINES + WINDOW_BAR_LINES)
+           + CLOCK_LINES + WINDOW_LINES + WINDOW_BAR_LINES + GENERATOR_LINES)
 
 
 class MeasurementError(WaveError):
@@ -113,6 +114,34 @@ def width_spread(time, lines, level, start, stop):
     return max(means) - min(means)
 
 
+def no_conduction_share(time, lines, level, start, stop):
+    """Share of [start, stop) in which no line is above level."""
+    keep = (time >= start) & (time < stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasurementError("no samples in the analysis interval")
+    conducting = np.zeros(np.count_nonzero(keep), dtype=bool)
+    for line in lines:
+        conducting |= line[keep] > level
+    return 1 - float(np.mean(conducting))
+
+
+def widths_on(time, lines, level, start, stop):
+    """Mean pulse width of every line and the even less odd mean width."""
+    means = [float(np.mean(pulse_widths(time, line, level, start, stop))) for line in lines]
+    even_odd = np.mean(means[0::2]) - np.mean(means[1::2])
+    return float(np.mean(means)), float(even_odd)
+
+
+def gate_stress(window, window_bar, clock, line):
+    """Largest voltage across the oxide of a transmission gate's devices.
+
+    The nfet has its gate on window and the pfet on window_bar, and both
+    channels run from the clock line to the LO line.
+    """
+    return max(float(np.max(np.abs(gate - node)))
+               for gate in (window, window_bar) for node in (clock, line))
+
+
 def clock_pulses(time, clock, level):
     rises = crossings(time, clock, level, rising=True)
     falls = crossings(time, clock, level, rising=False)
@@ -170,6 +199,18 @@ def measure(table):
     errors = {}
     skew = None
     spread = 0.0
+    no_conduction = 0.0
+    width_on = math.inf
+    even_odd_on = 0.0
+    for names in BANKS.values():
+        lines = [column(table, name) for name in names]
+        no_conduction = max(no_conduction,
+                            no_conduction_share(time, lines, turn_on, start, stop))
+        mean_width, even_odd = widths_on(time, lines, turn_on, start, stop)
+        width_on = min(width_on, mean_width)
+        if abs(even_odd) >= abs(even_odd_on):
+            even_odd_on = even_odd
+
     for level_name, level in (("mid", mid), ("on", turn_on)):
         worst = 0.0
         for bank, names in BANKS.items():
@@ -194,6 +235,17 @@ def measure(table):
             open_margin = min(open_margin, margins[0])
             close_margin = min(close_margin, margins[1])
 
+    stress = 0.0
+    excursion = -math.inf
+    for k in range(PHASES):
+        window = column(table, WINDOW_LINES[k])
+        window_bar = column(table, WINDOW_BAR_LINES[k])
+        clock = column(table, CLOCK_LINES[k % 2])
+        stress = max(stress, gate_stress(window, window_bar, clock,
+                                         column(table, GENERATOR_LINES[k])))
+        for signal in (window, window_bar):
+            excursion = max(excursion, float(np.max(signal)) - supply, -float(np.min(signal)))
+
     return {
         "edge_error_ps": max(errors.values()) * 1e12,
         "edge_error_mid_ps": errors["mid"] * 1e12,
@@ -203,6 +255,11 @@ def measure(table):
         "open_margin_ps": open_margin * 1e12,
         "close_margin_ps": close_margin * 1e12,
         "lo_period_ps": t_lo * 1e12,
+        "no_conduction_pct": no_conduction * 100,
+        "width_on_ps": width_on * 1e12,
+        "even_odd_width_on_ps": even_odd_on * 1e12,
+        "gate_stress_v": stress,
+        "window_excursion_v": excursion,
     }
 
 

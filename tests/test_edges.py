@@ -62,6 +62,7 @@ def phases_table(rise_shift=None, fall_shift=None, window_delay=100e-12,
                      - np.clip((time - fall) / RAMP + 0.5, 0, 1))
         table[f"lom{k}"] = VDD * wave
         table[f"lof{k}"] = pulses(time, rises + feedback_shift.get(k, 0), falls)
+        table[f"lo{k}"] = table[f"lom{k}"].copy()
         opens = starts - half + window_delay
         table[f"xlo.win{k}"] = pulses(time, opens, opens + 2 * half)
         opens_bar = starts - half + window_bar_delay
@@ -123,6 +124,98 @@ def test_turn_on_level_counts():
 def test_turn_on_outside_supply():
     table = phases_table()
     table["turn_on"] = np.full_like(table["time"], 1.1 * VDD)
+    with pytest.raises(edges.MeasurementError):
+        edges.measure(table)
+
+
+# at 0.75 VDD each 40 ps ramp crosses 10 ps inside the pulse's 50% edges
+WIDTH_ON = T_CLK / 2 - 20e-12
+
+
+def test_conduction_of_ideal_phases():
+    figures = edges.measure(phases_table())
+    assert figures["width_on_ps"] == pytest.approx(WIDTH_ON * 1e12, abs=0.1)
+    assert figures["no_conduction_pct"] == pytest.approx(8 * 20e-12 / T_LO * 100, abs=0.1)
+    assert figures["even_odd_width_on_ps"] == pytest.approx(0, abs=0.05)
+
+
+@pytest.mark.parametrize("bank", ["main", "feedback"])
+def test_conduction_takes_the_narrower_bank(bank):
+    # either bank's rise crosses the turn-on level 20 ps late on every line
+    if bank == "main":
+        table = phases_table(slow_rise={k: 3 * RAMP for k in range(8)})
+    else:
+        table = phases_table(feedback_shift={k: 20e-12 for k in range(8)})
+    figures = edges.measure(table)
+    assert figures["width_on_ps"] == pytest.approx(WIDTH_ON * 1e12 - 20, abs=0.1)
+    assert figures["no_conduction_pct"] == pytest.approx(8 * 40e-12 / T_LO * 100, abs=0.1)
+
+
+def test_no_conduction_counts_overlap_once():
+    time = np.arange(0, 1e-9, STEP)
+    first = pulses(time, [100e-12], [500e-12], ramp=STEP)
+    second = pulses(time, [300e-12], [700e-12], ramp=STEP)
+    share = edges.no_conduction_share(time, [first, second], VDD / 2, 0, 1e-9)
+    assert share == pytest.approx(0.4, abs=0.003)
+
+
+@pytest.mark.parametrize("feedback_even, expected", [(7e-12, -7), (2e-12, 4)])
+def test_even_odd_width_takes_the_larger_bank(feedback_even, expected):
+    # a 56 ps rise on the odd main lines crosses 0.75 VDD 4 ps later, and the
+    # shifted rises narrow the even feedback pulses
+    table = phases_table(slow_rise={k: RAMP + 16e-12 for k in range(1, 8, 2)},
+                         feedback_shift={k: feedback_even for k in range(0, 8, 2)})
+    figures = edges.measure(table)
+    assert figures["even_odd_width_on_ps"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("parity, expected", [(1, -6), (0, 6)])
+def test_even_odd_width_sign(parity, expected):
+    table = phases_table(fall_shift={k: 6e-12 for k in range(parity, 8, 2)})
+    figures = edges.measure(table)
+    assert figures["even_odd_width_on_ps"] == pytest.approx(expected, abs=0.1)
+
+
+def spike(time, centre, height, half_width=10e-12):
+    centre = round(centre / STEP) * STEP
+    return height * np.clip(1 - np.abs(time - centre) / half_width, 0, None)
+
+
+def stressed_table(dip, overshoot):
+    """winb3 dips while lo3 is high, win6 overshoots while clk is low."""
+    table = phases_table()
+    time = table["time"]
+    half = T_CLK / 2
+    table["xlo.winb3"] -= spike(time, 2 * T_LO + 3.5 * half, dip)
+    table["xlo.win6"] += spike(time, 2 * T_LO + 5.5 * half, overshoot)
+    return table
+
+
+def test_gate_stress_of_ideal_phases():
+    figures = edges.measure(phases_table())
+    assert figures["gate_stress_v"] == pytest.approx(VDD, abs=1e-6)
+    assert figures["window_excursion_v"] == pytest.approx(0, abs=1e-6)
+
+
+@pytest.mark.parametrize("dip, overshoot", [(0.25, 0.35), (0.45, 0.1)])
+def test_gate_stress_takes_the_larger_excursion(dip, overshoot):
+    figures = edges.measure(stressed_table(dip, overshoot))
+    assert figures["gate_stress_v"] == pytest.approx(VDD + max(dip, overshoot), abs=1e-6)
+    assert figures["window_excursion_v"] == pytest.approx(max(dip, overshoot), abs=1e-6)
+
+
+def test_gate_stress_of_each_pair():
+    flat = np.zeros(4)
+    high = np.full(4, VDD)
+    assert edges.gate_stress(high, flat, flat, flat) == pytest.approx(VDD)
+    assert edges.gate_stress(flat, flat - 0.3, flat, high) == pytest.approx(VDD + 0.3)
+    assert edges.gate_stress(high + 0.2, flat, flat, high) == pytest.approx(VDD + 0.2)
+    assert edges.gate_stress(flat, flat, flat, flat) == pytest.approx(0)
+
+
+def test_missing_generator_line():
+    table = phases_table()
+    del table["lo2"]
     with pytest.raises(edges.MeasurementError):
         edges.measure(table)
 
@@ -196,7 +289,8 @@ def test_main_prints_figures(tmp_path):
     figures = dict(line.split(" = ") for line in result.stdout.splitlines())
     assert float(figures["edge_error_ps"]) == pytest.approx(1.5, abs=0.1)
     assert set(figures) >= {"edge_error_ps", "even_odd_skew_ps", "open_margin_ps",
-                            "close_margin_ps", "width_spread_ps"}
+                            "close_margin_ps", "width_spread_ps", "no_conduction_pct",
+                            "width_on_ps", "even_odd_width_on_ps", "gate_stress_v"}
 
 
 def test_main_fails_on_garbled_line(tmp_path):
