@@ -42,11 +42,12 @@ Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 
 
 .subckt lo_stage3 A Y VDD VSS
 * drives the clock line (about 140 fF of wire in the drawn generator), four
-* gate diffusions and one lo line with both banks and the route; two thirds of
-* the earlier 48/96 for power, with lo edges (20 to 80%) of 93 ps rising and
-* 51 ps falling at tt, 138 and 55 ps at slow_cold (drawn generator, phases)
-Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=64 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* gate diffusions and one lo line with both banks and the route
+* the 128 um pfet lifts the top of the lo rise, where only the gate pfet
+* conducts, and the 16 um nfet lets the falling line cross its twin above half
+* vdd, which together halve the time that no switch is above its turn-on level
+Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 .ends lo_stage3
 
 .subckt lo_align1 A B VDD VSS
@@ -66,10 +67,11 @@ Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.1
 .ends lo_align2
 
 .subckt lo_align3 A B VDD VSS
-* half the stage it ties, which holds clk and clkb together at the clock lines
-Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* holds clk and clkb together at the clock lines; the nfets follow the
+* third stage's own nfet, so the aligner does not undo its skew
+Xna B A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xpa B A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xnb A B VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 .ends lo_align3
 
@@ -82,8 +84,8 @@ Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32
 * the clock lines
 Xn1 G A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xn2 G RST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xp1 pg RST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-Xp2 G A pg VDD sky130_fd_pr__pfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xp1 pg RST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
+Xp2 G A pg VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
 Xn3 H G VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 Xp3 H G VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 .ends lo_latchclk
@@ -137,7 +139,7 @@ Xp4 WIN WINB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd
 * clock's own and only the gate's small on-resistance is private to a path
 * 12 and 24 um keep the gate's share of the lo edge near 45 ps at slow_cold,
 * for about 0.35 ps of delay sigma
-Xn CK WIN LO VSS sky130_fd_pr__nfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+Xn CK WIN LO VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 Xp CK WINB LO VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * holds lo low while the window is shut
 Xh LO WINB VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

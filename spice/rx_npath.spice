@@ -1,7 +1,8 @@
 .subckt rx_npath COM P0 P1 P2 P3 P4 P5 P6 P7 LO0 LO1 LO2 LO3 LO4 LO5 LO6 LO7 VSS
 
 * switches
-* 24 um keeps R_on near 40 ohm at slow_cold with the source at VCM (V_GS 1.13 V)
+* 24 um gives R_on of 56.1 ohm at tt, 76.7 at slow_cold, 101.0 at slow_hot and
+* 26.6 at fast_cold, source at vcm and gate at vdd (dc deck of one switch)
 XS0 COM LO0 P0 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XS1 COM LO1 P1 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 XS2 COM LO2 P2 VSS sky130_fd_pr__nfet_01v8 l=0.15 w=24 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
