@@ -231,6 +231,80 @@ The clock lines take most of the third stage's power, and the second stage spend
 
 The common-mode loop has 67.1 deg at tt and 66.6 deg at fast_cold, 11.6 deg above the row, so a cut of op-amp current must keep it as well.
 
+Conducting pulse and gate oxide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A switch of the banks conducts only while its gate is above the turn-on level, which lies at 82% of the supply at slow_cold (1.32 V of 1.62 V). The phases bench therefore also prints the figures below, from the same record as the edges.
+
+.. list-table:: Conduction and oxide figures of the phases bench (rx315/edges.py)
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - no_conduction_pct
+     - share of the LO period in which no LO gate of a bank is above the turn-on level, worse bank
+   * - width_on_ps
+     - mean pulse width at the turn-on level, narrower bank
+   * - even_odd_width_on_ps
+     - mean width of the even pulses less that of the odd pulses at the turn-on level, the bank with the larger difference
+   * - gate_stress_v
+     - largest of abs(win - ck), abs(win - lo), abs(winb - ck) and abs(winb - lo) over the record and over the eight pass gates, where ck is the gate's clock line and lo its output
+   * - window_excursion_v
+     - farthest that any win or winb line goes beyond the rails
+
+Row no_conduction holds the first at slow_cold (at most 20%), and row gate_oxide holds gate_stress_v within 1.98 V at every corner.
+
+With the generator as first drawn, LO0 rose in 137 ps and fell in 55 ps (20 to 80%) at slow_cold, and no switch conducted for 35.39% of the period (width_on_ps 256.4, phases at slow_cold, nominal). The clock line itself rose in 69 ps and reached the turn-on level 71 ps after its own 20% point, and the LO line followed 70 ps later. The third stage's 64 um pfet was the limit, not the pass gate: a scratch copy of the phases deck with the extracted pass-gate pfets doubled read 35.7%, since the extra diffusion slowed the clock lines as much as the wider pfet helped. Each attempt below was first run in such scratch copies, with the device widths of the extracted netlist scaled, and the kept one was then drawn.
+
+The first attempt strengthened the third stage's pull-up and weakened its pull-down, so that the falling clock line crosses its rising twin above half VDD and both lines spend longer above the turn-on level. A pfet of 96 um and an nfet of 16 um, with the third aligner's nfets and the pass-gate nfet halved, gave 22.3% at slow_cold for 0.3 mW less than before at slow_cold (9.67 mW), but the window closing margin fell to 29.5 ps at slow_cold and 1.7357 GHz. The earlier clock rise and the shorter low time of the clock lines leave the windows late at the slow corners. It was not kept.
+
+The second attempt added a second stage cut to three quarters and the third stage's nfet to 12 um (scratch). It gave 17.0% at slow_cold, but at fast_cold the falling lines were so slow that adjacent pulses overlapped above the turn-on level for 0.9% of the period, and the window opening margin fell to 46.7 ps at 1.26 GHz. A stronger window path (latch clock pfets, latch outputs, window nand and inverter, in four scratch combinations) moved the windows but never cleared 50 ps on both sides at slow_cold and 1.7357 GHz. It was not kept.
+
+The third attempt is the generator now drawn: the third stage at 16/128 um, the third aligner's nfets at 8 um, the pass-gate nfet at 6 um and the latch clock pfets at 20 um, which move the windows about 30 ps earlier at slow_cold and 1.7357 GHz (scratch) to follow the earlier clock rise. LO0 now rises in 115 ps and falls in 84 ps at slow_cold. The nfet of the pass gate carries only the bottom of the rise and the fall, and halving it takes diffusion off the clock lines and coupling off win. The figures are below (phases of signoff/rx315.toml, nominal devices, drawn generator extracted). The generator draws 13.26 mW at tt (phases, 1.26 GHz), 0.22 mW more than before.
+
+.. list-table:: Drawn generator with the stronger third stage, phases bench, nominal devices
+   :header-rows: 1
+
+   * - corner
+     - no_conduction_pct
+     - width_on_ps
+     - gate_stress_v
+     - margins at 1.26 GHz (ps)
+     - margins at 1.7357 GHz (ps)
+     - lo_power_mw
+   * - tt
+     - 3.28
+     - 383.8
+     - 1.876
+     - 88.8, 132.2
+     - 68.4, 102.8
+     - 13.26
+   * - slow_cold
+     - 17.51
+     - 327.3
+     - 1.746
+     - 93.9, 117.6
+     - 55.5, 58.1
+     - 10.14
+   * - slow_hot
+     - 6.14
+     -
+     - 1.676
+     - 110.4, 123.7
+     - 62.9, 55.6
+     -
+   * - fast_cold
+     - 1.59
+     -
+     - 2.055
+     - 65.2, 96.2
+     - 62.4, 94.3
+     -
+
+The margins are opening, then closing. At slow_cold the nominal edge error is 0.54 ps, even_odd_skew_ps 0.355 and even_odd_width_on_ps 0.33 ps; the distorted clock of row clock_distortion gives 5.43 ps and the four reset instants 0.54 ps. At fast_cold no switch is above the turn-on level for 1.59% of the period, and the pulses of adjacent paths never overlap there (a scratch check of the same record).
+
+At fast_cold the pass gates push their window lines beyond the rails. When a clock line falls, the channel of each open gate's 24 um pfet pulls its winb below ground (-0.14 V), and the nand holds winb low only through its three-device stack. Closed gates see the clock lines' own overshoot (2.011 V and -0.020 V at fast_cold), which the third stage's input couples through its gate-drain capacitance, so gate_stress_v reads 2.055 V (2.083 V as first drawn) and can't fall below about 2.02 V while the clock lines overshoot. Three holds were tried in scratch copies. A stack of 8 um devices held winb at -0.11 V, but the windows then opened 12 ps earlier, which left 50.6 ps of opening margin at fast_cold and 31.9 ps of closing margin at slow_cold and 1.7357 GHz. A 2 um keeper on winb, gated by win, fought the nand at closing and the closing margin went negative at slow_cold. Driving the pfet from its own inverter of win held winb at -0.05 V but let it rise to 2.06 V when the window shut, and the closing margin fell to 43.0 ps at slow_cold and 1.7357 GHz. None was kept, and the row is listed in signoff/pending.
+
 Earlier structure
 ~~~~~~~~~~~~~~~~~
 

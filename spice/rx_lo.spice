@@ -45,7 +45,9 @@ Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32 
 * gate diffusions and one lo line with both banks and the route
 * the 128 um pfet lifts the top of the lo rise, where only the gate pfet
 * conducts, and the 16 um nfet lets the falling line cross its twin above half
-* vdd, which together halve the time that no switch is above its turn-on level
+* vdd, so no switch is above its turn-on level for 17.5% of the period at
+* slow_cold (35.4% with 32/64 um); lo edges (20 to 80%) of 76 ps rising and
+* 74 ps falling at tt, 115 and 84 ps at slow_cold (drawn generator, phases)
 Xn Y A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 Xp Y A VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=128 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 .ends lo_stage3
@@ -79,9 +81,10 @@ Xpb A B VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=32 nf=8 ad=4.64 as=5.8 pd=34.32
 * g = not(a + rst), h = not g
 * g rises through the pfet stack and falls through one nfet, which keeps the
 * overlap of the two phases' latch clocks to 30 to 50 ps
-* 16 um pfets and the 8/12 um inverter drive g and h with their wiring in the
+* 20 um pfets and the 8/12 um inverter drive g and h with their wiring in the
 * drawn generator (about 25 fF a line), which sets how soon the windows follow
-* the clock lines
+* the clock lines; 20 rather than 16 um keeps the windows clear of the earlier
+* clock rise of the 128 um third stage at slow_cold and 1.7357 GHz
 Xn1 G A VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xn2 G RST VSS VSS sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xp1 pg RST VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=20 nf=5 ad=3.48 as=3.48 pd=25.74 ps=25.74
@@ -137,8 +140,11 @@ Xp4 WIN WINB VDD VDD sky130_fd_pr__pfet_01v8 l=0.15 w=12 nf=4 ad=1.74 as=2.61 pd
 .subckt lo_gate CK WIN WINB LO VDD VSS
 * transmission gate from the shared clock line, so both edges of lo are the
 * clock's own and only the gate's small on-resistance is private to a path
-* 12 and 24 um keep the gate's share of the lo edge near 45 ps at slow_cold,
-* for about 0.35 ps of delay sigma
+* the 24 um pfet alone carries the top of the lo rise, since the nfet lets go
+* near 0.9 V at slow_cold; doubling it gained nothing, because its diffusion
+* slows the clock line as much as it helps
+* the 6 um nfet carries the bottom of the rise and the fall, and at half the
+* earlier 12 um it takes diffusion off the clock lines and coupling off win
 Xn CK WIN LO VSS sky130_fd_pr__nfet_01v8 l=0.15 w=6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 Xp CK WINB LO VDD sky130_fd_pr__pfet_01v8 l=0.15 w=24 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
 * holds lo low while the window is shut
