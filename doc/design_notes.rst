@@ -124,7 +124,7 @@ At fast_cold the window margins are 101.6 ps (opening) and 131.0 ps (closing) at
 Drawn generator
 ~~~~~~~~~~~~~~~
 
-layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, the receiver, the second and third stages and one half of each aligner, then the latch clock and two latches of the counter, and then four pulse tiles, with LO0 to LO3 above LO7 to LO4, so that the counter's outputs run only as far as the tiles. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 201.8 um by 69.5 um. doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
+layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, the receiver, the second and third stages and one half of each aligner, then the latch clock and two latches of the counter, and then four pulse tiles, with LO0 to LO3 above LO7 to LO4, so that the counter's outputs run only as far as the tiles. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 210.5 um by 69.5 um (201.8 um before the third stage was doubled). doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
 
 The kit's gencell names a device cell by a short hash of its parameters, and two sizes can share a name (a pfet of 3 um with 2 fingers and one of 4 um with 6 fingers), so the second was drawn over the first. The script makes one named cell for each size and fills it with the kit's own draw procedure, which gencell calls. The lvt pass gates of the latches are drawn by the kit's lvt generator, whose channel layer the script reads as well.
 
@@ -260,7 +260,7 @@ The first attempt strengthened the third stage's pull-up and weakened its pull-d
 
 The second attempt added a second stage cut to three quarters and the third stage's nfet to 12 um (scratch). It gave 17.0% at slow_cold, but at fast_cold the falling lines were so slow that adjacent pulses overlapped above the turn-on level for 0.9% of the period, and the window opening margin fell to 46.7 ps at 1.26 GHz. A stronger window path (latch clock pfets, latch outputs, window nand and inverter, in four scratch combinations) moved the windows but never cleared 50 ps on both sides at slow_cold and 1.7357 GHz. It was not kept.
 
-The third attempt is the generator now drawn: the third stage at 16/128 um, the third aligner's nfets at 8 um, the pass-gate nfet at 6 um and the latch clock pfets at 20 um, which move the windows about 30 ps earlier at slow_cold and 1.7357 GHz (scratch) to follow the earlier clock rise. LO0 now rises in 115 ps and falls in 84 ps at slow_cold. The nfet of the pass gate carries only the bottom of the rise and the fall, and halving it takes diffusion off the clock lines and coupling off win. The figures are below (phases of signoff/rx315.toml, nominal devices, drawn generator extracted). The generator draws 13.26 mW at tt (phases, 1.26 GHz), 0.22 mW more than before.
+The third attempt is the generator now drawn: the third stage at 16/128 um, the third aligner's nfets at 8 um, the pass-gate nfet at 6 um and the latch clock pfets at 20 um, which move the windows about 30 ps earlier at slow_cold and 1.7357 GHz (scratch) to follow the earlier clock rise. LO0 now rises in 115 ps and falls in 84 ps at slow_cold. The nfet of the pass gate carries only the bottom of the rise and the fall, and halving it takes diffusion off the clock lines and coupling off win. The figures are below (phases of signoff/rx315.toml, nominal devices, drawn generator extracted). The generator draws 13.26 mW at tt (phases, 1.26 GHz), 0.22 mW more than before. signoff run signoff/rx_lo.toml still ends SIGNOFF PASS with the new sizes: DRC is clean, LVS matches, the label-swap fault fails LVS, and lo_edge_error reads 0.24 to 0.54 ps.
 
 .. list-table:: Drawn generator with the stronger third stage, phases bench, nominal devices
    :header-rows: 1

@@ -174,6 +174,31 @@ The new generator was reviewed from the specification and a description of the g
      - rx315/edges.py and its tests.
    * - G6
      - At fast_cold the clock line couples through an open transmission gate and pushes winb to -0.27 V and win to 2.14 V.
+     - degrades margin
+     - The pass-gate nfet was halved to 6 um, which takes coupling off win. A wider nand stack, a keeper on winb and a separate inverter for the pfet gate were tried, and each cost a window margin below 50 ps.
+     - row gate_oxide (phases at every corner, nominal): 2.055 V at fast_cold against 1.98 V (2.083 V before), so the row is open in signoff/pending.
+
+Review of the drawn generator
+-----------------------------
+
+The drawn generator was reviewed from the landed receiver, with one phases run at slow_cold and a DC deck of one switch at each corner. The cases below belong to the generator and the banks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H2
+     - At slow_cold LO0 rose in 137 ps and fell in 55 ps, the turn-on level is 1.32 V of 1.62 V, and no switch of either bank conducted for 35.4% of every LO period.
+     - degrades margin
+     - The third stage's pull-up was doubled and its pull-down halved, with the third aligner's nfets and the pass-gate nfet halved and the latch clock pfets widened to keep the windows clear.
+     - row no_conduction (phases at slow_cold, nominal): 17.5%; design notes, Conducting pulse and gate oxide.
+   * - H3
+     - The comment beside the switches put R_on near 40 ohm at slow_cold.
      - cosmetic
-     - None yet.
-     - open; listed in signoff/pending.
+     - The comment gives R_on at each corner from a DC deck of one switch with its source at VCM, its gate at VDD and 1 mV across it.
+     - spice/rx_npath.spice (56.1 ohm at tt, 76.7 at slow_cold, 101.0 at slow_hot, 26.6 at fast_cold).
