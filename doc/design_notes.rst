@@ -260,7 +260,7 @@ The first attempt strengthened the third stage's pull-up and weakened its pull-d
 
 The second attempt added a second stage cut to three quarters and the third stage's nfet to 12 um (scratch). It gave 17.0% at slow_cold, but at fast_cold the falling lines were so slow that adjacent pulses overlapped above the turn-on level for 0.9% of the period, and the window opening margin fell to 46.7 ps at 1.26 GHz. A stronger window path (latch clock pfets, latch outputs, window nand and inverter, in four scratch combinations) moved the windows but never cleared 50 ps on both sides at slow_cold and 1.7357 GHz. It was not kept.
 
-The third attempt is the generator now drawn: the third stage at 16/128 um, the third aligner's nfets at 8 um, the pass-gate nfet at 6 um and the latch clock pfets at 20 um, which move the windows about 30 ps earlier at slow_cold and 1.7357 GHz (scratch) to follow the earlier clock rise. LO0 now rises in 115 ps and falls in 84 ps at slow_cold. The nfet of the pass gate carries only the bottom of the rise and the fall, and halving it takes diffusion off the clock lines and coupling off win. The figures are below (phases of signoff/rx315.toml, nominal devices, drawn generator extracted). The generator draws 13.26 mW at tt (phases, 1.26 GHz), 0.22 mW more than before. signoff run signoff/rx_lo.toml still ends SIGNOFF PASS with the new sizes: DRC is clean, LVS matches, the label-swap fault fails LVS, and lo_edge_error reads 0.24 to 0.54 ps.
+The third attempt is the generator now drawn: the third stage at 16/128 um, the third aligner's nfets at 8 um, the pass-gate nfet at 6 um and the latch clock pfets at 20 um, which move the windows about 30 ps earlier at slow_cold and 1.7357 GHz (scratch) to follow the earlier clock rise. LO0 now rises in 115 ps and falls in 84 ps at slow_cold. The nfet of the pass gate carries only the bottom of the rise and the fall, and halving it takes diffusion off the clock lines and coupling off win. The figures are below (phases of signoff/rx315.toml, nominal devices, drawn generator extracted). The generator draws 13.26 mW at tt (phases, 1.26 GHz), 0.22 mW more than before, and the rx bench at tt reads power_mw = 29.63 against 30, with cg_db = 25.81 (25.35 in the CI run of 94fca18), s11_db = -18.3 and overshoot_pct = 0.10. signoff run signoff/rx_lo.toml still ends SIGNOFF PASS with the new sizes: DRC is clean, LVS matches, the label-swap fault fails LVS, and lo_edge_error reads 0.24 to 0.54 ps.
 
 .. list-table:: Drawn generator with the stronger third stage, phases bench, nominal devices
    :header-rows: 1
