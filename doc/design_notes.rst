@@ -254,13 +254,13 @@ A switch of the banks conducts only while its gate is above the turn-on level, w
 
 Row no_conduction holds the first at slow_cold (at most 20%), and row gate_oxide holds gate_stress_v within 1.98 V at every corner.
 
-With the generator as first drawn, LO0 rose in 137 ps and fell in 55 ps (20 to 80%) at slow_cold, and no switch conducted for 35.39% of the period (width_on_ps 256.4, phases at slow_cold, nominal). The clock line itself rose in 69 ps and reached the turn-on level 71 ps after its own 20% point, and the LO line followed 70 ps later. The third stage's 64 um pfet was the limit, not the pass gate: a scratch copy of the phases deck with the extracted pass-gate pfets doubled read 35.7%, since the extra diffusion slowed the clock lines as much as the wider pfet helped. Each attempt below was first run in such scratch copies, with the device widths of the extracted netlist scaled, and the kept one was then drawn.
+With the generator as first drawn, LO0 rose in 137 ps and fell in 55 ps (20 to 80%) at slow_cold, and no switch conducted for 35.39% of the period (width_on_ps 256.4, phases at slow_cold, nominal). The clock line itself rose in 69 ps and reached the turn-on level 71 ps after its own 20% point, and the LO line followed 70 ps later. The third stage's 64 um pfet was the limit, not the pass gate. A scratch copy of the phases deck with the extracted pass-gate pfets doubled read 35.7%, since the extra diffusion slowed the clock lines as much as the wider pfet helped. Each attempt below was first run in such scratch copies, with the device widths of the extracted netlist scaled, and the kept one was then drawn.
 
 The first attempt strengthened the third stage's pull-up and weakened its pull-down, so that the falling clock line crosses its rising twin above half VDD and both lines spend longer above the turn-on level. A pfet of 96 um and an nfet of 16 um, with the third aligner's nfets and the pass-gate nfet halved, gave 22.3% at slow_cold for 0.3 mW less than before at slow_cold (9.67 mW), but the window closing margin fell to 29.5 ps at slow_cold and 1.7357 GHz. The earlier clock rise and the shorter low time of the clock lines leave the windows late at the slow corners. It was not kept.
 
-The second attempt added a second stage cut to three quarters and the third stage's nfet to 12 um (scratch). It gave 17.0% at slow_cold, but at fast_cold the falling lines were so slow that adjacent pulses overlapped above the turn-on level for 0.9% of the period, and the window opening margin fell to 46.7 ps at 1.26 GHz. A stronger window path (latch clock pfets, latch outputs, window nand and inverter, in four scratch combinations) moved the windows but never cleared 50 ps on both sides at slow_cold and 1.7357 GHz. It was not kept.
+The second attempt went further, with the second stage cut to three quarters and the nfets of the third stage and the third aligner at 12 and 6 um (scratch). It gave 17.0% at slow_cold, but at fast_cold the falling lines were so slow that adjacent pulses overlapped above the turn-on level for 0.9% of the period, and the window opening margin fell to 46.7 ps at 1.26 GHz. A stronger window path (latch clock pfets, latch outputs, window nand and inverter, in four scratch combinations) moved the windows but never cleared 50 ps on both sides at slow_cold and 1.7357 GHz. It was not kept.
 
-The third attempt is the generator now drawn: the third stage at 16/128 um, the third aligner's nfets at 8 um, the pass-gate nfet at 6 um and the latch clock pfets at 20 um, which move the windows about 30 ps earlier at slow_cold and 1.7357 GHz (scratch) to follow the earlier clock rise. LO0 now rises in 115 ps and falls in 84 ps at slow_cold. The nfet of the pass gate carries only the bottom of the rise and the fall, and halving it takes diffusion off the clock lines and coupling off win. The figures are below (phases of signoff/rx315.toml, nominal devices, drawn generator extracted). The generator draws 13.26 mW at tt (phases, 1.26 GHz), 0.22 mW more than before, and the rx bench at tt reads power_mw = 29.63 against 30, with cg_db = 25.81 (25.35 in the CI run of 94fca18), s11_db = -18.3 and overshoot_pct = 0.10. signoff run signoff/rx_lo.toml still ends SIGNOFF PASS with the new sizes: DRC is clean, LVS matches, the label-swap fault fails LVS, and lo_edge_error reads 0.24 to 0.54 ps.
+The third attempt is the generator now drawn: the third stage at 16/128 um, the third aligner's nfets at 8 um, the pass-gate nfet at 6 um and the latch clock pfets at 20 um, which move the windows about 30 ps earlier at slow_cold and 1.7357 GHz (scratch) to follow the earlier clock rise. LO0 now rises in 115 ps and falls in 84 ps at slow_cold. The nfet of the pass gate carries only the bottom of the rise and the fall, and halving it takes diffusion off the clock lines and coupling off win. The figures are below (phases of signoff/rx315.toml, nominal devices, drawn generator extracted). The generator draws 13.26 mW at tt (phases, 1.26 GHz), 0.22 mW more than before, and the rx bench at tt reads power_mw = 29.63 against 30, with cg_db = 25.81 (25.35 in the CI run of 94fca18), s11_db = -18.3 and overshoot_pct = 0.10. With the new sizes, signoff run signoff/rx_lo.toml still ends SIGNOFF PASS. DRC is clean, LVS matches, the label-swap fault fails LVS, and lo_edge_error reads 0.24 to 0.54 ps.
 
 .. list-table:: Drawn generator with the stronger third stage, phases bench, nominal devices
    :header-rows: 1
