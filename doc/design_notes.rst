@@ -69,7 +69,7 @@ The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 1
 
 The rx bench starts from an operating point in which the generator's latches may hold every LO gate low. M and FB then start near 0 V, and the charge step when the first path closes decays over about 250 ns. At slow_cold this read as an overshoot of 3.8% with the second transconductor and 8.9% with the third. With M and FB started at 0.3 VDD the same corner gave 0.20% and 0.22%, so the bench now starts both common nodes at the baseband level.
 
-The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI runs of commits e81494f and 5dbc5e1, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small. With the drawn generator, extracted, the blocker takes 2.04 dB at slow_cold (0.22 dB at tt) in the CI run of e1a63c9, and the stretch row is missed; it is listed in signoff/pending. The drawn generator's third stage was two thirds of the schematic's, and its LO edges rose in 138 ps (20 to 80%) at slow_cold, so no switch conducted for 35% of each LO period. The generator with the stronger third stage (Phase generator, Conducting pulse and gate oxide) brings desense_db at slow_cold to 0.81 dB, and a scratch copy of the project with the earlier rx_lo.spice, run with the same bench, reads 2.04 dB (desense at slow_cold, nominal, one run each). The conduction gap was therefore the cause. desense at tt was not rerun with the new generator.
+The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI runs of commits e81494f and 5dbc5e1, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small. With the drawn generator, extracted, the blocker takes 2.04 dB at slow_cold (0.22 dB at tt) in the CI run of e1a63c9, and the stretch row was missed. The drawn generator's third stage was two thirds of the schematic's, and its LO edges rose in 138 ps (20 to 80%) at slow_cold, so no switch conducted for 35% of each LO period. The generator with the stronger third stage (Phase generator, Conducting pulse and gate oxide) brings desense_db at slow_cold to 0.81 dB, and a scratch copy of the project with the earlier rx_lo.spice, run with the same bench, reads 2.04 dB (desense at slow_cold, nominal, one run each). The conduction gap was therefore the cause, and the stretch row is met again at slow_cold. The desense bench at tt was not rerun with the new generator.
 
 Co-simulation
 -------------
