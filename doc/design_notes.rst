@@ -327,7 +327,7 @@ Over the 30 mismatch samples at slow_cold (phases, row phase_edge_error), the ge
      - -7.18 to 4.87
      - -6.23 to 8.44
 
-The even/odd width difference at the turn-on level has a random sigma of about 3.3 ps with either generator, against the 1.5 ps of the plan, so the new sizes did not cause it, and the budget is not met. Sample 9 (8.44 ps) was rerun in scratch copies with single changes. With the third stage's and the third aligner's nfets back at 32 and 16 um it read 9.20 ps, with the second aligner doubled 9.38 ps and with the pass-gate nfet back at 12 um 8.36 ps. Only a second stage of 1.5 times the width moved it, to 7.43 ps, for 0.05 mW more at slow_cold. The source is therefore shared by one clock chain, ahead of the third stage, and a cure needs a stage split of this figure (make stages) first.
+The even/odd width difference at the turn-on level has a random sigma of about 3.3 ps with either generator, against the 1.5 ps of the plan, so the new sizes did not cause it, and the budget is not met. Sample 9 (8.44 ps) was rerun in scratch copies with single changes. With the third stage's and the third aligner's nfets back at 32 and 16 um it read 9.20 ps, with the second aligner doubled 9.38 ps and with the pass-gate nfet back at 12 um 8.36 ps. Only a second stage of 1.5 times the width moved it, to 7.43 ps, for 0.04 mW more at slow_cold. The source therefore seems to lie ahead of the third stage, and a cure needs a stage split of this figure (make stages) first.
 
 At fast_cold the pass gates push their window lines beyond the rails. When a clock line falls, the channel of each open gate's 24 um pfet pulls its winb below ground (-0.14 V), and the nand holds winb low only through its three-device stack. Closed gates see the clock lines' own overshoot (2.011 V and -0.020 V at fast_cold), which the third stage's input couples through its gate-drain capacitance, so gate_stress_v reads 2.055 V (2.083 V as first drawn) and can't fall below about 2.02 V while the clock lines overshoot. Three holds were tried in scratch copies. A stack of 8 um devices held winb at -0.11 V, but the windows then opened 12 ps earlier, which left 50.6 ps of opening margin at fast_cold and 31.9 ps of closing margin at slow_cold and 1.7357 GHz. A 2 um keeper on winb, gated by win, fought the nand at closing and the closing margin went negative at slow_cold. Driving the pfet from its own inverter of win held winb at -0.05 V but let it rise to 2.06 V when the window shut, and the closing margin fell to 43.0 ps at slow_cold and 1.7357 GHz. None was kept, and the row is listed in signoff/pending.
 
