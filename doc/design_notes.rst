@@ -534,7 +534,7 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
-The CI run of commit e1a63c9 (.ci/run in a fresh clone with an empty HOME), the first with the drawn generator in the receiver configuration, took 202.0 CPU minutes (12031 s of user and 90 s of system time) and 34 minutes 29 seconds on 8 cores, with a scratch run of two phases decks beside it for about two minutes. The run of commit 5a2eb61 gave the same tables in 172.6 CPU minutes and 31 minutes 19 seconds; the only change between the two is the order of the benches in signoff/rx315.toml, which did not change the order in which signoff started the runs. Both are over the aim of 30 minutes on 8 cores, and the second over 200 CPU minutes. The extracted generator made the receiver benches slower: a testmode sample took 20 to 22.5 CPU minutes (about 12 before), and the three samples start only when the four rx runs and the 30 phases samples have left cores free, about 9 minutes into the run. Commit 94fca18 then set a 10 ps largest step in phases (the nominal slow_cold figures moved by at most 0.3 ps in two runs) and runs both configurations side by side in make check, each into its own log. Its CI run took 166.8 CPU minutes and 27 minutes 46 seconds on 8 cores.
+The CI run of commit e1a63c9 (.ci/run in a fresh clone with an empty HOME), the first with the drawn generator in the receiver configuration, took 202.0 CPU minutes (12031 s of user and 90 s of system time) and 34 minutes 29 seconds on 8 cores, with a scratch run of two phases decks beside it for about two minutes. The run of commit 5a2eb61 gave the same tables in 172.6 CPU minutes and 31 minutes 19 seconds; the only change between the two is the order of the benches in signoff/rx315.toml, which did not change the order in which signoff started the runs. Both are over the aim of 30 minutes on 8 cores, and the second over 200 CPU minutes. The extracted generator made the receiver benches slower: a testmode sample took 20 to 22.5 CPU minutes (about 12 before), and the three samples start only when the four rx runs and the 30 phases samples have left cores free, about 9 minutes into the run. Commit 94fca18 then set a 10 ps largest step in phases (the nominal slow_cold figures moved by at most 0.3 ps in two runs) and runs both configurations side by side in make check, each into its own log. Its CI run took 166.8 CPU minutes and 27 minutes 46 seconds on 8 cores. Row gate_oxide adds one nominal phases run at tt, which took 84 s on one core (signoff sim, three runs side by side), and the new phases figures come from the records that the bench already wrote.
 
 The CI run of commit e522f65 (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 103.2 CPU minutes (6133 s of user and 57 s of system time) and 19 minutes 12 seconds on 8 cores, and ended SIGNOFF OPEN for both configurations. The run of commit 5dbc5e1 gave the same tables in 108.2 CPU minutes, while a second full run shared the machine, and the run of commit e81494f, with testmode at the default code-model tolerance, took 93.4 CPU minutes. By its CPU time the run needs about an hour on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1046 s and that of signoff/rx_lo.toml 70 s.
 
