@@ -69,7 +69,7 @@ The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 1
 
 The rx bench starts from an operating point in which the generator's latches may hold every LO gate low. M and FB then start near 0 V, and the charge step when the first path closes decays over about 250 ns. At slow_cold this read as an overshoot of 3.8% with the second transconductor and 8.9% with the third. With M and FB started at 0.3 VDD the same corner gave 0.20% and 0.22%, so the bench now starts both common nodes at the baseband level.
 
-The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI runs of commits e81494f and 5dbc5e1, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small. With the drawn generator, extracted, the blocker takes 2.04 dB at slow_cold (0.22 dB at tt) in the CI run of e1a63c9, and the stretch row is missed; it is listed in signoff/pending. The drawn generator's third stage is two thirds of the schematic's, and its LO edges rise in 138 ps (20 to 80%) at slow_cold, so the switches of both banks conduct for longer at each edge; whether that is the cause was not separated by a run.
+The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI runs of commits e81494f and 5dbc5e1, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small. With the drawn generator, extracted, the blocker takes 2.04 dB at slow_cold (0.22 dB at tt) in the CI run of e1a63c9, and the stretch row was missed. The drawn generator's third stage was two thirds of the schematic's, and its LO edges rose in 138 ps (20 to 80%) at slow_cold, so no switch conducted for 35% of each LO period. The generator with the stronger third stage (Phase generator, Conducting pulse and gate oxide) brings desense_db at slow_cold to 0.81 dB, and a scratch copy of the project with the earlier rx_lo.spice, run with the same bench, reads 2.04 dB (desense at slow_cold, nominal, one run each). The conduction gap was therefore the cause, and the stretch row is met again at slow_cold. The desense bench at tt was not rerun with the new generator.
 
 Co-simulation
 -------------
@@ -124,7 +124,7 @@ At fast_cold the window margins are 101.6 ps (opening) and 131.0 ps (closing) at
 Drawn generator
 ~~~~~~~~~~~~~~~
 
-layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, the receiver, the second and third stages and one half of each aligner, then the latch clock and two latches of the counter, and then four pulse tiles, with LO0 to LO3 above LO7 to LO4, so that the counter's outputs run only as far as the tiles. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 201.8 um by 69.5 um. doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
+layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with every device's width and finger count read from spice/rx_lo.spice, and make layout writes build/layout/rx_lo.gds. The generator is drawn as two rows of cells mirrored about a horizontal axis, with a routed channel between them, and every cell shares one row template. The VSS rail and its substrate tap lie on the channel side and the VDD rail and its n-well tap at the outer edge, so cells abut on their rails, and metal4 bands over the rails carry the supply to straps at both ends. The upper row holds the CLKP side and the lower row its mirrored twin for CLKN. Each side holds the mode gates, the receiver, the second and third stages and one half of each aligner, then the latch clock and two latches of the counter, and then four pulse tiles, with LO0 to LO3 above LO7 to LO4, so that the counter's outputs run only as far as the tiles. Dummy devices close both ends of the control cells and of the tiles. Cell pins leave the rows on metal3 risers towards the channel, where each net runs on its own metal4 lane, and nets shared by both rows cross the axis in spacer columns. clk and clkb run as 1.2 um metal4 lines, one pair in each half of the channel, and every tile tap crosses both lines of its half, so the two clocks carry equal loads. The block is 210.5 um by 69.5 um (201.8 um before the third stage was doubled). doc/rx_lo_layout.png is made from the built GDS by make layout-plot (layout/plot.py).
 
 The kit's gencell names a device cell by a short hash of its parameters, and two sizes can share a name (a pfet of 3 um with 2 fingers and one of 4 um with 6 fingers), so the second was drawn over the first. The script makes one named cell for each size and fills it with the kit's own draw procedure, which gencell calls. The lvt pass gates of the latches are drawn by the kit's lvt generator, whose channel layer the script reads as well.
 
@@ -172,6 +172,164 @@ The third attempt, the generator now drawn, keeps the counter and its windows an
 An intermediate sizing also cut the second stage and both aligners to half. It met the margins at 1.26 GHz and drew 11.6 mW, but one of the 30 mismatch samples at slow_cold gave an edge error of 9.8 ps: the even pulses were 374 ps wide and the odd ones 357 ps, a duty error of clk that the smaller, slower stages let mismatch make. With the second stage and the aligners back at their sizes (16/32, 8/16 and 16/32 um) the same 30 samples give 0.98 to 4.67 ps.
 
 The first mismatch run of this generator in the receiver configuration lost one of its 30 samples at slow_cold (sample 8): the counter left reset in its cycle of unused states, so only the even windows opened and phases found no odd edge. The latch clocks had started while the latches' reset devices were still letting go. The latch clocks now take their reset from two inverters after rst (rstd), so the counter leaves reset in state 0 whatever the clock is doing, and row reset_release runs the generator with reset let go at 4.0, 4.25, 4.5 and 4.75 clock periods at slow_cold. A scratch sweep of eight release instants over one clock period, at tt and at slow_cold, gave the same edges every time.
+
+Power by stage
+~~~~~~~~~~~~~~
+
+The generator's supply current was split by stage in a scratch copy of the phases deck at tt (extracted generator, nominal devices, 1.26 GHz), with a zero-volt source in the supply lead of each group of pfets. The transmission gates draw no supply current of their own. The charge that they pass into the LO lines comes from the third stage, and it was measured with a zero-volt source in series with each LO port.
+
+.. list-table:: Supply power of rx_lo by stage at tt, 1.26 GHz, phases deck with the extracted generator (scratch copy)
+   :header-rows: 1
+
+   * - stage
+     - power (mW)
+   * - receiver
+     - 1.26
+   * - aligners (all three pairs)
+     - 1.61
+   * - second stage
+     - 2.56
+   * - third stage
+     - 4.26
+   * - latch clocks
+     - 1.08
+   * - latches
+     - 1.22
+   * - windows
+     - 1.05
+   * - gates (LO lines and both banks, part of the third stage's figure)
+     - 1.11
+   * - total
+     - 13.04
+
+The clock lines take most of the third stage's power, and the second stage spends its own on the gates of the third stage and the third aligner. The op-amps are the other place where power could be found. Their currents at tt and their phase margins are given below (opamp_loop at tt for the currents, the CI run of 94fca18 for the worst corner).
+
+.. list-table:: Op-amp currents against phase margin (opamp_loop)
+   :header-rows: 1
+
+   * - op-amp
+     - count
+     - current at tt, CM loop included (mA)
+     - power at tt (mW)
+     - phase margin at tt (deg)
+     - worst phase margin, corner (deg)
+     - room above 55 deg (deg)
+   * - TIA
+     - 4
+     - 1.459
+     - 10.50
+     - 83.5
+     - 83.5, tt
+     - 28.5
+   * - combiner
+     - 2
+     - 0.738
+     - 2.66
+     - 109.8
+     - 109.3, fast_cold
+     - 54.3
+
+The common-mode loop has 67.1 deg at tt and 66.6 deg at fast_cold, 11.6 deg above the row, so a cut of op-amp current must keep it as well.
+
+Conducting pulse and gate oxide
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A switch of the banks conducts only while its gate is above the turn-on level, which lies at 82% of the supply at slow_cold (1.32 V of 1.62 V). The phases bench therefore also prints the figures below, from the same record as the edges.
+
+.. list-table:: Conduction and oxide figures of the phases bench (rx315/edges.py)
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - no_conduction_pct
+     - share of the LO period in which no LO gate of a bank is above the turn-on level, worse bank
+   * - width_on_ps
+     - mean pulse width at the turn-on level, narrower bank
+   * - even_odd_width_on_ps
+     - mean width of the even pulses less that of the odd pulses at the turn-on level, the bank with the larger difference
+   * - gate_stress_v
+     - largest of abs(win - ck), abs(win - lo), abs(winb - ck) and abs(winb - lo) over the record and over the eight pass gates, where ck is the gate's clock line and lo its output
+   * - window_excursion_v
+     - farthest that any win or winb line goes beyond the rails
+
+Row no_conduction holds the first at slow_cold (at most 20%), and row gate_oxide holds gate_stress_v within 1.98 V at every corner.
+
+With the generator as first drawn, LO0 rose in 137 ps and fell in 55 ps (20 to 80%) at slow_cold, and no switch conducted for 35.39% of the period (width_on_ps 256.4, phases at slow_cold, nominal). The clock line itself rose in 69 ps and reached the turn-on level 71 ps after its own 20% point, and the LO line followed 70 ps later. The third stage's 64 um pfet was the limit, not the pass gate. A scratch copy of the phases deck with the extracted pass-gate pfets doubled read 35.7%, since the extra diffusion slowed the clock lines as much as the wider pfet helped. Each attempt below was first run in such scratch copies, with the device widths of the extracted netlist scaled, and the kept one was then drawn.
+
+The first attempt strengthened the third stage's pull-up and weakened its pull-down, so that the falling clock line crosses its rising twin above half VDD and both lines spend longer above the turn-on level. A pfet of 96 um and an nfet of 16 um, with the third aligner's nfets and the pass-gate nfet halved, gave 22.3% at slow_cold for 0.3 mW less than before at slow_cold (9.67 mW), but the window closing margin fell to 29.5 ps at slow_cold and 1.7357 GHz. The earlier clock rise and the shorter low time of the clock lines leave the windows late at the slow corners. It was not kept.
+
+The second attempt went further, with the second stage cut to three quarters and the nfets of the third stage and the third aligner at 12 and 6 um (scratch). It gave 17.0% at slow_cold, but at fast_cold the falling lines were so slow that adjacent pulses overlapped above the turn-on level for 0.9% of the period, and the window opening margin fell to 46.7 ps at 1.26 GHz. A stronger window path (latch clock pfets, latch outputs, window nand and inverter, in four scratch combinations) moved the windows but never cleared 50 ps on both sides at slow_cold and 1.7357 GHz. It was not kept.
+
+The third attempt is the generator now drawn: the third stage at 16/128 um, the third aligner's nfets at 8 um, the pass-gate nfet at 6 um and the latch clock pfets at 20 um, which move the windows about 30 ps earlier at slow_cold and 1.7357 GHz (scratch) to follow the earlier clock rise. LO0 now rises in 115 ps and falls in 84 ps at slow_cold. The nfet of the pass gate carries only the bottom of the rise and the fall, and halving it takes diffusion off the clock lines and coupling off win. The figures are below (phases of signoff/rx315.toml, nominal devices, drawn generator extracted). The generator draws 13.26 mW at tt (phases, 1.26 GHz), 0.22 mW more than before, and the rx bench at tt reads power_mw = 29.63 against 30, with cg_db = 25.81 (25.35 in the CI run of 94fca18), s11_db = -18.3 and overshoot_pct = 0.10. With the new sizes, signoff run signoff/rx_lo.toml still ends SIGNOFF PASS. DRC is clean, LVS matches, the label-swap fault fails LVS, and lo_edge_error reads 0.24 to 0.54 ps.
+
+.. list-table:: Drawn generator with the stronger third stage, phases bench, nominal devices
+   :header-rows: 1
+
+   * - corner
+     - no_conduction_pct
+     - width_on_ps
+     - gate_stress_v
+     - margins at 1.26 GHz (ps)
+     - margins at 1.7357 GHz (ps)
+     - lo_power_mw
+   * - tt
+     - 3.28
+     - 383.8
+     - 1.876
+     - 88.8, 132.2
+     - 68.4, 102.8
+     - 13.26
+   * - slow_cold
+     - 17.51
+     - 327.3
+     - 1.746
+     - 93.9, 117.6
+     - 55.5, 58.1
+     - 10.14
+   * - slow_hot
+     - 6.14
+     -
+     - 1.676
+     - 110.4, 123.7
+     - 62.9, 55.6
+     -
+   * - fast_cold
+     - 1.59
+     -
+     - 2.055
+     - 65.2, 96.2
+     - 62.4, 94.3
+     -
+
+The margins are opening, then closing. At slow_cold the nominal edge error is 0.54 ps, even_odd_skew_ps 0.355 and even_odd_width_on_ps 0.33 ps; the distorted clock of row clock_distortion gives 5.43 ps and the four reset instants 0.54 ps. At fast_cold no switch is above the turn-on level for 1.59% of the period, and the pulses of adjacent paths never overlap there (a scratch check of the same record).
+
+Over the 30 mismatch samples at slow_cold (phases, row phase_edge_error), the generator with the stronger third stage and a scratch copy of the project with the earlier sizes gave the figures below, each from one run of 30 samples.
+
+.. list-table:: 30 mismatch samples at slow_cold, phases bench, drawn generator extracted
+   :header-rows: 1
+
+   * - figure
+     - earlier sizes
+     - stronger third stage
+   * - edge_error_ps
+     - 0.98 to 4.70
+     - 1.18 to 6.54
+   * - width_spread_ps
+     - 0.84 to 7.63
+     - 0.87 to 9.70
+   * - no_conduction_pct
+     - 33.6 to 36.2
+     - 16.1 to 18.6
+   * - even_odd_width_on_ps, mean and sigma
+     - -0.04, 3.29
+     - 0.16, 3.51
+   * - even_odd_width_on_ps, range
+     - -7.18 to 4.87
+     - -6.23 to 8.44
+
+The even/odd width difference at the turn-on level has a random sigma of about 3.3 ps with either generator, against the 1.5 ps of the plan, so the new sizes did not cause it, and the budget is not met. Sample 9 (8.44 ps) was rerun in scratch copies with single changes. With the third stage's and the third aligner's nfets back at 32 and 16 um it read 9.20 ps, with the second aligner doubled 9.38 ps and with the pass-gate nfet back at 12 um 8.36 ps. Only a second stage of 1.5 times the width moved it, to 7.43 ps, for 0.04 mW more at slow_cold. The source therefore seems to lie ahead of the third stage, and a cure needs a stage split of this figure (make stages) first.
+
+At fast_cold the pass gates push their window lines beyond the rails. When a clock line falls, the channel of each open gate's 24 um pfet pulls its winb below ground (-0.14 V), and the nand holds winb low only through its three-device stack. Closed gates see the clock lines' own overshoot (2.011 V and -0.020 V at fast_cold), which the third stage's input couples through its gate-drain capacitance, so gate_stress_v reads 2.055 V (2.083 V as first drawn) and can't fall below about 2.02 V while the clock lines overshoot. Three holds were tried in scratch copies. A stack of 8 um devices held winb at -0.11 V, but the windows then opened 12 ps earlier, which left 50.6 ps of opening margin at fast_cold and 31.9 ps of closing margin at slow_cold and 1.7357 GHz. A 2 um keeper on winb, gated by win, fought the nand at closing and the closing margin went negative at slow_cold. Driving the pfet from its own inverter of win held winb at -0.05 V but let it rise to 2.06 V when the window shut, and the closing margin fell to 43.0 ps at slow_cold and 1.7357 GHz. None was kept, and the row is listed in signoff/pending.
 
 Earlier structure
 ~~~~~~~~~~~~~~~~~
@@ -570,7 +728,7 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
-The CI run of commit e1a63c9 (.ci/run in a fresh clone with an empty HOME), the first with the drawn generator in the receiver configuration, took 202.0 CPU minutes (12031 s of user and 90 s of system time) and 34 minutes 29 seconds on 8 cores, with a scratch run of two phases decks beside it for about two minutes. The run of commit 5a2eb61 gave the same tables in 172.6 CPU minutes and 31 minutes 19 seconds; the only change between the two is the order of the benches in signoff/rx315.toml, which did not change the order in which signoff started the runs. Both are over the aim of 30 minutes on 8 cores, and the second over 200 CPU minutes. The extracted generator made the receiver benches slower: a testmode sample took 20 to 22.5 CPU minutes (about 12 before), and the three samples start only when the four rx runs and the 30 phases samples have left cores free, about 9 minutes into the run. Commit 94fca18 then set a 10 ps largest step in phases (the nominal slow_cold figures moved by at most 0.3 ps in two runs) and runs both configurations side by side in make check, each into its own log. Its CI run took 166.8 CPU minutes and 27 minutes 46 seconds on 8 cores.
+The CI run of commit e1a63c9 (.ci/run in a fresh clone with an empty HOME), the first with the drawn generator in the receiver configuration, took 202.0 CPU minutes (12031 s of user and 90 s of system time) and 34 minutes 29 seconds on 8 cores, with a scratch run of two phases decks beside it for about two minutes. The run of commit 5a2eb61 gave the same tables in 172.6 CPU minutes and 31 minutes 19 seconds; the only change between the two is the order of the benches in signoff/rx315.toml, which did not change the order in which signoff started the runs. Both are over the aim of 30 minutes on 8 cores, and the second over 200 CPU minutes. The extracted generator made the receiver benches slower: a testmode sample took 20 to 22.5 CPU minutes (about 12 before), and the three samples start only when the four rx runs and the 30 phases samples have left cores free, about 9 minutes into the run. Commit 94fca18 then set a 10 ps largest step in phases (the nominal slow_cold figures moved by at most 0.3 ps in two runs) and runs both configurations side by side in make check, each into its own log. Its CI run took 166.8 CPU minutes and 27 minutes 46 seconds on 8 cores. Row gate_oxide adds one nominal phases run at tt, which took 84 s on one core (signoff sim, three runs side by side), and the new phases figures come from the records that the bench already wrote.
 
 The CI run of commit e522f65 (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 103.2 CPU minutes (6133 s of user and 57 s of system time) and 19 minutes 12 seconds on 8 cores, and ended SIGNOFF OPEN for both configurations. The run of commit 5dbc5e1 gave the same tables in 108.2 CPU minutes, while a second full run shared the machine, and the run of commit e81494f, with testmode at the default code-model tolerance, took 93.4 CPU minutes. By its CPU time the run needs about an hour on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1046 s and that of signoff/rx_lo.toml 70 s.
 
