@@ -192,6 +192,11 @@ The drawn generator was reviewed from the landed receiver, with one phases run a
      - severity
      - fix
      - covered by
+   * - H1
+     - Even pulses last the clk high time and odd pulses the clk low time, so a clk duty error is a (-1)^k pattern of pulse widths, which the combiner turns straight into third and fifth harmonic residue. At the width that conducts (256 ps at slow_cold) a 4.5 ps even/odd width difference alone gives HR3 = 42.8 dB, and a model that draws width as per-path gain noise reads about 6 dB high.
+     - blocks rows hr3, hr5
+     - The model takes each path's rising and falling edge at the turn-on level and the signed gains, and computes each harmonic's coefficient from them (rx315/model.py). The hr bench fits the even/odd centre and width terms with their means and sigmas and draws them on their own.
+     - tests/test_model.py (alternating +-1 ps and +-2 ps centres give 46.3 and 40.4 dB, a 4.5 ps width difference at 256 ps gives 42.8 dB); hr at slow_cold and slow_hot, 2 samples each (rows hr3 and hr5); make hr_check, recorded in the design notes (Model, Transistor HR check).
    * - H2
      - At slow_cold LO0 rose in 137 ps and fell in 55 ps, the turn-on level is 1.32 V of 1.62 V, and no switch of either bank conducted for 35.4% of every LO period.
      - degrades margin
@@ -202,3 +207,13 @@ The drawn generator was reviewed from the landed receiver, with one phases run a
      - cosmetic
      - The comment gives R_on at each corner from a DC deck of one switch with its source at VCM, its gate at VDD and 1 mV across it.
      - spice/rx_npath.spice (56.1 ohm at tt, 76.7 at slow_cold, 101.0 at slow_hot, 26.6 at fast_cold).
+   * - H4
+     - With the plan's factors the model's gain read 27.0 to 27.3 dB at tt against 25.35 dB on transistors, 1.6 to 2.0 dB high.
+     - blocks model_agreement
+     - The model solves the mixer with each switch's time-varying conductance from the generator's own LO waveforms (0.60 dB at tt, 1.47 dB at slow_cold) and carries the combiner's finite loop gain (0.40 to 0.62 dB).
+     - model bench at every corner (row model_agreement); design notes, Model.
+   * - H5
+     - The model, hr and flow benches at the plan's estimates took CI to about 244 CPU minutes, over 30 minutes on 8 cores and over 120 minutes on 2.
+     - blocks landing
+     - Testmode clocks the receiver for 300 ns instead of 400 ns. The rx bench and the model bench record 300 ns with the fit over 100 to 300 ns. The phases rows share their runs at slow_cold. The hr bench starts its generators from a known counter state and analyses one LO period.
+     - the CPU minutes of the whole CI run, in the design notes (Run times).
