@@ -460,6 +460,72 @@ A systematic output CM offset of 25 mV came from the load-to-diode ratio of the 
 
 At slow_cold the error-amplifier tail of rx_cmfb had 155 mV across it against a V_DSAT of 159 mV and carried 64 of its 80 uA, because the lvt pair at l = 1 um needed 0.98 V of V_SG. The TIA output common mode then sat 18 mV below VCM in the opamp_loop bench, against 2 mV at tt. The pair moved to l = 0.5 um, which lowers V_SG to 0.86 V and leaves the tail 268 mV against 159 mV at 69 uA. The output common mode now lies between 0.6 and 9.4 mV above VCM at the four corners, and the opamp_loop bench gives a common-mode phase margin of 66.6 to 69.3 deg, with the common-mode loop still crossing over below the TIA loop.
 
+Harmonic rejection
+------------------
+
+The harmonic response of the model (rx315/model.py) takes each path's rising and falling edge at the switch's turn-on level and the signed I and Q gains of the eight paths. A tone at n f_LO + f_IF reaches the baseband of path k through the n-th Fourier coefficient of its conduction pulse, c_k,n = (exp(-j n w_LO t_r,k) - exp(-j n w_LO t_f,k)) / (j 2 pi n), and HR_n on I is 20 log10 of abs(sum g_I,k c_k,1) over abs(sum g_I,k c_k,n). Pulse widths, the even/odd centre and width terms, per-path edges and gain errors all enter through these two sums. With ideal 12.5% pulses the 12:17 weights alone leave 63.1 dB of HR3 and 67.6 dB of HR5, and alternating centres of +-1 ps and +-2 ps give 46.3 and 40.4 dB (tests/test_model.py).
+
+The hr bench (rx315/hr_bench.py) fits the model's spread in each mismatch sample from three decks of separate instances, each with its own mismatch draw.
+
+.. list-table:: Decks of the hr bench
+   :header-rows: 1
+
+   * - deck
+     - instances
+     - what it gives
+   * - generator
+     - 12 extracted rx_lo, each with its own clock feed, route estimate and both banks, in two decks of six
+     - each path's nominal rising and falling edge at the turn-on level (mean over the instances), each edge's random sigma after each instance's common delay and its even/odd terms are taken out, and the even/odd centre and width terms with their means and sigmas
+   * - combiner
+     - 20 rx_hrc, summing nodes held at VCM
+     - the mean I weight of each TIA and its relative sigma
+   * - amplifier
+     - 12 TIAs with their R2 || C2 pairs, hold caps and RF || CF, four to each rx_bias
+     - the 5 MHz transimpedance of each input and the relative sigma of each path's gain
+   * - turn-on
+     - one switch finger
+     - the turn-on level, as the phases bench defines it
+
+The generators start from .ic on the latch nodes in the counter's state 0 with reset held, and one LO period is analysed after the first, which repeats the next within 0.01 ps. Each instance takes about 0.5 GB at its operating point, so twelve in one deck would take about 6.3 GB and four samples side by side more than the machine's memory. The instances therefore run in two decks of six, and the second deck takes a seed derived from the sample's before the header's own, because a second run of the same seed repeats the first deck's draws. The bench draws 200 trials around the mean part from the sample's seed and prints the 5th percentiles of HR3 and HR5 on I with every fitted figure. A fitted sigma below a small floor fails the command, because a zero sigma would give a perfect part. The hr_nominal bench runs one instance of each deck at tt and prints HR3 and HR5 of the nominal part, and the planted fault that makes the D1 weight of I 12:16 (tests/faults/hrc_weight_16.patch) reads 35.0 dB there against 60.6 dB unpatched.
+
+.. list-table:: hr bench with the stronger third stage, signoff sim of signoff/rx315.toml at slow_cold and slow_hot, two samples each
+   :header-rows: 1
+
+   * - figure
+     - slow_cold 1
+     - slow_cold 2
+     - slow_hot 1
+     - slow_hot 2
+   * - hr3_p5_db (row hr3, at least 38)
+     - 41.32
+     - 39.88
+     - 45.34
+     - 44.42
+   * - hr5_p5_db (row hr5, at least 38)
+     - 46.74
+     - 48.16
+     - 48.48
+     - 49.07
+   * - width_sigma_ps
+     - 4.30
+     - 4.48
+     - 1.97
+     - 2.71
+   * - centre_sigma_ps
+     - 0.45
+     - 0.25
+     - 0.35
+     - 0.32
+   * - width_on_ps
+     - 333.62
+     - 333.35
+     - 377.76
+     - 377.61
+
+The even/odd width term is the largest part of the residue. Its sigma over the twelve instances is 4.3 to 4.5 ps at slow_cold, against the plan's budget of 1.5 ps, and it enters through the narrower conducting pulse. With the earlier generator sizes (pulses 262 ps wide at the turn-on level instead of 333 ps) the same bench read 37.05 and 39.56 dB of HR3 at slow_cold with the generators in one deck, and 38.08 and 40.00 dB with them in two decks, so the row stood on the draw. The wider pulse of the stronger third stage takes each picosecond of width error at less cost, and every sample now meets the row. The source of the width term lies ahead of the third stage and is listed in signoff/pending (even_odd_width).
+
+A sample takes about 4 CPU minutes (16.1 for the four samples in the run above).
+
 Model
 -----
 
