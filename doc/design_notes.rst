@@ -412,6 +412,8 @@ The new generator shares both edges of every pulse between the paths of one pari
 
 Each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.01 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA. In sample 2 the differential output of TIA 0 at 5 MHz is 2.3% below the other three in the running record (31.80 mV against 32.54 to 32.59 mV), while in test mode the eight held paths read within 0.4% of each other at the TIA outputs. The test-mode readings are therefore sound, and the deficit is in the running gain of TIA 0. In test mode the TIA input nodes swing with 0.47 to 0.48 of the differential output through the common-mode path (1.7% in running mode), but that ratio varies by only 0.6% between the TIAs, which moves the held current through the 3.2 kohm of Cc at 5 MHz by about 0.1%, so it is not the cause. The running gain passes through the translational loop, whose feedback through RF, the feedback bank and Cf acts at 320 MHz in running mode and is blocked by Cf at 5 MHz in test mode. The parts of the loop that belong to one TIA (RF_k and RF_k+4, the feedback switches and hold caps, and the TIA's own offset) are where more margin for the row would come from.
 
+The clocked part of the testmode record was cut from 400 ns to 300 ns to win CPU time, with the tone on from the start and the running gains fitted over 100 to 300 ns instead of 200 to 400 ns. With the earlier generator sizes, the three mismatch samples at tt then gave path_gain_error_db = 0.057, 0.044 and 0.079 dB (signoff sim of the testmode bench) against 0.060, 0.041 and 0.072 dB with the 400 ns record in the CI run of e1a63c9, and the record fell from about 55,800 to about 44,300 time points a sample. The rx bench and the model bench's receiver record took the same change (tone on from the start, 300 ns, fit over 100 to 300 ns), which read 0.011 dB below the 400 ns record at tt and 0.034 dB below it at slow_hot (Model, Record length and run time).
+
 Review cases
 ~~~~~~~~~~~~
 
