@@ -97,7 +97,7 @@ hr5_i_db = 63.18
 hr5_q_db = 61.20
 ```
 
-The file holds one `name = number` line for each of gain_i_k, gain_q_k, rise_k_ps and fall_k_ps (k = 0 to 7), and optionally f_lo_hz. The edges are given against the ideal 12.5% pulse of path k, from k T/8 to (k+1) T/8. A missing path, a wrong count, an unknown field or a value that is not a number is refused with a message that names the line. The example holds the gains of the nominal testmode run and the edges of the nominal phases run, both at tt.
+The file holds one `name = number` line for each of gain_i_k, gain_q_k, rise_k_ps and fall_k_ps (k = 0 to 7), and optionally f_lo_hz. The edges are given against the ideal 12.5% pulse of path k, from k T/8 to (k+1) T/8. A missing path, a wrong count, an unknown field or a value that is not a number is refused with a message that names the line. The example holds the gains of the nominal testmode run and the edges of the nominal phases run, both at tt and with the earlier generator sizes.
 
 ## Files
 
