@@ -528,6 +528,43 @@ The even/odd width term is the largest part of the residue. Its sigma over the t
 
 A sample takes about 4 CPU minutes (16.1 for the four samples in the run above).
 
+Transistor HR check
+~~~~~~~~~~~~~~~~~~~
+
+make hr_check runs the whole receiver with one tone at 320, 950 and 1580 MHz (f_LO, 3 f_LO and 5 f_LO, each 5 MHz above) and the testmode bench, at tt and in mismatch samples 1 and 2 at slow_cold (signoff/study_hr_check.toml). The tone deck holds the same elements as the testmode deck in the same order ahead of the receiver, so a sample draws the same devices in both. Transistor HR_n on I is the conversion gain at 320 MHz less that at the harmonic tone, each against the voltage at RFIN. The model is fed with the same sample's LO edges at the turn-on level (from the 320 MHz record at the main bank) and the signed path gains of its testmode run. The run below used the generator before the stronger third stage, with the tone on at 50 ns in a 400 ns record and the fit over 200 to 400 ns. It took 163 CPU minutes.
+
+.. list-table:: Transistor HR check, make hr_check (earlier generator sizes)
+   :header-rows: 1
+
+   * - case
+     - HR3 transistors (dB)
+     - HR3 model (dB)
+     - HR5 transistors (dB)
+     - HR5 model (dB)
+     - width at turn-on (ps)
+   * - tt, nominal
+     - 63.27
+     - 62.02
+     - 68.55
+     - 62.80
+     - 331.2
+   * - slow_cold, sample 1
+     - 44.86
+     - 45.52
+     - 64.28
+     - 53.76
+     - 251.7
+   * - slow_cold, sample 2
+     - 43.33
+     - 40.55
+     - 47.17
+     - 43.07
+     - 252.8
+
+The model is within 3 dB of the transistors on HR3 in all three cases, and misses HR5 by 5.75, 10.51 and 4.11 dB, reading low (pessimistic) every time. The miss is listed in signoff/pending (hr_check_hr5).
+
+A scratch script (not kept) split the miss. It turned each path's LO record into the switch's conductance over the period, through the switch sweep of the model bench at the same corner, and solved the mixer with r_o, C_X, Cc and C_M as the gain model does, fed with the same signed gains. That version gave HR3 and HR5 of 65.96 and 67.42 dB at tt and 43.03 and 48.70 dB in sample 2, within 3 dB of the transistors, and 48.86 and 55.23 dB in sample 1. Two causes follow. A hard pulse between the edges at the turn-on level weights a 0.3 ps shift of one edge as a shift of the whole pulse, while the real conductance ramps through it, so the model reads the small systematic even/odd offsets at tt as about 6 dB of HR5. And in sample 1 both versions miss, because its test-mode gains do not stand for its running gains there: the testmode run of the same sample gave path_gain_error_db = 0.150 dB at slow_cold (0.085 dB in sample 2), where the odd paths read 0.7 to 0.9% apart. Taking each path's coefficients from its conduction waveform, as the gain model already does, is the fix the check points to. It changes the hr bench's fits, which are taken at the turn-on level, and it was not made.
+
 Model
 -----
 
