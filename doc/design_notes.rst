@@ -608,6 +608,8 @@ The mixer factor m comes from the periodic steady state of a linear circuit whos
 
 With the factors of the plan alone (cg_plain_db) the model reads 1.65 dB above the transistors at tt and 2.27 dB at slow_hot. Three terms close the gap. The mixer factor of the real conduction waveform takes 0.60 dB at tt and 1.15 dB at slow_hot, where R_on is highest and the LO rises slowest. The combiner's finite loop gain takes 0.43 and 0.62 dB, because its noise gain is 3.4 (12 kohm of feedback against 12 and two 17 kohm inputs in parallel) and its op-amps run at half the TIA's current. The TIA's finite loop gain takes 0.06 dB.
 
+The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt). The CI run's figures are in the README.
+
 .. list-table:: Model bench, nominal devices, signoff sim of signoff/rx315.toml
    :header-rows: 1
 
@@ -741,7 +743,7 @@ The estimate is optimistic in one further respect. The TIA deck loads each input
 Record length and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench's receiver record is the rx deck stopped at 300 ns, with the fit over 100 to 300 ns. In the first runs of the bench, which kept the 400 ns record, the fit over 100 to 300 ns read 25.337 dB against 25.348 dB over 200 to 400 ns at tt (0.011 dB), and 23.948 dB against 23.982 dB at slow_hot (0.034 dB). The 300 ns bench reads 25.337 dB at tt and 23.948 dB at slow_hot, against 25.348 and 23.982 dB from the rx bench in the CI run of 94fca18.
+The bench's receiver record is the rx deck itself, which now runs 300 ns with the tone on from the start and the fit over 100 to 300 ns, so cg_transistor_db is the rx bench's cg_db at the same corner. In the first runs of the bench, which kept the 400 ns record, the fit over 100 to 300 ns read 25.337 dB against 25.348 dB over 200 to 400 ns at tt (0.011 dB), and 23.948 dB against 23.982 dB at slow_hot (0.034 dB). The 300 ns bench reads 25.337 dB at tt and 23.948 dB at slow_hot, against 25.348 and 23.982 dB from the rx bench in the CI run of 94fca18.
 
 .. list-table:: CPU time of one model run, signoff sim with two corners side by side
    :header-rows: 1
