@@ -20,8 +20,8 @@ Vckn ckn_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Rckp ckp_s clkp 50
 Rckn ckn_s clkn 50
 
-* -40 dBm available from 50 ohm from the start, dc block
-Vrf rf_s 0 sin(0 6.325m {ftone} 0)
+* -40 dBm available from 50 ohm, on at 50 ns, dc block
+Vrf rf_s 0 sin(0 6.325m {ftone} 50n)
 Rrf rf_s rf_r 50
 Cdc rf_r rf_m 100p
 Vmeas rf_m rfin 0
@@ -45,7 +45,7 @@ Clqn qoutn 0 1p
 
 * one switch finger for the turn-on level, as in the phases bench
 vcmref vcmref 0 {0.3*vdd}
-vgon gon 0 pwl(0 0 50n 0.6 300n 2)
+vgon gon 0 pwl(0 0 100n 0.6 400n 2)
 vdon don vcmref 50m
 xon don gon vcmref 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -53,7 +53,7 @@ xon don gon vcmref 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3 ad=0.87 as=0.87 pd=6.58 
 save v(rfin) i(vmeas) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd) v(gon) i(vdon)
 save v(xdut.lom0) v(xdut.lom1) v(xdut.lom2) v(xdut.lom3) v(xdut.lom4) v(xdut.lom5) v(xdut.lom6) v(xdut.lom7)
 set xtrtol=7
-tran 20p 300n
+tran 20p 400n
 linearize
 let iin = i(vmeas)
 let idd = -i(vdd)

@@ -16,8 +16,8 @@ Vckn ckn_s 0 pulse({vdd} 0 0 {tedge} {tedge} {0.5/fclk-tedge} {1/fclk})
 Rckp ckp_s clkp 50
 Rckn ckn_s clkn 50
 
-* -40 dBm available from 50 ohm at 320 MHz from the start, dc block
-Vrf rf_s 0 sin(0 6.325m 320e6 0)
+* -40 dBm available from 50 ohm at 320 MHz, on at 50 ns, dc block
+Vrf rf_s 0 sin(0 6.325m 320e6 50n)
 Rrf rf_s rf_r 50
 Cdc rf_r rf_m 100p
 Vmeas rf_m rfin 0
@@ -47,7 +47,7 @@ save v(rfin) i(vmeas) v(ioutp) v(ioutn) v(qoutp) v(qoutn) i(vdd) v(vdd)
 * keep trtol at its default of 7, because ngspice lowers it to 1 for the sequencer's
 * code models, which doubles the time points of the whole receiver
 set xtrtol=7
-tran 20p 300n
+tran 20p 400n
 linearize
 let iin = i(vmeas)
 let idd = -i(vdd)

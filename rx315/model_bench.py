@@ -18,7 +18,8 @@ F_IF = 5e6
 LO_PERIODS = 2
 
 # the rx deck stopped at 300 ns, with the fit over its last 200 ns
-RX_FIT = rx_figures.FIT
+RX_STOP = ("tran 20p 400n", "tran 20p 300n")
+RX_FIT = (100e-9, 300e-9)
 
 # the same start-up settings as signoff's own runs
 SPICEINIT = """set num_threads=1
@@ -90,14 +91,19 @@ def inline(path, seen=()):
     return "\n".join(lines)
 
 
-def compose(source, target, header, netlist):
+def compose(source, target, header, netlist, change=None):
     title, _, body = inline(source).partition("\n")
+    if change:
+        old, new = change
+        if body.count(old) != 1:
+            raise BenchError(f"{source.name} holds '{old}' {body.count(old)} times, not once")
+        body = body.replace(old, new)
     target.write_text(f"{title}\n{header}\n.include {netlist}\n{body}\n")
 
 
-def simulate(name, source, folder, header, netlist):
+def simulate(name, source, folder, header, netlist, change=None):
     deck = folder / f"{name}.sp"
-    compose(source, deck, header, netlist)
+    compose(source, deck, header, netlist, change)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
@@ -288,7 +294,7 @@ def main():
     part = parameters(folder, logs, vdd, farads(sizes(receiver, "CW_M")))
     part["lo"] = read(folder / "lo.dat", [f"lom{path}" for path in range(gain.PATHS)])
 
-    simulate("rx", ROOT / "benches" / "rx.sp", folder, header, netlist)
+    simulate("rx", ROOT / "benches" / "rx.sp", folder, header, netlist, RX_STOP)
     cg_db = transistor_gain(read(folder / "rx.dat", rx_figures.COLUMNS))
     report(figures(part, cg_db, celsius))
 

@@ -6,9 +6,9 @@ from rx315.waves import WaveError, db, read, report, run_dir, step, window
 LO = 315e6
 RF = 320e6
 IF = 5e6
-TONE_ON = 0.0
-FIT = (100e-9, 300e-9)
-EARLY = (50e-9, 250e-9)
+TONE_ON = 50e-9
+FIT = (200e-9, 400e-9)
+EARLY = (100e-9, 300e-9)
 COLUMNS = ("rfin", "iin", "ioutp", "ioutn", "qoutp", "qoutn", "idd", "vsup")
 
 

@@ -86,6 +86,17 @@ def test_transistor_gain_needs_the_whole_window():
         model_bench.transistor_gain(waves)
 
 
+def test_rx_deck_change_must_match_once(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text("title\ntran 20p 400n\n")
+    target = tmp_path / "out.sp"
+    model_bench.compose(source, target, "* header", "cells.spice", model_bench.RX_STOP)
+    assert "tran 20p 300n" in target.read_text()
+    source.write_text("title\ntran 20p 500n\n")
+    with pytest.raises(BenchError):
+        model_bench.compose(source, target, "* header", "cells.spice", model_bench.RX_STOP)
+
+
 def test_deck_copies_match_the_receiver():
     from pathlib import Path
     root = Path(model_bench.__file__).resolve().parents[1]

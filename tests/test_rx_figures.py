@@ -22,7 +22,7 @@ def record(
     rfin = np.where(on, SOURCE * np.cos(2 * np.pi * rx_figures.RF * time + 0.4), 0.0)
     iin = current_sign * rfin / impedance
 
-    envelope = gain * SOURCE * on * (1 + bump * np.exp(-0.5 * ((time - 50e-9) / 12e-9) ** 2))
+    envelope = gain * SOURCE * on * (1 + bump * np.exp(-0.5 * ((time - 120e-9) / 20e-9) ** 2))
     phase = 2 * np.pi * rx_figures.IF * time - 1.1
     i_out = envelope * np.cos(phase) + 2e-3
     q_out = balance * envelope * np.sin(phase) - 3e-3
@@ -128,7 +128,7 @@ def test_non_finite_value_fails(tmp_path, monkeypatch, capsys):
 
 def test_short_record_fails(tmp_path, monkeypatch, capsys):
     with pytest.raises(WaveError, match="cover"):
-        run(tmp_path, monkeypatch, capsys, record(stop=250e-9))
+        run(tmp_path, monkeypatch, capsys, record(stop=350e-9))
 
 
 def test_empty_file_fails(tmp_path, monkeypatch, capsys):
