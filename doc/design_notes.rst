@@ -412,7 +412,7 @@ The new generator shares both edges of every pulse between the paths of one pari
 
 Each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.01 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA. In sample 2 the differential output of TIA 0 at 5 MHz is 2.3% below the other three in the running record (31.80 mV against 32.54 to 32.59 mV), while in test mode the eight held paths read within 0.4% of each other at the TIA outputs. The test-mode readings are therefore sound, and the deficit is in the running gain of TIA 0. In test mode the TIA input nodes swing with 0.47 to 0.48 of the differential output through the common-mode path (1.7% in running mode), but that ratio varies by only 0.6% between the TIAs, which moves the held current through the 3.2 kohm of Cc at 5 MHz by about 0.1%, so it is not the cause. The running gain passes through the translational loop, whose feedback through RF, the feedback bank and Cf acts at 320 MHz in running mode and is blocked by Cf at 5 MHz in test mode. The parts of the loop that belong to one TIA (RF_k and RF_k+4, the feedback switches and hold caps, and the TIA's own offset) are where more margin for the row would come from.
 
-The clocked part of the testmode record was cut from 400 ns to 300 ns to win CPU time, with the tone on from the start and the running gains fitted over 100 to 300 ns instead of 200 to 400 ns. With the earlier generator sizes, the three mismatch samples at tt then gave path_gain_error_db = 0.057, 0.044 and 0.079 dB (signoff sim of the testmode bench) against 0.060, 0.041 and 0.072 dB with the 400 ns record in the CI run of e1a63c9, and the record fell from about 55,800 to about 44,300 time points a sample. The rx bench and the model bench's receiver record took the same change (tone on from the start, 300 ns, fit over 100 to 300 ns), which read 0.011 dB below the 400 ns record at tt and 0.034 dB below it at slow_hot (Model, Record length and run time).
+The clocked part of the testmode record was cut from 400 ns to 300 ns to win CPU time, with the tone on from the start and the running gains fitted over 100 to 300 ns instead of 200 to 400 ns. With the earlier generator sizes, the three mismatch samples at tt then gave path_gain_error_db = 0.057, 0.044 and 0.079 dB (signoff sim of the testmode bench) against 0.060, 0.041 and 0.072 dB with the 400 ns record in the CI run of e1a63c9, and the record fell from about 55,800 to about 44,300 time points a sample. The rx bench keeps its 400 ns transient, which the specification names for the conversion gain. The model bench stops its own copy of the rx deck at 300 ns (Model, Record length and run time).
 
 Review cases
 ~~~~~~~~~~~~
@@ -608,7 +608,7 @@ The mixer factor m comes from the periodic steady state of a linear circuit whos
 
 With the factors of the plan alone (cg_plain_db) the model reads 1.65 dB above the transistors at tt and 2.27 dB at slow_hot. Three terms close the gap. The mixer factor of the real conduction waveform takes 0.60 dB at tt and 1.15 dB at slow_hot, where R_on is highest and the LO rises slowest. The combiner's finite loop gain takes 0.43 and 0.62 dB, because its noise gain is 3.4 (12 kohm of feedback against 12 and two 17 kohm inputs in parallel) and its op-amps run at half the TIA's current. The TIA's finite loop gain takes 0.06 dB.
 
-The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt). The CI run's figures are in the README.
+The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt with the receiver record then at 300 ns from a tone on at the start). The CI run's figures are in the README.
 
 .. list-table:: Model bench, nominal devices, signoff sim of signoff/rx315.toml
    :header-rows: 1
@@ -743,7 +743,7 @@ The estimate is optimistic in one further respect. The TIA deck loads each input
 Record length and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The bench's receiver record is the rx deck itself, which now runs 300 ns with the tone on from the start and the fit over 100 to 300 ns, so cg_transistor_db is the rx bench's cg_db at the same corner. In the first runs of the bench, which kept the 400 ns record, the fit over 100 to 300 ns read 25.337 dB against 25.348 dB over 200 to 400 ns at tt (0.011 dB), and 23.948 dB against 23.982 dB at slow_hot (0.034 dB). The 300 ns bench reads 25.337 dB at tt and 23.948 dB at slow_hot, against 25.348 and 23.982 dB from the rx bench in the CI run of 94fca18.
+The bench's receiver record is the rx deck stopped at 300 ns, with the fit over 100 to 300 ns. In the first runs of the bench, which kept the 400 ns record, the fit over 100 to 300 ns read 25.337 dB against 25.348 dB over 200 to 400 ns at tt (0.011 dB), and 23.948 dB against 23.982 dB at slow_hot (0.034 dB). The 300 ns bench reads 25.337 dB at tt and 23.948 dB at slow_hot, against 25.348 and 23.982 dB from the rx bench in the CI run of 94fca18.
 
 .. list-table:: CPU time of one model run, signoff sim with two corners side by side
    :header-rows: 1

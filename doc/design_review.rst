@@ -215,5 +215,5 @@ The drawn generator was reviewed from the landed receiver, with one phases run a
    * - H5
      - The model, hr and flow benches at the plan's estimates took CI to about 244 CPU minutes, over 30 minutes on 8 cores and over 120 minutes on 2.
      - blocks landing
-     - Testmode clocks the receiver for 300 ns instead of 400 ns. The rx bench and the model bench record 300 ns with the fit over 100 to 300 ns. The phases rows share their runs at slow_cold. The hr bench starts its generators from a known counter state and analyses one LO period.
+     - Testmode clocks the receiver for 300 ns instead of 400 ns. The model bench stops its copy of the rx deck at 300 ns, with the fit over 100 to 300 ns. The phases rows share their runs at slow_cold. The hr bench starts its generators from a known counter state and analyses one LO period.
      - the CPU minutes of the whole CI run, in the design notes (Run times).
