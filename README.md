@@ -32,12 +32,12 @@ rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotiv
 
 CLKP and CLKN each drive one half of a cross-coupled receiver, so the two clock lines of the generator cross at one instant, and a duty error or skew at one pin is shared by the even and odd phases. A pin skew alone moves both clock lines together and leaves the spacing of the phases unchanged.
 
-| clock at the pins | edge error, slow_cold, nominal devices (phases bench, drawn generator, extracted, CI run of 94fca18) |
+| clock at the pins | edge error, slow_cold, nominal devices (phases bench, drawn generator, extracted, CI run of 6de2572) |
 |---|---|
-| ideal (50% duty, no skew) | 0.50 ps |
-| CLKP at 51% duty, CLKN 3 ps late | 5.07 ps |
+| ideal (50% duty, no skew) | 0.54 ps |
+| CLKP at 51% duty, CLKN 3 ps late | 5.43 ps |
 
-The worst of the 30 mismatch samples at slow_cold adds at most 4.2 ps to an ideal clock, and the distorted clock adds 4.57 ps with nominal devices. The two were not run together; their sum, 9.3 ps, is above the 8 ps limit, so by that sum, with the distortion's share scaled linearly, the generator holds the limit under mismatch for about 0.7% of duty error on one pin with 2 ps of pin skew, and for 1% with 3 ps only with nominal devices. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moves every odd phase against the even ones by 7.9 ps a percent, which no receiver can undo, so by that arithmetic (not simulated) the source must hold its differential duty within about 0.5%.
+The worst of the 30 mismatch samples at slow_cold adds at most 6.0 ps to an ideal clock (6.54 ps in sample 9), and the distorted clock adds 4.89 ps with nominal devices. The two were not run together. By their sum, with the distortion's share scaled linearly, the generator holds the 8 ps limit under mismatch for about 0.3% of duty error on one pin with 0.9 ps of pin skew, and for 1% with 3 ps only with nominal devices. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moved every odd phase against the even ones by 7.9 ps a percent with the earlier generator sizes, which no receiver can undo, so by the same arithmetic (not simulated with the present sizes) the source must hold its differential duty within about 0.2%.
 
 ## Results
 
