@@ -835,6 +835,40 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
+The CI run of commit c22fed5 (.ci/run in a fresh clone with an empty HOME), the first with the model, hr and hr_nominal benches and the generator with the stronger third stage, took 312.8 CPU minutes (18603 s of user and 168 s of system time) and 47 minutes 58 seconds on 8 cores. It is over the aim of 200 CPU minutes and 30 minutes, and by its CPU time it would need more than the 120 minutes that a run may take on a 2-core machine. The split below is the time from each run's start to its last file, summed over the runs of each bench.
+
+.. list-table:: CPU minutes by bench, CI run of c22fed5
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - CPU minutes
+   * - testmode
+     - 3
+     - 72.9
+   * - rx
+     - 4
+     - 64.8
+   * - phases
+     - 43
+     - 60.7
+   * - model
+     - 4
+     - 48.3
+   * - desense
+     - 2
+     - 41.0
+   * - hr
+     - 4
+     - 24.4
+   * - startup, startup_hot, opamp_loop, hr_nominal
+     - 13
+     - 4.2
+
+The run of commit 6de2572 an hour earlier, the same but with the rx bench at 300 ns from a tone switched on at the start, took 264.4 CPU minutes and 41 minutes 5 seconds. The rx bench went back to its 400 ns transient because the specification names it for the conversion gain, and the same decks ran about a fifth slower in the later run (a phases run 1.4 against 1.1 CPU minutes), so the two runs differ by more than the rx record. The run times vary that much between runs on this machine.
+
+The cuts already made are the 300 ns clocked record of testmode (about 44,300 against 55,800 time points a sample), the shared phases runs at slow_cold, and the hr bench's known counter state with one analysed LO period. The next cuts are the model bench's receiver and testmode's running gains at a 10 MHz IF, whose 100 ns fit window would shorten both clocked records by a third, and a shorter phases record for the mismatch samples from a known counter state; each moves a figure and needs its own check against the present benches. The CI time is listed in signoff/pending (ci_time).
+
 The CI run of commit e1a63c9 (.ci/run in a fresh clone with an empty HOME), the first with the drawn generator in the receiver configuration, took 202.0 CPU minutes (12031 s of user and 90 s of system time) and 34 minutes 29 seconds on 8 cores, with a scratch run of two phases decks beside it for about two minutes. The run of commit 5a2eb61 gave the same tables in 172.6 CPU minutes and 31 minutes 19 seconds; the only change between the two is the order of the benches in signoff/rx315.toml, which did not change the order in which signoff started the runs. Both are over the aim of 30 minutes on 8 cores, and the second over 200 CPU minutes. The extracted generator made the receiver benches slower: a testmode sample took 20 to 22.5 CPU minutes (about 12 before), and the three samples start only when the four rx runs and the 30 phases samples have left cores free, about 9 minutes into the run. Commit 94fca18 then set a 10 ps largest step in phases (the nominal slow_cold figures moved by at most 0.3 ps in two runs) and runs both configurations side by side in make check, each into its own log. Its CI run took 166.8 CPU minutes and 27 minutes 46 seconds on 8 cores. Row gate_oxide adds one nominal phases run at tt, which took 84 s on one core (signoff sim, three runs side by side), and the new phases figures come from the records that the bench already wrote.
 
 The CI run of commit e522f65 (.ci/run in a fresh clone with an empty HOME: pytest, make layout, `signoff run` on signoff/rx315.toml and on signoff/rx_lo.toml with their faults) took 103.2 CPU minutes (6133 s of user and 57 s of system time) and 19 minutes 12 seconds on 8 cores, and ended SIGNOFF OPEN for both configurations. The run of commit 5dbc5e1 gave the same tables in 108.2 CPU minutes, while a second full run shared the machine, and the run of commit e81494f, with testmode at the default code-model tolerance, took 93.4 CPU minutes. By its CPU time the run needs about an hour on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1046 s and that of signoff/rx_lo.toml 70 s.
