@@ -608,7 +608,7 @@ The mixer factor m comes from the periodic steady state of a linear circuit whos
 
 With the factors of the plan alone (cg_plain_db) the model reads 1.65 dB above the transistors at tt and 2.27 dB at slow_hot. Three terms close the gap. The mixer factor of the real conduction waveform takes 0.60 dB at tt and 1.15 dB at slow_hot, where R_on is highest and the LO rises slowest. The combiner's finite loop gain takes 0.43 and 0.62 dB, because its noise gain is 3.4 (12 kohm of feedback against 12 and two 17 kohm inputs in parallel) and its op-amps run at half the TIA's current. The TIA's finite loop gain takes 0.06 dB.
 
-The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt with the receiver record then at 300 ns from a tone on at the start). The CI run's figures are in the README.
+The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt with the receiver record then at 300 ns from a tone on at the start). In the CI run of c22fed5 cg_error_db is 0.45, 0.44, 0.43 and 0.52 dB and nf_est_db 5.54, 4.56, 7.36 and 4.48 dB at tt, slow_cold, slow_hot and fast_cold.
 
 .. list-table:: Model bench, nominal devices, signoff sim of signoff/rx315.toml
    :header-rows: 1
