@@ -3,7 +3,7 @@ import sys
 
 import numpy as np
 
-from rx315.edges import crossings
+from rx315 import hr_bench
 from rx315.fourier import fit_window
 from rx315.rx_figures import FIT, baseband
 from rx315.waves import WaveError, db, read, report, run_dir
@@ -39,8 +39,8 @@ def baseband_frequency(tone, lo=LO):
 def edges(waves, lo=LO, periods=EDGE_PERIODS):
     """Each path's mean rising and falling edge at the turn-on level, against its ideal place.
 
-    Rising edges are taken against path 0's rising edge plus k T/8 and falling
-    edges against the same edge plus (k+1) T/8, averaged over whole LO periods.
+    The ideal pulse of path k runs from k T/8 to (k+1) T/8 after path 0's first
+    rise in the last whole LO periods of the record.
     """
     time = waves["time"]
     level = float(np.mean(waves["turn_on"]))
@@ -48,29 +48,14 @@ def edges(waves, lo=LO, periods=EDGE_PERIODS):
     if not 0 < level < supply:
         raise WaveError(f"turn-on level {level:.4g} V lies outside the supply")
     t_lo = 1 / lo
-    stop = time[-1] - t_lo
-    start = stop - periods * t_lo
-    references = crossings(time, waves[LINES[0]], level, rising=True)
-    references = references[(references >= start) & (references < start + periods * t_lo)]
-    if len(references) != periods:
-        raise WaveError(f"path 0 rises {len(references)} times in {periods} LO periods")
-
-    rise = np.zeros(PATHS)
-    fall = np.zeros(PATHS)
-    for k, name in enumerate(LINES):
-        rises = crossings(time, waves[name], level, rising=True)
-        falls = crossings(time, waves[name], level, rising=False)
-        for reference in references:
-            ideal = reference + k * t_lo / PATHS
-            near = rises[np.abs(rises - ideal) < t_lo / (2 * PATHS)]
-            if len(near) != 1:
-                raise WaveError(f"path {k} has {len(near)} rising edges near {ideal:.4e} s")
-            later = falls[falls > near[0]]
-            if len(later) == 0 or later[0] - near[0] > t_lo / 2:
-                raise WaveError(f"path {k} does not fall after {near[0]:.4e} s")
-            rise[k] += near[0] - ideal
-            fall[k] += later[0] - ideal - t_lo / PATHS
-    return rise / periods, fall / periods
+    start = time[-1] - (periods + 1) * t_lo
+    try:
+        anchor = hr_bench.first_rise(time, waves[LINES[0]], level, start)
+        rise, fall = hr_bench.edge_table(time, [[waves[name] for name in LINES]], level,
+                                         anchor, periods, t_lo)
+    except hr_bench.FitError as error:
+        raise WaveError(str(error)) from None
+    return rise[0], fall[0]
 
 
 def figures(waves, tone):
