@@ -9,7 +9,7 @@ REVIEWS := review_reference review_rotated_path review_raised_r2 review_tripled_
 
 .PHONY: all rtl packages sim test check review stages hr_check clean $(BENCHES) $(REVIEWS)
 
-all: rtl
+all: rtl extracted
 
 rtl: build/rx_seq.vvp
 
@@ -21,7 +21,7 @@ packages:
 	@$(PYTHON) -c "import numpy, pytest" 2> /dev/null || $(PYTHON) -m pip install numpy pytest
 
 # one bench at one corner, for example make phases CORNER=slow_cold
-$(BENCHES): rtl packages
+$(BENCHES): rtl packages extracted
 	signoff sim signoff/rx315.toml $@ --corner $(CORNER) $(CORES) $(SIMFLAGS)
 
 sim: rx
@@ -29,7 +29,7 @@ sim: rx
 test: rtl packages
 	$(PYTHON) -m pytest -q tests
 
-check: test layout
+check: test extracted
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@# the configurations run side by side, each into its own log, because the
@@ -49,11 +49,11 @@ check: test layout
 	exit $$status
 
 # mismatch split of the phase generator by stage, 30 samples at slow_cold, outside CI
-stages: rtl packages
+stages: rtl packages extracted
 	signoff sim signoff/study_stages.toml stages --corner slow_cold $(CORES)
 
 # transistor HR at 3 f_LO and 5 f_LO against the model fed with the same samples, outside CI
-hr_check: rtl packages layout
+hr_check: rtl packages extracted
 	signoff sim signoff/study_hr_check.toml tones testmode $(CORES) --out build/signoff/study_hr_check \
 		|| echo "hr_check: signoff sim missed a row or failed (above); the comparison follows"
 	$(PYTHON) -m rx315.hr_check build/signoff/study_hr_check/spec
@@ -72,9 +72,17 @@ clean:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PYTHON_KLAYOUT ?= $(PYTHON_EXE)
 
-.PHONY: layout layout-plot
+.PHONY: layout layout-plot extracted
 
 layout: build/layout/rx_lo.gds
+
+# signoff/rx315.toml simulates Magic's extraction of the drawn generator with its
+# parallel fingers merged, which runs the receiver benches about twice as fast
+extracted: build/layout/rx_lo_merged.spice
+
+build/layout/rx_lo_merged.spice: build/layout/rx_lo.gds layout/fingers.py
+	signoff extract signoff/rx_lo.toml rx_lo > build/extract.log 2>&1 || (tail -20 build/extract.log; exit 1)
+	$(PYTHON) layout/fingers.py build/extracted/rx_lo.spice $@
 
 build/layout/rx_lo.gds: layout/rx_lo.tcl spice/rx_lo.spice
 	mkdir -p build/layout

@@ -108,7 +108,7 @@ The file holds one `name = number` line for each of gain_i_k, gain_q_k, rise_k_p
 | folder | contents |
 |---|---|
 | spice/ | one hand-written subcircuit a block (rx_bias, rx_lna, rx_npath, rx_opamp, rx_cmfb, rx_hrc, rx_lo), the op-amp pair rx_amp and the analog top rx315 with the LO route estimate |
-| layout/ | rx_lo.tcl, the Magic script that draws rx_lo from the kit's device generators, and plot.py, which makes doc/rx_lo_layout.png from the built GDS |
+| layout/ | rx_lo.tcl, the Magic script that draws rx_lo from the kit's device generators, fingers.py, which merges the parallel fingers of its extracted netlist, and plot.py, which makes doc/rx_lo_layout.png from the built GDS |
 | rtl/ | rx_seq.sv, the test-mode sequencer |
 | benches/ | ngspice decks, one a bench, the co-simulation hook of rx_seq, and in benches/model the block decks of the model bench |
 | rx315/ | the model of errors and noise (model.py, harmonic response and trials; gain.py, gain and noise), the commands of the hr and model benches, and the measurements that the benches' post scripts run (Fourier fits, S11, envelope, edges, path gains, settling) |
@@ -122,7 +122,7 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the sequencer for co-simulation, installs numpy and pytest where they are missing, and runs the receiver at the typical corner, printing its figures |
+| `make sim` | builds the sequencer for co-simulation, draws and extracts the phase generator, installs numpy and pytest where they are missing, and runs the receiver at the typical corner, printing its figures |
 | `make check` | the same set-up, then the tests and `signoff run` on each configuration in signoff/ |
 
 Each bench also has its own target, which runs it through `signoff sim` at one corner (tt unless CORNER is given) and prints its figures and rows. JOBS limits the cores that signoff uses, here and in `make check`, and SIMFLAGS passes further options to `signoff sim`.
@@ -141,7 +141,7 @@ Each bench also has its own target, which runs it through `signoff sim` at one c
 
 `make hr_check` runs the transistor HR check outside CI: the whole receiver with tones at f_LO, 3 f_LO and 5 f_LO (each 5 MHz above) and the testmode bench, at tt and in two mismatch samples at slow_cold (signoff/study_hr_check.toml), and the model's HR3 and HR5 for the same samples from their own LO edges and signed path gains.
 
-`make layout` draws rx_lo into build/layout/rx_lo.gds (`make check` does it first), and `make layout-plot` remakes doc/rx_lo_layout.png from it. `make stages` runs the mismatch split of the generator by stage (30 samples at slow_cold).
+`make layout` draws rx_lo into build/layout/rx_lo.gds, and `make layout-plot` remakes doc/rx_lo_layout.png from it. `make extracted` takes signoff's extraction of that layout (`signoff extract` on signoff/rx_lo.toml) and writes one instance for each set of parallel fingers into build/layout/rx_lo_merged.spice, which signoff/rx315.toml simulates; `make check` and every bench target make it first. signoff matches the merged netlist against the schematic before it simulates it, and signoff/rx_lo.toml simulates the extraction as Magic writes it. `make stages` runs the mismatch split of the generator by stage (30 samples at slow_cold).
 
 For example, `make testmode JOBS=3 SIMFLAGS="--samples 0"` runs the nominal testmode bench alone on at most three cores.
 
