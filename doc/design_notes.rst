@@ -128,7 +128,7 @@ layout/rx_lo.tcl draws rx_lo in Magic from the kit's device generators, with eve
 
 The kit's gencell names a device cell by a short hash of its parameters, and two sizes can share a name (a pfet of 3 um with 2 fingers and one of 4 um with 6 fingers), so the second was drawn over the first. The script makes one named cell for each size and fills it with the kit's own draw procedure, which gencell calls. The lvt pass gates of the latches are drawn by the kit's lvt generator, whose channel layer the script reads as well.
 
-signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and Magic, LVS matches, and the planted fault that exchanges the LO2 and LO3 port labels fails LVS. Its row lo_edge_error (nominal edge error into both banks through the route estimate, 1.26 GHz) is met at tt, slow_cold and fast_cold on the extracted netlist. signoff/rx315.toml simulates the extracted generator in every bench, and only the part of the LO route that the layout does not contain (rx_lo_route, to both banks) stays as an estimate.
+signoff/rx_lo.toml judges the drawn generator alone. DRC is clean in KLayout and Magic, LVS matches, and the planted fault that exchanges the LO2 and LO3 port labels fails LVS. Its row lo_edge_error (nominal edge error into both banks through the route estimate, 1.26 GHz) is met at tt, slow_cold and fast_cold on the extracted netlist. signoff/rx315.toml simulates the extracted generator in every bench, with its parallel fingers merged (Merged fingers below), and only the part of the LO route that the layout does not contain (rx_lo_route, to both banks) stays as an estimate.
 
 .. list-table:: Drawn generator, extracted (capacitance only), phases bench, nominal devices (CI run of e1a63c9: edge error and power at 1.26 GHz from signoff/rx_lo.toml, margins from signoff/rx315.toml)
    :header-rows: 1
@@ -172,6 +172,52 @@ The third attempt, the generator now drawn, keeps the counter and its windows an
 An intermediate sizing also cut the second stage and both aligners to half. It met the margins at 1.26 GHz and drew 11.6 mW, but one of the 30 mismatch samples at slow_cold gave an edge error of 9.8 ps: the even pulses were 374 ps wide and the odd ones 357 ps, a duty error of clk that the smaller, slower stages let mismatch make. With the second stage and the aligners back at their sizes (16/32, 8/16 and 16/32 um) the same 30 samples give 0.98 to 4.67 ps.
 
 The first mismatch run of this generator in the receiver configuration lost one of its 30 samples at slow_cold (sample 8): the counter left reset in its cycle of unused states, so only the even windows opened and phases found no odd edge. The latch clocks had started while the latches' reset devices were still letting go. The latch clocks now take their reset from two inverters after rst (rstd), so the counter leaves reset in state 0 whatever the clock is doing, and row reset_release runs the generator with reset let go at 4.0, 4.25, 4.5 and 4.75 clock periods at slow_cold. A scratch sweep of eight release instants over one clock period, at tt and at slow_cold, gave the same edges every time.
+
+Merged fingers
+~~~~~~~~~~~~~~
+
+Magic extracts every finger of the drawn generator as a transistor of its own, 638 in all, where the schematic has multi-finger devices. Each receiver bench spent most of its time evaluating them. make extracted takes signoff's extraction of rx_lo (signoff extract on signoff/rx_lo.toml) and layout/fingers.py writes one instance for each set of fingers that share model, width, length and nets, with m = mult = N and the mean junction areas and perimeters of the set. That leaves 234 instances and every capacitor of the extraction. signoff/rx315.toml and the HR check simulate this netlist through their extracted key, and signoff matches it against the schematic in netgen before it simulates it. signoff/rx_lo.toml still simulates the extraction as Magic writes it.
+
+m multiplies one finger's currents and charges, and mult divides the kit's threshold mismatch by sqrt(N), so the merged instance carries the spread of the mean of N independent fingers, as the drawn fingers do. With m alone each finger would take the whole draw. In a scratch deck of four parallel 4 um nfets at 0.9 V, 40 seeds gave a current sigma of 18.4 uA for four separate fingers, 18.8 uA for one instance with m = mult = 4 and 43.0 uA with m = 4 alone. Nets keep their names, so the benches probe the same nodes. The mismatch draws are new, because the instances are fewer, and the mismatch figures after the change are another set of samples of the same spread.
+
+.. list-table:: Extraction as written and merged, signoff sim at one corner, nominal devices unless a sample is named
+   :header-rows: 1
+
+   * - bench and figure
+     - as extracted
+     - merged
+   * - phases at tt, edge_error_ps (1.26 GHz)
+     - 0.38778
+     - 0.38777
+   * - phases at tt, open and close margins at 1.7357 GHz (ps)
+     - 68.364, 102.77
+     - 68.363, 102.77
+   * - phases at tt, edge_error_ps with CLKP at 51% and CLKN 3 ps late
+     - 4.7294
+     - 4.7294
+   * - phases at tt, CPU minutes for its 7 runs
+     - 6.1
+     - 1.9
+   * - rx at tt, cg_db, s11_db, power_mw
+     - 25.806, -18.315, 29.629
+     - 25.806, -18.312, 29.634
+   * - testmode at tt, path_gain_error_db
+     - 0.0165
+     - 0.0164
+   * - testmode at tt, CPU minutes
+     - 21.6
+     - 8.0
+   * - hr_nominal at tt, hr3_db and hr5_db
+     - 60.594, 63.742 (CI run of c22fed5)
+     - 60.594, 63.742
+   * - phases at slow_cold, phase_edge_error over 30 samples (ps)
+     - 1.18 to 6.54 (CI run of c22fed5)
+     - 0.81 to 6.48 (also in the CI run of 79b3ff6)
+   * - testmode at tt, path_gain_error_db in 3 samples
+     - 0.044 to 0.088 (CI run of c22fed5)
+     - 0.054 to 0.077 (also in the CI run of 79b3ff6)
+
+The as-extracted rx run at tt took 13.8 CPU minutes and the merged one 5.5 (the merged one alone on the machine, the other beside four more runs). The testmode run of the merged netlist at tt was made from the same deck with the merged rx_lo pasted into its netlist (a scratch run), and the rx figures of the merged netlist come from make sim in a fresh clone.
 
 Power by stage
 ~~~~~~~~~~~~~~
@@ -526,7 +572,43 @@ The generators start from .ic on the latch nodes in the counter's state 0 with r
 
 The even/odd width term is the largest part of the residue. Its sigma over the twelve instances is 4.3 to 4.5 ps at slow_cold, against the plan's budget of 1.5 ps, and it enters through the narrower conducting pulse. With the earlier generator sizes (pulses 262 ps wide at the turn-on level instead of 333 ps) the same bench read 37.05 and 39.56 dB of HR3 at slow_cold with the generators in one deck, and 38.08 and 40.00 dB with them in two decks, so the row stood on the draw. The wider pulse of the stronger third stage takes each picosecond of width error at less cost, and every sample now meets the row. The source of the width term lies ahead of the third stage and is listed in signoff/pending (even_odd_width).
 
-A sample takes about 4 CPU minutes (16.1 for the four samples in the run above).
+A sample took about 4 CPU minutes (16.1 for the four samples in the run above), and about 2.5 with the generator's fingers merged (9.9 for four in the CI run of 79b3ff6).
+
+The merged netlist draws its mismatch anew, and the same bench then read the figures below (CI run of 79b3ff6). The even/odd width sigma fitted to the twelve instances fell from 4.3 and 4.5 ps to 2.8 ps at slow_cold, while the phases bench gives 3.59 ps over its 30 samples in the same run (3.51 ps before). A sigma fitted to twelve instances scatters by about a fifth of itself, and each pair of fits lies about that far from the 30-sample figure, on either side, so the row's margin (39.88 dB before, 43.08 dB now) moves with the draw. The hr rows still draw the fitted sigmas as exact.
+
+.. list-table:: hr bench on the merged extraction, CI run of 79b3ff6
+   :header-rows: 1
+
+   * - figure
+     - slow_cold 1
+     - slow_cold 2
+     - slow_hot 1
+     - slow_hot 2
+   * - hr3_p5_db (row hr3, at least 38)
+     - 43.08
+     - 44.00
+     - 45.48
+     - 46.17
+   * - hr5_p5_db (row hr5, at least 38)
+     - 46.84
+     - 48.05
+     - 48.91
+     - 49.50
+   * - width_sigma_ps
+     - 2.82
+     - 2.79
+     - 1.73
+     - 2.17
+   * - centre_sigma_ps
+     - 0.53
+     - 0.41
+     - 0.42
+     - 0.30
+   * - width_on_ps
+     - 333.46
+     - 333.42
+     - 377.64
+     - 377.59
 
 Transistor HR check
 ~~~~~~~~~~~~~~~~~~~
@@ -608,7 +690,7 @@ The mixer factor m comes from the periodic steady state of a linear circuit whos
 
 With the factors of the plan alone (cg_plain_db) the model reads 1.65 dB above the transistors at tt and 2.27 dB at slow_hot. Three terms close the gap. The mixer factor of the real conduction waveform takes 0.60 dB at tt and 1.15 dB at slow_hot, where R_on is highest and the LO rises slowest. The combiner's finite loop gain takes 0.43 and 0.62 dB, because its noise gain is 3.4 (12 kohm of feedback against 12 and two 17 kohm inputs in parallel) and its op-amps run at half the TIA's current. The TIA's finite loop gain takes 0.06 dB.
 
-The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt with the receiver record then at 300 ns from a tone on at the start). In the CI run of c22fed5 cg_error_db is 0.45, 0.44, 0.43 and 0.52 dB and nf_est_db 5.54, 4.56, 7.36 and 4.48 dB at tt, slow_cold, slow_hot and fast_cold.
+The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt with the receiver record then at 300 ns from a tone on at the start). In the CI run of c22fed5 cg_error_db is 0.45, 0.44, 0.43 and 0.52 dB and nf_est_db 5.54, 4.56, 7.36 and 4.48 dB at tt, slow_cold, slow_hot and fast_cold. The CI run of 79b3ff6, with the generator's fingers merged, reads the same to 0.01 dB (cg_error_db 0.45, 0.44, 0.43 and 0.52 dB, nf_est_db 5.54, 4.56, 7.36 and 4.48 dB).
 
 .. list-table:: Model bench, nominal devices, signoff sim of signoff/rx315.toml
    :header-rows: 1
@@ -759,7 +841,7 @@ The bench's receiver record is the rx deck stopped at 300 ns, with the fit over 
    * - fast_cold
      - 11.7
 
-The receiver transient is most of it. The LO record takes about 1 CPU minute and the other decks a few seconds. The 400 ns record took 12.4 CPU minutes at tt and 11.2 at slow_hot. A second run at each corner, after changes that only refuse drifted decks, gave the same figures in 10.2, 8.5, 8.9 and 11.6 CPU minutes (tt, slow_cold, slow_hot, fast_cold) on a machine shared with other runs, so a CI run spends about 37 to 40 CPU minutes on the bench.
+The receiver transient is most of it. The LO record takes about 1 CPU minute and the other decks a few seconds. The 400 ns record took 12.4 CPU minutes at tt and 11.2 at slow_hot. A second run at each corner, after changes that only refuse drifted decks, gave the same figures in 10.2, 8.5, 8.9 and 11.6 CPU minutes (tt, slow_cold, slow_hot, fast_cold) on a machine shared with other runs, so a CI run spent about 37 to 40 CPU minutes on the bench. With the generator's fingers merged it took 23.3 CPU minutes over the four corners (CI run of 79b3ff6).
 
 Crossed corners
 ---------------
@@ -835,6 +917,44 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
+The CI run of commit 79b3ff6 (.ci/run in a fresh clone with an empty HOME), the first with the generator's fingers merged (Phase generator, Merged fingers), took 136.5 CPU minutes (8089 s of user and 99 s of system time) and 21 minutes 30 seconds on 8 cores, against 312.8 CPU minutes and 48 minutes for the same benches, rows, corners and samples in the run of c22fed5. By its CPU time it needs about 70 minutes on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1214 s, and its last runs, the two desense corners, started 11 minutes into it. The split below is the time from each run's log being opened to its last file, summed over the runs of each bench.
+
+.. list-table:: CPU minutes by bench, CI runs of 79b3ff6 (merged fingers) and c22fed5
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - 79b3ff6
+     - c22fed5
+   * - testmode
+     - 3
+     - 35.3
+     - 72.9
+   * - rx
+     - 4
+     - 31.7
+     - 64.8
+   * - model
+     - 4
+     - 23.3
+     - 48.3
+   * - phases
+     - 43
+     - 17.1
+     - 60.7
+   * - desense
+     - 2
+     - 17.1
+     - 41.0
+   * - hr
+     - 4
+     - 9.9
+     - 24.4
+   * - startup, startup_hot, opamp_loop, hr_nominal
+     - 13
+     - 2.0
+     - 4.2
+
 The CI run of commit c22fed5 (.ci/run in a fresh clone with an empty HOME), the first with the model, hr and hr_nominal benches and the generator with the stronger third stage, took 312.8 CPU minutes (18603 s of user and 168 s of system time) and 47 minutes 58 seconds on 8 cores. It is over the aim of 200 CPU minutes and 30 minutes, and by its CPU time it would need more than the 120 minutes that a run may take on a 2-core machine. The split below is the time from each run's start to its last file, summed over the runs of each bench.
 
 .. list-table:: CPU minutes by bench, CI run of c22fed5
@@ -867,7 +987,7 @@ The CI run of commit c22fed5 (.ci/run in a fresh clone with an empty HOME), the 
 
 The run of commit 6de2572 an hour earlier, the same but with the rx bench at 300 ns from a tone switched on at the start, took 264.4 CPU minutes and 41 minutes 5 seconds. The rx bench went back to its 400 ns transient because the specification names it for the conversion gain, and the same decks ran about a fifth slower in the later run (a phases run 1.4 against 1.1 CPU minutes), so the two runs differ by more than the rx record. The run times vary that much between runs on this machine.
 
-The cuts already made are the 300 ns clocked record of testmode (about 44,300 against 55,800 time points a sample), the shared phases runs at slow_cold, and the hr bench's known counter state with one analysed LO period. The next cuts are the model bench's receiver and testmode's running gains at a 10 MHz IF, whose 100 ns fit window would shorten both clocked records by a third, and a shorter phases record for the mismatch samples from a known counter state; each moves a figure and needs its own check against the present benches. The CI time is listed in signoff/pending (ci_time).
+The cuts already made are the 300 ns clocked record of testmode (about 44,300 against 55,800 time points a sample), the shared phases runs at slow_cold, and the hr bench's known counter state with one analysed LO period. The next cuts are the model bench's receiver and testmode's running gains at a 10 MHz IF, whose 100 ns fit window would shorten both clocked records by a third, and a shorter phases record for the mismatch samples from a known counter state; each moves a figure and needs its own check against the present benches. None of them was needed once the fingers were merged, and none was made.
 
 The CI run of commit e1a63c9 (.ci/run in a fresh clone with an empty HOME), the first with the drawn generator in the receiver configuration, took 202.0 CPU minutes (12031 s of user and 90 s of system time) and 34 minutes 29 seconds on 8 cores, with a scratch run of two phases decks beside it for about two minutes. The run of commit 5a2eb61 gave the same tables in 172.6 CPU minutes and 31 minutes 19 seconds; the only change between the two is the order of the benches in signoff/rx315.toml, which did not change the order in which signoff started the runs. Both are over the aim of 30 minutes on 8 cores, and the second over 200 CPU minutes. The extracted generator made the receiver benches slower: a testmode sample took 20 to 22.5 CPU minutes (about 12 before), and the three samples start only when the four rx runs and the 30 phases samples have left cores free, about 9 minutes into the run. Commit 94fca18 then set a 10 ps largest step in phases (the nominal slow_cold figures moved by at most 0.3 ps in two runs) and runs both configurations side by side in make check, each into its own log. Its CI run took 166.8 CPU minutes and 27 minutes 46 seconds on 8 cores. Row gate_oxide adds one nominal phases run at tt, which took 84 s on one core (signoff sim, three runs side by side), and the new phases figures come from the records that the bench already wrote.
 

@@ -216,4 +216,4 @@ The drawn generator was reviewed from the landed receiver, with one phases run a
      - The model, hr and flow benches at the plan's estimates took CI to about 244 CPU minutes, over 30 minutes on 8 cores and over 120 minutes on 2.
      - blocks landing
      - Testmode clocks the receiver for 300 ns instead of 400 ns. The model bench stops its copy of the rx deck at 300 ns, with the fit over 100 to 300 ns. The phases rows share their runs at slow_cold. The hr bench starts its generators from a known counter state and analyses one LO period.
-     - the CPU minutes of the whole CI run, in the design notes (Run times): 312.8 CPU minutes and 48 minutes on 8 cores in the CI run of c22fed5, over the aim, so the item stays open in signoff/pending (ci_time).
+     - the CPU minutes of the whole CI run, in the design notes (Run times): 312.8 CPU minutes and 48 minutes on 8 cores in the CI run of c22fed5, over the aim, then 136.5 CPU minutes and 21.5 minutes in the CI run of 79b3ff6, with the receiver configuration simulating the drawn generator's extraction with its parallel fingers merged (layout/fingers.py, tests/test_fingers.py).

@@ -32,29 +32,29 @@ rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotiv
 
 CLKP and CLKN each drive one half of a cross-coupled receiver, so the two clock lines of the generator cross at one instant, and a duty error or skew at one pin is shared by the even and odd phases. A pin skew alone moves both clock lines together and leaves the spacing of the phases unchanged.
 
-| clock at the pins | edge error, slow_cold, nominal devices (phases bench, drawn generator, extracted, CI run of c22fed5) |
+| clock at the pins | edge error, slow_cold, nominal devices (phases bench, drawn generator, extracted, CI run of 79b3ff6) |
 |---|---|
 | ideal (50% duty, no skew) | 0.54 ps |
 | CLKP at 51% duty, CLKN 3 ps late | 5.43 ps |
 
-The worst of the 30 mismatch samples at slow_cold adds at most 6.0 ps to an ideal clock (6.54 ps in sample 9), and the distorted clock adds 4.89 ps with nominal devices. The two were not run together. By their sum, with the distortion's share scaled linearly, the generator holds the 8 ps limit under mismatch for about 0.3% of duty error on one pin with 0.9 ps of pin skew, and for 1% with 3 ps only with nominal devices. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moved every odd phase against the even ones by 7.9 ps a percent with the earlier generator sizes, which no receiver can undo, so by the same arithmetic (not simulated with the present sizes) the source must hold its differential duty within about 0.2%.
+The worst of the 30 mismatch samples at slow_cold adds at most 5.9 ps to an ideal clock (6.48 ps in sample 11), and the distorted clock adds 4.89 ps with nominal devices. The two were not run together. By their sum, with the distortion's share scaled linearly, the generator holds the 8 ps limit under mismatch for about 0.3% of duty error on one pin with 0.9 ps of pin skew, and for 1% with 3 ps only with nominal devices. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moved every odd phase against the even ones by 7.9 ps a percent with the earlier generator sizes, which no receiver can undo, so by the same arithmetic (not simulated with the present sizes) the source must hold its differential duty within about 0.2%.
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit c22fed5, made by .ci/run in a fresh clone with an empty HOME on 8 cores (48 minutes, 312.8 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials drawn from sigmas fitted to mismatch decks, and the model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Rows without a figure belong to the sequencer, which is not built yet, and every missed or unbuilt row is listed in signoff/pending.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit 79b3ff6, made by .ci/run in a fresh clone with an empty HOME on 8 cores (21.5 minutes, 136.5 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials drawn from sigmas fitted to mismatch decks, and the model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Rows without a figure belong to the sequencer, which is not built yet, and every missed or unbuilt row is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
 | Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 25.806 | dB | tt | 25.806 | 25.806 | met on the schematic | schematic with the extracted generator |
 | Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 24.65 | dB | slow_hot | 24.65 | 26.089 | met on the schematic | schematic with the extracted generator |
-| S11 at 320 MHz | at most -8 | -12.006 | dB | fast_cold | -18.652 | -12.006 | met on the schematic | schematic with the extracted generator |
-| Supply power, clock generation included | at most 30 | 29.629 | mW | tt | 29.629 | 29.629 | met on the schematic | schematic with the extracted generator |
-| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.41515 | % | slow_hot | 0.017709 | 0.41515 | met on the schematic | schematic with the extracted generator |
-| Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 6.5402 | ps | slow_cold sample 9 | 1.1789 | 6.5402 | met on the schematic | schematic with the extracted generator |
-| HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 39.877 | dB | slow_cold sample 2 | 39.877 | 45.345 | met on the schematic | model, fitted to mismatch decks of the extracted generator, the combiner and a TIA |
-| HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 46.743 | dB | slow_cold sample 1 | 46.743 | 49.071 | met on the schematic | model, fitted to mismatch decks of the extracted generator, the combiner and a TIA |
-| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.088379 | dB | tt sample 2 | 0.043636 | 0.088379 | met on the schematic | schematic with the extracted generator |
-| Model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.51665 | dB | fast_cold | 0.43228 | 0.51665 | met on the schematic | model from block decks, against the receiver with the extracted generator |
+| S11 at 320 MHz | at most -8 | -12.005 | dB | fast_cold | -18.652 | -12.005 | met on the schematic | schematic with the extracted generator |
+| Supply power, clock generation included | at most 30 | 29.634 | mW | tt | 29.634 | 29.634 | met on the schematic | schematic with the extracted generator |
+| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.40711 | % | slow_hot | 0.017281 | 0.40711 | met on the schematic | schematic with the extracted generator |
+| Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 6.4756 | ps | slow_cold sample 11 | 0.80852 | 6.4756 | met on the schematic | schematic with the extracted generator |
+| HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 43.084 | dB | slow_cold sample 1 | 43.084 | 46.166 | met on the schematic | model, fitted to mismatch decks of the extracted generator, the combiner and a TIA |
+| HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 46.84 | dB | slow_cold sample 1 | 46.84 | 49.502 | met on the schematic | model, fitted to mismatch decks of the extracted generator, the combiner and a TIA |
+| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.076995 | dB | tt sample 3 | 0.054474 | 0.076995 | met on the schematic | schematic with the extracted generator |
+| Model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.51664 | dB | fast_cold | 0.43289 | 0.51664 | met on the schematic | model from block decks, against the receiver with the extracted generator |
 | TIA loop phase margin, receiver loads | at least 55 | 83.515 | deg | tt | 83.515 | 87.189 | met on the schematic | schematic with the extracted generator |
 | Combiner amplifier loop phase margin, output load | at least 55 | 109.34 | deg | fast_cold | 109.34 | 116.5 | met on the schematic | schematic with the extracted generator |
 | Common-mode loop phase margin, worst of the TIA and combiner loads | at least 55 | 66.568 | deg | fast_cold | 66.568 | 69.279 | met on the schematic | schematic with the extracted generator |
@@ -65,13 +65,13 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured | not built |
 | Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 | 7.3622 | dB | slow_hot | 4.484 | 7.3622 | missed on the schematic (stretch) | model from block decks, against the receiver with the extracted generator |
-| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.80811 | dB | slow_cold | 0.15915 | 0.80811 | met on the schematic (stretch) | schematic with the extracted generator |
+| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.80814 | dB | slow_cold | 0.15926 | 0.80814 | met on the schematic (stretch) | schematic with the extracted generator |
 | Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.08 | us | slow_cold | 2.78 | 4.08 | met on the schematic | schematic with the extracted generator |
 | Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 55.461 | ps | slow_cold fclk=1735700000.0 | 55.461 | 110.39 | met on the schematic | schematic with the extracted generator |
-| Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 55.584 | ps | slow_hot fclk=1735700000.0 | 55.584 | 123.72 | met on the schematic | schematic with the extracted generator |
-| Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 0.35523 | ps | slow_cold trel=4.75 | 0.35523 | 0.35523 | met on the schematic | schematic with the extracted generator |
+| Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 55.583 | ps | slow_hot fclk=1735700000.0 | 55.583 | 123.72 | met on the schematic | schematic with the extracted generator |
+| Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 0.35524 | ps | slow_cold trel=4.75 | 0.35524 | 0.35524 | met on the schematic | schematic with the extracted generator |
 | Edge error with CLKP at 51% duty and CLKN 3 ps late, nominal devices | at most 8 | 5.4277 | ps | slow_cold dutyp=0.51 skewn=3e-12 | 5.4277 | 5.4277 | met on the schematic | schematic with the extracted generator |
-| Edge error after reset lets go at four instants over a clock period, nominal devices | at most 8 | 0.54388 | ps | slow_cold trel=4.0 | 0.54387 | 0.54388 | met on the schematic | schematic with the extracted generator |
+| Edge error after reset lets go at four instants over a clock period, nominal devices | at most 8 | 0.5437 | ps | slow_cold trel=4.0 | 0.5437 | 0.5437 | met on the schematic | schematic with the extracted generator |
 | Share of the LO period in which no switch of a bank has its gate above the turn-on level, worst bank, nominal devices | at most 20 | 17.515 | % | slow_cold trel=4.75 | 17.515 | 17.515 | met on the schematic | schematic with the extracted generator |
 | Largest voltage across a transmission-gate oxide of rx_lo, nominal devices, both clock rates | at most 1.98 | 2.0554 | V | fast_cold fclk=1260000000.0 | 1.662 | 2.0554 | missed on the schematic | schematic with the extracted generator |
 | Test-mode dwells whose one high LO gate is not LO[PATH], two sessions without reset | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | schematic with the extracted generator |
