@@ -49,7 +49,7 @@ check: test extracted
 	exit $$status
 
 # mismatch split of the phase generator by stage, 30 samples at slow_cold, outside CI
-stages: rtl packages extracted
+stages: rtl packages
 	signoff sim signoff/study_stages.toml stages --corner slow_cold $(CORES)
 
 # transistor HR at 3 f_LO and 5 f_LO against the model fed with the same samples, outside CI
