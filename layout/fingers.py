@@ -1,6 +1,5 @@
 import re
 import sys
-from collections import OrderedDict
 
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 GEOMETRY = ("ad", "as", "pd", "ps")
@@ -48,7 +47,7 @@ def merge(text):
         if lowered.startswith(".subckt"):
             if groups is not None:
                 raise NetlistError(f"{where}: .subckt inside .subckt")
-            groups = OrderedDict()
+            groups = {}
             out.append(line)
             continue
         if lowered.startswith(".ends"):
