@@ -78,6 +78,20 @@ def harmonics(waveform, order):
     return np.exp(-1j * np.outer(index, angle)) @ samples / len(samples)
 
 
+def _conductance_rows(conductance):
+    rows = np.asarray(conductance, dtype=float)
+    if rows.ndim != 2 or rows.shape[0] != PATHS:
+        raise ModelError(f"conductance has shape {rows.shape}, not {PATHS} paths")
+    if np.any(rows < 0):
+        raise ModelError("a conductance is negative")
+    return rows
+
+
+def _mixing(coefficients, index, order):
+    """Conversion matrix of one conductance: the current at tone n is sum over m of G[n - m] V[m]."""
+    return coefficients[2 * order + index[:, None] - index[None, :]]
+
+
 def path_currents(conductance, f_lo, f_in, r_o, c_x, c_c, c_m, output, order=60):
     """Baseband currents of the paths for a unit current into X at f_in.
 
@@ -88,11 +102,7 @@ def path_currents(conductance, f_lo, f_in, r_o, c_x, c_c, c_m, output, order=60)
     over the tones f_in + n f_LO, |n| <= order, and the currents are taken
     at f_in + output f_LO.
     """
-    rows = np.asarray(conductance, dtype=float)
-    if rows.ndim != 2 or rows.shape[0] != PATHS:
-        raise ModelError(f"conductance has shape {rows.shape}, not {PATHS} paths")
-    if np.any(rows < 0):
-        raise ModelError("a conductance is negative")
+    rows = _conductance_rows(conductance)
     _positive(f_lo=f_lo, f_in=f_in, r_o=r_o, c_x=c_x, c_c=c_c)
     if not c_m >= 0:
         raise ModelError(f"c_m = {c_m!r}")
@@ -112,7 +122,7 @@ def path_currents(conductance, f_lo, f_in, r_o, c_x, c_c, c_m, output, order=60)
     matrix[:size, :size] = np.diag(y_x + y_c)
     matrix[:size, size:] = np.diag(-y_c)
     matrix[size:, :size] = np.diag(-y_c)
-    mixing = total[2 * order + index[:, None] - index[None, :]]
+    mixing = _mixing(total, index, order)
     matrix[size:, size:] = np.diag(y_c + 1j * omega * c_m) + mixing
     drive = np.zeros(2 * size, dtype=complex)
     drive[order] = 1
@@ -143,6 +153,39 @@ def folding(conductance, f_lo, f_if, r_o, c_x, c_c, c_m, harmonic, weight=WEIGHT
     return abs(np.dot(weights, folded)) / abs(np.dot(weights, wanted))
 
 
+def feedback_admittance(conductance, f_lo, f_in, c_feed, c_node, r_base, c_base, order=60):
+    """Admittance of the feedback branch at RFIN, at f_in, with the TIA outputs at ac ground.
+
+    Cf (c_feed) joins RFIN to FB, c_node loads FB, and each switch conducts
+    from FB to its baseband node F_k, which carries RF to ground with CF and
+    the hold cap (c_base). conductance holds one LO period of each switch as
+    in path_currents. RFIN is driven at f_in and held at every other tone,
+    and the periodic steady state is solved over f_in + n f_LO, |n| <= order.
+    With ideal 12.5% pulses, a large Cf and a small c_node, 1/y is close to
+    R_on + (8/pi^2) sin^2(pi/8) Z_BB(f_in - f_LO).
+    """
+    rows = _conductance_rows(conductance)
+    _positive(f_lo=f_lo, f_in=f_in, c_feed=c_feed, r_base=r_base, c_base=c_base)
+    if not c_node >= 0:
+        raise ModelError(f"c_node = {c_node!r}")
+
+    index = np.arange(-order, order + 1)
+    omega = 2 * np.pi * (f_in + index * f_lo)
+    y_base = np.diag(1 / r_base + 1j * omega * c_base)
+
+    # each path as seen from FB, its baseband node eliminated
+    node = np.diag(1j * omega * (c_feed + c_node))
+    for row in rows:
+        mixing = _mixing(harmonics(row, 2 * order), index, order)
+        node = node + mixing - mixing @ np.linalg.solve(y_base + mixing, mixing)
+
+    y_feed = 1j * omega[order] * c_feed
+    drive = np.zeros(len(index), dtype=complex)
+    drive[order] = y_feed
+    v_fb = np.linalg.solve(node, drive)[order]
+    return y_feed * (1 - v_fb)
+
+
 def ideal_conductance(r_on, samples=4096):
     """Eight 12.5% pulses of 1/R_on, path k conducting over the k-th eighth of the period."""
     _positive(r_on=r_on)
@@ -155,46 +198,105 @@ def ideal_conductance(r_on, samples=4096):
     return rows
 
 
-def noise_factor(
-    lna_density, gm, folds, lna_fold_density, y_in, f_rf,
-    tia_density, cg, combiner, rf_density, mixer, weight=WEIGHT, source=SOURCE_OHM,
-):
-    """Shares of the noise factor above 1, from .noise of the blocks (an estimate).
+def switch_noise(r_on, kelvin, frequency, r_o, c_x, c_c, c_m):
+    """Current at X equivalent to the thermal noise of the conducting main switch.
 
-    Densities are per root hertz: the transconductor's short-circuit output
-    current at f_RF and at the folded harmonics, one TIA's differential output
-    voltage at f_IF, and the current of one RF. The translational loop acts
-    alike on the source and on the forward path, so the transconductor and the
-    TIAs are referred through R_s || 1/y_in, and the loop gain drops out.
+    The switch's v_n = sqrt(4kT R_on) sits in series between M and the TIA's
+    virtual ground. It drives the path as the current
+    v_n (Z_X + Z_c + Z_M) / (Z_X Z_M) = v_n (Y_X + Y_M (1 + Y_X Z_c)) at X
+    would, with Z_c of Cc and Y_M of C_M. Without C_M this is v_n / Z_X.
+    """
+    _positive(r_on=r_on, kelvin=kelvin, frequency=frequency, r_o=r_o, c_x=c_x, c_c=c_c)
+    if not c_m >= 0:
+        raise ModelError(f"c_m = {c_m!r}")
+    omega = 2 * np.pi * frequency
+    y_x = output_admittance(frequency, r_o, c_x)
+    y_m = 1j * omega * c_m
+    z_c = 1 / (1j * omega * c_c)
+    return np.sqrt(4 * BOLTZMANN * kelvin * r_on) * abs(y_x + y_m * (1 + y_x * z_c))
+
+
+def noise_factor(
+    *, lna_density, lna_fold_density, switch_density, switch_fold_density, gm, folds, y_in,
+    tia_density, cg, combiner, rf_density, r_f, r_on, mixer, combiner_density,
+    weight=WEIGHT, source=SOURCE_OHM,
+):
+    """Shares of the noise factor above 1 at one output, from .noise of the blocks (an estimate).
+
+    Densities are per root hertz: the short-circuit current at X of the
+    transconductor and the equivalent current of the main switches, at f_RF
+    and at the folded harmonics, one TIA's differential output voltage at
+    f_IF, the current of one RF, and the combiner's output voltage. The
+    translational loop acts alike on the source and on the forward path, so
+    the blocks inside it are referred through R_s || 1/y_in and the loop gain
+    drops out. The combiner follows the loop, so its noise is referred
+    through the conversion gain from a matched input, where RFIN carries
+    half the source's EMF. The TIA share holds for Q as well, whose weights
+    w, 1, w have the same sum of squares as those of I.
     """
     _positive(
-        gm=gm, f_rf=f_rf, lna_density=lna_density, tia_density=tia_density, cg=cg,
-        combiner=combiner, rf_density=rf_density, mixer=mixer, source=source,
+        gm=gm, lna_density=lna_density, switch_density=switch_density, tia_density=tia_density,
+        cg=cg, combiner=combiner, rf_density=rf_density, r_f=r_f, r_on=r_on, mixer=mixer,
+        combiner_density=combiner_density, source=source,
     )
-    if len(folds) != len(lna_fold_density):
-        raise ModelError("one folded noise density is needed for each folding gain")
+    for name, densities in (("lna", lna_fold_density), ("switch", switch_fold_density)):
+        if len(densities) != len(folds):
+            raise ModelError(f"one folded {name} density is needed for each folding gain")
+        for density in densities:
+            _positive(**{f"{name}_fold_density": density})
+    if not np.isfinite(y_in):
+        raise ModelError(f"y_in = {y_in!r}")
     four_kt = 4 * BOLTZMANN * T0
-    shunt = 1 / (1 / source + y_in)
-    refer = (source / abs(shunt)) ** 2
+    refer = abs(1 + source * y_in) ** 2
 
-    folded = sum((gain * density) ** 2 for gain, density in zip(folds, lna_fold_density))
-    lna = (lna_density ** 2 + folded) / abs(gm) ** 2 * refer
+    def at_x(density, fold_density):
+        folded = sum((fold * folded_density) ** 2 for fold, folded_density in zip(folds, fold_density))
+        return (density ** 2 + folded) / gm ** 2 * refer
 
     tia_paths = 1 + 2 * weight ** 2
     tia = tia_paths * (combiner * tia_density) ** 2 / cg ** 2 * refer
 
-    feedback = PATHS * mixer ** 2 * rf_density ** 2 * source ** 2
+    # the feedback switch's own 4kT R_on adds to RF's voltage noise
+    feedback = PATHS * mixer ** 2 * rf_density ** 2 * (1 + r_on / r_f) * source ** 2
 
-    return {
-        "lna": lna / (four_kt * source),
-        "tia": tia / (four_kt * source),
-        "rf": feedback / (four_kt * source),
+    output = (2 * combiner_density / cg) ** 2
+
+    shares = {
+        "lna": at_x(lna_density, lna_fold_density),
+        "switch": at_x(switch_density, switch_fold_density),
+        "tia": tia,
+        "rf": feedback,
+        "combiner": output,
     }
+    return {name: value / (four_kt * source) for name, value in shares.items()}
 
 
 def noise_figure_db(shares):
     total = 1 + sum(shares.values())
+    if not np.isfinite(total) or min(shares.values(), default=0) < 0:
+        raise ModelError(f"noise shares {shares!r}")
     return 10 * float(np.log10(total))
+
+
+def worse_output(outputs):
+    """Name and noise figure of the output with the highest noise figure."""
+    if not outputs:
+        raise ModelError("no output to judge")
+    figures = {name: noise_figure_db(shares) for name, shares in outputs.items()}
+    name = max(figures, key=figures.get)
+    return name, figures[name]
+
+
+def output_noise(shares, cg, source=SOURCE_OHM):
+    """Density of each share at the output, beside the source's own (one sideband, matched input)."""
+    _positive(cg=cg, source=source)
+    own = np.sqrt(4 * BOLTZMANN * T0 * source) * cg / 2
+    densities = {"source": own}
+    for name, share in shares.items():
+        if not np.isfinite(share) or share < 0:
+            raise ModelError(f"{name} share = {share!r}")
+        densities[name] = np.sqrt(share) * own
+    return densities
 
 
 def agreement_db(model_db, transistor_db):

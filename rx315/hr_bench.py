@@ -31,10 +31,22 @@ SETTLE_START = 0.6 * T_LO
 ANALYSED_PERIODS = 1
 LATCHES = 4
 
-# input branches of each TIA's d_j on the plus and minus summing nodes of i
-I_BRANCHES = {0: ("d0p", "d0n"), 1: ("d1p", "d1n"), 3: ("d3n", "d3p")}
-FEEDBACK = ("ioutn", "ioutp")
+# input branches of each TIA's d_j on the plus and minus summing nodes of
+# each output, and the output's own feedback branches
+BRANCHES = {
+    "i": {0: ("d0p", "d0n"), 1: ("d1p", "d1n"), 3: ("d3n", "d3p")},
+    "q": {1: ("d1p", "d1n"), 2: ("d2p", "d2n"), 3: ("d3p", "d3n")},
+}
+FEEDBACK = {"i": ("ioutn", "ioutp"), "q": ("qoutn", "qoutp")}
+SUMMING = {"i": ("sip", "sin"), "q": ("sqp", "sqn")}
 STEP_V = 0.1
+
+# signs of each path's gain on each output, from the combiner's connections
+PATTERN = {
+    "i": np.array([1, 1, 0, -1, -1, -1, 0, 1], dtype=float),
+    "q": np.array([0, 1, 1, 1, 0, -1, -1, -1], dtype=float),
+}
+OUTPUTS = model.OUTPUTS
 
 IF_FREQUENCY = 5e6
 
@@ -213,12 +225,11 @@ def relative_sigma(values, name, group=None):
     return sigma
 
 
-def nominal_gains(weights, plus_gain, minus_gain):
-    """Signed I gains of paths 0..7 from the TIA weights and the path gains."""
-    pattern = np.array([1, 1, 0, -1, -1, -1, 0, 1], dtype=float)
+def nominal_gains(weights, plus_gain, minus_gain, output="i"):
+    """Signed gains of paths 0..7 on one output from its TIA weights and the path gains."""
     weight = np.array([weights.get(k % 4, 0.0) for k in range(PATHS)])
     path = np.where(np.arange(PATHS) < 4, plus_gain, minus_gain)
-    return pattern * weight * path
+    return PATTERN[output] * weight * path
 
 
 def worst(values):
@@ -373,14 +384,17 @@ def combiner_deck(title, header, netlist, root, count, vdd):
                      f"vsqp{n} sqp{n} vcm 0\nvsqn{n} sqn{n} vcm 0\n"
                      f"xhrc{n} d0p d0n d1p d1n d2p d2n d3p d3n sip{n} sin{n} sqp{n} sqn{n} "
                      f"ioutp ioutn qoutp qoutn 0 rx_hrc\n")
-    driven = sorted({name for pair in I_BRANCHES.values() for name in pair} | set(FEEDBACK))
+    driven = sorted({name for output in OUTPUTS for pair in BRANCHES[output].values()
+                     for name in pair} | {name for pair in FEEDBACK.values() for name in pair})
     lines.append("\n.control\nop\n")
     for name in ["base"] + driven:
         if name != "base":
             lines.append(f"alter v{name} dc = {0.3 * vdd + STEP_V:.6g}\nop\n")
         for n in range(count):
-            lines.append(f"let x = i(vsip{n})\necho \"{name}_p_{n} = $&x\"\n"
-                         f"let x = i(vsin{n})\necho \"{name}_n_{n} = $&x\"\n")
+            for output in OUTPUTS:
+                for side, node in zip("pn", SUMMING[output]):
+                    lines.append(f"let x = i(v{node}{n})\n"
+                                 f"echo \"{name}_{output}{side}_{n} = $&x\"\n")
         if name != "base":
             lines.append(f"alter v{name} dc = {0.3 * vdd:.6g}\n")
     lines.append(".endc\n.end\n")
@@ -454,7 +468,29 @@ def environment(nominal):
         "vdd": float(os.environ["SIGNOFF_VDD"]),
         "seed": None if nominal else int(os.environ["SIGNOFF_SEED"]),
         "title": f"hr {os.environ['SIGNOFF_CORNER']}" + ("" if nominal else f" sample seed {os.environ['SIGNOFF_SEED']}"),
+        "prefix": "",
     }
+
+
+MISMATCH_ON = re.compile(r"^\.param\s+mc_mm_switch\s*=\s*1\s*$", re.I | re.M)
+
+
+def nominal_setting(setting):
+    """The same corner with mismatch off, for the nominal part of a mismatch run.
+
+    The header's one mismatch switch is turned off in a copy beside it.
+    """
+    path = Path(setting["header"])
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise FitError(f"header {path}: {error.strerror}") from None
+    if len(MISMATCH_ON.findall(text)) != 1:
+        raise FitError(f"header {path} does not turn mismatch on exactly once")
+    copy = setting["folder"] / "nominal_header.spice"
+    copy.write_text(MISMATCH_ON.sub(".param MC_MM_SWITCH=0", text))
+    return dict(setting, header=str(copy), seed=None, prefix="nominal_",
+                title=setting["title"] + ", nominal devices")
 
 
 def generator_halves(count, seed):
@@ -474,9 +510,10 @@ def generator_halves(count, seed):
 
 def run_generator(setting, root, count):
     folder = setting["folder"]
+    prefix = setting["prefix"]
     waves = {}
     for number, (instances, seed) in enumerate(generator_halves(count, setting["seed"])):
-        name = f"generator{number}"
+        name = f"{prefix}generator{number}"
         text = generator_deck(f"{setting['title']}: generators into their banks, deck {number}",
                               setting["header"], setting["netlist"], root, instances,
                               setting["vdd"], seed)
@@ -489,9 +526,9 @@ def run_generator(setting, root, count):
         if waves and not np.array_equal(part["time"], waves["time"]):
             raise FitError(f"{name}.dat is not on the time grid of the first deck")
         waves.update(part)
-    log = simulate(folder, "turn_on", turn_on_deck(f"{setting['title']}: switch turn-on level",
-                                                   setting["header"], setting["netlist"], root,
-                                                   setting["vdd"]))
+    log = simulate(folder, f"{prefix}turn_on",
+                   turn_on_deck(f"{setting['title']}: switch turn-on level",
+                                setting["header"], setting["netlist"], root, setting["vdd"]))
     level = read_figures(log, ["turn_on_v"])["turn_on_v"]
     if not 0 < level < setting["vdd"]:
         raise FitError(f"turn-on level {level:.4g} V lies outside the supply")
@@ -504,27 +541,35 @@ def run_generator(setting, root, count):
     return level, rise, fall
 
 
+def combiner_weights(values, driven, count):
+    """Each output's weights of its TIAs from the branch currents that the deck printed."""
+    def series(name, output, side):
+        return np.array([values[f"{name}_{output}{side}_{n}"] - values[f"base_{output}{side}_{n}"]
+                         for n in range(count)])
+
+    weights = {}
+    for output in OUTPUTS:
+        branch = {tia: (series(plus, output, "p"), series(minus, output, "n"))
+                  for tia, (plus, minus) in BRANCHES[output].items()}
+        plus, minus = FEEDBACK[output]
+        feedback = (series(plus, output, "p"), series(minus, output, "n"))
+        weights[output] = fit_weights(branch, feedback)
+    return weights
+
+
 def run_combiner(setting, root, count):
     text, driven = combiner_deck(f"{setting['title']}: combiners with held summing nodes",
                                  setting["header"], setting["netlist"], root, count, setting["vdd"])
-    log = simulate(setting["folder"], "combiner", text)
-    names = [f"{name}_{side}_{n}" for name in ["base"] + driven for side in "pn" for n in range(count)]
-    values = read_figures(log, names)
-
-    def series(name, side):
-        return np.array([values[f"{name}_{side}_{n}"] - values[f"base_{side}_{n}"]
-                         for n in range(count)])
-
-    branch = {tia: (series(plus, "p"), series(minus, "n"))
-              for tia, (plus, minus) in I_BRANCHES.items()}
-    feedback = (series(FEEDBACK[0], "p"), series(FEEDBACK[1], "n"))
-    return fit_weights(branch, feedback)
+    log = simulate(setting["folder"], f"{setting['prefix']}combiner", text)
+    names = [f"{name}_{output}{side}_{n}" for name in ["base"] + driven
+             for output in OUTPUTS for side in "pn" for n in range(count)]
+    return combiner_weights(read_figures(log, names), driven, count)
 
 
 def run_amplifier(setting, root, count):
     text = amplifier_deck(f"{setting['title']}: TIAs with their R2 pairs and loads",
                           setting["header"], setting["netlist"], root, count)
-    log = simulate(setting["folder"], "amplifier", text)
+    log = simulate(setting["folder"], f"{setting['prefix']}amplifier", text)
     names = [f"{side}_{n}" for side in ("plus", "minus") for n in range(count)]
     values = read_figures(log, names)
     plus = np.array([values[f"plus_{n}"] for n in range(count)])
@@ -534,65 +579,131 @@ def run_amplifier(setting, root, count):
     return plus, minus
 
 
-def nominal_figures(level, rise, fall, weights, plus, minus):
+def nominal_part(level, rise, fall, weights, plus, minus):
+    """Edges, signed gains and figures of the part that the mean of each block makes."""
     ideal_rise, ideal_fall = model.ideal_edges()
-    gain_i = nominal_gains({tia: float(values.mean()) for tia, values in weights.items()},
-                           float(plus.mean()), float(minus.mean()))
-    centre, width = even_odd_terms(rise, fall)
+    gains = {output: nominal_gains({tia: float(values.mean())
+                                    for tia, values in weights[output].items()},
+                                   float(plus.mean()), float(minus.mean()), output)
+             for output in OUTPUTS}
     edges_rise = ideal_rise + rise.mean(axis=0)
     edges_fall = ideal_fall + fall.mean(axis=0)
-    return gain_i, edges_rise, edges_fall, {
-        "hr3_db": model.rejection_db(gain_i, edges_rise, edges_fall, 3),
-        "hr5_db": model.rejection_db(gain_i, edges_rise, edges_fall, 5),
-        "weight": float(np.mean([weights[1].mean(), weights[3].mean()]) / weights[0].mean()),
+    centre, width = even_odd_terms(rise, fall)
+    figures = {}
+    for n in (3, 5):
+        for output in OUTPUTS:
+            figures[f"hr{n}_{output}_db"] = model.rejection_db(gains[output], edges_rise,
+                                                              edges_fall, n)
+        figures[f"hr{n}_db"] = min(figures[f"hr{n}_{output}_db"] for output in OUTPUTS)
+    i_weights = weights["i"]
+    figures.update({
+        "weight": float(np.mean([i_weights[1].mean(), i_weights[3].mean()]) / i_weights[0].mean()),
         "turn_on_v": level,
         "width_on_ps": float((fall - rise).mean() + T_LO / PATHS) * 1e12,
         "centre_mean_ps": float(centre.mean()) * 1e12,
         "width_mean_ps": float(width.mean()) * 1e12,
         "transimpedance_ohm": float(np.concatenate([plus, minus]).mean()),
+    })
+    return edges_rise, edges_fall, gains, figures
+
+
+def degrees_of_freedom(generators, combiners, amplifiers):
+    """Degrees of freedom of each fitted sigma, for the count of instances behind it."""
+    basis = edge_basis()
+    taken = np.trace(basis @ np.linalg.solve(basis.T @ basis, basis.T)) / (2 * PATHS)
+    return {
+        "edge": (generators - 1) * (1 - taken),
+        "centre": generators - 1,
+        "width": generators - 1,
+        "weight": combiners - 1,
+        "path": amplifiers - amplifiers // TIAS_PER_BIAS,
     }
 
 
-def bench(setting, root, nominal):
-    generators, combiners, amplifiers = (1, 1, 1) if nominal else (GENERATORS, COMBINERS, AMPLIFIERS)
-    level, rise, fall = run_generator(setting, root, generators)
-    weights = run_combiner(setting, root, combiners)
-    plus, minus = run_amplifier(setting, root, amplifiers)
-    gain_i, edges_rise, edges_fall, figures = nominal_figures(level, rise, fall, weights, plus, minus)
-    if nominal:
-        return figures
+def mismatch_spread(nominal, rise, fall, weights, plus, minus, uncertain=True):
+    """The spread that the trials draw: the nominal part, and random sigmas of the instances.
 
+    nominal holds the nominal part's edges and gains (edges_rise, edges_fall,
+    gains). The sigmas are taken about the instances' own mean, so a mean
+    that the few instances happen to hold is not taken as systematic.
+    """
+    edges_rise, edges_fall, gains = nominal
     fit = fit_edges(rise, fall)
-    sigma_weight = {tia: relative_sigma(values, f"weight {tia}") for tia, values in weights.items()}
+    sigma_weight = {output: [relative_sigma(weights[output][tia], f"{output} weight {tia}")
+                             if tia in weights[output] else 0.0
+                             for tia in range(PATHS // 2)]
+                    for output in OUTPUTS}
     # the four TIAs on one rx_bias share its reference and VCM, as in one receiver,
     # so only their spread about their own mean is mismatch between paths
     sigma_plus = relative_sigma(plus, "plus-input gain", group=TIAS_PER_BIAS)
     sigma_minus = relative_sigma(minus, "minus-input gain", group=TIAS_PER_BIAS)
+    degrees = degrees_of_freedom(rise.shape[0], len(weights["i"][0]), len(plus)) if uncertain else None
     spread = model.Spread(
         rise=edges_rise, fall=edges_fall,
         sigma_rise=fit["sigma_rise"], sigma_fall=fit["sigma_fall"],
         sigma_centre=fit["centre_sigma"], sigma_width=fit["width_sigma"],
-        gain_i=gain_i,
-        sigma_weight=[sigma_weight.get(tia, 0.0) for tia in range(PATHS // 2)],
-        sigma_path=np.where(np.arange(PATHS) < 4, sigma_plus, sigma_minus))
-    hr3, hr5 = model.draw(spread, TRIALS, setting["seed"])
+        gain_i=gains["i"], gain_q=gains["q"],
+        sigma_weight_i=sigma_weight["i"], sigma_weight_q=sigma_weight["q"],
+        sigma_path=np.where(np.arange(PATHS) < 4, sigma_plus, sigma_minus),
+        degrees=degrees)
+    return spread, fit, sigma_weight, (sigma_plus, sigma_minus)
+
+
+def percentiles(trials, name=""):
+    """5th percentile of each output, and the worse of the two, of a draw."""
+    figures = {}
+    for n in (3, 5):
+        for output in OUTPUTS:
+            figures[f"hr{n}_{output}{name}_p5_db"] = model.percentile(trials[f"hr{n}_{output}"])
+        figures[f"hr{n}{name}_p5_db"] = min(figures[f"hr{n}_{output}{name}_p5_db"]
+                                           for output in OUTPUTS)
+    return figures
+
+
+def run_blocks(setting, root, generators, combiners, amplifiers):
+    level, rise, fall = run_generator(setting, root, generators)
+    weights = run_combiner(setting, root, combiners)
+    plus, minus = run_amplifier(setting, root, amplifiers)
+    return level, rise, fall, weights, plus, minus
+
+
+def bench(setting, root, nominal):
+    if nominal:
+        *_, figures = nominal_part(*run_blocks(setting, root, 1, 1, 1))
+        return figures
+
+    # the nominal part from mismatch-free decks of the same corner, then the instances
+    edges_rise, edges_fall, gains, figures = nominal_part(
+        *run_blocks(nominal_setting(setting), root, 1, 1, 1))
+    level, rise, fall, weights, plus, minus = run_blocks(setting, root, GENERATORS,
+                                                         COMBINERS, AMPLIFIERS)
+    spread, fit, sigma_weight, sigma_gain = mismatch_spread(
+        (edges_rise, edges_fall, gains), rise, fall, weights, plus, minus)
+
+    # the printed rows carry each sigma's own fit spread, the plain draw takes them as exact
+    result = percentiles(model.draw(spread, TRIALS, setting["seed"]))
+    spread.degrees = None
+    result.update(percentiles(model.draw(spread, TRIALS, setting["seed"]), "_plain"))
+
     edge_sigmas = np.concatenate([fit["sigma_rise"], fit["sigma_fall"]])
     largest, smallest = worst(edge_sigmas)
-    result = {
-        "hr3_p5_db": model.percentile(hr3),
-        "hr5_p5_db": model.percentile(hr5),
+    result.update({
         "hr3_nominal_db": figures["hr3_db"],
         "hr5_nominal_db": figures["hr5_db"],
+        "nominal_centre_ps": figures["centre_mean_ps"],
+        "nominal_width_ps": figures["width_mean_ps"],
         "centre_mean_ps": fit["centre_mean"] * 1e12,
         "centre_sigma_ps": fit["centre_sigma"] * 1e12,
         "width_mean_ps": fit["width_mean"] * 1e12,
         "width_sigma_ps": fit["width_sigma"] * 1e12,
         "edge_sigma_max_ps": largest * 1e12,
         "edge_sigma_min_ps": smallest * 1e12,
-    }
-    for tia, sigma in sigma_weight.items():
-        result[f"weight_sigma_{tia}_pct"] = sigma * 100
-    result["path_gain_sigma_max_pct"] = worst([sigma_plus, sigma_minus])[0] * 100
+    })
+    for output in OUTPUTS:
+        for tia, sigma in enumerate(sigma_weight[output]):
+            if tia in weights[output]:
+                result[f"weight_sigma_{output}{tia}_pct"] = sigma * 100
+    result["path_gain_sigma_max_pct"] = worst(sigma_gain)[0] * 100
     for name in ("weight", "turn_on_v", "width_on_ps", "transimpedance_ohm"):
         result[name] = figures[name]
     return result
@@ -601,7 +712,7 @@ def bench(setting, root, nominal):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m rx315.hr_bench",
-        description="HR3 and HR5 on I from mismatch decks of the generator, the combiner and one TIA")
+        description="HR3 and HR5 on I and Q from mismatch decks of the generator, the combiner and one TIA")
     parser.add_argument("--nominal", action="store_true",
                         help="one instance of each block and no trials")
     arguments = parser.parse_args(argv)

@@ -13,6 +13,7 @@ TONE_FOLDER = re.compile(r"^(?P<before>.+?)_ftone_(?P<tone>[0-9.e+-]+?)(?P<after
 
 # a model that misses the transistors by more than this has a term to explain
 TOLERANCE_DB = 3.0
+OUTPUTS = ("i", "q")
 
 
 def figures(folder):
@@ -53,7 +54,7 @@ def collect(spec):
 
 
 def compare(key, runs, test):
-    """Transistor HR3 and HR5 on I against the model fed with the same sample."""
+    """Transistor HR3 and HR5 on I and on Q against the model fed with the same sample."""
     by_harmonic = {}
     for tone, values in runs.items():
         harmonic = int(need(values, "harmonic", f"{key} {tone:g} Hz"))
@@ -72,10 +73,12 @@ def compare(key, runs, test):
     predicted = model.part_rejection(gain_i, gain_q, rise, fall)
     row = {}
     for n in (3, 5):
-        transistor = need(wanted, "cg_i_db", key) - need(by_harmonic[n], "cg_i_db", key)
-        row[f"hr{n}_transistor_db"] = transistor
-        row[f"hr{n}_model_db"] = predicted[f"hr{n}_i_db"]
-        row[f"hr{n}_difference_db"] = predicted[f"hr{n}_i_db"] - transistor
+        for output in OUTPUTS:
+            gain = f"cg_{output}_db"
+            transistor = need(wanted, gain, key) - need(by_harmonic[n], gain, key)
+            row[f"hr{n}_{output}_transistor_db"] = transistor
+            row[f"hr{n}_{output}_model_db"] = predicted[f"hr{n}_{output}_db"]
+            row[f"hr{n}_{output}_difference_db"] = predicted[f"hr{n}_{output}_db"] - transistor
     row["width_on_ps"] = float(np.mean(fall - rise)) * 1e12
     return row
 
@@ -102,9 +105,11 @@ def main(argv=None):
         for name, value in row.items():
             print(f"{key} {name} = {value:.2f}")
         for n in (3, 5):
-            if abs(row[f"hr{n}_difference_db"]) > TOLERANCE_DB:
-                misses += 1
-                print(f"{key}: the model misses transistor HR{n} by more than {TOLERANCE_DB} dB")
+            for output in OUTPUTS:
+                if abs(row[f"hr{n}_{output}_difference_db"]) > TOLERANCE_DB:
+                    misses += 1
+                    print(f"{key}: the model misses transistor HR{n} on {output.upper()} "
+                          f"by more than {TOLERANCE_DB} dB")
     return 1 if misses else 0
 
 

@@ -97,15 +97,17 @@ EVEN = np.arange(PATHS) % 2 == 0
 
 @dataclass
 class Spread:
-    """Fitted nominal edges and random sigmas of one corner and sample.
+    """Nominal edges and gains of one corner and sample, with their random sigmas.
 
-    rise and fall are each path's nominal edges (s), already holding the mean
-    even/odd terms. sigma_rise and sigma_fall are each path's own random edge
-    sigmas. sigma_centre and sigma_width are the random sigmas of the even less
-    odd pulse centre and width, drawn once a trial for every path of a parity.
-    gain_i holds the nominal signed I gains, sigma_weight the relative sigma of
-    each TIA's combiner weight (paths j and j+4) and sigma_path the relative
-    sigma of each path's own R2 and TIA gain.
+    rise and fall are each path's nominal edges (s). sigma_rise and sigma_fall
+    are each path's own random edge sigmas. sigma_centre and sigma_width are
+    the random sigmas of the even less odd pulse centre and width, drawn once a
+    trial for every path of a parity. gain_i and gain_q hold the nominal signed
+    gains on I and Q, sigma_weight_i and sigma_weight_q the relative sigma of
+    each TIA's combiner weight on that output (paths j and j+4), and sigma_path
+    the relative sigma of each path's own R2 and TIA gain, which I and Q share.
+    degrees holds the degrees of freedom of each fitted sigma (keys edge,
+    centre, width, weight and path), or None for sigmas taken as exact.
     """
 
     rise: np.ndarray
@@ -115,42 +117,85 @@ class Spread:
     sigma_centre: float
     sigma_width: float
     gain_i: np.ndarray
-    sigma_weight: np.ndarray
+    gain_q: np.ndarray
+    sigma_weight_i: np.ndarray
+    sigma_weight_q: np.ndarray
     sigma_path: np.ndarray
+    degrees: dict = None
 
     def __post_init__(self):
-        for name in ("rise", "fall", "sigma_rise", "sigma_fall", "gain_i", "sigma_path"):
+        for name in ("rise", "fall", "sigma_rise", "sigma_fall", "gain_i", "gain_q", "sigma_path"):
             setattr(self, name, check_paths(name, getattr(self, name)))
-        self.sigma_weight = np.asarray(self.sigma_weight, dtype=float)
-        if self.sigma_weight.shape != (PATHS // 2,):
-            raise ModelError(f"sigma_weight holds {self.sigma_weight.size} TIAs, {PATHS // 2} expected")
-        sigmas = np.concatenate([self.sigma_rise, self.sigma_fall, self.sigma_weight,
-                                 self.sigma_path, [self.sigma_centre, self.sigma_width]])
+        for name in ("sigma_weight_i", "sigma_weight_q"):
+            value = np.asarray(getattr(self, name), dtype=float)
+            if value.shape != (PATHS // 2,):
+                raise ModelError(f"{name} holds {value.size} TIAs, {PATHS // 2} expected")
+            setattr(self, name, value)
+        sigmas = np.concatenate([self.sigma_rise, self.sigma_fall, self.sigma_weight_i,
+                                 self.sigma_weight_q, self.sigma_path,
+                                 [self.sigma_centre, self.sigma_width]])
         if not np.all(np.isfinite(sigmas)) or np.any(sigmas < 0):
             raise ModelError("a sigma is negative or not finite")
+        if self.degrees is not None:
+            missing = DEGREES - set(self.degrees)
+            if missing:
+                raise ModelError(f"no degrees of freedom for {', '.join(sorted(missing))}")
+            if not all(np.isfinite(self.degrees[name]) and self.degrees[name] >= 1
+                       for name in DEGREES):
+                raise ModelError("degrees of freedom below 1 or not finite")
+
+
+DEGREES = {"edge", "centre", "width", "weight", "path"}
+OUTPUTS = ("i", "q")
+
+
+def uncertain(generator, sigma, degrees):
+    """One draw of a sigma fitted with degrees of freedom nu: sigma sqrt(nu / chi2_nu).
+
+    This is the spread of the true sigma given the fitted one, so a trial that
+    draws it carries the fit's own uncertainty. None leaves the sigma exact.
+    """
+    if degrees is None:
+        return sigma
+    return sigma * np.sqrt(degrees / generator.chisquare(degrees, np.shape(sigma)))
 
 
 def draw(spread, trials, seed, f_lo=F_LO):
-    """HR3 and HR5 on I of each trial, drawn around the nominal part."""
+    """HR3 and HR5 on I and on Q of each trial, drawn around the nominal part.
+
+    Each trial draws one set of edges and path gains, which both outputs share,
+    and each output's own combiner weights. With spread.degrees set, every
+    sigma is first drawn from its own fit's spread.
+    """
     if trials < 1:
         raise ModelError(f"{trials} trials")
     generator = np.random.default_rng(seed)
+    degrees = spread.degrees or {}
     parity = np.where(EVEN, 0.5, -0.5)
-    hr3 = np.empty(trials)
-    hr5 = np.empty(trials)
+    result = {f"hr{n}_{output}": np.empty(trials) for n in (3, 5) for output in OUTPUTS}
     for trial in range(trials):
-        centre = generator.normal(0, spread.sigma_centre)
-        width = generator.normal(0, spread.sigma_width)
-        rise = (spread.rise + generator.normal(0, spread.sigma_rise)
+        sigma_rise = uncertain(generator, spread.sigma_rise, degrees.get("edge"))
+        sigma_fall = uncertain(generator, spread.sigma_fall, degrees.get("edge"))
+        sigma_centre = uncertain(generator, spread.sigma_centre, degrees.get("centre"))
+        sigma_width = uncertain(generator, spread.sigma_width, degrees.get("width"))
+        sigma_path = uncertain(generator, spread.sigma_path, degrees.get("path"))
+        sigma_weight = {output: uncertain(generator, getattr(spread, f"sigma_weight_{output}"),
+                                          degrees.get("weight"))
+                        for output in OUTPUTS}
+
+        centre = generator.normal(0, sigma_centre)
+        width = generator.normal(0, sigma_width)
+        rise = (spread.rise + generator.normal(0, sigma_rise)
                 + parity * (centre - width / 2))
-        fall = (spread.fall + generator.normal(0, spread.sigma_fall)
+        fall = (spread.fall + generator.normal(0, sigma_fall)
                 + parity * (centre + width / 2))
-        weight = np.tile(1 + generator.normal(0, spread.sigma_weight), 2)
-        path = 1 + generator.normal(0, spread.sigma_path)
-        gains = spread.gain_i * weight * path
-        hr3[trial] = rejection_db(gains, rise, fall, 3, f_lo)
-        hr5[trial] = rejection_db(gains, rise, fall, 5, f_lo)
-    return hr3, hr5
+        path = 1 + generator.normal(0, sigma_path)
+        for output in OUTPUTS:
+            weight = np.tile(1 + generator.normal(0, sigma_weight[output]), 2)
+            gains = getattr(spread, f"gain_{output}") * weight * path
+            for n in (3, 5):
+                result[f"hr{n}_{output}"][trial] = rejection_db(gains, rise, fall, n, f_lo)
+    return result
 
 
 def percentile(values, share=PERCENTILE):

@@ -32,13 +32,18 @@ set ngbehavior=hsa
 
 # devices that the decks copy from the receiver, deck instance against rx315 instance
 COPIES = {
-    "passives": {"xr2": "XR2_0", "xrf": "XRF_0", "xc2": "XC2_0", "xcc": "XCC"},
+    "passives": {
+        "xr2": "XR2_0", "xrf": "XRF_0", "xc2": "XC2_0", "xcc": "XCC", "xcf": "XCF_0", "xcfeed": "XCF",
+    },
     "lna": {"cbx": "CB_X"},
     "tia": {
         "xr2_0": "XR2_0", "xr2_4": "XR2_4", "xc2_0": "XC2_0", "xc2_4": "XC2_4",
         "xrf_0": "XRF_0", "xrf_4": "XRF_4", "xcf_0": "XCF_0", "xcf_4": "XCF_4",
     },
 }
+
+# wire and bottom-plate estimates of rx315 that the model adds to the decks' nodes
+WIRES = ("CW_M", "CW_RFIN", "CW_FB", "CB_FB")
 
 
 class BenchError(RuntimeError):
@@ -162,32 +167,41 @@ def conduction(lo_waves, gate, conductance, f_lo=F_LO, periods=LO_PERIODS):
     return np.array(rows)
 
 
-def parameters(folder, logs, vdd, wire_m):
+def parameters(folder, logs, vdd, wires):
     y21 = complex(*values(logs["lna"], "y21", 2))
     y11 = complex(*values(logs["lna"], "y11", 2))
     y22 = complex(*values(logs["lna"], "y22", 2))
     zt = complex(*values(logs["tia"], "zt", 2))
     sweep = table(folder / "switch.dat", ("gate", "conductance"))
     omega = 2 * np.pi * F_RF
+    bank = values(logs["switch"], "cm_f")
     return {
         "gm": abs(y21),
         "ro": 1 / y22.real,
         "cx": y22.imag / omega,
-        "y_in": y11,
+        "y11": y11,
         "cin": y11.imag / omega,
         "gate": sweep["gate"],
         "conductance": np.maximum(sweep["conductance"], 0.0),
         "ron": 1 / float(np.interp(vdd, sweep["gate"], sweep["conductance"])),
-        # the wire estimate of M from rx315.spice rides on the bank's own capacitance
-        "cm": values(logs["switch"], "cm_f") + wire_m,
+        # the wire estimates from rx315.spice ride on the bank's own capacitance
+        "cm": bank + wires["CW_M"],
+        "cfb": bank + wires["CW_FB"] + wires["CB_FB"],
+        "cw_rfin": wires["CW_RFIN"],
+        "ch": values(logs["switch"], "ch_f"),
         "cc": values(logs["passives"], "cc_f"),
+        "cfeed": values(logs["passives"], "cfeed_f"),
         "r2": values(logs["passives"], "r2_ohm"),
         "rf": values(logs["passives"], "rf_ohm"),
         "c2": values(logs["passives"], "c2_f"),
+        "cf": values(logs["passives"], "cf_f"),
         "r2_noise": values(logs["passives"], "r2_noise"),
         "rf_noise": values(logs["passives"], "rf_noise"),
         "zt": zt,
         "combiner": values(logs["combiner"], "combiner_gain"),
+        "combiner_noise": {
+            output: values(logs["combiner"], f"combiner_noise_{output}") for output in ("i", "q")
+        },
         "lna_noise": [values(logs["lna"], f"noise_{n}") for n in (1,) + gain.FOLDED],
         "tia_noise": values(logs["tia"], "tia_noise"),
     }
@@ -208,6 +222,20 @@ def transistor_gain(waves, start=RX_FIT[0], stop=RX_FIT[1]):
     return db(tone.amplitude / rf.amplitude)
 
 
+def noise_figures(outputs, cg):
+    """Noise figure of each output and of the worse one, its shares, and their densities at I."""
+    if sorted(outputs) != ["i", "q"]:
+        raise BenchError(f"outputs {sorted(outputs)}, not i and q")
+    worse, nf_db = gain.worse_output(outputs)
+    rows = {f"nf_est_{output}_db": gain.noise_figure_db(shares) for output, shares in outputs.items()}
+    rows.update({f"nf_{group}_share": share for group, share in outputs[worse].items()})
+    densities = gain.output_noise(outputs["i"], cg)
+    rows.update({f"out_{group}_nv": 1e9 * density for group, density in densities.items()})
+    # an estimate from .noise of each block, since ngspice has no periodic noise analysis
+    rows["nf_est_db"] = nf_db
+    return rows
+
+
 def figures(part, cg_transistor_db, celsius):
     r2 = part["r2"]
     tia_loop = abs(part["zt"]) / (r2 * gain.pole(F_IF, r2, part["c2"]))
@@ -223,12 +251,29 @@ def figures(part, cg_transistor_db, celsius):
     plain = gain.conversion_gain(**circuit)
     model = gain.conversion_gain(**circuit, mixer=mixer, combiner=part["combiner"], tia=tia_loop)
 
-    shares = gain.noise_factor(
-        lna_density=part["lna_noise"][0], gm=part["gm"], folds=folds,
-        lna_fold_density=part["lna_noise"][1:], y_in=part["y_in"], f_rf=F_RF,
-        tia_density=part["tia_noise"], cg=model, combiner=part["combiner"],
-        rf_density=part["rf_noise"] / part["rf"], mixer=mixer,
+    # the feedback bank is the same rx_npath on the same lo route as the main bank
+    y_feedback = gain.feedback_admittance(
+        rows, F_LO, F_RF, c_feed=part["cfeed"], c_node=part["cfb"],
+        r_base=part["rf"], c_base=part["cf"] + part["ch"],
     )
+    y_in = part["y11"] + y_feedback + 2j * np.pi * F_RF * part["cw_rfin"]
+
+    kelvin = celsius + 273.15
+    switch = [
+        gain.switch_noise(part["ron"], kelvin, frequency, **shared)
+        for frequency in [F_RF] + [n * F_LO + F_IF for n in gain.FOLDED]
+    ]
+    common = dict(
+        lna_density=part["lna_noise"][0], lna_fold_density=part["lna_noise"][1:],
+        switch_density=switch[0], switch_fold_density=switch[1:], gm=part["gm"], folds=folds,
+        y_in=y_in, tia_density=part["tia_noise"], cg=model, combiner=part["combiner"],
+        rf_density=part["rf_noise"] / part["rf"], r_f=part["rf"], r_on=part["ron"], mixer=mixer,
+    )
+    outputs = {
+        output: gain.noise_factor(**common, combiner_density=density)
+        for output, density in part["combiner_noise"].items()
+    }
+
     # the poly resistors must show their thermal noise, or the estimate is void
     r2_ratio = thermal_ratio(part["r2_noise"], r2, celsius)
     rf_ratio = thermal_ratio(part["rf_noise"], part["rf"], celsius)
@@ -248,6 +293,10 @@ def figures(part, cg_transistor_db, celsius):
         "r2_ohm": r2,
         "c2_pf": 1e12 * part["c2"],
         "rf_ohm": part["rf"],
+        "cf_pf": 1e12 * part["cf"],
+        "ch_pf": 1e12 * part["ch"],
+        "cfeed_pf": 1e12 * part["cfeed"],
+        "cfb_ff": 1e15 * part["cfb"],
         "mixer_factor": mixer,
         "mixer_loss_db": db(mixer / gain.MIXER_IDEAL),
         "division_db": db(gain.division(F_RF, part["ro"], part["cx"], part["ron"], part["cc"])),
@@ -256,19 +305,22 @@ def figures(part, cg_transistor_db, celsius):
         "combiner_loop_db": db(part["combiner"]),
         "fold_7": folds[0],
         "fold_9": folds[1],
+        "zfb_ohm": abs(1 / y_feedback),
+        "zfb_real_ohm": (1 / y_feedback).real,
+        "zfb_imag_ohm": (1 / y_feedback).imag,
+        "zin_open_ohm": abs(1 / y_in),
         "lna_noise_pa": 1e12 * part["lna_noise"][0],
+        "switch_noise_pa": 1e12 * switch[0],
         "tia_noise_nv": 1e9 * part["tia_noise"],
+        "combiner_noise_i_nv": 1e9 * part["combiner_noise"]["i"],
+        "combiner_noise_q_nv": 1e9 * part["combiner_noise"]["q"],
         "r2_noise_ratio": r2_ratio,
         "rf_noise_ratio": rf_ratio,
-        "nf_lna_share": shares["lna"],
-        "nf_tia_share": shares["tia"],
-        "nf_rf_share": shares["rf"],
         "cg_plain_db": db(plain),
         "cg_model_db": cg_model_db,
         "cg_transistor_db": cg_transistor_db,
         "cg_error_db": gain.agreement_db(cg_model_db, cg_transistor_db),
-        # an estimate from .noise of each block, since ngspice has no periodic noise analysis
-        "nf_est_db": gain.noise_figure_db(shares),
+        **noise_figures(outputs, model),
     }
 
 
@@ -291,7 +343,8 @@ def main():
     logs = {}
     for name in DECKS:
         logs[name] = simulate(name, ROOT / "benches" / "model" / f"{name}.sp", folder, header, netlist)
-    part = parameters(folder, logs, vdd, farads(sizes(receiver, "CW_M")))
+    wires = {name: farads(sizes(receiver, name)) for name in WIRES}
+    part = parameters(folder, logs, vdd, wires)
     part["lo"] = read(folder / "lo.dat", [f"lom{path}" for path in range(gain.PATHS)])
 
     simulate("rx", ROOT / "benches" / "rx.sp", folder, header, netlist, RX_STOP)

@@ -201,6 +201,12 @@ def test_gains_follow_the_ideal_pattern():
     assert np.allclose(gains, 1500 * model.ideal_gains(weight)[0])
 
 
+def test_q_gains_follow_the_ideal_pattern():
+    weight = 12 / 17
+    gains = hr_bench.nominal_gains({1: weight, 2: 1.0, 3: weight}, 1500.0, 1500.0, "q")
+    assert np.allclose(gains, 1500 * model.ideal_gains(weight)[1])
+
+
 def test_gains_take_each_input_own_gain():
     gains = hr_bench.nominal_gains({0: 1.0, 1: 0.7, 3: 0.7}, 1500.0, 1400.0)
     assert gains[0] == pytest.approx(1500)
@@ -216,6 +222,149 @@ def test_worst_in_any_order(values):
 def test_worst_of_nothing_fails():
     with pytest.raises(FitError):
         hr_bench.worst([])
+
+
+def combiner_values(count, currents):
+    """Printed branch currents of a combiner deck: base 0, each driven input its own current."""
+    _, driven = hr_bench.combiner_deck("t", "h", "n", "r", count, 1.8)
+    values = {}
+    for name in ["base"] + driven:
+        for output in ("i", "q"):
+            for side in "pn":
+                for n in range(count):
+                    values[f"{name}_{output}{side}_{n}"] = currents.get((name, output, side), 0.0)
+    return values, driven
+
+
+def test_combiner_weights_of_each_output():
+    # 1 V across 12 and 17 kohm units, the feedback branches on 12
+    unity, weighted = 1 / 12e3, 1 / 17e3
+    currents = {
+        ("d0p", "i", "p"): unity, ("d0n", "i", "n"): unity,
+        ("d1p", "i", "p"): weighted, ("d1n", "i", "n"): weighted,
+        ("d3n", "i", "p"): weighted, ("d3p", "i", "n"): weighted,
+        ("ioutn", "i", "p"): unity, ("ioutp", "i", "n"): unity,
+        ("d1p", "q", "p"): weighted, ("d1n", "q", "n"): weighted,
+        ("d2p", "q", "p"): 0.9 * unity, ("d2n", "q", "n"): 0.9 * unity,
+        ("d3p", "q", "p"): weighted, ("d3n", "q", "n"): weighted,
+        ("qoutn", "q", "p"): unity, ("qoutp", "q", "n"): unity,
+    }
+    values, driven = combiner_values(3, currents)
+    weights = hr_bench.combiner_weights(values, driven, 3)
+    assert set(weights["i"]) == {0, 1, 3} and set(weights["q"]) == {1, 2, 3}
+    assert np.allclose(weights["i"][0], 1) and np.allclose(weights["i"][3], 12 / 17)
+    assert np.allclose(weights["q"][2], 0.9) and np.allclose(weights["q"][1], 12 / 17)
+
+
+def test_combiner_deck_reads_all_four_summing_nodes():
+    text, driven = hr_bench.combiner_deck("t", "h", "n", "r", 2, 1.8)
+    assert {"d2p", "d2n", "qoutp", "qoutn", "ioutp", "d0p"} <= set(driven)
+    for node in ("sip", "sin", "sqp", "sqn"):
+        assert f"i(v{node}1)" in text
+
+
+def test_missing_q_current_fails():
+    values, driven = combiner_values(2, {("qoutn", "q", "p"): 1.0, ("qoutp", "q", "n"): 1.0,
+                                         ("ioutn", "i", "p"): 1.0, ("ioutp", "i", "n"): 1.0})
+    del values["d2n_qn_1"]
+    with pytest.raises(KeyError):
+        hr_bench.combiner_weights(values, driven, 2)
+    with pytest.raises(FitError, match="missing d2n_qn_1"):
+        hr_bench.read_figures("", ["d2n_qn_1"])
+
+
+@pytest.mark.parametrize("i_worse", [True, False])
+def test_rows_take_the_worse_output(i_worse):
+    low = np.linspace(38, 48, 200)
+    high = low + 3
+    trials = {"hr3_i": low if i_worse else high, "hr3_q": high if i_worse else low,
+              "hr5_i": high if i_worse else low, "hr5_q": low if i_worse else high}
+    figures = hr_bench.percentiles(trials)
+    assert figures["hr3_p5_db"] == pytest.approx(model.percentile(low))
+    assert figures["hr5_p5_db"] == pytest.approx(model.percentile(low))
+    assert figures["hr3_i_p5_db"] == pytest.approx(model.percentile(low if i_worse else high))
+    assert figures["hr3_q_p5_db"] == pytest.approx(model.percentile(high if i_worse else low))
+
+
+# nominal part and fit uncertainty
+
+HEADER = "* slow_cold sample 1\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.option seed=1\n"
+
+
+def test_nominal_setting_turns_mismatch_off(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    setting = {"folder": tmp_path, "header": str(header), "seed": 1, "title": "hr", "prefix": ""}
+    nominal = hr_bench.nominal_setting(setting)
+    text = (tmp_path / "nominal_header.spice").read_text()
+    assert ".param MC_MM_SWITCH=0" in text and "MC_MM_SWITCH=1" not in text
+    assert ".param MC_PR_SWITCH=0" in text
+    assert nominal["seed"] is None and nominal["prefix"] == "nominal_"
+    assert nominal["header"] == str(tmp_path / "nominal_header.spice")
+
+
+@pytest.mark.parametrize("text", [HEADER.replace("=1\n.param MC_PR", "=0\n.param MC_PR"),
+                                  HEADER + ".param mc_mm_switch = 1\n", None])
+def test_header_without_one_mismatch_switch_fails(tmp_path, text):
+    header = tmp_path / "header.spice"
+    if text is not None:
+        header.write_text(text)
+    setting = {"folder": tmp_path, "header": str(header), "seed": 1, "title": "hr", "prefix": ""}
+    with pytest.raises(FitError, match="header"):
+        hr_bench.nominal_setting(setting)
+
+
+def test_degrees_of_freedom_of_the_bench_counts():
+    degrees = hr_bench.degrees_of_freedom(12, 20, 12)
+    assert degrees["edge"] == pytest.approx(11 * 13 / 16)
+    assert degrees["width"] == 11 and degrees["weight"] == 19 and degrees["path"] == 9
+
+
+SYNTHETIC = dict(edge=1.5 * PS, centre=1.0 * PS, width=3.5 * PS, weight=0.003, path=0.003)
+
+
+def synthetic_part(generator, generators=12, combiners=20, amplifiers=12):
+    """Instance tables of a part of known sigmas, about ideal edges and weights."""
+    delay = generator.normal(0, 5 * PS, (generators, 1))
+    centre = generator.normal(0, SYNTHETIC["centre"], (generators, 1))
+    width = generator.normal(0, SYNTHETIC["width"], (generators, 1))
+    rise = (delay + PARITY * (centre - width / 2)
+            + generator.normal(0, SYNTHETIC["edge"], (generators, PATHS)))
+    fall = (delay + PARITY * (centre + width / 2)
+            + generator.normal(0, SYNTHETIC["edge"], (generators, PATHS)))
+    weights = {output: {tia: nominal * (1 + generator.normal(0, SYNTHETIC["weight"], combiners))
+                        for tia, nominal in units.items()}
+               for output, units in (("i", {0: 1, 1: 12 / 17, 3: 12 / 17}),
+                                     ("q", {1: 12 / 17, 2: 1, 3: 12 / 17}))}
+    plus = 1500 * (1 + generator.normal(0, SYNTHETIC["path"], amplifiers))
+    minus = 1500 * (1 + generator.normal(0, SYNTHETIC["path"], amplifiers))
+    return rise, fall, weights, plus, minus
+
+
+def test_printed_percentile_against_the_true_one():
+    # 30 synthetic parts of known sigmas, each fitted and drawn as the bench does;
+    # without the fit's spread the 5th percentile read above the true one in about
+    # a quarter of fits, with it in under a tenth (60 fits, 42.0 dB true)
+    rise, fall = model.ideal_edges()
+    gain_i, gain_q = model.ideal_gains()
+    true = model.Spread(
+        rise=rise, fall=fall, sigma_rise=np.full(PATHS, SYNTHETIC["edge"]),
+        sigma_fall=np.full(PATHS, SYNTHETIC["edge"]), sigma_centre=SYNTHETIC["centre"],
+        sigma_width=SYNTHETIC["width"], gain_i=gain_i, gain_q=gain_q,
+        sigma_weight_i=np.full(4, SYNTHETIC["weight"]), sigma_weight_q=np.full(4, SYNTHETIC["weight"]),
+        sigma_path=np.full(PATHS, SYNTHETIC["path"]))
+    true_p5 = hr_bench.percentiles(model.draw(true, 4000, seed=1))["hr3_p5_db"]
+    assert 40 < true_p5 < 44
+
+    printed = []
+    for fit in range(30):
+        tables = synthetic_part(np.random.default_rng(100 + fit))
+        spread, *_ = hr_bench.mismatch_spread((rise, fall, {"i": gain_i, "q": gain_q}), *tables)
+        printed.append(hr_bench.percentiles(model.draw(spread, hr_bench.TRIALS, fit + 1))["hr3_p5_db"])
+    printed = np.array(printed)
+    assert np.mean(printed > true_p5) <= 0.2
+    assert true_p5 - 3 < np.median(printed) < true_p5
+    assert np.percentile(printed, 90) - np.percentile(printed, 10) < 3.5
 
 
 # ngspice output

@@ -70,8 +70,8 @@ def write_run(folder, lines):
     (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in lines.items()))
 
 
-def tone_lines(harmonic, cg_i, rise=70.0, fall=-70.0):
-    lines = {"harmonic": harmonic, "cg_i_db": cg_i}
+def tone_lines(harmonic, cg_i, rise=70.0, fall=-70.0, cg_q=None):
+    lines = {"harmonic": harmonic, "cg_i_db": cg_i, "cg_q_db": cg_i if cg_q is None else cg_q}
     for k in range(PATHS):
         lines[f"rise_{k}_ps"] = rise
         lines[f"fall_{k}_ps"] = fall
@@ -87,10 +87,10 @@ def held_gain_lines(weight=model.WEIGHT):
     return lines
 
 
-def spec_tree(tmp_path, cg3=-20.0, testmode=True):
+def spec_tree(tmp_path, cg3=-20.0, testmode=True, cg3_q=None):
     spec = tmp_path / "spec"
     write_run(spec / "tones" / "tt_ftone_320000000.0", tone_lines(1, 25.0))
-    write_run(spec / "tones" / "tt_ftone_950000000.0", tone_lines(3, cg3))
+    write_run(spec / "tones" / "tt_ftone_950000000.0", tone_lines(3, cg3, cg_q=cg3_q))
     write_run(spec / "tones" / "tt_ftone_1580000000.0", tone_lines(5, -40.0))
     if testmode:
         write_run(spec / "testmode" / "tt", held_gain_lines())
@@ -100,23 +100,35 @@ def spec_tree(tmp_path, cg3=-20.0, testmode=True):
 def test_check_compares_like_with_like(tmp_path, capsys):
     assert hr_check.main([str(spec_tree(tmp_path, cg3=-45.0))]) == 1
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["tt hr3_transistor_db"]) == pytest.approx(70.0)
-    assert float(printed["tt hr5_transistor_db"]) == pytest.approx(65.0)
+    assert float(printed["tt hr3_i_transistor_db"]) == pytest.approx(70.0)
+    assert float(printed["tt hr5_i_transistor_db"]) == pytest.approx(65.0)
+    assert float(printed["tt hr3_q_transistor_db"]) == pytest.approx(70.0)
     # ideal gains at a 256.8 ps pulse, with the rounding of the 12:17 weights
     expected = model.part_rejection(*model.ideal_gains(), *[edges + offset for edges, offset in
                                     zip(model.ideal_edges(), (70e-12, -70e-12))])
-    assert float(printed["tt hr3_model_db"]) == pytest.approx(expected["hr3_i_db"], abs=0.01)
-    assert float(printed["tt hr3_difference_db"]) == pytest.approx(expected["hr3_i_db"] - 70.0, abs=0.01)
+    assert float(printed["tt hr3_i_model_db"]) == pytest.approx(expected["hr3_i_db"], abs=0.01)
+    assert float(printed["tt hr3_i_difference_db"]) == pytest.approx(expected["hr3_i_db"] - 70.0, abs=0.01)
+    assert float(printed["tt hr3_q_model_db"]) == pytest.approx(expected["hr3_q_db"], abs=0.01)
 
 
-def test_check_passes_within_the_tolerance(tmp_path, capsys):
+def within_tolerance(tmp_path, q_offset):
     expected = model.part_rejection(*model.ideal_gains(), *[edges + offset for edges, offset in
                                     zip(model.ideal_edges(), (70e-12, -70e-12))])
     cg3 = 25.0 - expected["hr3_i_db"] + 1.0
-    spec = spec_tree(tmp_path, cg3=cg3)
+    spec = spec_tree(tmp_path, cg3=cg3, cg3_q=cg3 + q_offset)
     (spec / "tones" / "tt_ftone_1580000000.0" / "post.log").write_text(
         "".join(f"{n} = {v}\n" for n, v in tone_lines(5, 25.0 - expected["hr5_i_db"] - 2.0).items()))
-    assert hr_check.main([str(spec)]) == 0
+    return spec
+
+
+def test_check_passes_within_the_tolerance(tmp_path, capsys):
+    assert hr_check.main([str(within_tolerance(tmp_path, 0.0))]) == 0
+
+
+def test_check_fails_on_q_alone(tmp_path, capsys):
+    # transistor HR3 on Q 5 dB below I, so the model misses it on Q by 4 dB
+    assert hr_check.main([str(within_tolerance(tmp_path, 5.0))]) == 1
+    assert "HR3 on Q" in capsys.readouterr().out
 
 
 def test_check_without_testmode_fails(tmp_path, capsys):
@@ -126,7 +138,8 @@ def test_check_without_testmode_fails(tmp_path, capsys):
 
 def test_check_without_a_harmonic_fails(tmp_path, capsys):
     spec = spec_tree(tmp_path)
-    (spec / "tones" / "tt_ftone_1580000000.0" / "post.log").write_text("harmonic = 3\ncg_i_db = -3\n")
+    (spec / "tones" / "tt_ftone_1580000000.0" / "post.log").write_text(
+        "harmonic = 3\ncg_i_db = -3\ncg_q_db = -3\n")
     assert hr_check.main([str(spec)]) == 1
     assert "harmonics [5]" in capsys.readouterr().err
 
@@ -138,7 +151,15 @@ def test_sample_folders_pair_with_their_testmode_run(tmp_path, capsys):
     write_run(spec / "testmode" / "slow_cold_sample_2", held_gain_lines())
     hr_check.main([str(spec)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
-    assert float(printed["slow_cold_sample_2 hr5_transistor_db"]) == pytest.approx(47.0)
+    assert float(printed["slow_cold_sample_2 hr5_i_transistor_db"]) == pytest.approx(47.0)
+
+
+def test_check_without_q_gain_fails(tmp_path, capsys):
+    spec = spec_tree(tmp_path)
+    (spec / "tones" / "tt_ftone_950000000.0" / "post.log").write_text(
+        "".join(f"{n} = {v}\n" for n, v in tone_lines(3, -20.0).items() if n != "cg_q_db"))
+    assert hr_check.main([str(spec)]) == 1
+    assert "no figure cg_q_db" in capsys.readouterr().err
 
 
 def test_check_of_an_empty_folder_fails(tmp_path, capsys):

@@ -20,8 +20,8 @@ def widths(even, odd, centre=(RISE + FALL) / 2):
 def quiet_spread(**changes):
     fields = dict(
         rise=RISE, fall=FALL, sigma_rise=np.zeros(PATHS), sigma_fall=np.zeros(PATHS),
-        sigma_centre=0.0, sigma_width=0.0, gain_i=GAIN_I, sigma_weight=np.zeros(4),
-        sigma_path=np.zeros(PATHS))
+        sigma_centre=0.0, sigma_width=0.0, gain_i=GAIN_I, gain_q=GAIN_Q,
+        sigma_weight_i=np.zeros(4), sigma_weight_q=np.zeros(4), sigma_path=np.zeros(PATHS))
     fields.update(changes)
     return model.Spread(**fields)
 
@@ -113,32 +113,94 @@ def test_not_finite_input_fails():
 # statistics
 
 def test_quiet_spread_draws_the_nominal_part():
-    hr3, hr5 = model.draw(quiet_spread(), 20, seed=1)
-    assert np.allclose(hr3, 63.131, atol=1e-3)
-    assert np.allclose(hr5, 67.568, atol=1e-3)
+    trials = model.draw(quiet_spread(), 20, seed=1)
+    for output in ("i", "q"):
+        assert np.allclose(trials[f"hr3_{output}"], 63.131, atol=1e-3)
+        assert np.allclose(trials[f"hr5_{output}"], 67.568, atol=1e-3)
 
 
 def test_even_odd_centre_sigma_sets_the_percentile():
     # |delta| of 2.2 ps or more in 5% of trials, where a fixed 2.2 ps gives 39.6 dB
-    spread = quiet_spread(sigma_centre=2.2e-12 / 1.96, gain_i=model.ideal_gains(1 / np.sqrt(2))[0])
-    hr3, _ = model.draw(spread, 4000, seed=3)
+    exact_i, exact_q = model.ideal_gains(1 / np.sqrt(2))
+    spread = quiet_spread(sigma_centre=2.2e-12 / 1.96, gain_i=exact_i, gain_q=exact_q)
+    trials = model.draw(spread, 4000, seed=3)
     fixed = model.rejection_db(spread.gain_i, RISE + alternate(1.1e-12, -1.1e-12),
                                FALL + alternate(1.1e-12, -1.1e-12), 3)
-    assert model.percentile(hr3) == pytest.approx(fixed, abs=0.3)
+    assert model.percentile(trials["hr3_i"]) == pytest.approx(fixed, abs=0.3)
+    assert model.percentile(trials["hr3_q"]) == pytest.approx(fixed, abs=0.3)
+
+
+def test_q_weight_error_shows_on_q_alone():
+    # a TIA 2 weight of 12/16 units on Q, as in the part test above, with exact I weights
+    exact_i, exact_q = model.ideal_gains(1 / np.sqrt(2))
+    gain_q = exact_q.copy()
+    gain_q[[2, 6]] *= 0.75
+    trials = model.draw(quiet_spread(gain_i=exact_i, gain_q=gain_q), 5, seed=1)
+    # the error -0.25 on paths 2 and 6 leaves 0.5 |c_3| at 3 f_LO and takes 0.5 |c_1|
+    # from the ideal 4 |c_1|, and |c_3 / c_1| = sin(3 pi/8) / (3 sin(pi/8))
+    arithmetic = 20 * np.log10(3.5 / (0.5 * np.sin(3 * np.pi / 8) / (3 * np.sin(np.pi / 8))))
+    assert arithmetic == pytest.approx(18.79, abs=0.01)
+    assert np.allclose(trials["hr3_q"], arithmetic, atol=1e-6)
+    assert np.all(trials["hr3_i"] > 200)
+
+
+def test_i_and_q_share_the_edges_but_not_the_weights():
+    spread = quiet_spread(sigma_centre=1e-12)
+    trials = model.draw(spread, 50, seed=2)
+    assert np.allclose(trials["hr3_i"], trials["hr3_q"], atol=1e-9)
+    spread = quiet_spread(sigma_weight_q=np.full(4, 0.01))
+    trials = model.draw(spread, 50, seed=2)
+    assert np.allclose(trials["hr3_i"], 63.131, atol=1e-3)
+    assert model.percentile(trials["hr3_q"]) < 50
 
 
 def test_draws_repeat_with_the_seed_and_differ_without_it():
     spread = quiet_spread(sigma_rise=np.full(PATHS, 1e-12), sigma_path=np.full(PATHS, 0.005))
-    first, _ = model.draw(spread, 50, seed=7)
-    again, _ = model.draw(spread, 50, seed=7)
-    other, _ = model.draw(spread, 50, seed=8)
+    first = model.draw(spread, 50, seed=7)["hr3_i"]
+    again = model.draw(spread, 50, seed=7)["hr3_i"]
+    other = model.draw(spread, 50, seed=8)["hr3_i"]
     assert np.array_equal(first, again)
     assert not np.array_equal(first, other)
 
 
 def test_gain_sigma_lowers_the_rejection():
-    hr3, _ = model.draw(quiet_spread(sigma_path=np.full(PATHS, 0.01)), 200, seed=1)
-    assert model.percentile(hr3) < 45
+    trials = model.draw(quiet_spread(sigma_path=np.full(PATHS, 0.01)), 200, seed=1)
+    assert model.percentile(trials["hr3_i"]) < 45
+    assert model.percentile(trials["hr3_q"]) < 45
+
+
+# fit uncertainty
+
+DEGREES = dict(edge=9, centre=11, width=11, weight=19, path=9)
+
+
+def test_uncertain_sigma_follows_its_sampling_distribution():
+    # sigma_hat^2 nu / sigma^2 is chi2 with nu degrees, so the drawn sigma^2 has
+    # mean sigma_hat^2 nu / (nu - 2), and 11 degrees spread it over about 0.7 to 1.6
+    generator = np.random.default_rng(5)
+    drawn = model.uncertain(generator, np.full(20000, 2.0), 11)
+    assert np.mean(drawn ** 2) == pytest.approx(4.0 * 11 / 9, rel=0.03)
+    assert np.percentile(drawn, 5) == pytest.approx(2.0 * np.sqrt(11 / 19.675), rel=0.03)
+    assert np.percentile(drawn, 95) == pytest.approx(2.0 * np.sqrt(11 / 4.575), rel=0.03)
+    assert model.uncertain(generator, 2.0, None) == 2.0
+
+
+def test_uncertainty_lowers_the_percentile():
+    spread = quiet_spread(sigma_centre=1e-12, sigma_width=2e-12)
+    plain = model.percentile(model.draw(spread, 2000, seed=4)["hr3_i"])
+    spread.degrees = dict(DEGREES, centre=3, width=3)
+    wide = model.percentile(model.draw(spread, 2000, seed=4)["hr3_i"])
+    assert plain - 6 < wide < plain - 1
+
+
+@pytest.mark.parametrize("degrees, message", [
+    ({"edge": 9}, "no degrees of freedom"),
+    (dict(DEGREES, path=0.5), "below 1"),
+    (dict(DEGREES, width=np.nan), "below 1"),
+])
+def test_bad_degrees_fail(degrees, message):
+    with pytest.raises(ModelError, match=message):
+        quiet_spread(degrees=degrees)
 
 
 def test_percentile_ignores_order():
@@ -157,9 +219,10 @@ def test_negative_sigma_fails():
         quiet_spread(sigma_centre=-1e-12)
 
 
-def test_wrong_weight_count_fails():
+@pytest.mark.parametrize("name", ["sigma_weight_i", "sigma_weight_q"])
+def test_wrong_weight_count_fails(name):
     with pytest.raises(ModelError, match="TIAs"):
-        quiet_spread(sigma_weight=np.zeros(8))
+        quiet_spread(**{name: np.zeros(8)})
 
 
 # production use

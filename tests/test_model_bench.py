@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rx315 import model_bench
+from rx315 import gain, model_bench
 from rx315.model_bench import BenchError
 from rx315.waves import WaveError
 
@@ -122,3 +122,108 @@ def test_capacitance_values():
     assert model_bench.sizes(receiver, "CW_M") == "100f"
     with pytest.raises(BenchError):
         model_bench.sizes(receiver, "XB")
+
+
+DECK_LOGS = {
+    "lna": "y21 = 0.0377729 0.00313949\ny11 = -0.00017407 0.00148749\ny22 = 0.00194591 0.0010047\n"
+           "noise_1 = 3.30251E-11\nnoise_7 = 3.24496E-11\nnoise_9 = 3.24546E-11\n",
+    "tia": "zt = -1480.5 -530.2\ntia_noise = 1.74506E-08\n",
+    "switch": "cm_f = 1.09374E-13\nch_f = 5.04487E-12\n",
+    "passives": "r2_ohm = 1498.64\nrf_ohm = 1647.85\nc2_f = 7.47865E-12\ncc_f = 1.01246E-11\n"
+                "cf_f = 6.76285E-12\ncfeed_f = 1.01246E-11\nr2_noise = 4.98413E-09\nrf_noise = 5.22637E-09\n",
+    "combiner": "combiner_gain = 0.951431\ncombiner_noise_i = 6.42124E-08\ncombiner_noise_q = 6.5E-08\n",
+}
+WIRES = {"CW_M": 100e-15, "CW_RFIN": 0.3e-12, "CW_FB": 100e-15, "CB_FB": 150e-15}
+
+
+def switch_sweep(folder):
+    rows = "\n".join(f"{x} {x} {0.01 * x}" for x in np.linspace(0, 2, 20))
+    (folder / "switch.dat").write_text("v-sweep gate conductance\n" + rows + "\n")
+
+
+def test_parameters_of_the_feedback_branch_and_combiner(tmp_path):
+    switch_sweep(tmp_path)
+    part = model_bench.parameters(tmp_path, DECK_LOGS, 1.8, WIRES)
+    assert part["cm"] == pytest.approx(1.09374e-13 + 100e-15)
+    assert part["cfb"] == pytest.approx(1.09374e-13 + 250e-15)
+    assert part["cw_rfin"] == pytest.approx(0.3e-12)
+    assert part["ch"] == pytest.approx(5.04487e-12)
+    assert part["cf"] == pytest.approx(6.76285e-12)
+    assert part["cfeed"] == pytest.approx(1.01246e-11)
+    assert part["y11"] == pytest.approx(complex(-0.00017407, 0.00148749))
+    assert part["combiner_noise"] == pytest.approx({"i": 6.42124e-08, "q": 6.5e-08})
+
+
+@pytest.mark.parametrize("deck, line", [
+    ("combiner", "combiner_noise_q = 6.5E-08\n"),
+    ("combiner", "combiner_noise_i = 6.42124E-08\n"),
+    ("switch", "ch_f = 5.04487E-12\n"),
+    ("passives", "cf_f = 6.76285E-12\n"),
+    ("passives", "cfeed_f = 1.01246E-11\n"),
+])
+def test_missing_or_garbled_echo_line_fails(tmp_path, deck, line):
+    switch_sweep(tmp_path)
+    missing = {**DECK_LOGS, deck: DECK_LOGS[deck].replace(line, "")}
+    with pytest.raises(BenchError):
+        model_bench.parameters(tmp_path, missing, 1.8, WIRES)
+    name = line.partition(" = ")[0]
+    garbled = {**DECK_LOGS, deck: DECK_LOGS[deck].replace(line, f"{name} = nan\n")}
+    with pytest.raises(BenchError):
+        model_bench.parameters(tmp_path, garbled, 1.8, WIRES)
+    doubled = {**DECK_LOGS, deck: DECK_LOGS[deck] + line}
+    with pytest.raises(BenchError):
+        model_bench.parameters(tmp_path, doubled, 1.8, WIRES)
+
+
+def test_wire_estimates_are_in_the_receiver():
+    from pathlib import Path
+    root = Path(model_bench.__file__).resolve().parents[1]
+    receiver = (root / "spice" / "rx315.spice").read_text()
+    wires = {name: model_bench.farads(model_bench.sizes(receiver, name)) for name in model_bench.WIRES}
+    assert wires == pytest.approx(WIRES)
+
+
+def test_feedback_caps_must_match_the_receiver():
+    from pathlib import Path
+    root = Path(model_bench.__file__).resolve().parents[1]
+    receiver = (root / "spice" / "rx315.spice").read_text()
+    decks = {deck: (root / "benches" / "model" / f"{deck}.sp").read_text() for deck in model_bench.COPIES}
+    for old, new in (
+        ("xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=58 l=58", "xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=58"),
+        ("xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71",
+         "xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=70"),
+    ):
+        assert decks["passives"].count(old) == 1
+        with pytest.raises(BenchError):
+            model_bench.check_copies(receiver, {**decks, "passives": decks["passives"].replace(old, new)})
+
+
+FOUR_KT_SOURCE = 4 * 1.380649e-23 * 290.0 * 50.0
+
+
+@pytest.mark.parametrize("loud", ["i", "q"])
+def test_noise_figures_take_the_worse_output(loud):
+    quiet_shares = {"lna": 1.0, "switch": 0.0, "tia": 1.0, "rf": 0.0, "combiner": 2.0}
+    loud_shares = {**quiet_shares, "combiner": 6.0}
+    outputs = {name: loud_shares if name == loud else quiet_shares for name in ("i", "q")}
+    rows = model_bench.noise_figures(outputs, 20.0)
+    assert rows["nf_est_db"] == pytest.approx(10 * np.log10(9.0), rel=1e-12)
+    assert rows[f"nf_est_{loud}_db"] == pytest.approx(10 * np.log10(9.0), rel=1e-12)
+    other = "q" if loud == "i" else "i"
+    assert rows[f"nf_est_{other}_db"] == pytest.approx(10 * np.log10(5.0), rel=1e-12)
+    assert rows["nf_combiner_share"] == 6.0
+    assert rows["nf_tia_share"] == 1.0
+
+    # densities at the I output, the source's own being sqrt(4kT0 R_s) CG/2
+    source = 1e9 * np.sqrt(FOUR_KT_SOURCE) * 20.0 / 2
+    assert rows["out_source_nv"] == pytest.approx(source, rel=1e-9)
+    assert rows["out_lna_nv"] == pytest.approx(source, rel=1e-9)
+    assert rows["out_combiner_nv"] == pytest.approx(np.sqrt(outputs["i"]["combiner"]) * source, rel=1e-9)
+
+
+def test_noise_figures_refuse_garbled_shares():
+    shares = {"lna": 1.0, "combiner": float("nan")}
+    with pytest.raises(gain.ModelError):
+        model_bench.noise_figures({"i": shares, "q": {"lna": 1.0, "combiner": 1.0}}, 20.0)
+    with pytest.raises(BenchError):
+        model_bench.noise_figures({"q": {"lna": 1.0}}, 20.0)

@@ -1,4 +1,4 @@
-model combiner: rx_hrc with both output amplifiers and the output load, gain from D0 to I at 5 MHz
+model combiner: rx_hrc with both output amplifiers and the output load, gain from D0 to I and output noise of I and Q at 5 MHz
 .include spice/rx315.spice
 .include spice/rx_amp.spice
 
@@ -26,6 +26,15 @@ clqn qoutn 0 1p
 ac lin 1 5e6 5e6
 let gain = abs(v(ioutp) - v(ioutn))
 echo "combiner_gain = $&gain"
+
+* output noise with the d inputs held by their sources
+* keep the default sparse solver, klu breaks .noise
+noise v(ioutp, ioutn) vd0p lin 1 5e6 5e6
+let density = mean(onoise_spectrum)
+echo "combiner_noise_i = $&density"
+noise v(qoutp, qoutn) vd0p lin 1 5e6 5e6
+let density = mean(onoise_spectrum)
+echo "combiner_noise_q = $&density"
 .endc
 
 .end

@@ -1,4 +1,4 @@
-model passives: R2, RF, C2 and Cc as the kit's devices at the corner, and their noise
+model passives: R2, RF, C2, CF, Cc and the feedback cap as the kit's devices at the corner, and their noise
 .include spice/rx315.spice
 
 vdd vdd 0 {vdd}
@@ -15,6 +15,10 @@ vc2 c2 vcm dc 0 ac 1
 xc2 c2 vcm sky130_fd_pr__cap_mim_m3_1 w=61 l=61
 vcc cc vcm dc 0 ac 1
 xcc cc vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
+vcf cf vcm dc 0 ac 1
+xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+vcfeed cfeed vcm dc 0 ac 1
+xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
 .control
 ac lin 1 5e6 5e6
@@ -22,10 +26,14 @@ let r2 = real(v(r2))
 let rf = real(v(rf))
 let c2 = -imag(i(vc2))/(2*pi*5e6)
 let cc = -imag(i(vcc))/(2*pi*5e6)
+let cf = -imag(i(vcf))/(2*pi*5e6)
+let cfeed = -imag(i(vcfeed))/(2*pi*5e6)
 echo "r2_ohm = $&r2"
 echo "rf_ohm = $&rf"
 echo "c2_f = $&c2"
 echo "cc_f = $&cc"
+echo "cf_f = $&cf"
+echo "cfeed_f = $&cfeed"
 
 * poly resistors must make thermal noise, 4kTR
 noise v(r2) ir2 lin 1 5e6 5e6
