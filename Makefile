@@ -72,7 +72,7 @@ stages: rtl packages
 
 # transistor HR at 3 f_LO and 5 f_LO against the model fed with the same samples, outside CI
 hr_check: rtl packages extracted
-	@echo "hr_check: 9 tone runs of the receiver and 3 testmode runs, about MM_HRCHECK CPU minutes"
+	@echo "hr_check: 9 tone runs of the receiver and 3 testmode runs, about 80 CPU minutes"
 	signoff sim signoff/study_hr_check.toml tones testmode $(CORES) --out build/signoff/study_hr_check \
 		|| echo "hr_check: signoff sim missed a row or failed (above); the comparison follows"
 	$(PYTHON) -m rx315.hr_check build/signoff/study_hr_check/spec
@@ -100,12 +100,12 @@ layout: build/layout/rx_lo.gds
 extracted: build/layout/rx_lo_merged.spice
 
 build/layout/rx_lo_merged.spice: build/layout/rx_lo.gds layout/fingers.py
-	@echo "extracting rx_lo with signoff extract and merging its parallel fingers, about MM_EXTRACT"
+	@echo "extracting rx_lo with signoff extract and merging its parallel fingers, about 10 s"
 	signoff extract signoff/rx_lo.toml rx_lo > build/extract.log 2>&1 || (tail -20 build/extract.log; exit 1)
 	$(PYTHON) layout/fingers.py build/extracted/rx_lo.spice $@
 
 build/layout/rx_lo.gds: layout/rx_lo.tcl spice/rx_lo.spice
-	@echo "drawing rx_lo in Magic, about MM_DRAW"
+	@echo "drawing rx_lo in Magic, about 5 s"
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/rx_lo.tcl < /dev/null > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
 	@grep -q "^layout written" build/layout.log || (tail -20 build/layout.log; exit 1)
