@@ -73,7 +73,7 @@ stages: rtl packages
 # transistor HR at 3 f_LO and 5 f_LO against the model fed with the same samples, outside CI
 hr_check: rtl packages extracted
 	@echo "hr_check: 9 tone runs of the receiver and 3 testmode runs, about 80 CPU minutes"
-	signoff sim signoff/study_hr_check.toml tones testmode $(CORES) --out build/signoff/study_hr_check \
+	signoff sim signoff/study_hr_check.toml tones testmode frontend $(CORES) --out build/signoff/study_hr_check \
 		|| echo "hr_check: signoff sim missed a row or failed (above); the comparison follows"
 	$(PYTHON) -m rx315.hr_check build/signoff/study_hr_check/spec
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from rx315 import model
+from rx315 import gain, model, model_bench
 from rx315.edges import crossings
 from rx315.model import EVEN, PATHS, ModelError
 from rx315.waves import WaveError, read
@@ -49,6 +49,9 @@ PATTERN = {
 OUTPUTS = model.OUTPUTS
 
 IF_FREQUENCY = 5e6
+
+# samples of one LO period of each switch's gate, for its conduction waveform
+PERIOD_SAMPLES = 1024
 
 SPICE_INIT = """set num_threads=1
 set ng_nomodcheck
@@ -105,6 +108,15 @@ def edge_table(time, lines, level, anchor, periods=ANALYSED_PERIODS, t_lo=T_LO):
             rise[instance, k] = np.mean(rise_offsets)
             fall[instance, k] = np.mean(fall_offsets)
     return rise, fall
+
+
+def period_gates(time, lines, anchor, t_lo=T_LO, samples=PERIOD_SAMPLES):
+    """Each instance's eight gate voltages over the LO period that starts at anchor."""
+    if not (time[0] <= anchor and anchor + t_lo <= time[-1]):
+        raise FitError(f"the record from {time[0]:.4e} to {time[-1]:.4e} s does not hold "
+                       f"the LO period from {anchor:.4e} s")
+    grid = anchor + np.arange(samples) * t_lo / samples
+    return np.array([[np.interp(grid, time, signal) for signal in paths] for paths in lines])
 
 
 def first_rise(time, signal, level, start):
@@ -538,7 +550,7 @@ def run_generator(setting, root, count):
     anchor = float(np.median(anchors))
     lines = [[waves[name] for name in row] for row in names]
     rise, fall = edge_table(time, lines, level, anchor)
-    return level, rise, fall
+    return level, rise, fall, period_gates(time, lines, anchor)
 
 
 def combiner_weights(values, driven, count):
@@ -579,8 +591,21 @@ def run_amplifier(setting, root, count):
     return plus, minus
 
 
-def nominal_part(level, rise, fall, weights, plus, minus):
-    """Edges, signed gains and figures of the part that the mean of each block makes."""
+def waveform_responses(gates, front):
+    """Each path's response at f_LO, 3 f_LO and 5 f_LO from one instance's gate waveforms."""
+    if gates.shape != (PATHS, PERIOD_SAMPLES):
+        raise FitError(f"gate waveforms of shape {gates.shape}")
+    rows = np.interp(gates, front["gate"], front["conductance"])
+    return model.waveform_responses(rows, 1 / T_LO, IF_FREQUENCY, front["r_o"], front["c_x"],
+                                    front["c_c"], front["c_m"])
+
+
+def nominal_part(level, rise, fall, gates, weights, plus, minus, front):
+    """Edges, responses, signed gains and figures of the part that the mean of each block makes.
+
+    The HR figures take each path's response from the first instance's
+    conduction waveforms, and the pulse figures hard pulses at the mean edges.
+    """
     ideal_rise, ideal_fall = model.ideal_edges()
     gains = {output: nominal_gains({tia: float(values.mean())
                                     for tia, values in weights[output].items()},
@@ -588,13 +613,16 @@ def nominal_part(level, rise, fall, weights, plus, minus):
              for output in OUTPUTS}
     edges_rise = ideal_rise + rise.mean(axis=0)
     edges_fall = ideal_fall + fall.mean(axis=0)
+    responses = waveform_responses(gates[0], front)
     centre, width = even_odd_terms(rise, fall)
     figures = {}
     for n in (3, 5):
         for output in OUTPUTS:
-            figures[f"hr{n}_{output}_db"] = model.rejection_db(gains[output], edges_rise,
-                                                              edges_fall, n)
+            figures[f"hr{n}_{output}_db"] = model.waveform_rejection_db(gains[output], responses, n)
         figures[f"hr{n}_db"] = min(figures[f"hr{n}_{output}_db"] for output in OUTPUTS)
+        for output in OUTPUTS:
+            figures[f"hr{n}_{output}_pulse_db"] = model.rejection_db(gains[output], edges_rise,
+                                                                    edges_fall, n)
     i_weights = weights["i"]
     figures.update({
         "weight": float(np.mean([i_weights[1].mean(), i_weights[3].mean()]) / i_weights[0].mean()),
@@ -603,8 +631,10 @@ def nominal_part(level, rise, fall, weights, plus, minus):
         "centre_mean_ps": float(centre.mean()) * 1e12,
         "width_mean_ps": float(width.mean()) * 1e12,
         "transimpedance_ohm": float(np.concatenate([plus, minus]).mean()),
+        "r_o_ohm": front["r_o"],
+        "c_m_ff": front["c_m"] * 1e15,
     })
-    return edges_rise, edges_fall, gains, figures
+    return edges_rise, edges_fall, responses, gains, figures
 
 
 def degrees_of_freedom(generators, combiners, amplifiers):
@@ -623,11 +653,12 @@ def degrees_of_freedom(generators, combiners, amplifiers):
 def mismatch_spread(nominal, rise, fall, weights, plus, minus, uncertain=True):
     """The spread that the trials draw: the nominal part, and random sigmas of the instances.
 
-    nominal holds the nominal part's edges and gains (edges_rise, edges_fall,
-    gains). The sigmas are taken about the instances' own mean, so a mean
-    that the few instances happen to hold is not taken as systematic.
+    nominal holds the nominal part's edges, responses and gains (edges_rise,
+    edges_fall, responses, gains), responses None for hard pulses. The sigmas
+    are taken about the instances' own mean, so a mean that the few instances
+    happen to hold is not taken as systematic.
     """
-    edges_rise, edges_fall, gains = nominal
+    edges_rise, edges_fall, responses, gains = nominal
     fit = fit_edges(rise, fall)
     sigma_weight = {output: [relative_sigma(weights[output][tia], f"{output} weight {tia}")
                              if tia in weights[output] else 0.0
@@ -645,7 +676,7 @@ def mismatch_spread(nominal, rise, fall, weights, plus, minus, uncertain=True):
         gain_i=gains["i"], gain_q=gains["q"],
         sigma_weight_i=sigma_weight["i"], sigma_weight_q=sigma_weight["q"],
         sigma_path=np.where(np.arange(PATHS) < 4, sigma_plus, sigma_minus),
-        degrees=degrees)
+        degrees=degrees, responses=responses)
     return spread, fit, sigma_weight, (sigma_plus, sigma_minus)
 
 
@@ -661,24 +692,33 @@ def percentiles(trials, name=""):
 
 
 def run_blocks(setting, root, generators, combiners, amplifiers):
-    level, rise, fall = run_generator(setting, root, generators)
+    level, rise, fall, gates = run_generator(setting, root, generators)
     weights = run_combiner(setting, root, combiners)
     plus, minus = run_amplifier(setting, root, amplifiers)
-    return level, rise, fall, weights, plus, minus
+    return level, rise, fall, gates, weights, plus, minus
+
+
+def run_front_end(setting):
+    try:
+        header = Path(setting["header"]).read_text()
+    except OSError as error:
+        raise FitError(f"header {setting['header']}: {error.strerror}") from None
+    return model_bench.front_end(setting["folder"], header, setting["netlist"], setting["prefix"])
 
 
 def bench(setting, root, nominal):
     if nominal:
-        *_, figures = nominal_part(*run_blocks(setting, root, 1, 1, 1))
+        *_, figures = nominal_part(*run_blocks(setting, root, 1, 1, 1), run_front_end(setting))
         return figures
 
     # the nominal part from mismatch-free decks of the same corner, then the instances
-    edges_rise, edges_fall, gains, figures = nominal_part(
-        *run_blocks(nominal_setting(setting), root, 1, 1, 1))
-    level, rise, fall, weights, plus, minus = run_blocks(setting, root, GENERATORS,
-                                                         COMBINERS, AMPLIFIERS)
+    clean = nominal_setting(setting)
+    edges_rise, edges_fall, responses, gains, figures = nominal_part(
+        *run_blocks(clean, root, 1, 1, 1), run_front_end(clean))
+    level, rise, fall, _, weights, plus, minus = run_blocks(setting, root, GENERATORS,
+                                                            COMBINERS, AMPLIFIERS)
     spread, fit, sigma_weight, sigma_gain = mismatch_spread(
-        (edges_rise, edges_fall, gains), rise, fall, weights, plus, minus)
+        (edges_rise, edges_fall, responses, gains), rise, fall, weights, plus, minus)
 
     # the printed rows carry each sigma's own fit spread, the plain draw takes them as exact
     result = percentiles(model.draw(spread, TRIALS, setting["seed"]))
@@ -722,7 +762,7 @@ def main(argv=None):
         for name, value in figures.items():
             if not math.isfinite(value):
                 raise FitError(f"{name} is not finite")
-    except (FitError, ModelError, WaveError) as error:
+    except (FitError, ModelError, WaveError, gain.ModelError, model_bench.BenchError) as error:
         print(f"hr: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -6,6 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from rx315 import gain
+
 PATHS = 8
 F_LO = 315e6
 
@@ -55,15 +57,50 @@ def response(gains, rise, fall, n, f_lo=F_LO):
     return abs(np.sum(np.asarray(gains, dtype=float) * coefficients(rise, fall, n, f_lo)))
 
 
-def rejection_db(gains, rise, fall, n, f_lo=F_LO):
-    """HR_n = 20 log10 |sum g_k c_k,1| / |sum g_k c_k,n|."""
-    wanted = response(gains, rise, fall, 1, f_lo)
-    harmonic = response(gains, rise, fall, n, f_lo)
+def ratio_db(wanted, harmonic):
     if wanted == 0:
         raise ModelError("the output holds no fundamental response")
     if harmonic == 0:
         return math.inf
     return 20 * math.log10(wanted / harmonic)
+
+
+def rejection_db(gains, rise, fall, n, f_lo=F_LO):
+    """HR_n = 20 log10 |sum g_k c_k,1| / |sum g_k c_k,n|."""
+    return ratio_db(response(gains, rise, fall, 1, f_lo), response(gains, rise, fall, n, f_lo))
+
+
+# conduction waveforms
+
+HARMONICS = (1, 3, 5)
+
+
+def waveform_responses(conductance, f_lo, f_if, r_o, c_x, c_c, c_m):
+    """Each path's baseband current for a unit current into X at n f_LO + f_IF, n = 1, 3, 5.
+
+    conductance holds one LO period of each switch's conductance, sampled from
+    the origin of the ideal pulses, and the mixer is solved as the gain model
+    solves it (gain.path_currents), with the transconductor's r_o and C_X, Cc
+    and C_M. For hard pulses the responses are a factor a harmonic times the
+    complex conjugates of the pulses' coefficients.
+    """
+    return {n: gain.path_currents(conductance, f_lo, n * f_lo + f_if, r_o, c_x, c_c, c_m, -n)
+            for n in HARMONICS}
+
+
+def pulse_scales(responses, rise, fall, f_lo=F_LO):
+    """Least-squares factor of each harmonic from hard pulses at rise, fall to the responses."""
+    scales = {}
+    for n, response_n in responses.items():
+        shape = np.conj(coefficients(rise, fall, n, f_lo))
+        scales[n] = complex(np.sum(response_n * np.conj(shape)) / np.sum(np.abs(shape) ** 2))
+    return scales
+
+
+def waveform_rejection_db(gains, responses, n):
+    """HR_n = 20 log10 |sum g_k R_k,1| / |sum g_k R_k,n| from the paths' responses."""
+    gains = np.asarray(gains, dtype=float)
+    return ratio_db(abs(np.sum(gains * responses[1])), abs(np.sum(gains * responses[n])))
 
 
 def check_paths(name, values):
@@ -108,6 +145,10 @@ class Spread:
     the relative sigma of each path's own R2 and TIA gain, which I and Q share.
     degrees holds the degrees of freedom of each fitted sigma (keys edge,
     centre, width, weight and path), or None for sigmas taken as exact.
+    responses holds each path's response at f_LO, 3 f_LO and 5 f_LO from its
+    nominal conduction waveform (waveform_responses), or None for hard pulses
+    at the nominal edges. With responses, a trial's edge shifts are added as
+    the change of hard pulses' coefficients, scaled to the responses.
     """
 
     rise: np.ndarray
@@ -122,6 +163,7 @@ class Spread:
     sigma_weight_q: np.ndarray
     sigma_path: np.ndarray
     degrees: dict = None
+    responses: dict = None
 
     def __post_init__(self):
         for name in ("rise", "fall", "sigma_rise", "sigma_fall", "gain_i", "gain_q", "sigma_path"):
@@ -143,6 +185,26 @@ class Spread:
             if not all(np.isfinite(self.degrees[name]) and self.degrees[name] >= 1
                        for name in DEGREES):
                 raise ModelError("degrees of freedom below 1 or not finite")
+        if self.responses is not None:
+            if set(self.responses) != set(HARMONICS):
+                raise ModelError(f"responses at harmonics {sorted(self.responses)}, "
+                                 f"{list(HARMONICS)} expected")
+            self.responses = {n: np.asarray(value, dtype=complex)
+                              for n, value in self.responses.items()}
+            for n, value in self.responses.items():
+                if value.shape != (PATHS,) or not np.all(np.isfinite(value)):
+                    raise ModelError(f"responses at harmonic {n} do not hold {PATHS} finite values")
+            self.scales = pulse_scales(self.responses, self.rise, self.fall)
+
+    def rejection(self, gains, rise, fall, f_lo=F_LO):
+        """HR3 and HR5 of one trial's gains and edges."""
+        if self.responses is None:
+            return {n: rejection_db(gains, rise, fall, n, f_lo) for n in (3, 5)}
+        responses = {
+            n: self.responses[n] + self.scales[n] * np.conj(
+                coefficients(rise, fall, n, f_lo) - coefficients(self.rise, self.fall, n, f_lo))
+            for n in HARMONICS}
+        return {n: waveform_rejection_db(gains, responses, n) for n in (3, 5)}
 
 
 DEGREES = {"edge", "centre", "width", "weight", "path"}
@@ -193,8 +255,8 @@ def draw(spread, trials, seed, f_lo=F_LO):
         for output in OUTPUTS:
             weight = np.tile(1 + generator.normal(0, sigma_weight[output]), 2)
             gains = getattr(spread, f"gain_{output}") * weight * path
-            for n in (3, 5):
-                result[f"hr{n}_{output}"][trial] = rejection_db(gains, rise, fall, n, f_lo)
+            for n, value in spread.rejection(gains, rise, fall, f_lo).items():
+                result[f"hr{n}_{output}"][trial] = value
     return result
 
 

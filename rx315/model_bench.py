@@ -74,9 +74,9 @@ def farads(value):
     return float(match.group(1)) * scale
 
 
-def check_copies(receiver, decks):
+def check_copies(receiver, decks, copies=COPIES):
     """Refuse a deck whose copy of a receiver device has drifted from spice/rx315.spice."""
-    for deck, pairs in COPIES.items():
+    for deck, pairs in copies.items():
         for copy, original in pairs.items():
             if sizes(decks[deck], copy) != sizes(receiver, original):
                 raise BenchError(f"{deck}.sp: {copy} differs from {original} of rx315")
@@ -204,6 +204,35 @@ def parameters(folder, logs, vdd, wires):
         },
         "lna_noise": [values(logs["lna"], f"noise_{n}") for n in (1,) + gain.FOLDED],
         "tia_noise": values(logs["tia"], "tia_noise"),
+    }
+
+
+FRONT_END = ("lna", "switch", "passives")
+
+
+def front_end(folder, header, netlist, prefix=""):
+    """r_o, C_X, Cc, C_M and the switch's conductance sweep at the corner, from the model's decks.
+
+    header is the text of the corner's header. The decks are written as
+    prefix + name in folder, and the switch sweep goes to its switch.dat.
+    """
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    logs = {name: simulate(prefix + name, ROOT / "benches" / "model" / f"{name}.sp", folder,
+                           header, netlist)
+            for name in FRONT_END}
+    receiver = (ROOT / "spice" / "rx315.spice").read_text()
+    copies = {deck: pairs for deck, pairs in COPIES.items() if deck in FRONT_END}
+    check_copies(receiver, {deck: (ROOT / "benches" / "model" / f"{deck}.sp").read_text()
+                            for deck in copies}, copies)
+    y22 = complex(*values(logs["lna"], "y22", 2))
+    sweep = table(folder / "switch.dat", ("gate", "conductance"))
+    return {
+        "r_o": 1 / y22.real,
+        "c_x": y22.imag / (2 * np.pi * F_RF),
+        "c_c": values(logs["passives"], "cc_f"),
+        "c_m": values(logs["switch"], "cm_f") + farads(sizes(receiver, "CW_M")),
+        "gate": sweep["gate"],
+        "conductance": np.maximum(sweep["conductance"], 0.0),
     }
 
 

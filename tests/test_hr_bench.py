@@ -359,12 +359,40 @@ def test_printed_percentile_against_the_true_one():
     printed = []
     for fit in range(30):
         tables = synthetic_part(np.random.default_rng(100 + fit))
-        spread, *_ = hr_bench.mismatch_spread((rise, fall, {"i": gain_i, "q": gain_q}), *tables)
+        spread, *_ = hr_bench.mismatch_spread((rise, fall, None, {"i": gain_i, "q": gain_q}), *tables)
         printed.append(hr_bench.percentiles(model.draw(spread, hr_bench.TRIALS, fit + 1))["hr3_p5_db"])
     printed = np.array(printed)
     assert np.mean(printed > true_p5) <= 0.2
     assert true_p5 - 3 < np.median(printed) < true_p5
     assert np.percentile(printed, 90) - np.percentile(printed, 10) < 3.5
+
+
+def test_period_gates_start_at_the_anchor():
+    time = np.linspace(0, 3 * T_LO, 3001)
+    lines = [[np.sin(2 * np.pi * time / T_LO + k) for k in range(PATHS)]]
+    gates = hr_bench.period_gates(time, lines, 0.5 * T_LO, samples=8)
+    assert gates.shape == (1, PATHS, 8)
+    assert gates[0, 0, 0] == pytest.approx(np.sin(np.pi), abs=1e-4)
+    assert gates[0, 2, 2] == pytest.approx(np.sin(np.pi + np.pi / 2 + 2), abs=1e-4)
+    with pytest.raises(FitError, match="does not hold"):
+        hr_bench.period_gates(time, lines, 2.5 * T_LO)
+
+
+def test_responses_of_square_gates_give_the_pulse_figures():
+    # gates at vdd over each eighth, a switch of 60 ohm above 0.9 V, a stiff transconductor
+    phase = np.arange(hr_bench.PERIOD_SAMPLES) / hr_bench.PERIOD_SAMPLES
+    gates = np.array([np.where((phase >= k / 8) & (phase < (k + 1) / 8), 1.8, 0.0)
+                      for k in range(PATHS)])
+    front = {"gate": np.array([0.0, 0.899, 0.901, 2.0]),
+             "conductance": np.array([0.0, 0.0, 1 / 60, 1 / 60]),
+             "r_o": 1e9, "c_x": 1e-18, "c_c": 10e-12, "c_m": 0.0}
+    responses = hr_bench.waveform_responses(gates, front)
+    gain_i, _ = model.ideal_gains()
+    rise, fall = model.ideal_edges()
+    assert model.waveform_rejection_db(gain_i, responses, 3) == pytest.approx(
+        model.rejection_db(gain_i, rise, fall, 3), abs=0.01)
+    with pytest.raises(FitError, match="shape"):
+        hr_bench.waveform_responses(gates[:7], front)
 
 
 # ngspice output

@@ -1,14 +1,14 @@
 import numpy as np
 import pytest
 
-from rx315 import hr_check, hr_tones, model
+from rx315 import hr_bench, hr_check, hr_tones, model
 from rx315.waves import WaveError, write
 
 T_LO = 1 / hr_tones.LO
 PATHS = 8
 
 
-def lo_record(rise_offsets, fall_offsets, level=1.3, stop=40e-9, dt=1e-12, start=1e-9):
+def lo_record(rise_offsets, fall_offsets, level=1.3, stop=40e-9, dt=1e-12, start=1e-9, ramp=0.0):
     time = dt * np.arange(int(round(stop / dt)) + 1)
     waves = {"time": time, "vsup": np.full_like(time, 1.8), "turn_on": np.full_like(time, level)}
     for k in range(PATHS):
@@ -17,7 +17,12 @@ def lo_record(rise_offsets, fall_offsets, level=1.3, stop=40e-9, dt=1e-12, start
         while first < stop:
             rise = first + rise_offsets[k]
             fall = first + T_LO / PATHS + fall_offsets[k]
-            line[(time >= rise) & (time < fall)] = 1.8
+            if ramp:
+                # linear edges of the given length that cross level at rise and fall
+                line += 1.8 * (np.clip((time - rise) / ramp + level / 1.8, 0, 1)
+                               - np.clip((time - fall) / ramp + level / 1.8, 0, 1))
+            else:
+                line[(time >= rise) & (time < fall)] = 1.8
             first += T_LO
         waves[f"lom{k}"] = line
     for name in ("rfin", "iin", "ioutp", "ioutn", "qoutp", "qoutn"):
@@ -78,8 +83,9 @@ def tone_lines(harmonic, cg_i, rise=70.0, fall=-70.0, cg_q=None):
     return lines
 
 
-def held_gain_lines(weight=model.WEIGHT):
+def held_gain_lines(weight=model.WEIGHT, q_error=1.0):
     gain_i, gain_q = model.ideal_gains(weight)
+    gain_q[[2, 6]] *= q_error
     lines = {}
     for k in range(PATHS):
         lines[f"gain_i_{k}"] = 0.3 * gain_i[k]
@@ -87,37 +93,78 @@ def held_gain_lines(weight=model.WEIGHT):
     return lines
 
 
-def spec_tree(tmp_path, cg3=-20.0, testmode=True, cg3_q=None):
+def front_end_run(folder):
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text(
+        "r_o_ohm = 1e9\nc_x_ff = 1e-3\nc_c_pf = 10\nc_m_ff = 0\nron_ohm = 60\n")
+    # 10 mS/V above 0.9 V, so the conduction ramps through each edge at 1.3 V alike
+    gate = np.linspace(0, 2, 1001)
+    write(folder / "switch.dat", {"time": gate, "gate": gate,
+                                  "conductance": 0.01 * np.maximum(gate - 0.9, 0)})
+
+
+def tone_runs(spec, key, cg, corner="tt", sample=""):
+    for tone, harmonic in ((320e6, 1), (950e6, 3), (1580e6, 5)):
+        folder = spec / "tones" / f"{corner}_ftone_{tone:.1f}{sample}"
+        write_run(folder, tone_lines(harmonic, cg[harmonic]))
+    record = lo_record(np.full(PATHS, 70e-12), np.full(PATHS, -70e-12), stop=20e-9, ramp=60e-12)
+    write(spec / "tones" / f"{corner}_ftone_320000000.0{sample}" / "hr_tones.dat", record)
+
+
+def expected_model(spec, gains, n, corner="tt"):
+    """The waveform model's HR from the tree's own record and front end."""
+    folder = spec / "tones" / f"{corner}_ftone_320000000.0"
+    responses = hr_bench.waveform_responses(hr_check.tone_gates(folder),
+                                            hr_check.front_end(spec / "frontend" / corner))
+    return model.waveform_rejection_db(gains, responses, n)
+
+
+def spec_tree(tmp_path, cg3=-20.0, testmode=True, cg3_q=None, front=True, q_error=1.0):
     spec = tmp_path / "spec"
     write_run(spec / "tones" / "tt_ftone_320000000.0", tone_lines(1, 25.0))
+    record = lo_record(np.full(PATHS, 70e-12), np.full(PATHS, -70e-12), stop=20e-9, ramp=60e-12)
+    write(spec / "tones" / "tt_ftone_320000000.0" / "hr_tones.dat", record)
+    if front:
+        front_end_run(spec / "frontend" / "tt")
     write_run(spec / "tones" / "tt_ftone_950000000.0", tone_lines(3, cg3, cg_q=cg3_q))
     write_run(spec / "tones" / "tt_ftone_1580000000.0", tone_lines(5, -40.0))
     if testmode:
-        write_run(spec / "testmode" / "tt", held_gain_lines())
+        write_run(spec / "testmode" / "tt", held_gain_lines(q_error=q_error))
     return spec
 
 
 def test_check_compares_like_with_like(tmp_path, capsys):
-    assert hr_check.main([str(spec_tree(tmp_path, cg3=-45.0))]) == 1
+    # a 10% error of the unity weight on Q, so Q reads near 20 dB and I above 55 dB
+    spec = spec_tree(tmp_path, cg3=-45.0, q_error=0.9)
+    assert hr_check.main([str(spec)]) == 1
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["tt hr3_i_transistor_db"]) == pytest.approx(70.0)
     assert float(printed["tt hr5_i_transistor_db"]) == pytest.approx(65.0)
     assert float(printed["tt hr3_q_transistor_db"]) == pytest.approx(70.0)
-    # ideal gains at a 256.8 ps pulse, with the rounding of the 12:17 weights
-    expected = model.part_rejection(*model.ideal_gains(), *[edges + offset for edges, offset in
+    gain_i, gain_q = model.ideal_gains()
+    gain_q[[2, 6]] *= 0.9
+    # hard pulses of 256.8 ps at the record's edges
+    expected = model.part_rejection(gain_i, gain_q, *[edges + offset for edges, offset in
                                     zip(model.ideal_edges(), (70e-12, -70e-12))])
-    assert float(printed["tt hr3_i_model_db"]) == pytest.approx(expected["hr3_i_db"], abs=0.01)
-    assert float(printed["tt hr3_i_difference_db"]) == pytest.approx(expected["hr3_i_db"] - 70.0, abs=0.01)
-    assert float(printed["tt hr3_q_model_db"]) == pytest.approx(expected["hr3_q_db"], abs=0.01)
+    assert float(printed["tt hr3_i_pulse_db"]) == pytest.approx(expected["hr3_i_db"], abs=0.01)
+    assert float(printed["tt hr3_q_pulse_db"]) == pytest.approx(expected["hr3_q_db"], abs=0.01)
+    assert float(printed["tt hr3_i_model_db"]) == pytest.approx(expected_model(spec, gain_i, 3), abs=0.01)
+    assert float(printed["tt hr3_q_model_db"]) == pytest.approx(expected_model(spec, gain_q, 3), abs=0.01)
+    assert float(printed["tt hr3_q_model_db"]) < 30 < 55 < float(printed["tt hr3_i_model_db"])
+    # the weight error dominates Q, so the wider conduction of the ramps moves it by 2 dB
+    assert float(printed["tt hr3_q_model_db"]) == pytest.approx(expected["hr3_q_db"], abs=3)
+    assert float(printed["tt hr3_i_difference_db"]) == pytest.approx(
+        float(printed["tt hr3_i_model_db"]) - 70.0, abs=0.01)
 
 
 def within_tolerance(tmp_path, q_offset):
-    expected = model.part_rejection(*model.ideal_gains(), *[edges + offset for edges, offset in
-                                    zip(model.ideal_edges(), (70e-12, -70e-12))])
-    cg3 = 25.0 - expected["hr3_i_db"] + 1.0
-    spec = spec_tree(tmp_path, cg3=cg3, cg3_q=cg3 + q_offset)
+    spec = spec_tree(tmp_path)
+    gain_i, _ = model.ideal_gains()
+    cg3 = 25.0 - expected_model(spec, gain_i, 3) + 1.0
+    spec = spec_tree(tmp_path / "tree", cg3=cg3, cg3_q=cg3 + q_offset)
     (spec / "tones" / "tt_ftone_1580000000.0" / "post.log").write_text(
-        "".join(f"{n} = {v}\n" for n, v in tone_lines(5, 25.0 - expected["hr5_i_db"] - 2.0).items()))
+        "".join(f"{n} = {v}\n" for n, v in
+                tone_lines(5, 25.0 - expected_model(spec, gain_i, 5) - 2.0).items()))
     return spec
 
 
@@ -146,8 +193,8 @@ def test_check_without_a_harmonic_fails(tmp_path, capsys):
 
 def test_sample_folders_pair_with_their_testmode_run(tmp_path, capsys):
     spec = tmp_path / "spec"
-    for tone, harmonic, cg in ((320e6, 1, 25.0), (950e6, 3, -20.0), (1580e6, 5, -22.0)):
-        write_run(spec / "tones" / f"slow_cold_ftone_{tone:.1f}_sample_2", tone_lines(harmonic, cg))
+    tone_runs(spec, "slow_cold_sample_2", {1: 25.0, 3: -20.0, 5: -22.0}, "slow_cold", "_sample_2")
+    front_end_run(spec / "frontend" / "slow_cold")
     write_run(spec / "testmode" / "slow_cold_sample_2", held_gain_lines())
     hr_check.main([str(spec)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
@@ -160,6 +207,17 @@ def test_check_without_q_gain_fails(tmp_path, capsys):
         "".join(f"{n} = {v}\n" for n, v in tone_lines(3, -20.0).items() if n != "cg_q_db"))
     assert hr_check.main([str(spec)]) == 1
     assert "no figure cg_q_db" in capsys.readouterr().err
+
+
+def test_check_without_a_front_end_run_fails(tmp_path, capsys):
+    assert hr_check.main([str(spec_tree(tmp_path, front=False))]) == 1
+    assert "no frontend run of corner tt" in capsys.readouterr().err
+
+
+def test_front_end_needs_its_environment(monkeypatch, capsys):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    assert hr_check.main(["--front-end"]) == 1
+    assert "SIGNOFF_HEADER" in capsys.readouterr().err
 
 
 def test_check_of_an_empty_folder_fails(tmp_path, capsys):

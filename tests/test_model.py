@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from rx315 import model
+from rx315 import gain, model
 from rx315.model import EVEN, F_LO, PATHS, ModelError
 
 GAIN_I, GAIN_Q = model.ideal_gains()
@@ -167,6 +167,55 @@ def test_gain_sigma_lowers_the_rejection():
     trials = model.draw(quiet_spread(sigma_path=np.full(PATHS, 0.01)), 200, seed=1)
     assert model.percentile(trials["hr3_i"]) < 45
     assert model.percentile(trials["hr3_q"]) < 45
+
+
+# conduction waveforms
+
+def hard_pulse_responses(r_o=1e9, c_x=1e-18, c_m=0.0):
+    rows = gain.ideal_conductance(60.0, 4096)
+    return model.waveform_responses(rows, F_LO, 5e6, r_o, c_x, 10e-12, c_m)
+
+
+def test_hard_pulses_through_a_stiff_source_give_the_pulse_model():
+    responses = hard_pulse_responses()
+    for n in (3, 5):
+        assert model.waveform_rejection_db(GAIN_I, responses, n) == pytest.approx(
+            model.rejection_db(GAIN_I, RISE, FALL, n), abs=1e-3)
+        assert model.waveform_rejection_db(GAIN_Q, responses, n) == pytest.approx(
+            model.rejection_db(GAIN_Q, RISE, FALL, n), abs=1e-3)
+
+
+def test_pulse_scales_are_the_division_at_each_harmonic():
+    # r_o || C_X against R_on and Cc: 0.857, 0.850 and 0.834 at f_LO, 3 f_LO and 5 f_LO
+    responses = hard_pulse_responses(r_o=514, c_x=500e-15)
+    scales = model.pulse_scales(responses, RISE, FALL)
+    for n in (1, 3, 5):
+        division = gain.division(n * F_LO + 5e6, 514, 500e-15, 60.0, 10e-12)
+        assert abs(scales[n]) == pytest.approx(division, rel=1e-5)
+    assert abs(scales[1]) == pytest.approx(0.857, abs=1e-3)
+    assert abs(scales[5]) == pytest.approx(0.834, abs=1e-3)
+
+
+def test_waveform_draw_of_hard_pulses_follows_the_pulse_draw():
+    changes = dict(sigma_centre=1e-12, sigma_width=2e-12, sigma_rise=np.full(PATHS, 0.5e-12),
+                   sigma_path=np.full(PATHS, 0.003))
+    pulses = model.draw(quiet_spread(**changes), 40, seed=6)
+    waveform = model.draw(quiet_spread(responses=hard_pulse_responses(), **changes), 40, seed=6)
+    for name in ("hr3_i", "hr3_q", "hr5_i", "hr5_q"):
+        assert np.allclose(waveform[name], pulses[name], atol=1e-3)
+
+
+@pytest.mark.parametrize("change", ["drop", "short", "nan"])
+def test_bad_responses_fail(change):
+    responses = hard_pulse_responses()
+    if change == "drop":
+        del responses[5]
+    elif change == "short":
+        responses[3] = responses[3][:7]
+    else:
+        responses[1][2] = np.nan
+    with pytest.raises(ModelError, match="responses"):
+        quiet_spread(responses=responses)
 
 
 # fit uncertainty
