@@ -46,7 +46,7 @@ test: rtl packages
 	$(PYTHON) -m pytest -q tests
 
 check: test extracted
-	@echo "signoff run on $(CONFIGS): about 140 CPU minutes, 25 minutes on 8 cores"
+	@echo "signoff run on $(CONFIGS): about 150 CPU minutes, 25 minutes on 8 cores"
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@# the configurations run side by side, each into its own log, because the

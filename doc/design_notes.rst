@@ -511,9 +511,11 @@ At slow_cold the error-amplifier tail of rx_cmfb had 155 mV across it against a 
 Harmonic rejection
 ------------------
 
-The harmonic response of the model (rx315/model.py) takes each path's rising and falling edge at the switch's turn-on level and the signed I and Q gains of the eight paths. A tone at n f_LO + f_IF reaches the baseband of path k through the n-th Fourier coefficient of its conduction pulse, c_k,n = (exp(-j n w_LO t_r,k) - exp(-j n w_LO t_f,k)) / (j 2 pi n), and HR_n on I is 20 log10 of abs(sum g_I,k c_k,1) over abs(sum g_I,k c_k,n). Pulse widths, the even/odd centre and width terms, per-path edges and gain errors all enter through these two sums. With ideal 12.5% pulses the 12:17 weights alone leave 63.1 dB of HR3 and 67.6 dB of HR5, and alternating centres of +-1 ps and +-2 ps give 46.3 and 40.4 dB (tests/test_model.py).
+The harmonic response of the model (rx315/model.py) takes each path's response to a tone at n f_LO + f_IF and the signed I and Q gains of the eight paths. HR_n on an output is 20 log10 of abs(sum g_k R_k,1) over abs(sum g_k R_k,n), where g_k is path k's gain on that output. For a hard conduction pulse between the edges t_r,k and t_f,k the response is the n-th Fourier coefficient c_k,n = (exp(-j n w_LO t_r,k) - exp(-j n w_LO t_f,k)) / (j 2 pi n). Pulse widths, the even/odd centre and width terms, per-path edges and gain errors all enter through the two sums. With ideal 12.5% pulses the 12:17 weights alone leave 63.1 dB of HR3 and 67.6 dB of HR5, and alternating centres of +-1 ps and +-2 ps give 46.3 and 40.4 dB (tests/test_model.py).
 
-The hr bench (rx315/hr_bench.py) fits the model's spread in each mismatch sample from three decks of separate instances, each with its own mismatch draw.
+A hard pulse between the edges at the turn-on level counts a 0.3 ps shift of one edge as a shift of the whole pulse, while the real conductance ramps through it, so it read the small systematic even/odd offsets at tt as several dB of HR5 (Transistor HR check). The hr benches therefore take R_k,n from the nominal part's conduction waveforms, through the mixer circuit of the gain model (Model): each switch's conductance over one LO period at the gate voltage of its record, r_o || C_X at X, Cc and C_M, solved over the LO harmonics with a unit current into X at n f_LO + f_IF. For hard pulses through a stiff source this equals the pulse model, and through r_o || C_X of tt without C_M each harmonic carries the division of its own frequency (0.857, 0.850 and 0.834 at f_LO, 3 f_LO and 5 f_LO). The bench prints the factor of each harmonic as pulse_scale_n, and the nominal part's waveforms at tt give 0.858, 0.836 and 0.791 (hr_nominal, signoff sim at tt after the CI run of 9ef2394), so the real conduction attenuates the fifth harmonic by a further 0.5 dB. A trial's random edge shifts are added to R_k,n as the change of hard pulses' coefficients, scaled by the least-squares factor of each harmonic between the responses and the pulses at the nominal edges. The production command (Production test in the README) still takes hard pulses at the tester's characterised edges.
+
+The hr bench (rx315/hr_bench.py) fits the model's spread in each mismatch sample from three decks of separate instances, each with its own mismatch draw, and takes the nominal part from one mismatch-free instance of each deck at the same corner in the same run (the sample's header with its mismatch switch off).
 
 .. list-table:: Decks of the hr bench
    :header-rows: 1
@@ -522,19 +524,24 @@ The hr bench (rx315/hr_bench.py) fits the model's spread in each mismatch sample
      - instances
      - what it gives
    * - generator
-     - 12 extracted rx_lo, each with its own clock feed, route estimate and both banks, in two decks of six
-     - each path's nominal rising and falling edge at the turn-on level (mean over the instances), each edge's random sigma after each instance's common delay and its even/odd terms are taken out, and the even/odd centre and width terms with their means and sigmas
+     - 12 extracted rx_lo, each with its own clock feed, route estimate and both banks, in two decks of six, and one mismatch-free instance
+     - the nominal edges at the turn-on level and gate waveforms, each edge's random sigma about the instances' mean after each instance's common delay and its even/odd terms are taken out, and the even/odd centre and width terms with their sigmas
    * - combiner
-     - 20 rx_hrc, summing nodes held at VCM
-     - the mean I weight of each TIA and its relative sigma
+     - 20 rx_hrc, all four summing nodes held at VCM, and one mismatch-free instance
+     - the I and Q weights of each TIA and their relative sigmas
    * - amplifier
      - 12 TIAs with their R2 || C2 pairs, hold caps and RF || CF, four to each rx_bias
      - the 5 MHz transimpedance of each input and the relative sigma of each path's gain
    * - turn-on
      - one switch finger
      - the turn-on level, as the phases bench defines it
+   * - front end
+     - lna.sp, switch.sp and passives.sp of benches/model, mismatch-free
+     - r_o, C_X, Cc, C_M and the switch's conductance against its gate voltage
 
-The generators start from .ic on the latch nodes in the counter's state 0 with reset held, and one LO period is analysed after the first, which repeats the next within 0.01 ps. Each instance takes about 0.5 GB at its operating point, so twelve in one deck would take about 6.3 GB and four samples side by side more than the machine's memory. The instances therefore run in two decks of six, and the second deck takes a seed derived from the sample's before the header's own, because a second run of the same seed repeats the first deck's draws. The bench draws 200 trials around the mean part from the sample's seed and prints the 5th percentiles of HR3 and HR5 on I with every fitted figure. A fitted sigma below a small floor fails the command, because a zero sigma would give a perfect part. The hr_nominal bench runs one instance of each deck at tt and prints HR3 and HR5 of the nominal part, and the planted fault that makes the D1 weight of I 12:16 (tests/faults/hrc_weight_16.patch) reads 35.0 dB there against 60.6 dB unpatched.
+The generators start from .ic on the latch nodes in the counter's state 0 with reset held, and one LO period is analysed after the first, which repeats the next within 0.01 ps. Each instance takes about 0.5 GB at its operating point, so twelve in one deck would take about 6.3 GB and four samples side by side more than the machine's memory. The instances therefore run in two decks of six, and the second deck takes a seed derived from the sample's before the header's own, because a second run of the same seed repeats the first deck's draws. The bench draws 200 trials around the nominal part from the sample's seed. A trial draws one set of edges and path gains, which I and Q share, and each output's own combiner weights. The sigmas come from 12, 20 and 12 instances, so a trial first draws each of them from its fit's spread, sigma sqrt(nu / chi2_nu), with nu = 8.9 for the per-edge sigmas (11 degrees less the three terms taken out of each instance), 11 for the even/odd terms, 19 for the weights and 9 for the path gains (12 TIAs on three bias blocks). The rows hr3 and hr5 take the worse 5th percentile of I and Q, and the bench prints each output's percentile, the plain percentile of the same trials with the sigmas taken as exact, and every fitted figure. On 60 synthetic parts of known sigmas (true 5th percentile of HR3 42.0 dB, a scratch run of the bench's own fit and draw) the printed figure read above the true one in 8% of fits and the plain percentile in 23%, with the printed figure's median 1.7 dB below the true one. A fitted sigma below a small floor fails the command, because a zero sigma would give a perfect part. The hr_nominal bench runs one instance of each deck at tt and prints HR3 and HR5 of the nominal part on both outputs, and the planted fault that makes the D1 weight of I 12:16 (tests/faults/hrc_weight_16.patch) fails its row hr3_nominal.
+
+The two tables below were made before the bench judged Q, took its nominal part from a mismatch-free instance and carried the fits' spread, with hard pulses at the instances' mean edges, so they read HR on I with the sigmas taken as exact.
 
 .. list-table:: hr bench with the stronger third stage, signoff sim of signoff/rx315.toml at slow_cold and slow_hot, two samples each
    :header-rows: 1
@@ -574,7 +581,7 @@ The even/odd width term is the largest part of the residue. Its sigma over the t
 
 A sample took about 4 CPU minutes (16.1 for the four samples in the run above), and about 2.5 with the generator's fingers merged (9.9 for four in the CI run of 79b3ff6).
 
-The merged netlist draws its mismatch anew, and the same bench then read the figures below (CI run of 79b3ff6). The even/odd width sigma fitted to the twelve instances fell from 4.3 and 4.5 ps to 2.8 ps at slow_cold, while the phases bench gives 3.59 ps over its 30 samples in the same run (3.51 ps before). A sigma fitted to twelve instances scatters by about a fifth of itself, and each pair of fits lies about that far from the 30-sample figure, on either side, so the row's margin (39.88 dB before, 43.08 dB now) moves with the draw. The hr rows still draw the fitted sigmas as exact.
+The merged netlist draws its mismatch anew, and the same bench then read the figures below (CI run of 79b3ff6). The even/odd width sigma fitted to the twelve instances fell from 4.3 and 4.5 ps to 2.8 ps at slow_cold, while the phases bench gives 3.59 ps over its 30 samples in the same run (3.51 ps before). A sigma fitted to twelve instances scatters by about a fifth of itself, and each pair of fits lies about that far from the 30-sample figure, on either side, so the row's margin (39.88 dB before, 43.08 dB after) moved with the draw while the rows took the fitted sigmas as exact.
 
 .. list-table:: hr bench on the merged extraction, CI run of 79b3ff6
    :header-rows: 1
@@ -610,42 +617,142 @@ The merged netlist draws its mismatch anew, and the same bench then read the fig
      - 377.64
      - 377.59
 
+The present bench, with I and Q, the nominal part from a mismatch-free instance, each sigma drawn from its fit's spread and the responses of the conduction waveforms, read the figures below. The two samples of each corner lie within 0.6 dB of each other on HR3 and 0.8 dB on HR5. The instances' mean even/odd width moves from 0.06 to 0.93 ps between samples, against 0.31 ps nominal at slow_cold, and no longer enters the draw. The nominal part reads 62.77 and 64.55 dB of HR3 and HR5 at slow_cold and 63.46 and 65.30 dB at slow_hot, and hr_nominal reads 63.92 and 65.78 dB at tt (64.02 and 65.79 dB on I, 63.92 and 65.78 dB on Q), where hard pulses at the same edges give 60.59 and 63.74 dB on I.
+
+.. list-table:: hr bench, CI run of 9ef2394
+   :header-rows: 1
+
+   * - figure
+     - slow_cold 1
+     - slow_cold 2
+     - slow_hot 1
+     - slow_hot 2
+   * - hr3_p5_db (row hr3, at least 38, worse of I and Q)
+     - 43.74
+     - 43.98
+     - 46.15
+     - 46.67
+   * - hr3_i_p5_db
+     - 43.99
+     - 44.00
+     - 46.92
+     - 46.67
+   * - hr3_q_p5_db
+     - 43.74
+     - 43.98
+     - 46.15
+     - 46.78
+   * - hr3_plain_p5_db (sigmas taken as exact)
+     - 44.11
+     - 44.70
+     - 46.52
+     - 46.94
+   * - hr5_p5_db (row hr5, at least 38)
+     - 48.59
+     - 49.11
+     - 49.42
+     - 50.21
+   * - hr5_i_p5_db
+     - 48.76
+     - 49.11
+     - 49.56
+     - 50.21
+   * - hr5_q_p5_db
+     - 48.59
+     - 49.55
+     - 49.42
+     - 50.75
+   * - hr5_plain_p5_db
+     - 48.57
+     - 49.69
+     - 49.64
+     - 51.07
+   * - width_sigma_ps
+     - 2.82
+     - 2.79
+     - 1.73
+     - 2.17
+   * - centre_sigma_ps
+     - 0.53
+     - 0.41
+     - 0.42
+     - 0.30
+   * - width_mean_ps of the instances
+     - 0.93
+     - 0.06
+     - 0.53
+     - 0.10
+
+A sample takes about 3 CPU minutes (12.0 for the four samples of the CI run of 9ef2394).
+
 Transistor HR check
 ~~~~~~~~~~~~~~~~~~~
 
-make hr_check runs the whole receiver with one tone at 320, 950 and 1580 MHz (f_LO, 3 f_LO and 5 f_LO, each 5 MHz above) and the testmode bench, at tt and in mismatch samples 1 and 2 at slow_cold (signoff/study_hr_check.toml). The tone deck holds the same elements as the testmode deck in the same order ahead of the receiver, so a sample draws the same devices in both. Transistor HR_n on I is the conversion gain at 320 MHz less that at the harmonic tone, each against the voltage at RFIN. The model is fed with the same sample's LO edges at the turn-on level (from the 320 MHz record at the main bank) and the signed path gains of its testmode run. The run below used the generator before the stronger third stage, with the tone on at 50 ns in a 400 ns record and the fit over 200 to 400 ns. It took 163 CPU minutes.
+make hr_check runs the whole receiver with one tone at 320, 950 and 1580 MHz (f_LO, 3 f_LO and 5 f_LO, each 5 MHz above) and the testmode bench, at tt and in mismatch samples 1 and 2 at slow_cold, and the model's front-end decks (lna, switch and passives of benches/model, nominal devices) at both corners (signoff/study_hr_check.toml). The tone deck holds the same elements as the testmode deck in the same order ahead of the receiver, so a sample draws the same devices in both. Transistor HR_n on each output is the conversion gain at 320 MHz less that at the harmonic tone, each against the voltage at RFIN. The model is fed with the same sample's gate waveforms at the main bank (the mean of the last four LO periods of the 320 MHz record), the front end of its corner and the signed path gains of its testmode run. Its figures are printed beside those of hard pulses at the record's edges, and the check fails where the model misses the transistors by more than 3 dB.
 
-.. list-table:: Transistor HR check, make hr_check (earlier generator sizes)
+The first check used the generator before the stronger third stage, on I alone, with hard pulses in the model. It put the model within 3 dB on HR3 and 4.1 to 10.5 dB low on HR5, and a scratch solution with conduction waveforms came within 3 dB at tt and in sample 2. The check below is on the present generator and both outputs. Its tone and testmode runs are those of make hr_check (79 CPU minutes, 22 minutes with JOBS=5), and its front-end runs were made afterwards with signoff sim of the same configuration.
+
+.. list-table:: Transistor HR check on the present generator, make hr_check (dB)
    :header-rows: 1
 
    * - case
-     - HR3 transistors (dB)
-     - HR3 model (dB)
-     - HR5 transistors (dB)
-     - HR5 model (dB)
-     - width at turn-on (ps)
+     - output
+     - HR3 transistors
+     - HR3 model
+     - HR3 hard pulses
+     - HR5 transistors
+     - HR5 model
+     - HR5 hard pulses
    * - tt, nominal
-     - 63.27
-     - 62.02
-     - 68.55
-     - 62.80
-     - 331.2
+     - I
+     - 64.08
+     - 68.66
+     - 65.65
+     - 67.96
+     - 67.59
+     - 64.23
+   * - tt, nominal
+     - Q
+     - 64.61
+     - 62.66
+     - 58.14
+     - 66.75
+     - 63.94
+     - 63.57
    * - slow_cold, sample 1
-     - 44.86
-     - 45.52
-     - 64.28
-     - 53.76
-     - 251.7
+     - I
+     - 60.26
+     - 54.68
+     - 49.98
+     - 49.47
+     - 53.08
+     - 49.83
+   * - slow_cold, sample 1
+     - Q
+     - 54.23
+     - 68.17
+     - 55.53
+     - 57.52
+     - 57.03
+     - 55.29
    * - slow_cold, sample 2
-     - 43.33
-     - 40.55
-     - 47.17
-     - 43.07
-     - 252.8
+     - I
+     - 42.31
+     - 42.10
+     - 41.15
+     - 46.79
+     - 47.01
+     - 44.21
+   * - slow_cold, sample 2
+     - Q
+     - 47.81
+     - 49.41
+     - 48.79
+     - 44.71
+     - 53.52
+     - 50.51
 
-The model is within 3 dB of the transistors on HR3 in all three cases, and misses HR5 by 5.75, 10.51 and 4.11 dB, reading low (pessimistic) every time. The miss is listed in signoff/pending (hr_check_hr5).
-
-A scratch script (not kept) split the miss. It turned each path's LO record into the switch's conductance over the period, through the switch sweep of the model bench at the same corner, and solved the mixer with r_o, C_X, Cc and C_M as the gain model does, fed with the same signed gains. That version gave HR3 and HR5 of 65.96 and 67.42 dB at tt and 43.03 and 48.70 dB in sample 2, within 3 dB of the transistors, and 48.86 and 55.23 dB in sample 1. Two causes follow. A hard pulse between the edges at the turn-on level weights a 0.3 ps shift of one edge as a shift of the whole pulse, while the real conductance ramps through it, so the model reads the small systematic even/odd offsets at tt as about 6 dB of HR5. And in sample 1 both versions miss, because its test-mode gains do not stand for its running gains there: the testmode run of the same sample gave path_gain_error_db = 0.150 dB at slow_cold (0.085 dB in sample 2), where the odd paths read 0.7 to 0.9% apart. Taking each path's coefficients from its conduction waveform, as the gain model already does, is the fix the check points to. It changes the hr bench's fits, which are taken at the turn-on level, and it was not made.
+With conduction waveforms the model comes within 3 dB of the transistors on HR5 at tt on both outputs, where hard pulses read 3.7 and 3.2 dB low, and within 1.6 dB on every figure of sample 2 but HR5 on Q. Five of the twelve figures still miss by more than 3 dB: HR3 on I at tt (4.6 dB high, at 64 dB), HR3 on I, HR3 on Q and HR5 on I in sample 1 (5.6 low, 13.9 high and 3.6 high), and HR5 on Q in sample 2 (8.8 dB high, at 44.7 dB on transistors). The mismatch cases are limited by the test-mode gains that feed the model. The same testmode runs give path_gain_error_db = 0.066 and 0.119 dB in samples 1 and 2, and a 1.4% error of one path's gain alone sets HR5 near 55 dB. The miss of HR5 on Q in sample 2 is more than that error explains and its cause is not separated. It reads optimistic at 44.7 dB, 6.7 dB above the row's limit, and is listed in signoff/pending (hr_check_model).
 
 Model
 -----
@@ -668,10 +775,10 @@ with w = 12/17. With m = sin(pi/8)/pi and w = 1/sqrt(2) the leading factor is 4 
      - rx_lna with rx_bias at its self-biased operating point, 320 MHz, with the Cc bottom-plate estimate at X
      - G_m = abs(y21), r_o and C_X from y22, input admittance y11, short-circuit output noise current at 320 MHz, 7 f_LO and 9 f_LO
    * - switch.sp
-     - one 24 um switch of rx_npath, source at VCM, 1 mV across it, gate swept from 0 to 2 V; the bank's common node with every switch off
-     - conductance against gate voltage, R_on at VDD, C_M (with the 100 fF wire estimate of M)
+     - one 24 um switch of rx_npath, source at VCM, 1 mV across it, gate swept from 0 to 2 V; the bank's common node with every switch off; one baseband node with its switch off
+     - conductance against gate voltage, R_on at VDD, C_M (with the 100 fF wire estimate of M), the feedback node's capacitance (with the wire and bottom-plate estimates of FB), the hold cap C_H
    * - passives.sp
-     - R2, RF, C2 and Cc as the kit's devices
+     - R2, RF, C2, CF, Cc and Cf as the kit's devices
      - their values at 5 MHz, and the .noise of R2 and RF against 4kTR
    * - lo.sp
      - the extracted rx_lo into both banks through rx_lo_route, as in the phases bench, 20 ns
@@ -681,7 +788,7 @@ with w = 12/17. With m = sin(pi/8)/pi and w = 1/sqrt(2) the leading factor is 4 
      - transimpedance and differential output noise at 5 MHz
    * - combiner.sp
      - rx_hrc with both rx_amp, the output load of the receiver, path pair 0 driven by ideal sources at VCM
-     - gain from D0 to I at 5 MHz
+     - gain from D0 to I at 5 MHz, and the output noise of I and of Q at 5 MHz
    * - benches/rx.sp
      - the whole receiver in run mode, stopped at 300 ns
      - cg_transistor_db, fitted over 100 to 300 ns
@@ -690,7 +797,7 @@ The mixer factor m comes from the periodic steady state of a linear circuit whos
 
 With the factors of the plan alone (cg_plain_db) the model reads 1.65 dB above the transistors at tt and 2.27 dB at slow_hot. Three terms close the gap. The mixer factor of the real conduction waveform takes 0.60 dB at tt and 1.15 dB at slow_hot, where R_on is highest and the LO rises slowest. The combiner's finite loop gain takes 0.43 and 0.62 dB, because its noise gain is 3.4 (12 kohm of feedback against 12 and two 17 kohm inputs in parallel) and its op-amps run at half the TIA's current. The TIA's finite loop gain takes 0.06 dB.
 
-The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt with the receiver record then at 300 ns from a tone on at the start). In the CI run of c22fed5 cg_error_db is 0.45, 0.44, 0.43 and 0.52 dB and nf_est_db 5.54, 4.56, 7.36 and 4.48 dB at tt, slow_cold, slow_hot and fast_cold. The CI run of 79b3ff6, with the generator's fingers merged, reads the same to 0.01 dB (cg_error_db 0.45, 0.44, 0.43 and 0.52 dB, nf_est_db 5.54, 4.56, 7.36 and 4.48 dB).
+The figures below came from signoff sim runs of the model bench with the generator before the stronger third stage. With the stronger third stage the mixer factor at tt costs 0.26 dB instead of 0.60 dB, and the model reads 26.25 dB against 25.81 dB on transistors (cg_error_db = 0.44, signoff sim at tt with the receiver record then at 300 ns from a tone on at the start). In the CI run of c22fed5 cg_error_db is 0.45, 0.44, 0.43 and 0.52 dB and nf_est_db 5.54, 4.56, 7.36 and 4.48 dB at tt, slow_cold, slow_hot and fast_cold. The CI run of 79b3ff6, with the generator's fingers merged, reads the same to 0.01 dB (cg_error_db 0.45, 0.44, 0.43 and 0.52 dB, nf_est_db 5.54, 4.56, 7.36 and 4.48 dB). These noise figures and those of the table below left out the combiner and the feedback shunt (Noise figure estimate).
 
 .. list-table:: Model bench, nominal devices, signoff sim of signoff/rx315.toml
    :header-rows: 1
@@ -776,7 +883,7 @@ The figures below came from signoff sim runs of the model bench with the generat
      - 7.73
      - 4.57
 
-The model reads high by 0.44 to 0.69 dB at every corner. Row model_agreement is met at all four corners, and the stretch row noise_figure is missed at slow_hot, which signoff/pending lists.
+The model reads high by 0.44 to 0.69 dB at every corner, and row model_agreement is met at all four corners.
 
 The mixer factor falls furthest at slow_cold (1.47 dB), where only the top 0.3 V of the LO swing turns a switch on, so the conduction gaps are widest.
 
@@ -787,40 +894,105 @@ The rest of the error at tt lies in the baseband and in the translational loop. 
 Noise figure estimate
 ~~~~~~~~~~~~~~~~~~~~~
 
-ngspice has no periodic steady-state or periodic noise analysis, so nf_est_db is an estimate from .noise of each block, combined by the model. It takes the short-circuit output noise current of rx_lna (with its tail and rx_bias) at 320 MHz, and at 7 f_LO + f_IF and 9 f_LO + f_IF with the folding gains of the mixer model, the differential output noise of one TIA at 5 MHz (op-amp, common-mode loop, bias and both R2), and the noise of RF upconverted by the feedback bank. The translational loop acts alike on the source and on every noise source in the forward path, so the transconductor and the TIAs are referred to the source through R_s in parallel with the input's own admittance, and the loop's own gain drops out. Noise from the combiner, from the switches and from the folding of the source's own noise is left out. The passives deck checks that R2 and RF make their 4kTR in .noise (ratios of 1.000 at every corner).
+ngspice has no periodic steady-state or periodic noise analysis, so nf_est_db is an estimate from .noise of each block, combined by the model (noise_factor in rx315/gain.py). Every block on the signal path is counted, on each output, and nf_est_db is the worse output's estimate.
 
-.. list-table:: Shares of the noise factor above 1, model bench
+.. list-table:: Noise sources of the estimate and their referral
    :header-rows: 1
 
-   * - corner
-     - transconductor
-     - TIA
-     - RF
-     - nf_est_db
-   * - tt
-     - 0.97
-     - 1.74
-     - 0.003
-     - 5.70
-   * - slow_cold
-     - 0.64
-     - 1.46
+   * - group
+     - noise
+     - referral to the source
+   * - transconductor
+     - short-circuit output current of rx_lna with its tail and rx_bias (lna.sp) at 320 MHz, and at 7 f_LO + f_IF and 9 f_LO + f_IF through the folding gains
+     - through G_m and abs(1 + R_s y_in)^2
+   * - main switches
+     - 4kT R_on of the conducting switch at the corner's temperature, in series between M and the TIA's virtual ground, as the current v_n (Y_X + Y_M (1 + Y_X Z_c)) at X that it equals, folded alike
+     - as the transconductor
+   * - TIAs
+     - differential output of one rx_amp with its R2 pair, common-mode loop and bias at 5 MHz (tia.sp), (1 + 2 w^2) of it at each output through the combiner's closed-loop gain
+     - through the conversion gain and abs(1 + R_s y_in)^2
+   * - feedback
+     - current of RF, raised by (1 + R_on/RF) for the feedback switch in series, upconverted by the feedback bank
+     - 8 m^2 R_s^2
+   * - combiner
+     - differential output of rx_hrc with both rx_amp and the 20 kohm, 1 pF load at 5 MHz (combiner.sp), on I and on Q
+     - through the conversion gain from a matched input, (2 v_c / CG)^2
+
+The translational loop acts alike on the source and on every noise source inside it, so those sources are referred to the source through R_s in parallel with the input's open-loop admittance, and the loop's own gain drops out. That admittance is y11 of rx_lna, the RFIN wire estimate, and the feedback branch with the TIA outputs held: Cf, the feedback bank's conduction waveforms, and RF with CF and the hold cap on each baseband node, solved over the LO harmonics like the main bank (feedback_admittance). It presents 239 ohm at tt and 282 ohm at slow_cold (zfb_ohm), close to R_on + 0.12 Z_BB, and raises the transconductor and TIA shares by 1.45 dB at tt. The combiner follows the loop, so its output noise is compared with the source's own noise at the output, half the source's EMF at a matched RFIN times the conversion gain.
+
+The shares are taken against the source's noise in the wanted sideband, as the plan budgets it. The shares of the transconductor, the switches and RF are ratios at one frequency and hold for either sideband, while the TIA and combiner shares compare baseband noise with one sideband of the source, which is 3 dB stricter on them than a double-sideband reading. The estimate leaves out the source's own noise folded from 7 and 9 f_LO, the transconductor's and switches' noise at 3 and 5 f_LO, which the combiner rejects like the signal's harmonics, folding from 15 f_LO and above, the jitter of rx_lo, and the 20 uA reference, which stands for the off-chip IBIAS and is silent. The TIA deck loads each input with its hold cap alone, while in the receiver the mixer also joins the input to M and raises the op-amp's noise gain at 5 MHz, so the TIA share reads somewhat low. The passives deck checks that R2 and RF make their 4kTR in .noise (ratios of 1.000 at every corner).
+
+.. list-table:: Noise estimate by group, model bench, CI run of 9ef2394
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - transconductor share
+     - 1.34
+     - 0.84
+     - 2.04
+     - 0.96
+   * - main switch share
+     - 0.011
+     - 0.009
+     - 0.027
+     - 0.006
+   * - TIA share
+     - 2.25
+     - 1.63
+     - 3.79
+     - 1.72
+   * - RF share
+     - 0.004
      - 0.002
-     - 4.92
-   * - slow_hot
-     - 1.57
-     - 3.35
+     - 0.004
      - 0.003
-     - 7.73
-   * - fast_cold
-     - 0.65
-     - 1.21
-     - 0.003
-     - 4.57
+   * - combiner share
+     - 48.9
+     - 35.7
+     - 85.4
+     - 35.3
+   * - source at the I output (nV/sqrt(Hz))
+     - 9.18
+     - 9.50
+     - 8.00
+     - 9.42
+   * - transconductor at the I output
+     - 10.64
+     - 8.74
+     - 11.42
+     - 9.23
+   * - TIAs at the I output
+     - 13.78
+     - 12.12
+     - 15.57
+     - 12.34
+   * - combiner at the I output
+     - 64.2
+     - 56.8
+     - 73.9
+     - 56.0
+   * - zfb_ohm
+     - 239
+     - 282
+     - 301
+     - 198
+   * - nf_est_db (I and Q alike, stretch row noise_figure, at most 7)
+     - 17.28
+     - 15.93
+     - 19.65
+     - 15.91
 
-The TIA dominates, against the plan's expectation of the transconductor and R2. A breakdown of the TIA deck's .noise at slow_hot (a scratch run of the model bench's tia deck, 20 kHz around 5 MHz) puts 73% of its output noise power in the two first-stage load devices of rx_cmfb (xmlp and xmln, 40 um at l = 0.5 um), 14% in the two R2 and 10% in the input pair. These devices inject their current straight into the op-amp's first-stage output nodes, and their noise is uncorrelated between the two sides, so it is differential. Without them the TIA share at slow_hot would be about 0.9 and the estimate about 5.4 dB. At tt the same devices carry 75% of the TIA output noise power, two thirds of it flicker noise at 5 MHz.
+The combiner dominates at every corner, with 93 to 94% of the noise factor above 1, and the estimate reads the same on Q because the combiner's two halves are alike. The TIAs come second and the transconductor third, while the switches and RF add 0.03 at most together. The estimate is worst at slow_hot, where the conversion gain is lowest and the combiner's op-amps are noisiest.
 
-The estimate is optimistic in one further respect. The TIA deck loads each input with its hold cap alone, while in the receiver the mixer also joins the input to M, which raises the op-amp's noise gain at 5 MHz.
+The first estimate (4.5 to 7.4 dB, CI runs of c22fed5 and 79b3ff6) left out the combiner, which the plan's noise budget left out as well, and took the input admittance of rx_lna alone. The combiner follows the TIAs with a gain of about 2, outside the loop, so its noise reaches the output undivided. Its .noise at tt gives 64.2 nV/sqrt(Hz) at the I output, of which its resistors (12 and 17 kohm inputs, 12 kohm feedback) make 36.8 nV/sqrt(Hz) by arithmetic and its op-amps the rest through a noise gain of 3.4, against 9.2 nV/sqrt(Hz) from the source. The fix is the estimate above, and the stretch row noise_figure is now missed at every corner.
+
+A noise figure of 7 dB leaves 4.0 of noise factor above 1. At tt the transconductor, switches, TIAs and RF already take 3.61 of it, so with them as they are the combiner would have to fall from 64.2 to 5.8 nV/sqrt(Hz) at the I output (21 dB). With the plan's budget of 10 nV/sqrt(Hz) a group, the transconductor as it is (10.6), the TIAs brought from 13.8 to 10 and the combiner to 10, the estimate at tt is 6.7 dB. The combiner's 64.2 nV/sqrt(Hz) splits into 36.8 from its resistors and 52.6 from its op-amps. Gain A ahead of the combiner divides its share by A^2, its resistors' part scales with the square root of their value at a fixed noise gain, and the op-amps' part follows the rx_cmfb load devices. A gain of 4 ahead of it, resistors at a quarter of their value and op-amps at half their noise would give sqrt(18.4^2 + 26.3^2)/4 = 8.0 nV/sqrt(Hz). At slow_hot the estimate without any combiner noise would still read 8.4 dB (shares 2.04, 0.03, 3.79 and 0.004), so the TIA share must fall there as well, by the same quieter common-mode loop. Gain ahead of the combiner is limited by the blocker's swing at the TIA outputs (the desense row), and added current by the 30 mW at tt, against 29.63 mW now.
+
+The TIA's own noise is dominated by the common-mode loop. A breakdown of the TIA deck's .noise at slow_hot (a scratch run of the model bench's tia deck, 20 kHz around 5 MHz, earlier generator sizes) put 73% of its output noise power in the two first-stage load devices of rx_cmfb (xmlp and xmln, 40 um at l = 0.5 um), 14% in the two R2 and 10% in the input pair. These devices inject their current straight into the op-amp's first-stage output nodes, and their noise is uncorrelated between the two sides, so it is differential. At tt the same devices carry 75% of the TIA output noise power, two thirds of it flicker noise at 5 MHz. The combiner's two op-amps are the same rx_amp and carry the same devices.
 
 Record length and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -916,6 +1088,46 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 
 Run times
 ---------
+
+In a fresh clone of 9ef2394 with an empty HOME, `make sim` was the first command. It built the sequencer, drew and extracted the generator, found numpy and pytest installed, printed what each step runs and about how long it takes before it started, and ran the rx bench at tt in 6 minutes 55 seconds (6.8 CPU minutes), with the figures of the CI run (cg_db 25.806 dB, s11_db -18.312 dB, power_mw 29.634). `make check` was the first command in the fresh clone of the CI run below.
+
+The CI run of commit 9ef2394 (.ci/run in a fresh clone with an empty HOME and nothing beside it) took 151.5 CPU minutes (8983 s of user and 108 s of system time) and 24 minutes 22 seconds on 8 cores. The spec check of signoff/rx315.toml took 1349 s and the tests 70 s. The run is 15.0 CPU minutes over that of 79b3ff6. The hr bench now adds a mismatch-free instance of each deck, the front-end decks and a second draw, and the model bench two .noise points and the feedback branch's solution, which together add 3.5 CPU minutes to the two benches' split, and the new tests take 33 s more. Benches that did not change (rx, testmode, phases and desense) took 10.4 CPU minutes more than in the run of 79b3ff6 for the same decks, so about two thirds of the rise is the run-to-run spread of a shared machine. By its CPU time the run needs about 76 minutes on a 2-core machine (not run there).
+
+.. list-table:: CPU minutes by bench, CI runs of 9ef2394 and 79b3ff6
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - 9ef2394
+     - 79b3ff6
+   * - testmode
+     - 3
+     - 36.9
+     - 35.3
+   * - rx
+     - 4
+     - 34.8
+     - 31.7
+   * - model
+     - 4
+     - 24.7
+     - 23.3
+   * - phases
+     - 43
+     - 20.4
+     - 17.1
+   * - desense
+     - 2
+     - 19.5
+     - 17.1
+   * - hr
+     - 4
+     - 12.0
+     - 9.9
+   * - startup, startup_hot, opamp_loop, hr_nominal
+     - 13
+     - 2.5
+     - 2.0
 
 The CI run of commit 79b3ff6 (.ci/run in a fresh clone with an empty HOME), the first with the generator's fingers merged (Phase generator, Merged fingers), took 136.5 CPU minutes (8089 s of user and 99 s of system time) and 21 minutes 30 seconds on 8 cores, against 312.8 CPU minutes and 48 minutes for the same benches, rows, corners and samples in the run of c22fed5. By its CPU time it needs about 70 minutes on a 2-core machine (not run there). The spec check of signoff/rx315.toml took 1214 s, and its last runs, the two desense corners, started 11 minutes into it. The split below is the time from each run's log being opened to its last file, summed over the runs of each bench.
 

@@ -217,3 +217,43 @@ The drawn generator was reviewed from the landed receiver, with one phases run a
      - blocks landing
      - Testmode clocks the receiver for 300 ns instead of 400 ns. The model bench stops its copy of the rx deck at 300 ns, with the fit over 100 to 300 ns. The phases rows share their runs at slow_cold. The hr bench starts its generators from a known counter state and analyses one LO period.
      - the CPU minutes of the whole CI run, in the design notes (Run times): 312.8 CPU minutes and 48 minutes on 8 cores in the CI run of c22fed5, over the aim, then 136.5 CPU minutes and 21.5 minutes in the CI run of 79b3ff6, with the receiver configuration simulating the drawn generator's extraction with its parallel fingers merged (layout/fingers.py, tests/test_fingers.py).
+
+Review of the model landing
+---------------------------
+
+The model, the hr and model benches, their decks and the design notes were reviewed after the model landed, with the model's own functions run on synthetic instances and on the edge records of an hr run, a fresh clone, and transistor HR on I and Q in seven mismatch samples at slow_cold and slow_hot. Each case below was accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - J1
+     - In a fresh clone `make sim` stopped after 6 s because no target built the layout that the receiver benches simulate. After `make layout` it ran 13.5 minutes on one core and printed nothing meanwhile.
+     - blocks the first use
+     - Every bench target, hr_check and the review copies build the layout and the merged extraction they simulate. Each long step prints what it runs and about how long it takes before it starts.
+     - a fresh clone of 9ef2394 with an empty HOME, `make sim` first (6 min 55 s, the rx figures of the CI run), and `make check` first in the fresh clone of the CI run; design notes, Run times
+   * - J2
+     - The hr bench fitted the I side of the combiner only and the model drew I only, while transistor HR was worse on Q in several samples (HR3 41.4 dB on Q against 48.8 dB on I at slow_cold).
+     - blocks rows hr3, hr5
+     - The combiner deck reads all four summing nodes and fits each output's weights. A trial draws one set of edges and path gains for both outputs and each output's own weights, and the rows take the worse output. The hr_nominal rows take the worse output as well.
+     - tests/test_model.py (a Q weight of 0.75 gives its arithmetic 18.79 dB on Q and leaves I clean, I and Q share the edges but not the weights) and tests/test_hr_bench.py (the worse output picked in both orders, Q weights from the deck's currents); hr in the CI run of 9ef2394, HR3 on I and Q 43.99 and 43.74 dB (slow_cold sample 1), 44.00 and 43.98 (sample 2), 46.92 and 46.15 (slow_hot sample 1), 46.67 and 46.78 (sample 2), HR5 at least 48.59 dB; make hr_check on both outputs (design notes, Transistor HR check)
+   * - J3
+     - The hr rows drew the sigmas fitted to 12 instances as exact and took the instances' mean as systematic. On synthetic instances the bench's fit printed 40.0 to 44.6 dB for a true 42.2 dB in 80% of fits.
+     - degrades margin, row can read met wrongly
+     - A mismatch-free instance of each block at the same corner, in the same run, gives the nominal part, and the sigmas are taken about the instances' own mean. Each trial draws every sigma from its fit's spread, sigma sqrt(nu / chi2_nu), with nu the degrees of freedom of its fit, and the plain percentile is printed beside the row's.
+     - tests/test_hr_bench.py (30 synthetic parts of known sigmas, true 5th percentile of HR3 42.0 dB: the printed figure reads above it in at most a fifth of fits, 8% of 60 fits in a scratch run, against 23% without the fit's spread) and tests/test_model.py (the drawn sigma follows its sampling distribution); hr in the CI run of 9ef2394, rows hr3 and hr5 at 43.74 and 48.59 dB at worst, against 44.11 and 48.57 dB for the plain percentiles of the same trials
+   * - J4
+     - The noise estimate left out the combiner, which follows the translational loop with a gain of about 2. Its .noise at tt gives 64.2 nV/sqrt(Hz) at the I output against about 8.7 nV/sqrt(Hz) from the source.
+     - blocks the stretch row
+     - The model bench runs .noise on the combiner deck (rx_hrc, both op-amps and the output load) at each corner and refers the output density of I and of Q to the source through the conversion gain at a matched input. The main switches and the feedback switches are counted too, each share is printed, and nf_est_db is the worse output's estimate.
+     - model bench at every corner (nf_est_i_db, nf_est_q_db, each group's share and density at the I output, combiner_noise_i_nv and combiner_noise_q_nv); CI run of 9ef2394: nf_est_db 17.28, 15.93, 19.65 and 15.91 dB at tt, slow_cold, slow_hot and fast_cold, the combiner 93 to 94% of the noise factor above 1 (design notes, Noise figure estimate)
+   * - J5
+     - The noise referral took the input admittance of rx_lna alone, without the feedback bank's shunt.
+     - minor
+     - The model solves the feedback branch (Cf, the bank's conduction waveforms, RF and its caps with the TIA outputs held) over the LO harmonics and adds its admittance and the RFIN wire estimate to y11.
+     - tests/test_gain.py (ideal pulses give R_on + 0.1187 Z_BB within 1 ohm); model bench (zfb_ohm 239 ohm at tt, 282 ohm at slow_cold)

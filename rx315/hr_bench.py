@@ -632,8 +632,13 @@ def nominal_part(level, rise, fall, gates, weights, plus, minus, front):
         "width_mean_ps": float(width.mean()) * 1e12,
         "transimpedance_ohm": float(np.concatenate([plus, minus]).mean()),
         "r_o_ohm": front["r_o"],
+        "c_x_ff": front["c_x"] * 1e15,
+        "c_c_pf": front["c_c"] * 1e12,
         "c_m_ff": front["c_m"] * 1e15,
     })
+    # the factor of each harmonic from hard pulses at the mean edges to the responses
+    for n, scale in model.pulse_scales(responses, edges_rise, edges_fall).items():
+        figures[f"pulse_scale_{n}"] = abs(scale)
     return edges_rise, edges_fall, responses, gains, figures
 
 
@@ -744,7 +749,8 @@ def bench(setting, root, nominal):
             if tia in weights[output]:
                 result[f"weight_sigma_{output}{tia}_pct"] = sigma * 100
     result["path_gain_sigma_max_pct"] = worst(sigma_gain)[0] * 100
-    for name in ("weight", "turn_on_v", "width_on_ps", "transimpedance_ohm"):
+    for name in ("weight", "turn_on_v", "width_on_ps", "transimpedance_ohm", "r_o_ohm", "c_x_ff",
+                 "c_c_pf", "c_m_ff", "pulse_scale_1", "pulse_scale_3", "pulse_scale_5"):
         result[name] = figures[name]
     return result
 

@@ -41,7 +41,7 @@ The worst of the 30 mismatch samples at slow_cold adds at most 5.9 ps to an idea
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit 79b3ff6, made by .ci/run in a fresh clone with an empty HOME on 8 cores (21.5 minutes, 136.5 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials drawn from sigmas fitted to mismatch decks, and the model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis. Rows without a figure belong to the sequencer, which is not built yet, and every missed or unbuilt row is listed in signoff/pending.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit 9ef2394, made by .ci/run in a fresh clone with an empty HOME on 8 cores (24.4 minutes, 151.5 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials, the worse of I and Q, with each path's response taken from the nominal part's conduction waveforms and each trial drawing its sigmas from the spread of their fits to mismatch decks. The model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise of every block on the signal path, because ngspice has no periodic noise analysis. The combiner, which follows the translational loop, is 93 to 94% of its noise factor above 1 at every corner. Rows without a figure belong to the sequencer, which is not built yet, and every missed or unbuilt row is listed in signoff/pending.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -51,8 +51,8 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Supply power, clock generation included | at most 30 | 29.634 | mW | tt | 29.634 | 29.634 | met on the schematic | schematic with the extracted generator |
 | Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.40711 | % | slow_hot | 0.017281 | 0.40711 | met on the schematic | schematic with the extracted generator |
 | Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 6.4756 | ps | slow_cold sample 11 | 0.80852 | 6.4756 | met on the schematic | schematic with the extracted generator |
-| HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 43.084 | dB | slow_cold sample 1 | 43.084 | 46.166 | met on the schematic | model, fitted to mismatch decks of the extracted generator, the combiner and a TIA |
-| HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 46.84 | dB | slow_cold sample 1 | 46.84 | 49.502 | met on the schematic | model, fitted to mismatch decks of the extracted generator, the combiner and a TIA |
+| HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 43.744 | dB | slow_cold sample 1 | 43.744 | 46.668 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
+| HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 48.592 | dB | slow_cold sample 1 | 48.592 | 50.215 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
 | Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.076995 | dB | tt sample 3 | 0.054474 | 0.076995 | met on the schematic | schematic with the extracted generator |
 | Model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.51664 | dB | fast_cold | 0.43289 | 0.51664 | met on the schematic | model from block decks, against the receiver with the extracted generator |
 | TIA loop phase margin, receiver loads | at least 55 | 83.515 | deg | tt | 83.515 | 87.189 | met on the schematic | schematic with the extracted generator |
@@ -64,7 +64,7 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Worst setup slack of the routed sequencer, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
 | Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured | not built |
-| Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 | 7.3622 | dB | slow_hot | 4.484 | 7.3622 | missed on the schematic (stretch) | model from block decks, against the receiver with the extracted generator |
+| Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 | 19.65 | dB | slow_hot | 15.911 | 19.65 | missed on the schematic (stretch) | model from block decks, against the receiver with the extracted generator |
 | Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.80814 | dB | slow_cold | 0.15926 | 0.80814 | met on the schematic (stretch) | schematic with the extracted generator |
 | Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.08 | us | slow_cold | 2.78 | 4.08 | met on the schematic | schematic with the extracted generator |
 | Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 55.461 | ps | slow_cold fclk=1735700000.0 | 55.461 | 110.39 | met on the schematic | schematic with the extracted generator |
@@ -76,8 +76,8 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Largest voltage across a transmission-gate oxide of rx_lo, nominal devices, both clock rates | at most 1.98 | 2.0554 | V | fast_cold fclk=1260000000.0 | 1.662 | 2.0554 | missed on the schematic | schematic with the extracted generator |
 | Test-mode dwells whose one high LO gate is not LO[PATH], two sessions without reset | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | schematic with the extracted generator |
 | Paths with no test-mode dwell over two sessions | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | schematic with the extracted generator |
-| HR3 on I of the nominal part, one generator, combiner and TIA, no mismatch | at least 50 | 60.594 | dB | tt | 60.594 | 60.594 | met on the schematic | model, nominal decks of the extracted generator, the combiner and a TIA |
-| HR5 on I of the nominal part, one generator, combiner and TIA, no mismatch | at least 50 | 63.742 | dB | tt | 63.742 | 63.742 | met on the schematic | model, nominal decks of the extracted generator, the combiner and a TIA |
+| HR3 of the nominal part, worse of I and Q, one generator, combiner and TIA, no mismatch | at least 50 | 63.916 | dB | tt | 63.916 | 63.916 | met on the schematic | model, nominal decks of the extracted generator, the combiner and a TIA, with the paths' conduction waveforms |
+| HR5 of the nominal part, worse of I and Q, one generator, combiner and TIA, no mismatch | at least 50 | 65.784 | dB | tt | 65.784 | 65.784 | met on the schematic | model, nominal decks of the extracted generator, the combiner and a TIA, with the paths' conduction waveforms |
 
 signoff/rx_lo.toml judges the drawn generator alone, extracted (capacitance only), with nominal devices. Its layout has no DRC error in KLayout or Magic and matches its schematic in LVS, and the planted fault that exchanges two LO port labels fails LVS.
 
@@ -122,10 +122,10 @@ Two commands do all the set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the sequencer for co-simulation, draws and extracts the phase generator, installs numpy and pytest where they are missing, and runs the receiver at the typical corner, printing its figures |
-| `make check` | the same set-up, then the tests and `signoff run` on each configuration in signoff/ |
+| `make sim` | builds the sequencer for co-simulation, draws and extracts the phase generator, installs numpy and pytest where they are missing, and runs the receiver at the typical corner, printing its figures (about 7 minutes on one core) |
+| `make check` | the same set-up, then the tests and `signoff run` on each configuration in signoff/ (about 150 CPU minutes, 25 minutes on 8 cores) |
 
-Each bench also has its own target, which runs it through `signoff sim` at one corner (tt unless CORNER is given) and prints its figures and rows. JOBS limits the cores that signoff uses, here and in `make check`, and SIMFLAGS passes further options to `signoff sim`.
+Each target prints what it runs and about how long it takes before a long step starts. Each bench also has its own target, which runs it through `signoff sim` at one corner (tt unless CORNER is given) and prints its figures and rows. JOBS limits the cores that signoff uses, here and in `make check`, and SIMFLAGS passes further options to `signoff sim`.
 
 | command | bench |
 |---|---|
@@ -135,11 +135,11 @@ Each bench also has its own target, which runs it through `signoff sim` at one c
 | `make opamp_loop` | loop gains of the TIA, combiner and common-mode loops |
 | `make startup`, `make startup_hot` | start-up from a supply ramp, and from every op-amp output at VDD |
 | `make desense` | 320 MHz tone with a 335 MHz blocker |
-| `make hr CORNER=slow_cold` | HR3 and HR5 on I in both mismatch samples, from decks of separate generator, combiner and TIA instances and 200 model trials |
-| `make hr_nominal` | HR3 and HR5 on I of the nominal part, one instance of each block |
+| `make hr CORNER=slow_cold` | HR3 and HR5 on I and Q in both mismatch samples, from decks of separate generator, combiner and TIA instances, a mismatch-free instance of each and 200 model trials |
+| `make hr_nominal` | HR3 and HR5 on I and Q of the nominal part, one instance of each block |
 | `make model` | gain and noise model from block decks, against the whole receiver in run mode |
 
-`make hr_check` runs the transistor HR check outside CI: the whole receiver with tones at f_LO, 3 f_LO and 5 f_LO (each 5 MHz above) and the testmode bench, at tt and in two mismatch samples at slow_cold (signoff/study_hr_check.toml), and the model's HR3 and HR5 for the same samples from their own LO edges and signed path gains.
+`make hr_check` runs the transistor HR check outside CI (about 80 CPU minutes): the whole receiver with tones at f_LO, 3 f_LO and 5 f_LO (each 5 MHz above), the testmode bench and the model's front-end decks, at tt and in two mismatch samples at slow_cold (signoff/study_hr_check.toml), and the model's HR3 and HR5 on I and Q for the same samples from their own gate waveforms and signed path gains.
 
 `make layout` draws rx_lo into build/layout/rx_lo.gds, and `make layout-plot` remakes doc/rx_lo_layout.png from it. `make extracted` takes signoff's extraction of that layout (`signoff extract` on signoff/rx_lo.toml) and writes one instance for each set of parallel fingers into build/layout/rx_lo_merged.spice, which signoff/rx315.toml simulates; `make check` and every bench target make it first. signoff matches the merged netlist against the schematic before it simulates it, and signoff/rx_lo.toml simulates the extraction as Magic writes it. `make stages` runs the mismatch split of the generator by stage (30 samples at slow_cold).
 
