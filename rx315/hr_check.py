@@ -57,9 +57,6 @@ def collect(spec):
     return tones, tests, fronts
 
 
-FRONT_FIGURES = ("r_o_ohm", "c_x_ff", "c_c_pf", "c_m_ff")
-
-
 def front_end(folder):
     """The front end of one corner, as the frontend bench printed it and its switch sweep."""
     values = figures(folder)
@@ -180,7 +177,7 @@ def main(argv=None):
             if corner not in fronts:
                 raise WaveError(f"{key}: no frontend run of corner {corner}")
             rows[key] = compare(key, runs, tests[key], front_end(fronts[corner]))
-    except WaveError as error:
+    except (WaveError, model_bench.BenchError) as error:
         print(f"rx315.hr_check: {error}", file=sys.stderr)
         return 1
 

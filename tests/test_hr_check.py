@@ -214,6 +214,13 @@ def test_check_without_a_front_end_run_fails(tmp_path, capsys):
     assert "no frontend run of corner tt" in capsys.readouterr().err
 
 
+def test_front_end_without_its_sweep_fails(tmp_path, capsys):
+    spec = spec_tree(tmp_path)
+    (spec / "frontend" / "tt" / "switch.dat").unlink()
+    assert hr_check.main([str(spec)]) == 1
+    assert "switch.dat" in capsys.readouterr().err
+
+
 def test_front_end_needs_its_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     assert hr_check.main(["--front-end"]) == 1
