@@ -752,7 +752,7 @@ The first check used the generator before the stronger third stage, on I alone, 
      - 53.52
      - 50.51
 
-With conduction waveforms the model comes within 3 dB of the transistors on HR5 at tt on both outputs, where hard pulses read 3.7 and 3.2 dB low, and within 1.6 dB on every figure of sample 2 but HR5 on Q. Five of the twelve figures still miss by more than 3 dB: HR3 on I at tt (4.6 dB high, at 64 dB), HR3 on I, HR3 on Q and HR5 on I in sample 1 (5.6 low, 13.9 high and 3.6 high), and HR5 on Q in sample 2 (8.8 dB high, at 44.7 dB on transistors). The mismatch cases are limited by the test-mode gains that feed the model. The same testmode runs give path_gain_error_db = 0.066 and 0.119 dB in samples 1 and 2, and a 1.4% error of one path's gain alone sets HR5 near 55 dB. The miss of HR5 on Q in sample 2 is more than that error explains and its cause is not separated. It reads optimistic at 44.7 dB, 6.7 dB above the row's limit, and is listed in signoff/pending (hr_check_model).
+With conduction waveforms the model comes within 3 dB of the transistors on HR5 at tt on both outputs, where hard pulses read 3.7 and 3.2 dB low, and within 1.6 dB on every figure of sample 2 but HR5 on Q. Five of the twelve figures still miss by more than 3 dB: HR3 on I at tt (4.6 dB high, at 64 dB), HR3 on I, HR3 on Q and HR5 on I in sample 1 (5.6 low, 13.9 high and 3.6 high), and HR5 on Q in sample 2 (8.8 dB high, at 44.7 dB on transistors). The mismatch cases are limited by the test-mode gains that feed the model. The same testmode runs give path_gain_error_db = 0.066 and 0.119 dB in samples 1 and 2, and a 1.4% error of one path's gain alone sets HR5 near 55 dB. The miss of HR5 on Q in sample 2 is more than that error explains and its cause is not separated. The model reads high there, and the transistors' 44.7 dB lie 6.7 dB above the row's limit. The misses are listed in signoff/pending (hr_check_model).
 
 Model
 -----
@@ -1090,6 +1090,8 @@ Run times
 ---------
 
 In a fresh clone of 9ef2394 with an empty HOME, `make sim` was the first command. It built the sequencer, drew and extracted the generator, found numpy and pytest installed, printed what each step runs and about how long it takes before it started, and ran the rx bench at tt in 6 minutes 55 seconds (6.8 CPU minutes), with the figures of the CI run (cg_db 25.806 dB, s11_db -18.312 dB, power_mw 29.634). `make check` was the first command in the fresh clone of the CI run below.
+
+The CI run of commit 12d7f56, the same benches with more figures printed by the hr benches and one more test, took 149.2 CPU minutes (8844 s of user and 110 s of system time) and 23 minutes 58 seconds on 8 cores, and its rows read the same figures as that of 9ef2394 to the last printed digit. Its split by bench moved by up to 5.8 CPU minutes a bench against the run of 9ef2394 (rx 29.0, testmode 39.9, model 25.4, phases 18.2, desense 21.8 and hr 10.0).
 
 The CI run of commit 9ef2394 (.ci/run in a fresh clone with an empty HOME and nothing beside it) took 151.5 CPU minutes (8983 s of user and 108 s of system time) and 24 minutes 22 seconds on 8 cores. The spec check of signoff/rx315.toml took 1349 s and the tests 70 s. The run is 15.0 CPU minutes over that of 79b3ff6. The hr bench now adds a mismatch-free instance of each deck, the front-end decks and a second draw, and the model bench two .noise points and the feedback branch's solution, which together add 3.5 CPU minutes to the two benches' split, and the new tests take 33 s more. Benches that did not change (rx, testmode, phases and desense) took 10.4 CPU minutes more than in the run of 79b3ff6 for the same decks, so about two thirds of the rise is the run-to-run spread of a shared machine. By its CPU time the run needs about 76 minutes on a 2-core machine (not run there).
 
