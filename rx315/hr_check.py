@@ -14,7 +14,7 @@ TONE_FOLDER = re.compile(r"^(?P<before>.+?)_ftone_(?P<tone>[0-9.e+-]+?)(?P<after
 
 # a model that misses the transistors by more than this has a term to explain
 TOLERANCE_DB = 3.0
-OUTPUTS = ("i", "q")
+OUTPUTS = model.OUTPUTS
 
 
 def figures(folder):

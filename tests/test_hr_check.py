@@ -71,7 +71,7 @@ def test_tone_frequency_must_be_set(monkeypatch):
 
 
 def write_run(folder, lines):
-    folder.mkdir(parents=True)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "post.log").write_text("".join(f"{name} = {value}\n" for name, value in lines.items()))
 
 
@@ -103,17 +103,22 @@ def front_end_run(folder):
                                   "conductance": 0.01 * np.maximum(gate - 0.9, 0)})
 
 
-def tone_runs(spec, key, cg, corner="tt", sample=""):
-    for tone, harmonic in ((320e6, 1), (950e6, 3), (1580e6, 5)):
-        folder = spec / "tones" / f"{corner}_ftone_{tone:.1f}{sample}"
-        write_run(folder, tone_lines(harmonic, cg[harmonic]))
+def tone_folder(spec, harmonic, corner="tt", sample=""):
+    tone = {1: 320e6, 3: 950e6, 5: 1580e6}[harmonic]
+    return spec / "tones" / f"{corner}_ftone_{tone:.1f}{sample}"
+
+
+def tone_runs(spec, lines, corner="tt", sample=""):
+    """Tone runs of one corner, lines of each harmonic, and the LO record of the 320 MHz run."""
+    for harmonic, values in lines.items():
+        write_run(tone_folder(spec, harmonic, corner, sample), values)
     record = lo_record(np.full(PATHS, 70e-12), np.full(PATHS, -70e-12), stop=20e-9, ramp=60e-12)
-    write(spec / "tones" / f"{corner}_ftone_320000000.0{sample}" / "hr_tones.dat", record)
+    write(tone_folder(spec, 1, corner, sample) / "hr_tones.dat", record)
 
 
 def expected_model(spec, gains, n, corner="tt"):
     """The waveform model's HR from the tree's own record and front end."""
-    folder = spec / "tones" / f"{corner}_ftone_320000000.0"
+    folder = tone_folder(spec, 1, corner)
     responses = hr_bench.waveform_responses(hr_check.tone_gates(folder),
                                             hr_check.front_end(spec / "frontend" / corner))
     return model.waveform_rejection_db(gains, responses, n)
@@ -121,13 +126,10 @@ def expected_model(spec, gains, n, corner="tt"):
 
 def spec_tree(tmp_path, cg3=-20.0, testmode=True, cg3_q=None, front=True, q_error=1.0):
     spec = tmp_path / "spec"
-    write_run(spec / "tones" / "tt_ftone_320000000.0", tone_lines(1, 25.0))
-    record = lo_record(np.full(PATHS, 70e-12), np.full(PATHS, -70e-12), stop=20e-9, ramp=60e-12)
-    write(spec / "tones" / "tt_ftone_320000000.0" / "hr_tones.dat", record)
+    tone_runs(spec, {1: tone_lines(1, 25.0), 3: tone_lines(3, cg3, cg_q=cg3_q),
+                     5: tone_lines(5, -40.0)})
     if front:
         front_end_run(spec / "frontend" / "tt")
-    write_run(spec / "tones" / "tt_ftone_950000000.0", tone_lines(3, cg3, cg_q=cg3_q))
-    write_run(spec / "tones" / "tt_ftone_1580000000.0", tone_lines(5, -40.0))
     if testmode:
         write_run(spec / "testmode" / "tt", held_gain_lines(q_error=q_error))
     return spec
@@ -162,9 +164,7 @@ def within_tolerance(tmp_path, q_offset):
     gain_i, _ = model.ideal_gains()
     cg3 = 25.0 - expected_model(spec, gain_i, 3) + 1.0
     spec = spec_tree(tmp_path / "tree", cg3=cg3, cg3_q=cg3 + q_offset)
-    (spec / "tones" / "tt_ftone_1580000000.0" / "post.log").write_text(
-        "".join(f"{n} = {v}\n" for n, v in
-                tone_lines(5, 25.0 - expected_model(spec, gain_i, 5) - 2.0).items()))
+    write_run(tone_folder(spec, 5), tone_lines(5, 25.0 - expected_model(spec, gain_i, 5) - 2.0))
     return spec
 
 
@@ -185,15 +185,15 @@ def test_check_without_testmode_fails(tmp_path, capsys):
 
 def test_check_without_a_harmonic_fails(tmp_path, capsys):
     spec = spec_tree(tmp_path)
-    (spec / "tones" / "tt_ftone_1580000000.0" / "post.log").write_text(
-        "harmonic = 3\ncg_i_db = -3\ncg_q_db = -3\n")
+    write_run(tone_folder(spec, 5), {"harmonic": 3, "cg_i_db": -3, "cg_q_db": -3})
     assert hr_check.main([str(spec)]) == 1
     assert "harmonics [5]" in capsys.readouterr().err
 
 
 def test_sample_folders_pair_with_their_testmode_run(tmp_path, capsys):
     spec = tmp_path / "spec"
-    tone_runs(spec, "slow_cold_sample_2", {1: 25.0, 3: -20.0, 5: -22.0}, "slow_cold", "_sample_2")
+    tone_runs(spec, {n: tone_lines(n, cg) for n, cg in ((1, 25.0), (3, -20.0), (5, -22.0))},
+              "slow_cold", "_sample_2")
     front_end_run(spec / "frontend" / "slow_cold")
     write_run(spec / "testmode" / "slow_cold_sample_2", held_gain_lines())
     hr_check.main([str(spec)])
@@ -203,8 +203,7 @@ def test_sample_folders_pair_with_their_testmode_run(tmp_path, capsys):
 
 def test_check_without_q_gain_fails(tmp_path, capsys):
     spec = spec_tree(tmp_path)
-    (spec / "tones" / "tt_ftone_950000000.0" / "post.log").write_text(
-        "".join(f"{n} = {v}\n" for n, v in tone_lines(3, -20.0).items() if n != "cg_q_db"))
+    write_run(tone_folder(spec, 3), {n: v for n, v in tone_lines(3, -20.0).items() if n != "cg_q_db"})
     assert hr_check.main([str(spec)]) == 1
     assert "no figure cg_q_db" in capsys.readouterr().err
 
