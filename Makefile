@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/study_%.toml,$(
 BENCHES := rx phases testmode opamp_loop startup startup_hot desense hr hr_nominal model
 REVIEWS := review_reference review_rotated_path review_raised_r2 review_tripled_miller
 
-.PHONY: all rtl packages sim test check review stages hr_check clean $(BENCHES) $(REVIEWS)
+.PHONY: all rtl packages sim test check review stages hr_check sequencer sequencer_flow power results clean $(BENCHES) $(REVIEWS)
 
 all: rtl extracted
 
@@ -46,7 +46,7 @@ test: rtl packages
 	$(PYTHON) -m pytest -q tests
 
 check: test extracted
-	@echo "signoff run on $(CONFIGS): about 150 CPU minutes, 25 minutes on 8 cores"
+	@echo "signoff run on $(CONFIGS): about 155 CPU minutes, 25 minutes on 8 cores"
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@# the configurations run side by side, each into its own log, because the
@@ -65,6 +65,30 @@ check: test extracted
 	done; \
 	exit $$status
 
+# the sequencer in Icarus, and through the stock OpenROAD flow with the same
+# testbench on the routed netlist
+sequencer: packages
+	@echo "sequencer: the self-checking testbench and the reset test of rx_seq in Icarus, a few seconds"
+	signoff sim signoff/rx315.toml sequencer $(SIMFLAGS)
+
+sequencer_flow: packages
+	@echo "sequencer_flow: rx_seq through the OpenROAD flow on sky130hd, KLayout DRC, timing at the slow"
+	@echo "and fast corners and the testbench on the routed netlist, about 3 CPU minutes on two threads"
+	signoff sim signoff/rx315.toml sequencer_flow $(SIMFLAGS)
+
+# supply power by block at tt, outside CI
+power: rtl packages extracted
+	@echo "power: the rx deck at tt with each block's supply through its own ammeter, about 7 CPU minutes"
+	signoff sim signoff/study_power.toml power --corner tt $(SIMFLAGS)
+
+# the datasheet's results tables from a whole signoff run, for example
+# make results RUN_NAME="CI run of 9ef2394" SIGNOFF_RUN=/path/to/clone/build/signoff
+SIGNOFF_RUN ?= build/signoff
+
+results: packages
+	@test -n "$(RUN_NAME)" || (echo "results: name the run in $(SIGNOFF_RUN) with RUN_NAME"; exit 1)
+	$(PYTHON) -m rx315.datasheet $(SIGNOFF_RUN) --label "$(RUN_NAME)"
+
 # mismatch split of the phase generator by stage, 30 samples at slow_cold, outside CI
 stages: rtl packages
 	@echo "stages: the stage deck of the schematic generator in 30 mismatch samples at slow_cold"
@@ -76,6 +100,38 @@ hr_check: rtl packages extracted
 	signoff sim signoff/study_hr_check.toml tones testmode frontend $(CORES) --out build/signoff/study_hr_check \
 		|| echo "hr_check: signoff sim missed a row or failed (above); the comparison follows"
 	$(PYTHON) -m rx315.hr_check build/signoff/study_hr_check/spec
+
+# conversion gain and S11 from 305 to 335 MHz at tt and slow_hot, outside CI
+SWEEP_RUN ?= build/signoff/study_sweep
+
+sweep: rtl packages extracted
+	@echo "sweep: 12 receiver runs, 6 tones at tt and slow_hot, about 6 CPU minutes each and 75 in all"
+	signoff sim signoff/study_sweep.toml sweep $(CORES) --out $(SWEEP_RUN)
+
+# the datasheet's curves in doc/curves, each drawn from a run's outputs and named
+# after that run, for example make curves RUN_NAME="CI run of 9ef2394" SWEEP_NAME="sweep run on 0d8cc23"
+RUN ?= build/signoff/rx315
+RUN_NAME ?=
+SWEEP_NAME ?=
+CURVES := curve_hr_trials curve_edge_error curve_lo_waves
+
+.PHONY: matplotlib sweep curves curve_sweep $(CURVES)
+
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2> /dev/null || \
+		(echo "installing matplotlib with pip"; $(PYTHON) -m pip install matplotlib)
+
+curves: curve_sweep $(CURVES)
+
+curve_sweep: packages matplotlib
+	@test -n "$(SWEEP_NAME)" || (echo "curve_sweep: name the sweep's run with SWEEP_NAME"; exit 1)
+	$(PYTHON) -m rx315.curves.sweep $(SWEEP_RUN) doc/curves/sweep.png --run "$(SWEEP_NAME)"
+
+# the hr replay keeps numpy to one thread, as the model bench does
+$(CURVES): packages matplotlib
+	@test -n "$(RUN_NAME)" || (echo "$@: name the run in $(RUN) with RUN_NAME"; exit 1)
+	env OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 \
+		$(PYTHON) -m rx315.curves.$(@:curve_%=%) $(RUN) doc/curves/$(@:curve_%=%).png --run "$(RUN_NAME)"
 
 # review cases, each in a patched copy under build/review
 review: review_rotated_path review_raised_r2 review_tripled_miller

@@ -491,6 +491,36 @@ Three review cases check that the testmode and rx benches see the errors they ar
 
 The rotated case misses its margin. The 2% raise lifts the gain of path 0 by 1.2% and that of path 4, which shares TIA 0, by 0.2%, so the rotation adds only 0.085 dB to the nominal 0.013 dB. The same run reads path_mismatches = 16, so the row testmode_path_mismatches catches a rotated PATH directly.
 
+Sequencer
+---------
+
+rx_seq has six registers (TMODE, hold, TCLK and PATH[2:0]), all on TSTROBE with the asynchronous reset RST_N, and LORST is hold or the reset itself. The sequencer bench runs two testbenches in Icarus on the RTL. The self-checking testbench drives 149 checks through the sequences that the receiver depends on, with a strobe period of 100 ns and each output checked 40 ns after the rising edge and again after the falling edge: reset and release, idle strobes, entry, hold and nine steps (one wrap), exit and release, a second session without reset, entry on the strobe after an exit with two wraps, TEST_EN dropped between strobes and before the hold strobe, reset asserted in a session, with the strobe high and during the hold, and released between strobes. Its reference is a small state machine of the plan's sequence, not the RTL's code. The reset test starts with every register and TEST_EN unknown, asserts RST_N 1 ns in and takes 21 samples with TEST_EN low, high and unknown and strobes during the reset. It counts each output bit that is ever unknown, and a synchronous reset gives 5 of 6.
+
+The entry strobe's restore of TCLK and PATH (review T1) cannot be seen at the pins in the present RTL. Entry is taken only while TMODE is 0, and every way to clear TMODE (reset or the exit strobe) also sets TCLK to 1 and PATH to 0, which nothing changes until the next entry. Removing either assignment from the entry branch gave 0 failures in the bench, and a scratch comparison of the RTL against that change over 200,000 random strobes with random resets found no difference. The restore is kept, because it costs nothing and keeps each session's start independent of how the last one ended. The planted fault is therefore the exit strobe that clears hold where it should set it (tests/faults/seq_exit_no_lorst.patch), so LORST stays low as TMODE falls and the counter runs on without the reset that realigns it. It fails 10 checks, two at each of the five exits. Further one-line changes to the RTL, tried in scratch runs (not kept), all failed the bench, except the two entry assignments above.
+
+Flow
+~~~~
+
+The sequencer_flow bench takes rx_seq through the stock OpenROAD flow on sky130hd (flow/rx_seq/config.mk), with CORNERS = slow fast and the Liberty views ss_n40C_1v60 and ff_n40C_1v95. Of the two ss views at 1.60 V the cold one is slower for this netlist (setup slack 9.39 ns against 9.58 ns hot with nominal parasitics), and ff_n40C_1v95 is the kit's view nearest the receiver's fast corner of 1.98 V at -40 C. The die is 80 x 80 um with a 60 x 60 um core, which holds two straps of each supply on met4 and met5. Hold is repaired to a margin of 100 ps. The SDC (flow/rx_seq/constraint.sdc) makes TSTROBE a 100 ns clock, because a tester gives 10 MHz easily and a test dwell lasts many strobes. TEST_EN changes only in the middle half of the period (input delays of 25 and 75 ns), and every output must be valid 50 ns after the strobe, so that the generator's clock mux and counter get the second half of the period. RST_N is asynchronous, with its hold and removal checks cut and a 10 ns bound from the pin to the registers, well inside the 25 ns that the tester keeps between a release and a strobe. The 5% derates are set in the SDC, so the flow repairs against the same derates that the bench times with.
+
+The bench's own timing script (flow/rx_seq/timing.tcl) loads one corner per OpenROAD session on the final database, extracts its parasitics again with the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast corner (the flow's own SPEF holds nominal RC) and reports the worst slack. Routing violations are the detailed router's last count and the markers of the flow's KLayout DRC of the final GDS, run on one thread. The platform's KLayout deck checks the metal layers, and the antenna check of the flow is not counted. The same self-checking testbench then runs on the routed netlist (6_final.v) with the kit's functional cell models, in which only the flip-flops carry a unit delay.
+
+.. list-table:: sequencer_flow figures (signoff sim of the bench on the present RTL)
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - setup_slack_ns (slow, maximum RC)
+     - 9.377
+   * - hold_slack_ns (fast, minimum RC)
+     - 0.222
+   * - route_violations (router and KLayout DRC)
+     - 0
+   * - gate_failures (149 checks)
+     - 0
+
+The worst setup path is the 10 ns bound on the reset, and the worst clocked setup path (TEST_EN to PATH[0]) has 23.6 ns. The worst hold path is the PATH counter, register to register. With the flow's nominal SPEF the slacks were 9.386 and 0.226 ns, and the flow's own final report gives 9.39 and 0.22 ns. The bench takes about 3 CPU minutes (the flow 161 s on two threads, the DRC 13 s, each timing session 2 s). A copy of the routed netlist with one XOR cell exchanged for an XNOR failed 85 checks of the gate-level run (a scratch check, not kept).
+
 Baseband amplifiers
 -------------------
 

@@ -1,0 +1,283 @@
+rx315 datasheet
+===============
+
+rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotive keyless-entry and tire-pressure radio. It is an 8-path translational-feedback receiver. An inverter-based transconductor drives an 8-path passive mixer whose baseband side is held by capacitors and by four transimpedance amplifiers (TIAs), and each TIA output returns to the RF input through a resistor and a second 8-path bank, which sets the input match. A resistor-weighted combiner with 12:17 unit weights rebuilds I and Q so that the LO's third and fifth harmonics (945 and 1575 MHz, on the GSM-900 downlink and GPS L1) cancel, which lets the off-chip SAW go. The eight 12.5% phases come from a divide-by-four Johnson counter clocked at 1.26 GHz. A SystemVerilog sequencer holds the generator on one path at a time for production test, and a Python model turns the tested path gains and the characterised phase edges into HR3 and HR5 of each part.
+
+Every figure in this datasheet names the run that made it. Figures marked as model figures come from the model of errors and noise, fed by block simulations at the same corner. Transistor figures come from ngspice with the phase generator as its extracted layout (capacitance only) and every other block as its schematic with estimated wire loads. The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis.
+
+Block diagram
+-------------
+
+::
+
+                Cc       main bank rx_npath         4 x rx_amp (TIA)
+   RFIN --+-- rx_lna --||--M--[S0..S7]--BB0..BB7--> BBj, BBj+4 --> OjP/OjN    R2 || C2 from each output
+          |  Rb self-bias                                                     to the opposite input
+          |   Cf          feedback bank rx_npath          RF || CF
+          +--||--FB--[S0..S7]--F0..F7 <------------------------- OjP/OjN
+                                        OjP/OjN --> rx_hrc --> 2 x rx_amp --> IOUTP/N, QOUTP/N
+   CLKP/CLKN --> rx_lo (receiver, run/test mux, aligned drivers, Johnson counter, 8 windows, 8 gates) --> LO0..LO7
+   TSTROBE, TEST_EN, RST_N --> rx_seq --> TMODE, TCLK, LORST, PATH[2:0]
+   IBIAS --> rx_bias --> transconductor and op-amp bias, VCM = 0.3 VDD
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 68
+
+   * - pin
+     - direction
+     - description
+   * - RFIN
+     - in
+     - single-ended RF input, 50 ohm, self-biased near VDD/2, so the source must be AC coupled (the benches use 100 pF)
+   * - CLKP, CLKN
+     - in
+     - complementary clock at 4 f_LO (1.26 GHz for 315 MHz), rail to rail
+   * - IOUTP, IOUTN
+     - out
+     - differential baseband I, common mode VCM
+   * - QOUTP, QOUTN
+     - out
+     - differential baseband Q, common mode VCM
+   * - IBIAS
+     - in
+     - 20 uA reference current, sunk by the block
+   * - TSTROBE
+     - in
+     - tester strobe, rising edge active, clock of rx_seq
+   * - TEST_EN
+     - in
+     - test-mode enable, sampled on each strobe
+   * - RST_N
+     - in
+     - asynchronous active-low reset of rx_seq and of the Johnson counter
+   * - PATH[2:0]
+     - out
+     - index of the path held on in test mode
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+
+The test-mode signals between rx_seq and rx_lo (TMODE, TCLK and LORST) are internal.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - parameter
+     - value
+     - note
+   * - supply VDD
+     - 1.62 to 1.98 V
+     -
+   * - junction temperature
+     - -40 to 125 C
+     -
+   * - LO frequency
+     - 315 MHz
+     - CLKP/CLKN at 1.26 GHz
+   * - RF source
+     - 50 ohm
+     - AC coupled
+   * - baseband load
+     - 20 kohm differential, 1 pF a pin
+     - the next stage
+   * - reference current IBIAS
+     - 20 uA
+     -
+   * - baseband bandwidth
+     - at least 10 MHz
+     - R2 || C2 pole at 14 MHz
+
+The design is verified at four corners of process, supply and temperature:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - devices
+     - VDD (V)
+     - temperature (C)
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 1.80
+     - 27
+     - typical
+   * - slow_cold
+     - ss
+     - 1.62
+     - -40
+     - high
+   * - slow_hot
+     - ss
+     - 1.62
+     - 125
+     - high
+   * - fast_cold
+     - ff
+     - 1.98
+     - -40
+     - low
+
+Mismatch runs use signoff's fixed seeds: 30 samples of the phase generator at slow_cold, 2 samples of the HR decks at slow_cold and slow_hot and 3 samples of the test-mode bench at tt.
+
+Clock input
+-----------
+
+CLKP and CLKN each drive one half of a cross-coupled receiver, so the generator's two clock lines cross at one instant, and a duty error or skew at one pin is shared by the even and odd phases. A skew of both pins together moves both clock lines and leaves the spacing of the phases unchanged. The benches drive each pin from 50 ohm with 50 ps edges at 50% duty.
+
+.. list-table:: Edge error at slow_cold, nominal devices (phases bench, extracted generator, CI run of 79b3ff6)
+   :header-rows: 1
+
+   * - clock at the pins
+     - edge error (ps)
+   * - ideal, 50% duty, no skew
+     - 0.54
+   * - CLKP at 51% duty, CLKN 3 ps late
+     - 5.43
+
+The worst of the 30 mismatch samples at slow_cold adds at most 5.9 ps to an ideal clock (6.48 ps in sample 11), and the distorted clock adds 4.89 ps with nominal devices. The two were not run together. By their sum, with the distortion's share scaled linearly, the generator holds the 8 ps limit under mismatch for about 0.3% of duty error on one pin with 0.9 ps of pin skew, and for 1% with 3 ps only with nominal devices. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moved every odd phase against the even ones by 7.9 ps a percent with the earlier generator sizes, so by the same arithmetic (not simulated with the present sizes) the source must hold its differential duty within about 0.2%. The window timing holds its 50 ps margins from 1.26 GHz to 1.7357 GHz at the corners that set them (rows window_open_margin and window_close_margin below).
+
+Supply power
+------------
+
+The supply current was split by block in a copy of the rx deck in which each block takes VDD through its own zero-volt source (rx315/power_bench.py, run by ``make power``). The blocks add up to the supply's own power within 0.1%, which the bench checks.
+
+.. list-table:: Supply power by block at tt in run mode, 1.26 GHz clock, -40 dBm tone (make power on the netlists of commit 0d8cc23)
+   :header-rows: 1
+
+   * - block
+     - power (mW)
+   * - rx_lna, transconductor
+     - 3.08
+   * - rx_lo, phase generator and LO drivers into both banks
+     - 13.34
+   * - four TIAs (rx_amp)
+     - 10.50
+   * - two combiner amplifiers (rx_amp)
+     - 2.65
+   * - rx_bias
+     - 0.02
+   * - IBIAS reference, 20 uA
+     - 0.04
+   * - total
+     - 29.63
+
+The total is the 29.634 mW of row supply_power (limit 30 mW at tt). The switch banks, the combiner's resistors and rx_seq draw no supply current in ngspice (rx_seq runs in Icarus and is idle in run mode). The generator's power by stage is given in the design notes (Power by stage).
+
+Test mode
+---------
+
+rx_seq is clocked by TSTROBE and reset by RST_N. While RST_N is low the Johnson counter is held in state 0 with every LO line low, TMODE is 0 and PATH is 0. With TEST_EN low the generator runs from CLKP/CLKN and no strobe is needed. In test mode the generator's clock lines are switched to the static level TCLK and its complement, so each strobe that toggles TCLK advances the generator by half a clock period, which is one path.
+
+.. list-table:: Test-mode sequence, outputs after each rising edge of TSTROBE
+   :header-rows: 1
+
+   * - strobe
+     - TEST_EN
+     - TMODE
+     - LORST
+     - TCLK
+     - PATH
+     - LO lines
+   * - reset (RST_N low)
+     - any
+     - 0
+     - 1
+     - 1
+     - 0
+     - all low
+   * - entry
+     - 1
+     - 1
+     - 1
+     - 1
+     - 0
+     - all low
+   * - hold
+     - 1
+     - 1
+     - 0
+     - 1
+     - 0
+     - LO0 high
+   * - step k (k = 1 to 7)
+     - 1
+     - 1
+     - 0
+     - 1 for even k
+     - k
+     - LOk high
+   * - exit
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - all low
+   * - release
+     - 0
+     - 0
+     - 0
+     - 1
+     - 0
+     - running from CLKP/CLKN
+
+Entry, the hold strobe and seven steps (nine strobes) hold paths 0 to 7 in turn. A further step wraps to path 0. Every way out of test mode (exit or reset) leaves TCLK high and PATH at 0, so a second session without reset starts on path 0 with the even gate selected. The tester stops CLKP/CLKN, with CLKP low, before the entry strobe.
+
+.. list-table:: Tester timing of rx_seq, against the rising edge of TSTROBE at its pin (flow/rx_seq/constraint.sdc)
+   :header-rows: 1
+
+   * - parameter
+     - value
+   * - TSTROBE period
+     - 100 ns or more
+   * - TEST_EN setup before the strobe
+     - 25 ns or more
+   * - TEST_EN hold after the strobe
+     - 25 ns or more
+   * - RST_N release before the next strobe
+     - 25 ns or more
+   * - outputs valid after the strobe
+     - 50 ns
+
+The routed sequencer meets this timing with 9.4 ns of setup slack at the slow corner and 0.22 ns of hold slack at the fast corner, each with 5% derates (Results, Sequencer logic). In the testmode bench the strobes are 800 ns apart, so that the RF input's self-bias recovers from the entry strobe before each dwell's 5 MHz fit.
+
+For each held path the tester applies a 5 MHz tone at RFIN and records the signed gains of I and Q. |I + jQ| equals the held path's differential TIA output, because the I and Q weights of each op-amp are the cosine and sine of its phase. With path k held, the idle input of its op-amp carries no signal current, so the reading is path k's own current times its own R2 || C2. Row test_path_gains holds these test-mode gains, each normalised to their mean, within 0.1 dB of the running gains.
+
+The model takes the eight signed gain pairs and the generator's characterised edges at the switch turn-on level and prints HR3 and HR5 of that part on I and on Q:
+
+::
+
+   $ python3 -m rx315.model tests/cases/part_example.txt
+   hr3_i_db = 61.96
+   hr3_q_db = 59.35
+   hr5_i_db = 63.18
+   hr5_q_db = 61.20
+
+The file holds one ``name = number`` line for each of gain_i_k, gain_q_k, rise_k_ps and fall_k_ps (k = 0 to 7), and optionally f_lo_hz. The edges are given against the ideal 12.5% pulse of path k, from k T/8 to (k + 1) T/8. A missing path, a wrong count, an unknown field or a value that is not a number is refused with a message that names the line. The example holds the gains of the nominal testmode run and the edges of the nominal phases run, both at tt and with the earlier generator sizes. Outside CI, the model with conduction waveforms is within 3 dB of the transistors on seven of twelve HR figures (design notes, Transistor HR check), so a part's predicted HR is an estimate with that spread.
+
+Results
+-------
+
+The tables give the worst figure at each corner, over the mismatch samples and bench settings of each row, and where the worst case lies. The limits are the specification's. Rows marked stretch gate nothing. Every row that is missed or not measured is listed with its reason in signoff/pending.
+
+.. results begin
+.. results end
+
+Curves
+------
+
+CURVES
+
+Open items
+----------
+
+OPEN_ITEMS

@@ -2,6 +2,8 @@
 
 rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotive keyless-entry and tire-pressure radio. It is an 8-path translational-feedback receiver. An inverter-based transconductor drives an 8-path passive mixer whose baseband side is held by capacitors and by four transimpedance amplifiers (TIAs). Each TIA output returns to the RF input through a res_high_po resistor and a second 8-path bank driven by the same phases, and this upconverted feedback sets the input match. A resistor-weighted combiner (12:17 unit weights) rebuilds I and Q from the four differential TIA outputs so that the third and fifth LO harmonics cancel, which lets the off-chip SAW go. The eight 12.5% phases come from a divide-by-four Johnson counter whose windows gate both clock polarities onto the LO lines through transmission gates, so every phase edge is an edge of one of two shared clock lines. A SystemVerilog sequencer freezes the generator on one path at a time for production test.
 
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions, clock input, test mode and tester timing, supply power by block, the results by source and the main curves.
+
 ## Block diagram
 
 ```
@@ -15,29 +17,6 @@ rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotiv
  TSTROBE, TEST_EN, RST_N --> rx_seq --> TMODE, TCLK, LORST, PATH[2:0]
  IBIAS --> rx_bias --> transconductor and op-amp bias, VCM = 0.3 VDD
 ```
-
-## Ports
-
-| port | direction | description |
-|---|---|---|
-| RFIN | in | single-ended RF input, 50 ohm, self-biased, needs a DC block at the source |
-| CLKP, CLKN | in | 1.26 GHz complementary clock (4 f_LO), rail to rail, 50% duty, 50 ps edges; static with CLKP low while the tester steps paths (see Clock input) |
-| IOUTP, IOUTN, QOUTP, QOUTN | out | differential baseband I and Q at VCM, for 20 kohm differential and 1 pF per pin |
-| IBIAS | in | 20 uA reference current sunk by the block |
-| TEST_EN, TSTROBE, RST_N | in | test mode enable, tester strobe (rising edge), active-low reset |
-| PATH[2:0] | out | path held on in test mode |
-| VDD, VSS | supply | 1.62 to 1.98 V |
-
-## Clock input
-
-CLKP and CLKN each drive one half of a cross-coupled receiver, so the two clock lines of the generator cross at one instant, and a duty error or skew at one pin is shared by the even and odd phases. A pin skew alone moves both clock lines together and leaves the spacing of the phases unchanged.
-
-| clock at the pins | edge error, slow_cold, nominal devices (phases bench, drawn generator, extracted, CI run of 79b3ff6) |
-|---|---|
-| ideal (50% duty, no skew) | 0.54 ps |
-| CLKP at 51% duty, CLKN 3 ps late | 5.43 ps |
-
-The worst of the 30 mismatch samples at slow_cold adds at most 5.9 ps to an ideal clock (6.48 ps in sample 11), and the distorted clock adds 4.89 ps with nominal devices. The two were not run together. By their sum, with the distortion's share scaled linearly, the generator holds the 8 ps limit under mismatch for about 0.3% of duty error on one pin with 0.9 ps of pin skew, and for 1% with 3 ps only with nominal devices. A duty error of the differential clock itself (CLKN the exact complement of a CLKP at 51%) moved every odd phase against the even ones by 7.9 ps a percent with the earlier generator sizes, which no receiver can undo, so by the same arithmetic (not simulated with the present sizes) the source must hold its differential duty within about 0.2%.
 
 ## Results
 
@@ -89,20 +68,6 @@ signoff/rx_lo.toml judges the drawn generator alone, extracted (capacitance only
 
 The picture is made from the built GDS by `make layout-plot`.
 
-## Production test
-
-The tester steps the held path through test mode, reads the signed I and Q gain of each held path at 5 MHz (gain_i_k and gain_q_k, as the testmode bench prints them), and passes them with the generator's characterised edges at the switch turn-on level to the model, which prints HR3 and HR5 of that part on I and on Q:
-
-```
-$ python3 -m rx315.model tests/cases/part_example.txt
-hr3_i_db = 61.96
-hr3_q_db = 59.35
-hr5_i_db = 63.18
-hr5_q_db = 61.20
-```
-
-The file holds one `name = number` line for each of gain_i_k, gain_q_k, rise_k_ps and fall_k_ps (k = 0 to 7), and optionally f_lo_hz. The edges are given against the ideal 12.5% pulse of path k, from k T/8 to (k+1) T/8. A missing path, a wrong count, an unknown field or a value that is not a number is refused with a message that names the line. The example holds the gains of the nominal testmode run and the edges of the nominal phases run, both at tt and with the earlier generator sizes.
-
 ## Files
 
 | folder | contents |
@@ -110,11 +75,12 @@ The file holds one `name = number` line for each of gain_i_k, gain_q_k, rise_k_p
 | spice/ | one hand-written subcircuit a block (rx_bias, rx_lna, rx_npath, rx_opamp, rx_cmfb, rx_hrc, rx_lo), the op-amp pair rx_amp and the analog top rx315 with the LO route estimate |
 | layout/ | rx_lo.tcl, the Magic script that draws rx_lo from the kit's device generators, fingers.py, which merges the parallel fingers of its extracted netlist, and plot.py, which makes doc/rx_lo_layout.png from the built GDS |
 | rtl/ | rx_seq.sv, the test-mode sequencer |
-| benches/ | ngspice decks, one a bench, the co-simulation hook of rx_seq, and in benches/model the block decks of the model bench |
-| rx315/ | the model of errors and noise (model.py, harmonic response and trials; gain.py, gain and noise), the commands of the hr and model benches, and the measurements that the benches' post scripts run (Fourier fits, S11, envelope, edges, path gains, settling) |
+| flow/ | rx_seq's design configuration, SDC and timing script for the stock OpenROAD flow on sky130hd |
+| benches/ | ngspice decks, one a bench, the co-simulation hook of rx_seq, in benches/model the block decks of the model bench, and in benches/sequencer the Icarus testbenches of rx_seq |
+| rx315/ | the model of errors and noise (model.py, harmonic response and trials; gain.py, gain and noise), the commands of the hr, model, power, sequencer and sequencer_flow benches, the measurements that the benches' post scripts run (Fourier fits, S11, envelope, edges, path gains, settling), the datasheet's curves (rx315/curves) and its results tables (datasheet.py) |
 | tests/ | pytest tests of the measurements, the planted faults in tests/faults and the review cases in tests/cases |
-| signoff/ | the sign-off configurations (rx315.toml for the receiver, rx_lo.toml for the drawn generator alone), the locked limits, the list of open items (signoff/pending) and study_stages.toml, the stage study that `make stages` runs outside CI |
-| doc/ | design notes, the design review and the layout picture (generated by `make layout-plot`) |
+| signoff/ | the sign-off configurations (rx315.toml for the receiver, rx_lo.toml for the drawn generator alone), the locked limits, the list of open items (signoff/pending) and the studies that run outside CI: study_stages.toml (`make stages`), study_hr_check.toml (`make hr_check`), study_sweep.toml (`make sweep`) and study_power.toml (`make power`) |
+| doc/ | the datasheet, design notes, the design review, the layout picture (generated by `make layout-plot`) and the datasheet's curves in doc/curves (generated by `make curves`) |
 
 ## Use
 
@@ -123,7 +89,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make sim` | builds the sequencer for co-simulation, draws and extracts the phase generator, installs numpy and pytest where they are missing, and runs the receiver at the typical corner, printing its figures (about 7 minutes on one core) |
-| `make check` | the same set-up, then the tests and `signoff run` on each configuration in signoff/ (about 150 CPU minutes, 25 minutes on 8 cores) |
+| `make check` | the same set-up, then the tests and `signoff run` on each configuration in signoff/ (about 155 CPU minutes, 25 minutes on 8 cores) |
 
 Each target prints what it runs and about how long it takes before a long step starts. Each bench also has its own target, which runs it through `signoff sim` at one corner (tt unless CORNER is given) and prints its figures and rows. JOBS limits the cores that signoff uses, here and in `make check`, and SIMFLAGS passes further options to `signoff sim`.
 
@@ -138,8 +104,12 @@ Each target prints what it runs and about how long it takes before a long step s
 | `make hr CORNER=slow_cold` | HR3 and HR5 on I and Q in both mismatch samples, from decks of separate generator, combiner and TIA instances, a mismatch-free instance of each and 200 model trials |
 | `make hr_nominal` | HR3 and HR5 on I and Q of the nominal part, one instance of each block |
 | `make model` | gain and noise model from block decks, against the whole receiver in run mode |
+| `make sequencer` | the self-checking testbench and the reset test of rx_seq in Icarus |
+| `make sequencer_flow` | rx_seq through the stock OpenROAD flow, its slacks and violations, and the testbench on the routed netlist |
 
 `make hr_check` runs the transistor HR check outside CI (about 80 CPU minutes): the whole receiver with tones at f_LO, 3 f_LO and 5 f_LO (each 5 MHz above), the testmode bench and the model's front-end decks, at tt and in two mismatch samples at slow_cold (signoff/study_hr_check.toml), and the model's HR3 and HR5 on I and Q for the same samples from their own gate waveforms and signed path gains.
+
+`make power` splits the supply power at tt by block (signoff/study_power.toml, about 7 CPU minutes), and `make sweep` runs the receiver with tones from 305 to 335 MHz at tt and slow_hot (signoff/study_sweep.toml, about 75 CPU minutes). Neither runs in CI, and the datasheet records both. `make curves RUN=... RUN_NAME=... SWEEP_NAME=...` redraws the datasheet's curves from a run's outputs, and `make results SIGNOFF_RUN=... RUN_NAME=...` rewrites its results tables from a whole signoff run, each naming the run.
 
 `make layout` draws rx_lo into build/layout/rx_lo.gds, and `make layout-plot` remakes doc/rx_lo_layout.png from it. `make extracted` takes signoff's extraction of that layout (`signoff extract` on signoff/rx_lo.toml) and writes one instance for each set of parallel fingers into build/layout/rx_lo_merged.spice, which signoff/rx315.toml simulates; `make check` and every bench target make it first. signoff matches the merged netlist against the schematic before it simulates it, and signoff/rx_lo.toml simulates the extraction as Magic writes it. `make stages` runs the mismatch split of the generator by stage (30 samples at slow_cold).
 
@@ -147,4 +117,4 @@ For example, `make testmode JOBS=3 SIMFLAGS="--samples 0"` runs the nominal test
 
 `make review` runs the review cases of tests/cases. Each case is a patch that is applied to its own copy of the project under build/review, and its bench is run nominally at tt. The target prints each figure with the outcome that the case requires, and fails when a case does not behave as required. The cases take about half an hour of CPU time (`make -j 3 review` runs three at a time), so they are run by hand and not in CI.
 
-The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45 (XSPICE d_cosim with Icarus Verilog), Icarus Verilog, Magic, Python 3 with pip, patch, and the SKY130 PDK under `$PDK_ROOT`; `make layout-plot` also needs the klayout Python module (`$PYTHON_EXE`). `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs make and patch and calls `make check`.
+The project needs `signoff`, the sign-off command installed on the design machine, with ngspice 45 (XSPICE d_cosim with Icarus Verilog), Icarus Verilog, Magic, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD, Yosys and KLayout, GNU time, Python 3 with pip, patch, and the SKY130 PDK under `$PDK_ROOT`. `make layout-plot` also needs the klayout Python module (`$PYTHON_EXE`), and `make curves` installs matplotlib with pip. `signoff run` ends with its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending, which `make check` prints. CI runs `.ci/run`, which installs make, patch and GNU time and calls `make check`.
