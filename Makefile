@@ -170,3 +170,12 @@ layout-plot: doc/rx_lo_layout.png
 
 doc/rx_lo_layout.png: build/layout/rx_lo.gds layout/plot.py
 	$(PYTHON_KLAYOUT) layout/plot.py $< $@ --width 800
+
+# the routed sequencer of the last make sequencer_flow (or of a CI run, by SEQUENCER_GDS)
+SEQUENCER_GDS ?= build/signoff/rx315/spec/sequencer_flow/tt/orfs/results/sky130hd/rx_seq/base/6_final.gds
+
+.PHONY: sequencer-plot
+
+sequencer-plot:
+	@test -f $(SEQUENCER_GDS) || (echo "sequencer-plot: no $(SEQUENCER_GDS), run make sequencer_flow first"; exit 1)
+	$(PYTHON_KLAYOUT) layout/plot.py $(SEQUENCER_GDS) doc/rx_seq_layout.png --width 600

@@ -250,7 +250,7 @@ Entry, the hold strobe and seven steps (nine strobes) hold paths 0 to 7 in turn.
 
 The routed sequencer meets this timing with 9.4 ns of setup slack at the slow corner and 0.22 ns of hold slack at the fast corner, each with 5% derates (Results, Sequencer logic). In the testmode bench the strobes are 800 ns apart, so that the RF input's self-bias recovers from the entry strobe before each dwell's 5 MHz fit.
 
-For each held path the tester applies a 5 MHz tone at RFIN and records the signed gains of I and Q. |I + jQ| equals the held path's differential TIA output, because the I and Q weights of each op-amp are the cosine and sine of its phase. With path k held, the idle input of its op-amp carries no signal current, so the reading is path k's own current times its own R2 || C2. Row test_path_gains holds these test-mode gains, each normalised to their mean, within 0.1 dB of the running gains.
+For each held path the tester applies a 5 MHz tone at RFIN and records the signed gains of I and Q. ``|I + jQ|`` equals the held path's differential TIA output, because the I and Q weights of each op-amp are the cosine and sine of its phase. With path k held, the idle input of its op-amp carries no signal current, so the reading is path k's own current times its own R2 || C2. Row test_path_gains holds these test-mode gains, each normalised to their mean, within 0.1 dB of the running gains.
 
 The model takes the eight signed gain pairs and the generator's characterised edges at the switch turn-on level and prints HR3 and HR5 of that part on I and on Q:
 
@@ -275,9 +275,117 @@ The tables give the worst figure at each corner, over the mismatch samples and b
 Curves
 ------
 
-CURVES
+Each curve is drawn by a script in rx315/curves from the outputs of the run named under it (``make curves``), and the layout pictures from the built GDS.
+
+Conversion gain and input match against tone frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: curves/sweep.png
+   :width: 800
+
+The sweep runs the whole receiver with one tone from 305 to 335 MHz at tt and slow_hot (``make sweep``, signoff/study_sweep.toml, outside CI, on the netlists of commit 0d8cc23). 315 MHz itself is left out, because its baseband is DC. The specification's rows hold the tone at 320 MHz, 5 MHz from the LO. Across the band the gain follows the baseband response, about 14 MHz wide, and the input match is best near the LO because the translational loop sets it.
+
+.. list-table:: Band sweep (make sweep, netlists of commit 0d8cc23)
+   :header-rows: 1
+
+   * - tone (MHz)
+     - cg_db at tt
+     - s11_db at tt
+     - cg_db at slow_hot
+     - s11_db at slow_hot
+   * - 305
+     - 24.12
+     - -9.41
+     - 22.08
+     - -8.43
+   * - 310
+     - 25.79
+     - -11.84
+     - 24.68
+     - -11.45
+   * - 320
+     - 25.81
+     - -18.31
+     - 24.65
+     - -13.09
+   * - 325
+     - 24.14
+     - -20.13
+     - 22.03
+     - -10.14
+   * - 330
+     - 21.98
+     - -18.28
+     - 19.00
+     - -7.96
+   * - 335
+     - 19.70
+     - -15.63
+     - 16.05
+     - -6.53
+
+The 18 dB and -8 dB limits hold from 305 to 335 MHz at tt, and from 305 to 325 MHz at slow_hot. At slow_hot the gain falls to 16.05 dB at 335 MHz and S11 rises to -7.96 dB at 330 MHz and -6.53 dB at 335 MHz, so the receiver meets the specification's figures within about 10 MHz of the LO at every corner swept, and not at 20 MHz. The misses are recorded in signoff/pending (band_edges_slow_hot). The 320 MHz points equal the rx bench of the CI run of 9ef2394.
+
+HR3 and HR5 of the model's trials
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: curves/hr_trials.png
+   :width: 800
+
+The 200 trials of the hr bench in slow_cold sample 1, the case that sets rows hr3 and hr5, on both outputs. The curve replays the bench from the logs of the CI run of 9ef2394 and fails unless it reproduces every figure that the run printed.
+
+Edge error under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. image:: curves/edge_error.png
+   :width: 800
+
+The worst adjacent-phase edge error of each of the 30 mismatch samples at slow_cold (phases bench, CI run of 9ef2394, row phase_edge_error).
+
+LO waveforms
+~~~~~~~~~~~~
+
+.. image:: curves/lo_waves.png
+   :width: 800
+
+The eight switch gates of the main bank at slow_cold with nominal devices and the 1.26 GHz clock, with the switches' turn-on level (phases bench, CI run of 9ef2394). A switch conducts while its gate is above the turn-on level, and row no_conduction holds the share of the LO period in which no gate is above it.
+
+Layout
+~~~~~~
+
+.. image:: rx_lo_layout.png
+   :width: 800
+
+The phase generator rx_lo, drawn in Magic from the kit's device generators (``make layout-plot`` from the built GDS).
+
+.. image:: rx_seq_layout.png
+   :width: 600
+
+The sequencer rx_seq, routed by the stock OpenROAD flow on sky130hd in an 80 x 80 um die (``make sequencer-plot`` from the GDS of the sequencer_flow bench, signoff sim of the bench on commit 5b0b106).
 
 Open items
 ----------
 
-OPEN_ITEMS
+Every item not met is listed in signoff/pending with its figure and reason, and CI prints the list. In short:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - item
+     - state
+   * - gate_oxide
+     - 2.055 V across a transmission-gate oxide of rx_lo at fast_cold against 1.98 V. Three attempts are recorded in the design notes (Conducting pulse and gate oxide), and each fix cost window margin.
+   * - noise_figure (stretch)
+     - The estimate from .noise reads 15.9 to 19.7 dB against 7 dB, set by the combiner's own noise, which follows the translational loop with a gain of about 2 (design notes, Noise figure estimate).
+   * - band_edges_slow_hot
+     - Outside the specification's rows: gain and match miss their figures at slow_hot 15 to 20 MHz from the LO (Curves).
+   * - even_odd_width
+     - The random spread of the even and odd pulse widths (3.59 ps sigma) is above the plan's budget of 1.5 ps, and its source is not found.
+   * - hr_check_model
+     - Outside CI, the model with conduction waveforms is within 3 dB of the transistors on seven of twelve HR figures.
+   * - testmode_slow_cold
+     - Outside CI, the test-mode path gains at slow_cold miss the 0.1 dB that row test_path_gains holds at tt in one of two samples (0.119 dB).
+   * - review_rotated_path, review_reset_order
+     - Two review cases whose run does not show all that the case asks for.
+

@@ -450,7 +450,7 @@ Test mode could not step with the first sizes of the new generator. The cross-co
 Test mode
 ---------
 
-rx_seq holds one path at a time with the clock pins static, and the testmode bench runs the receiver for 400 ns with the clock on, then two test sessions of nine strobes 800 ns apart, reading |I + jQ| for each dwell against the running gain across each path's own R2 || C2.
+rx_seq holds one path at a time with the clock pins static, and the testmode bench runs the receiver for 400 ns with the clock on, then two test sessions of nine strobes 800 ns apart, reading ``|I + jQ|`` for each dwell against the running gain across each path's own R2 || C2.
 
 The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell. The three mismatch samples of the CI run then gave 0.096, 0.279 and 0.163 dB. The running gain of a path carries its own LO pulse width, which a held path cannot show, and the pulse widths spread by several percent under mismatch. A rough check against the mean gate voltage of each LO line over 200 to 400 ns (a proxy for pulse area at the 0.5 ns step of the record) correlated with the errors in sample 2 (0.77) but not in sample 3 (0.04), so the cause is not settled.
 
@@ -791,7 +791,7 @@ The gain and noise model (rx315/gain.py) is written as its equations, and the mo
 
 The conversion gain from RFIN to the I output is
 
-CG = 2 (1 + sqrt(2) w) m G_m R2 x |Z_X/(Z_X + R_on + 1/(j w Cc))| x 1/|1 + j 2 pi f_IF R2 C2| x k_TIA x k_comb
+CG = 2 (1 + sqrt(2) w) m G_m R2 x ``|Z_X/(Z_X + R_on + 1/(j w Cc))|`` x 1/``|1 + j 2 pi f_IF R2 C2|`` x k_TIA x k_comb
 
 with w = 12/17. With m = sin(pi/8)/pi and w = 1/sqrt(2) the leading factor is 4 sin(pi/8)/pi = 0.487. Z_X is r_o in parallel with C_X, m is the mixer factor of the real conduction waveform, and k_TIA and k_comb are the closed-loop gains of one TIA and of the combiner over their ideal values, which carry each loop's finite gain.
 
@@ -823,7 +823,7 @@ with w = 12/17. With m = sin(pi/8)/pi and w = 1/sqrt(2) the leading factor is 4 
      - the whole receiver in run mode, stopped at 300 ns
      - cg_transistor_db, fitted over 100 to 300 ns
 
-The mixer factor m comes from the periodic steady state of a linear circuit whose switches are conductances that vary over the LO period. Each switch's conductance is its swept conductance at the gate voltage of the LO record. The transconductor is a current source with r_o || C_X at X, Cc joins X to M, C_M loads M, and every baseband node is held at ground. The circuit is solved over the tones f_RF + n f_LO (|n| <= 60, which changes m by less than 0.01% against 240 at tt), and m is the I output's baseband current divided by the share that the division passes and by 2 (1 + sqrt(2) w). Ideal 12.5% pulses of 1/R_on give m = sin(pi/8)/pi. The real pulses conduct for less of the period, and in the gaps between them the transconductor's current charges C_X, C_M and Cc rather than flowing into a path, so m falls below the ideal value. The same circuit, driven at 7 f_LO + f_IF and 9 f_LO + f_IF, gives the folding gains of the transconductor's noise (fold_7 and fold_9 against 1/7 and 1/9 for ideal pulses).
+The mixer factor m comes from the periodic steady state of a linear circuit whose switches are conductances that vary over the LO period. Each switch's conductance is its swept conductance at the gate voltage of the LO record. The transconductor is a current source with r_o || C_X at X, Cc joins X to M, C_M loads M, and every baseband node is held at ground. The circuit is solved over the tones f_RF + n f_LO (``|n| <= 60``, which changes m by less than 0.01% against 240 at tt), and m is the I output's baseband current divided by the share that the division passes and by 2 (1 + sqrt(2) w). Ideal 12.5% pulses of 1/R_on give m = sin(pi/8)/pi. The real pulses conduct for less of the period, and in the gaps between them the transconductor's current charges C_X, C_M and Cc rather than flowing into a path, so m falls below the ideal value. The same circuit, driven at 7 f_LO + f_IF and 9 f_LO + f_IF, gives the folding gains of the transconductor's noise (fold_7 and fold_9 against 1/7 and 1/9 for ideal pulses).
 
 With the factors of the plan alone (cg_plain_db) the model reads 1.65 dB above the transistors at tt and 2.27 dB at slow_hot. Three terms close the gap. The mixer factor of the real conduction waveform takes 0.60 dB at tt and 1.15 dB at slow_hot, where R_on is highest and the LO rises slowest. The combiner's finite loop gain takes 0.43 and 0.62 dB, because its noise gain is 3.4 (12 kohm of feedback against 12 and two 17 kohm inputs in parallel) and its op-amps run at half the TIA's current. The TIA's finite loop gain takes 0.06 dB.
 

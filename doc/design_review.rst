@@ -68,7 +68,7 @@ The plan was reviewed before design work by reading the requirements and the pla
      - The entry strobe sets TCLK to 1 and PATH to 0. The testmode bench runs a second session without reset and counts every dwell whose high gate is not LO[PATH].
      - rtl/rx_seq.sv; testmode row testmode_path_mismatches; the sequencer bench (row sequencer_bench) runs a second session without reset and checks TCLK and PATH after every strobe.
    * - T2
-     - The magnitude |I + jQ| merges two independent weights. A D1-to-I weight 8.3% low reads only 4.1% low in magnitude, so a model applying it to D1 predicts HR3 = 38.3 dB where the true I output gives 32.1 dB.
+     - The magnitude ``|I + jQ|`` merges two independent weights. A D1-to-I weight 8.3% low reads only 4.1% low in magnitude, so a model applying it to D1 predicts HR3 = 38.3 dB where the true I output gives 32.1 dB.
      - blocks a row
      - The tester records the signed I and Q gains of each held path. The model uses them separately, and the magnitude stays for the path-gain row.
      - testmode prints gain_i_k and gain_q_k; their use in the HR model is not built yet (pending).
