@@ -505,7 +505,7 @@ The sequencer_flow bench takes rx_seq through the stock OpenROAD flow on sky130h
 
 The bench's own timing script (flow/rx_seq/timing.tcl) loads one corner per OpenROAD session on the final database, extracts its parasitics again with the kit's maximum RC rules at the slow corner and its minimum RC rules at the fast corner (the flow's own SPEF holds nominal RC) and reports the worst slack. Routing violations are the detailed router's last count and the markers of the flow's KLayout DRC of the final GDS, run on one thread. The platform's KLayout deck checks the metal layers, and the antenna check of the flow is not counted. The same self-checking testbench then runs on the routed netlist (6_final.v) with the kit's functional cell models, in which only the flip-flops carry a unit delay.
 
-.. list-table:: sequencer_flow figures (signoff sim of the bench on the present RTL)
+.. list-table:: sequencer_flow figures (CI run of c0c5113, and the same in signoff sim of the bench before it)
    :header-rows: 1
 
    * - figure
@@ -1120,6 +1120,8 @@ Run times
 ---------
 
 In a fresh clone of 9ef2394 with an empty HOME, `make sim` was the first command. It built the sequencer, drew and extracted the generator, found numpy and pytest installed, printed what each step runs and about how long it takes before it started, and ran the rx bench at tt in 6 minutes 55 seconds (6.8 CPU minutes), with the figures of the CI run (cg_db 25.806 dB, s11_db -18.312 dB, power_mw 29.634). `make check` was the first command in the fresh clone of the CI run below.
+
+The CI run of commit c0c5113, the first with the sequencer benches, took 149.1 CPU minutes (8817 s of user and 127 s of system time) and 24 minutes 24 seconds on 8 cores. Every figure of the receiver and the generator reads as in the runs of 9ef2394 and 12d7f56. The sequencer_flow bench took 2.5 minutes from its start to its last file, on two threads, and the sequencer bench about a second. The split of the other benches moved by up to 2.8 CPU minutes a bench against the run of 12d7f56 (testmode 37.1, rx 30.7, model 22.8, desense 20.0, phases 18.2 and hr 11.0), and the 391 tests took 94 s. By its CPU time the run needs about 75 minutes on a 2-core machine (not run there).
 
 The CI run of commit 12d7f56, the same benches with more figures printed by the hr benches and one more test, took 149.2 CPU minutes (8844 s of user and 110 s of system time) and 23 minutes 58 seconds on 8 cores, and its rows read the same figures as that of 9ef2394 to the last printed digit. Its split by bench moved by up to 5.8 CPU minutes a bench against the run of 9ef2394 (rx 29.0, testmode 39.9, model 25.4, phases 18.2, desense 21.8 and hr 10.0).
 

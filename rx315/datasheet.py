@@ -40,8 +40,9 @@ NOTES = {
     "model": "The model of errors and noise, fed by block decks at the same corner. The HR rows are 5th "
              "percentiles of 200 trials, the worse of I and Q. The noise figure is an estimate from .noise, "
              "because ngspice has no periodic noise analysis.",
-    "logic": "rx_seq in Icarus (RTL), and through the stock OpenROAD flow on sky130hd, which times its "
-             "own slow and fast Liberty corners; the rows are entered at tt.",
+    "logic": "rx_seq in Icarus (the RTL, and the routed netlist with the kit's cell models), and through the "
+             "stock OpenROAD flow on sky130hd, which times its own slow and fast Liberty corners. The rows are "
+             "entered at tt.",
 }
 
 

@@ -20,7 +20,7 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit 9ef2394, made by .ci/run in a fresh clone with an empty HOME on 8 cores (24.4 minutes, 151.5 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials, the worse of I and Q, with each path's response taken from the nominal part's conduction waveforms and each trial drawing its sigmas from the spread of their fits to mismatch decks. The model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise of every block on the signal path, because ngspice has no periodic noise analysis. The combiner, which follows the translational loop, is 93 to 94% of its noise factor above 1 at every corner. Rows without a figure belong to the sequencer, which is not built yet, and every missed or unbuilt row is listed in signoff/pending.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit c0c5113, made by .ci/run in a fresh clone with an empty HOME on 8 cores (24.4 minutes, 149.1 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials, the worse of I and Q, with each path's response taken from the nominal part's conduction waveforms and each trial drawing its sigmas from the spread of their fits to mismatch decks. The model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise of every block on the signal path, because ngspice has no periodic noise analysis. The combiner, which follows the translational loop, is 93 to 94% of its noise factor above 1 at every corner. The sequencer rows come from Icarus (RTL, and the routed netlist with the kit's cell models) and from the stock OpenROAD flow on sky130hd, which times its own slow and fast Liberty corners. The one binding row missed, gate_oxide, and every other open item are listed in signoff/pending. The datasheet splits the same figures by source and corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -38,13 +38,14 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Combiner amplifier loop phase margin, output load | at least 55 | 109.34 | deg | fast_cold | 109.34 | 116.5 | met on the schematic | schematic with the extracted generator |
 | Common-mode loop phase margin, worst of the TIA and combiner loads | at least 55 | 66.568 | deg | fast_cold | 66.568 | 69.279 | met on the schematic | schematic with the extracted generator |
 | Time from the end of the supply ramp until bias, common-mode and self-biased nodes settle within 1% | at most 10 | 3.69 | us | slow_cold | 2.315 | 3.69 | met on the schematic | schematic with the extracted generator |
-| Sequencer self-checking bench, failed checks | at most 0 |  |  |  |  |  | not measured | not built |
-| Sequencer outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured | not built |
-| Worst setup slack of the routed sequencer, slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured | not built |
-| Routing and DRC violations of the routed sequencer | at most 0 |  |  |  |  |  | not measured | not built |
+| Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| Worst setup slack of the routed sequencer, slow corner, 5% derate | at least 0 | 9.377 | ns | tt | 9.377 | 9.377 | met | routed sequencer, ss_n40C_1v60, maximum RC |
+| Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 | 0.222 | ns | tt | 0.222 | 0.222 | met | routed sequencer, ff_n40C_1v95, minimum RC |
+| Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, detailed router and KLayout DRC |
 | Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 | 19.65 | dB | slow_hot | 15.911 | 19.65 | missed on the schematic (stretch) | model from block decks, against the receiver with the extracted generator |
 | Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.80814 | dB | slow_cold | 0.15926 | 0.80814 | met on the schematic (stretch) | schematic with the extracted generator |
+| Sequencer self-checking bench on the routed netlist with the kit's cell models, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist in Icarus |
 | Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.08 | us | slow_cold | 2.78 | 4.08 | met on the schematic | schematic with the extracted generator |
 | Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 55.461 | ps | slow_cold fclk=1735700000.0 | 55.461 | 110.39 | met on the schematic | schematic with the extracted generator |
 | Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 55.583 | ps | slow_hot fclk=1735700000.0 | 55.583 | 123.72 | met on the schematic | schematic with the extracted generator |
