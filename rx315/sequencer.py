@@ -1,10 +1,11 @@
-import os
 import re
 import shutil
 import subprocess
 import sys
 from collections.abc import Sequence
 from pathlib import Path
+
+from rx315.waves import WaveError, run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl" / "rx_seq.sv"
@@ -92,13 +93,10 @@ def unknown_outputs(design: list[Path], folder: Path, defines: Sequence[str] = (
 
 
 def signoff_dir() -> Path:
-    value = os.environ.get("SIGNOFF_DIR")
-    if not value:
-        raise SequencerError("SIGNOFF_DIR is not set")
-    folder = Path(value)
-    if not folder.is_dir():
-        raise SequencerError(f"SIGNOFF_DIR {value} is not a folder")
-    return folder
+    try:
+        return run_dir()
+    except WaveError as error:
+        raise SequencerError(str(error)) from None
 
 
 def main():

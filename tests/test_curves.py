@@ -265,7 +265,7 @@ DECK = "hr deck\n.include /ci/run/header.spice\n.include /ci/rx315/spice/rx315.s
 
 
 def test_decks_equal_but_for_include_folders():
-    ours = DECK.replace("/ci/run", "/tmp/replay").replace("/ci/rx315", "/work/rx315")
+    ours = DECK.replace("/ci/run", "/tmp/replay").replace("/ci/rx315", "/home/design/rx315")
     assert hr_trials.same_deck(ours, DECK) is None
     assert hr_trials.same_deck(DECK.replace("header.spice", "nominal_header.spice"), DECK) == "line 2"
     assert hr_trials.same_deck(DECK.replace("{vdd}", "1.8"), DECK) == "line 4"
