@@ -74,7 +74,7 @@ sequencer: packages
 sequencer_flow: packages
 	@echo "sequencer_flow: rx_seq through the OpenROAD flow on sky130hd, KLayout DRC, timing at the slow"
 	@echo "and fast corners and the testbench on the routed netlist, about 3 CPU minutes on two threads"
-	signoff sim signoff/rx315.toml sequencer_flow $(SIMFLAGS)
+	signoff sim signoff/rx315.toml sequencer_flow --out build/signoff/sequencer_flow $(SIMFLAGS)
 
 # supply power by block at tt, outside CI
 power: rtl packages extracted
@@ -172,7 +172,7 @@ doc/rx_lo_layout.png: build/layout/rx_lo.gds layout/plot.py
 	$(PYTHON_KLAYOUT) layout/plot.py $< $@ --width 800
 
 # the routed sequencer of the last make sequencer_flow (or of a CI run, by SEQUENCER_GDS)
-SEQUENCER_GDS ?= build/signoff/rx315/spec/sequencer_flow/tt/orfs/results/sky130hd/rx_seq/base/6_final.gds
+SEQUENCER_GDS ?= build/signoff/sequencer_flow/spec/sequencer_flow/tt/orfs/results/sky130hd/rx_seq/base/6_final.gds
 
 .PHONY: sequencer-plot
 

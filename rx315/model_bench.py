@@ -97,8 +97,11 @@ def inline(path, seen=()):
 
 
 def compose(source, target, header, netlist, change=None):
+    """The deck of source with the header and netlist, changed by an (old, new) pair or a function of its body."""
     title, _, body = inline(source).partition("\n")
-    if change:
+    if callable(change):
+        body = change(body)
+    elif change:
         old, new = change
         if body.count(old) != 1:
             raise BenchError(f"{source.name} holds '{old}' {body.count(old)} times, not once")
@@ -353,16 +356,21 @@ def figures(part, cg_transistor_db, celsius):
     }
 
 
-def main():
+def signoff_inputs():
+    """The run folder, with its start-up file written, the header's text and the netlist's path."""
     folder = run_dir()
     header_path = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header_path or not netlist:
         raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    return folder, Path(header_path).read_text(), netlist
+
+
+def main():
+    folder, header, netlist = signoff_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
     celsius = float(os.environ["SIGNOFF_TEMP"])
-    header = Path(header_path).read_text()
-    (folder / ".spiceinit").write_text(SPICEINIT)
     receiver = (ROOT / "spice" / "rx315.spice").read_text()
     check_copies(
         receiver,

@@ -1,13 +1,10 @@
-import os
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from rx315 import rx_figures
-from rx315.model_bench import ROOT, SPICEINIT, BenchError, inline
-from rx315.waves import WaveError, read, report, run_dir, window
+from rx315.model_bench import ROOT, BenchError, signoff_inputs, simulate
+from rx315.waves import WaveError, read, report, window
 
 # blocks of rx315 that draw from VDD, by instance
 BLOCKS = {
@@ -100,30 +97,11 @@ def reference_current(deck):
 
 
 def main():
-    folder = run_dir()
-    header_path = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header_path or not netlist:
-        raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    title, _, body = inline(ROOT / "benches" / "rx.sp").partition("\n")
-    body = add_outputs(split_supplies(body))
-    deck = folder / "power.sp"
-    deck.write_text(f"{title}, supply split by block\n{Path(header_path).read_text()}\n"
-                    f".include {netlist}\n{body}\n")
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    log = folder / "power.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT,
-                              env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exited with {done.returncode}, see {log}")
-    errors = [line for line in log.read_text().splitlines() if line.lower().startswith("error")]
-    if errors:
-        raise BenchError(f"{errors[0]} (see {log})")
-
+    folder, header, netlist = signoff_inputs()
+    simulate("power", ROOT / "benches" / "rx.sp", folder, header, netlist,
+             lambda body: add_outputs(split_supplies(body)))
     waves = read(folder / "power.dat", ("vsup", "idd") + tuple(f"i_{group}" for group in GROUPS))
-    report(block_power(waves, reference_current(body)))
+    report(block_power(waves, reference_current((folder / "power.sp").read_text())))
 
 
 if __name__ == "__main__":
