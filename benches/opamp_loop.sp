@@ -26,14 +26,14 @@ ITP 0 tap dc 0 ac 0
 ITN 0 tan dc 0 ac 0
 
 * receiver loads, each output to the opposite input and to its feedback path
-XR2P tan bb0 0 sky130_fd_pr__res_high_po w=2.85 l=11.9
-XR2N tap bb4 0 sky130_fd_pr__res_high_po w=2.85 l=11.9
-XC2P bb0 tan sky130_fd_pr__cap_mim_m3_1 w=61 l=61
-XC2N bb4 tap sky130_fd_pr__cap_mim_m3_1 w=61 l=61
-XRFP tap f0 0 sky130_fd_pr__res_high_po w=2.85 l=13.21
-XRFN tan f4 0 sky130_fd_pr__res_high_po w=2.85 l=13.21
-XCFP f0 tap sky130_fd_pr__cap_mim_m3_1 w=58 l=58
-XCFN f4 tan sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+XR2P tan bb0 0 sky130_fd_pr__res_high_po w=2.85 l=38.25
+XR2N tap bb4 0 sky130_fd_pr__res_high_po w=2.85 l=38.25
+XC2P bb0 tan sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+XC2N bb4 tap sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+XRFP tap f0 0 sky130_fd_pr__res_high_po w=2.85 l=42.19
+XRFN tan f4 0 sky130_fd_pr__res_high_po w=2.85 l=42.19
+XCFP f0 tap sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+XCFN f4 tan sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
 CWP tap 0 50f
 CWN tan 0 50f
 

@@ -60,10 +60,12 @@ That second revision left the tail in triode at slow_cold, with 82 mV across it 
 
 The output resistance is 482 ohm at tt, below the 1 kohm of the plan. It costs conversion gain through the current division between r_o, Cc and the mixer and is left for a later revision.
 
+The transconductor's noise share sets the floor of the noise estimate at slow_hot (Noise figure estimate). A .noise split of the model's lna deck at slow_hot (a scratch run) put 82.5% of the short-circuit output noise current in the NMOS at l = 0.18 um and 14.3% in the PMOS, with an excess noise factor near 1.8 for the pair as a whole. The current could not rise, because the receiver sits at the 30 mW limit, so both devices were widened at the same current, toward weak inversion, and the NMOS moved to l = 0.25 um. Scratch runs of the lna deck gave the noise power over G_m^2, against the earlier sizes at slow_hot, as 0.91 for the NMOS at l = 0.25 um and the same W/L, 0.93 at l = 0.35 um, 0.87 for both devices 1.5 times wider, and 0.80 for the NMOS twice as wide at l = 0.25 um with the PMOS 1.5 times wider, which was kept (NMOS 480 um, PMOS 405 um). G_m rises from 31.4 to 35.4 mS at slow_hot and from 37.9 to about 42 mS at tt. The input capacitance rises from 0.74 to 1.06 pF, and S11 at fast_cold, where G_m is highest, moves from -12.9 to -11.8 dB (rx at fast_cold, scratch run with the new baseband).
+
 Input match and gain
 --------------------
 
-R2 is 1.5 kohm with C2 = 7.5 pF (a 14 MHz pole), and RF is about 1.65 kohm with CF sized for RF CF = R2 C2, so the input impedance is close to (RF/R2)/G_m after the current division at the transconductor's output. The rx bench with the new generator gives cg_db = 25.6, s11_db = -19.2, overshoot_pct = 0.09 and power_mw = 25.2 at tt (schematic, run by signoff sim).
+R2 is 4.4 kohm with C2 = 2.5 pF (a 14 MHz pole), and RF is about 4.8 kohm with CF sized for RF CF = R2 C2, so the input impedance is close to (RF/R2)/G_m after the current division at the transconductor's output. Both were three times lower (1.5 kohm with 7.5 pF, 1.65 kohm with 6.8 pF) until the noise work put three times the gain ahead of the combiner (Noise figure estimate). The match and the loop's damping hold with the ratio RF/R2 and the products R2 C2 and RF CF unchanged.
 
 The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 19.7, s11_db = -8.6, overshoot_pct = 2.6 and power_mw = 19.3. The fitted input impedance was 85 - j38 ohm. The real part was high because the effective transconductance after the current division is well below the device G_m, so RF/R2 was lowered from 2 to 1.1. The gain was 6 dB below the first-order figure 0.487 G_m R2, so R2 was raised to 1.5 kohm with C2 lowered to 7.5 pF (pole still at 14 MHz) and CF resized to keep RF CF = R2 C2. The rx bench at tt then gave cg_db = 23.7, s11_db = -15.2, overshoot_pct = 0.08 and power_mw = 19.3.
 
@@ -524,7 +526,9 @@ The worst setup path is the 10 ns bound on the reset, and the worst clocked setu
 Baseband amplifiers
 -------------------
 
-Each TIA and combiner amplifier is rx_opamp (an lvt PMOS input pair at l = 0.5 um, an lvt NMOS second stage and a Miller capacitor with its zero resistor) with rx_cmfb, which senses the outputs through res_high_po and injects into the first-stage output nodes. The opamp_loop bench gives phase margins of at least 83 deg for the TIA, 109 deg for the combiner and 66 deg for the common-mode loop at the four corners.
+Each TIA and combiner amplifier is rx_opamp (an lvt PMOS input pair of 256 um at l = 0.5 um, an lvt NMOS second stage and a Miller capacitor with its zero resistor) with rx_cmfb, which senses the outputs through res_high_po and injects into the first-stage output nodes through lvt NMOS loads, each with a 600 ohm source resistor. The phase margins of the present amplifiers and loads are given under Noise figure estimate.
+
+The common-mode loop's first-stage loads (40 um at l = 0.5 um, without degeneration) made 73% of the TIA's output noise power at slow_hot and 75% at tt, two thirds of it flicker noise at 5 MHz, and 55% of the combiner's at slow_hot (.noise splits of the model's tia and combiner decks, scratch runs). A 600 ohm res_high_po under each load's source divides its noise current by about 2.4 and takes its flicker share from 68% to 1%. The diodes that set the loads' gates sit on five of the same resistors in series, so the 1 to 5 ratio of load to diode holds at every corner, and both moved to lvt, which keeps the gates near 0.78 V at slow_hot despite the 0.11 V drop. The input pair doubled to 256 um, which gives about 20% more gm at the same current once the loads are quiet (384 and 512 um gave 4 to 6% more). Two output-stage fingers fewer (48 instead of 50) pay for the tail's extra channel-length current under the wider pair. At slow_hot the TIA deck's output noise fell from 20.8 to 11.4 nV/sqrt(Hz) with the first cut's feedback network, and the combiner deck's from 73.9 to 53.1 nV/sqrt(Hz) with its first weights (scratch runs). The op-amp draws 1.421 mA at tt instead of 1.459 mA at the TIA's bias.
 
 The lvt input pair at l = 0.35 um had an intrinsic gain near 7, which gave a TIA loop gain of 13. The pair moved to l = 0.5 um and 128 um.
 
@@ -939,7 +943,7 @@ ngspice has no periodic steady-state or periodic noise analysis, so nf_est_db is
      - 4kT R_on of the conducting switch at the corner's temperature, in series between M and the TIA's virtual ground, as the current v_n (Y_X + Y_M (1 + Y_X Z_c)) at X that it equals, folded alike
      - as the transconductor
    * - TIAs
-     - differential output of one rx_amp with its R2 pair, common-mode loop and bias at 5 MHz (tia.sp), (1 + 2 w^2) of it at each output through the combiner's closed-loop gain
+     - differential output of one rx_amp with its R2 pair, common-mode loop and bias at 5 MHz, each input loaded by the mixer's baseband source as a noiseless resistance (tia.sp), (1 + 2 w^2) of it at each output through the combiner's closed-loop gain
      - through the conversion gain and abs(1 + R_s y_in)^2
    * - feedback
      - current of RF, raised by (1 + R_on/RF) for the feedback switch in series, upconverted by the feedback bank
@@ -950,7 +954,7 @@ ngspice has no periodic steady-state or periodic noise analysis, so nf_est_db is
 
 The translational loop acts alike on the source and on every noise source inside it, so those sources are referred to the source through R_s in parallel with the input's open-loop admittance, and the loop's own gain drops out. That admittance is y11 of rx_lna, the RFIN wire estimate, and the feedback branch with the TIA outputs held: Cf, the feedback bank's conduction waveforms, and RF with CF and the hold cap on each baseband node, solved over the LO harmonics like the main bank (feedback_admittance). It presents 239 ohm at tt and 282 ohm at slow_cold (zfb_ohm), close to R_on + 0.12 Z_BB, and raises the transconductor and TIA shares by 1.45 dB at tt. The combiner follows the loop, so its output noise is compared with the source's own noise at the output, half the source's EMF at a matched RFIN times the conversion gain.
 
-The shares are taken against the source's noise in the wanted sideband, as the plan budgets it. The shares of the transconductor, the switches and RF are ratios at one frequency and hold for either sideband, while the TIA and combiner shares compare baseband noise with one sideband of the source, which is 3 dB stricter on them than a double-sideband reading. The estimate leaves out the source's own noise folded from 7 and 9 f_LO, the transconductor's and switches' noise at 3 and 5 f_LO, which the combiner rejects like the signal's harmonics, folding from 15 f_LO and above, the jitter of rx_lo, and the 20 uA reference, which stands for the off-chip IBIAS and is silent. The TIA deck loads each input with its hold cap alone, while in the receiver the mixer also joins the input to M and raises the op-amp's noise gain at 5 MHz, so the TIA share reads somewhat low. The passives deck checks that R2 and RF make their 4kTR in .noise (ratios of 1.000 at every corner).
+The shares are taken against the source's noise in the wanted sideband, as the plan budgets it. The shares of the transconductor, the switches and RF are ratios at one frequency and hold for either sideband, while the TIA and combiner shares compare baseband noise with one sideband of the source, which is 3 dB stricter on them than a double-sideband reading. The estimate leaves out the source's own noise folded from 7 and 9 f_LO, the transconductor's and switches' noise at 3 and 5 f_LO, which the combiner rejects like the signal's harmonics, folding from 15 f_LO and above, the jitter of rx_lo, and the 20 uA reference, which stands for the off-chip IBIAS and is silent. In the receiver the mixer joins each TIA input to M, and that source impedance raises the op-amp's noise gain at 5 MHz. The model solves it from the same periodic circuit as the mixer factor, with a differential current driving one path pair's baseband nodes, every other path's node held at ground by its TIA, and the hold caps removed again from the result (baseband_admittance). Its real part is 3.06 kohm at tt, 3.67 kohm at slow_cold and slow_hot and 2.55 kohm at fast_cold (source_ohm, about 6 to 7 times abs(R_on + Z_X)), and its capacitive part is under 30 fF. The TIA deck carries it as a noiseless resistor (noisy=0) from each input, because the transconductor's and switches' own noise is counted at X. The passives deck checks that R2 and RF make their 4kTR in .noise (ratios of 1.000 at every corner).
 
 .. list-table:: Noise estimate by group, model bench, CI run of 9ef2394
    :header-rows: 1

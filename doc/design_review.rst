@@ -257,3 +257,38 @@ The model, the hr and model benches, their decks and the design notes were revie
      - minor
      - The model solves the feedback branch (Cf, the bank's conduction waveforms, RF and its caps with the TIA outputs held) over the LO harmonics and adds its admittance and the RFIN wire estimate to y11.
      - tests/test_gain.py (ideal pulses give R_on + 0.1187 Z_BB within 1 ohm); model bench (zfb_ohm 239 ohm at tt, 282 ohm at slow_cold)
+
+Review of the sequencer and datasheet landing
+---------------------------------------------
+
+The sequencer, its flow, the model's production command, the noise estimate and the noise budget were reviewed after the datasheet landed, with the model's functions run on the example part, the desense bench at slow_cold and the model bench at slow_hot with R2 and RF scaled, and the TIA deck with a noiseless source resistance at its inputs. No fault was found in the sequencer or the flow. K4 comes from transistor HR runs of twelve parts at the slow corners. Each case below was accepted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 12 28 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - K1
+     - The production command prints HR3 and HR5 from the part's test-mode gains and the generator's characterised edges, which are the same for every part, because test mode stops the clock. With the example part's gains, a 7.2 ps even/odd width difference gives HR3 of 43.6 dB and, with a 1.4% gain error on path 0 as well, 40.3 dB, while the command prints 61.96 dB.
+     - a datasheet figure is untrue
+     - Open. The command is to print the part's 5th percentile over the generator's characterised random timing at the slow corner, with its gains held, beside the figure at nominal edges, and the datasheet is to say what the tester screens.
+     - not yet covered, listed in signoff/pending (review_production_hr)
+   * - K2
+     - Gain A ahead of the combiner, with R2 and RF scaled by A and the combiner as it was, made the -20 dBm blocker at 20 MHz clip: desense at slow_cold read 0.808, 0.861 and 1.413 dB for A = 1, 2 and 4, with the TIA outputs within 32 mV of ground and IOUT within 10 mV at A = 4.
+     - the noise recipe breaks the desense row and supply_power
+     - COMBINER_K2
+     - K2_RUNS
+   * - K3
+     - The noise budget was set at tt alone, while slow_hot binds. There the source gives 8.0 nV/sqrt(Hz) at the I output and the transconductor alone 11.4 nV/sqrt(Hz). The TIA deck loaded each input with its hold cap alone, and a 4.6 kohm source at each input raises the TIA's output noise 1.44 times, so the TIA share read low.
+     - the 7 dB target is not reachable by the plan's own means
+     - K3_FIX
+     - K3_RUNS
+   * - K4
+     - Transistor HR of twelve parts at slow_cold and slow_hot puts five below the hr rows' model 5th percentile of HR3 at their corner and five below that of HR5. One part (seed 11, sample 1, slow_cold) reads HR3 of 38.0 dB on Q against 52 to 55 dB on I, with its odd pulses 6.3 ps wider than its even ones, and the model fed its own edges reads I as the worse output.
+     - the product's main figure does not hold on transistors with margin
+     - Open. The worst parts are to be split by block until the Q-side mechanism is named, the mechanism put into the model, and the even/odd width brought within its budget.
+     - not yet covered, listed in signoff/pending (review_transistor_parts)

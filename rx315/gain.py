@@ -48,16 +48,18 @@ def pole(frequency, r2, c2):
 
 def conversion_gain(
     gm, r_o, c_x, r_on, c_c, r2, c2, f_rf, f_if,
-    mixer=MIXER_IDEAL, combiner=1.0, tia=1.0, weight=WEIGHT,
+    mixer=MIXER_IDEAL, combiner=1.0, tia=1.0, weight=WEIGHT, ratio=1.0,
 ):
     """Conversion gain from RFIN to the I output, as a ratio.
 
-    With the ideal mixer factor and w = 1/sqrt(2) the leading factor is
-    4 sin(pi/8)/pi = 0.487. combiner and tia are the closed-loop gains of the
-    combiner and the TIA over their ideal values, which carry the finite loop gains.
+    With the ideal mixer factor, w = 1/sqrt(2) and a combiner whose feedback
+    resistance equals its main input resistance (ratio 1) the leading factor
+    is 4 sin(pi/8)/pi = 0.487. combiner and tia are the closed-loop gains of
+    the combiner and the TIA over their ideal values, which carry the finite
+    loop gains.
     """
-    _positive(gm=gm, mixer=mixer, combiner=combiner, tia=tia)
-    lead = 2 * combiner_sum(weight) * mixer
+    _positive(gm=gm, mixer=mixer, combiner=combiner, tia=tia, ratio=ratio)
+    lead = 2 * combiner_sum(weight) * mixer * ratio
     return (
         lead * gm * r2
         * division(f_rf, r_o, c_x, r_on, c_c)
@@ -184,6 +186,54 @@ def feedback_admittance(conductance, f_lo, f_in, c_feed, c_node, r_base, c_base,
     drive[order] = y_feed
     v_fb = np.linalg.solve(node, drive)[order]
     return y_feed * (1 - v_fb)
+
+
+def baseband_admittance(conductance, f_lo, f_if, r_o, c_x, c_c, c_m, c_h, pair=(0, 4), order=60):
+    """Admittance that the mixer presents to one TIA input at f_if, its hold cap left out.
+
+    A differential current drives the baseband nodes of the pair at f_if,
+    each node loaded by its hold cap c_h, while every other path's node is
+    held at ground by its TIA. The transconductor stands as r_o || C_X at X,
+    with Cc to M and C_M at M. The periodic steady state is solved over the
+    tones f_if + n f_LO, |n| <= order. Half the pair's differential impedance
+    is the impedance of one input to the common mode. With ideal pulses, a
+    large Cc and no C_X or C_M, that input sees about 8 (R_on + r_o).
+    """
+    rows = _conductance_rows(conductance)
+    _positive(f_lo=f_lo, f_if=f_if, r_o=r_o, c_x=c_x, c_c=c_c, c_h=c_h)
+    if not c_m >= 0:
+        raise ModelError(f"c_m = {c_m!r}")
+    first, second = pair
+    if first == second or not all(0 <= path < PATHS for path in pair):
+        raise ModelError(f"path pair {pair!r}")
+
+    index = np.arange(-order, order + 1)
+    omega = 2 * np.pi * (f_if + index * f_lo)
+    size = len(index)
+    mixing = [_mixing(harmonics(row, 2 * order), index, order) for row in rows]
+    y_x = np.diag(1 / r_o + 1j * omega * c_x)
+    y_c = np.diag(1j * omega * c_c)
+    y_h = np.diag(1j * omega * c_h)
+
+    # unknowns: V_X, V_M and the pair's two nodes at each tone
+    matrix = np.zeros((4 * size, 4 * size), dtype=complex)
+    x, m, a, b = (slice(k * size, (k + 1) * size) for k in range(4))
+    matrix[x, x] = y_x + y_c
+    matrix[x, m] = -y_c
+    matrix[m, x] = -y_c
+    matrix[m, m] = y_c + np.diag(1j * omega * c_m) + sum(mixing)
+    for node, path in ((a, first), (b, second)):
+        matrix[m, node] = -mixing[path]
+        matrix[node, m] = -mixing[path]
+        matrix[node, node] = mixing[path] + y_h
+    drive = np.zeros(4 * size, dtype=complex)
+    drive[2 * size + order] = 1
+    drive[3 * size + order] = -1
+    voltages = np.linalg.solve(matrix, drive)
+    z_pair = voltages[2 * size + order] - voltages[3 * size + order]
+
+    y_input = 2 / z_pair - 1j * omega[order] * c_h
+    return complex(y_input)
 
 
 def ideal_conductance(r_on, samples=4096):

@@ -11,7 +11,7 @@ from rx315.fourier import fit_window
 from rx315.waves import WaveError, db, read, report, run_dir
 
 ROOT = Path(__file__).resolve().parents[1]
-DECKS = ("passives", "switch", "lna", "tia", "combiner", "lo")
+SOURCE_LINE = ".param rsource=4.6k"
 F_LO = 315e6
 F_RF = 320e6
 F_IF = 5e6
@@ -239,6 +239,38 @@ def front_end(folder, header, netlist, prefix=""):
     }
 
 
+def combiner_ratio(text):
+    """Feedback over main input resistance of the I summer, from the unit counts of rx_hrc."""
+    subcircuits = {}
+    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends", text, re.MULTILINE | re.DOTALL | re.IGNORECASE):
+        units = re.findall(r"^x\S+\s.*sky130_fd_pr__res_high_po\s+(.*)$", match.group(0),
+                           re.MULTILINE | re.IGNORECASE)
+        subcircuits[match.group(1).lower()] = units
+    counts = []
+    for instance in ("XI0P", "XIFP"):
+        found = re.findall(rf"^{instance}\s.*\s(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+        if len(found) != 1 or found[0].lower() not in subcircuits:
+            raise BenchError(f"rx_hrc: no single {instance} on a string of units")
+        counts.append(subcircuits[found[0].lower()])
+    sizes_found = {" ".join(sorted(unit.split())) for units in counts for unit in units}
+    if len(sizes_found) != 1 or not all(counts):
+        raise BenchError(f"rx_hrc: the main and feedback strings hold units of sizes {sorted(sizes_found)}")
+    main, feedback = (len(units) for units in counts)
+    return feedback / main
+
+
+def source_admittance(folder, logs, lo_waves, wires):
+    """Admittance of the mixer at one TIA input at f_IF, from the front-end decks and the LO record."""
+    y22 = complex(*values(logs["lna"], "y22", 2))
+    sweep = table(folder / "switch.dat", ("gate", "conductance"))
+    rows = conduction(lo_waves, sweep["gate"], np.maximum(sweep["conductance"], 0.0))
+    return gain.baseband_admittance(
+        rows, F_LO, F_IF, r_o=1 / y22.real, c_x=y22.imag / (2 * np.pi * F_RF),
+        c_c=values(logs["passives"], "cc_f"), c_m=values(logs["switch"], "cm_f") + wires["CW_M"],
+        c_h=values(logs["switch"], "ch_f"),
+    )
+
+
 def thermal_ratio(density, ohms, celsius):
     """Noise power of a resistor over 4kTR, which the kit's poly resistors must reach."""
     return density ** 2 / (4 * gain.BOLTZMANN * (celsius + 273.15) * ohms)
@@ -280,8 +312,11 @@ def figures(part, cg_transistor_db, celsius):
         gm=part["gm"], r_o=part["ro"], c_x=part["cx"], r_on=part["ron"], c_c=part["cc"],
         r2=r2, c2=part["c2"], f_rf=F_RF, f_if=F_IF,
     )
-    plain = gain.conversion_gain(**circuit)
-    model = gain.conversion_gain(**circuit, mixer=mixer, combiner=part["combiner"], tia=tia_loop)
+    feedback = part["ratio"]
+    plain = gain.conversion_gain(**circuit, ratio=feedback)
+    model = gain.conversion_gain(
+        **circuit, mixer=mixer, combiner=part["combiner"] / feedback, tia=tia_loop, ratio=feedback,
+    )
 
     # the feedback bank is the same rx_npath on the same lo route as the main bank
     y_feedback = gain.feedback_admittance(
@@ -334,13 +369,16 @@ def figures(part, cg_transistor_db, celsius):
         "division_db": db(gain.division(F_RF, part["ro"], part["cx"], part["ron"], part["cc"])),
         "pole_db": db(gain.pole(F_IF, r2, part["c2"])),
         "tia_loop_db": db(tia_loop),
-        "combiner_loop_db": db(part["combiner"]),
+        "combiner_ratio": feedback,
+        "combiner_loop_db": db(part["combiner"] / feedback),
         "fold_7": folds[0],
         "fold_9": folds[1],
         "zfb_ohm": abs(1 / y_feedback),
         "zfb_real_ohm": (1 / y_feedback).real,
         "zfb_imag_ohm": (1 / y_feedback).imag,
         "zin_open_ohm": abs(1 / y_in),
+        "source_ohm": 1 / part["y_source"].real,
+        "source_ff": 1e15 * part["y_source"].imag / (2 * np.pi * F_IF),
         "lna_noise_pa": 1e12 * part["lna_noise"][0],
         "switch_noise_pa": 1e12 * switch[0],
         "tia_noise_nv": 1e9 * part["tia_noise"],
@@ -377,12 +415,23 @@ def main():
         {deck: (ROOT / "benches" / "model" / f"{deck}.sp").read_text() for deck in COPIES},
     )
 
+    decks = ROOT / "benches" / "model"
     logs = {}
-    for name in DECKS:
-        logs[name] = simulate(name, ROOT / "benches" / "model" / f"{name}.sp", folder, header, netlist)
+    for name in FRONT_END + ("lo",):
+        logs[name] = simulate(name, decks / f"{name}.sp", folder, header, netlist)
     wires = {name: farads(sizes(receiver, name)) for name in WIRES}
+    lo_waves = read(folder / "lo.dat", [f"lom{path}" for path in range(gain.PATHS)])
+
+    # the TIA deck's inputs see the mixer's own baseband source
+    y_source = source_admittance(folder, logs, lo_waves, wires)
+    change = (SOURCE_LINE, SOURCE_LINE.replace("4.6k", f"{1 / y_source.real:.6g}"))
+    logs["tia"] = simulate("tia", decks / "tia.sp", folder, header, netlist, change)
+    logs["combiner"] = simulate("combiner", decks / "combiner.sp", folder, header, netlist)
+
     part = parameters(folder, logs, vdd, wires)
-    part["lo"] = read(folder / "lo.dat", [f"lom{path}" for path in range(gain.PATHS)])
+    part["lo"] = lo_waves
+    part["y_source"] = y_source
+    part["ratio"] = combiner_ratio((ROOT / "spice" / "rx_hrc.spice").read_text())
 
     simulate("rx", ROOT / "benches" / "rx.sp", folder, header, netlist, RX_STOP)
     cg_db = transistor_gain(read(folder / "rx.dat", rx_figures.COLUMNS))

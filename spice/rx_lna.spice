@@ -11,10 +11,12 @@ XMT T IBN VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=3600 nf=600 ad=522 as=523.74 
 * and the tail's drain junction does not carry the supply into the output
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
-* inverter core, G_m near 40 mS at tt and 32 mS at slow_hot, C_in about 0.75 pF
+* inverter core, G_m near 42 mS at tt and 35 mS at slow_hot, C_in about 1.06 pF
+* wide devices push both toward weak inversion for more G_m at the same current
 * the wide nmos lowers the trip point, which leaves the tail its headroom at 1.62 V and -40 C
-XMP OUT IN T VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=270 nf=54 ad=39.15 as=40.6 pd=285.66 ps=296.24
-XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.18 w=240 nf=60 ad=34.8 as=35.96 pd=257.4 ps=265.98
+* l = 0.25 rather than 0.18 cuts the excess channel noise of the nmos, which makes most of the stage's noise
+XMP OUT IN T VDD sky130_fd_pr__pfet_01v8_lvt l=0.35 w=405 nf=54 ad=58.725 as=60.9 pd=420.66 ps=436.24
+XMN OUT IN VSS VSS sky130_fd_pr__nfet_01v8_lvt l=0.25 w=480 nf=60 ad=69.6 as=71.92 pd=497.4 ps=513.98
 
 * self-bias at the trip point, 50 kohm loads the input little at RF
 XRB OUT IN VSS sky130_fd_pr__res_high_po w=0.69 l=105

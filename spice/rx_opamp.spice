@@ -9,19 +9,21 @@ XMB IBIAS IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 p
 XMT TAIL IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=120 l=0.5 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3
 * bodies on the tail to keep the input range up to 0.8 V at slow_cold
 * l = 0.5 rather than the lvt minimum of 0.35 for more than twice the intrinsic gain
-XM1 FSP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
-XM2 FSN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=128 l=0.5 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+* 32 fingers move the pair toward weak inversion, 20% more gm at the same current, once the loads are quiet
+XM1 FSP INP TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=256 l=0.5 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9
+XM2 FSN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=256 l=0.5 nf=32 ad=37.12 as=39.44 pd=265.3 ps=281.9
 
 * output stage
 * lvt and 60 um hold the first-stage nodes near 0.7 V, which leaves the pair in saturation at slow_hot
 XM3 OUTP FSP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 XM4 OUTN FSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-* 50 fingers, 25 times the bias current a side
-XM5 OUTP IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=50 ad=29.0 as=30.16 pd=214.5 ps=223.1
-XM6 OUTN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=200 l=0.5 nf=50 ad=29.0 as=30.16 pd=214.5 ps=223.1
+* 48 fingers, 24 times the bias current a side
+* two fingers fewer pay for the tail's extra channel-length current under the wider pair
+XM5 OUTP IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29.0 pd=205.9 ps=214.5
+XM6 OUTN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29.0 pd=205.9 ps=214.5
 
 * miller compensation
-* about 1 pF for gm1/(2 pi Cc) near 250 MHz at tt
+* about 1 pF for gm1/(2 pi Cc) near 300 MHz at tt
 * 570 ohm, several times 1/gm of the output stage, puts the zero in the left half-plane near 350 MHz
 XRZP FSP ZP VSS sky130_fd_pr__res_high_po w=2.85 l=4
 XRZN FSN ZN VSS sky130_fd_pr__res_high_po w=2.85 l=4

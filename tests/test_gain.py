@@ -43,6 +43,8 @@ def test_gain_scales_with_each_factor():
     reference = gain.conversion_gain(**base)
     assert gain.conversion_gain(**{**base, "gm": 0.08}) == pytest.approx(2 * reference)
     assert gain.conversion_gain(**base, combiner=0.5) == pytest.approx(reference / 2)
+    assert gain.conversion_gain(**base, ratio=0.5) == pytest.approx(reference / 2)
+    assert gain.conversion_gain(**base, ratio=2.0) == pytest.approx(2 * reference)
     assert gain.conversion_gain(**base, mixer=gain.MIXER_IDEAL / 2) == pytest.approx(reference / 2)
 
 
@@ -327,3 +329,31 @@ def test_unmatched_folding_fails():
         gain.noise_factor(**quiet(folds=[1 / 7, 1 / 9], lna_fold_density=[1e-11], switch_fold_density=[1e-12, 1e-12]))
     with pytest.raises(ModelError):
         gain.noise_factor(**quiet(folds=[1 / 7, 1 / 9], lna_fold_density=[1e-11, 1e-11], switch_fold_density=[]))
+
+
+def test_baseband_source_of_ideal_pulses():
+    # each node conducts for an eighth of the period into r_o, so it sees 8 (R_on + r_o);
+    # ideal edges converge slowly with the order, real conduction waveforms do not
+    rows = gain.ideal_conductance(50.0)
+    admittance = gain.baseband_admittance(
+        rows, F_LO, 5e6, r_o=500.0, c_x=1e-21, c_c=1e-6, c_m=0.0, c_h=100e-12, order=240,
+    )
+    assert 1 / admittance.real == pytest.approx(8 * 550.0, rel=0.05)
+    assert abs(admittance.imag) < 0.02 * admittance.real
+    wider = gain.baseband_admittance(
+        rows, F_LO, 5e6, r_o=1000.0, c_x=1e-21, c_c=1e-6, c_m=0.0, c_h=100e-12, order=240,
+    )
+    assert admittance.real / wider.real == pytest.approx(1050 / 550, rel=0.05)
+
+
+def test_baseband_source_refuses_bad_input():
+    rows = gain.ideal_conductance(50.0)
+    common = dict(r_o=500.0, c_x=1e-15, c_c=1e-11, c_m=0.0, c_h=5e-12)
+    with pytest.raises(ModelError):
+        gain.baseband_admittance(rows[:7], F_LO, 5e6, **common)
+    with pytest.raises(ModelError):
+        gain.baseband_admittance(rows, F_LO, 5e6, **{**common, "c_h": 0.0})
+    with pytest.raises(ModelError):
+        gain.baseband_admittance(rows, F_LO, 5e6, **common, pair=(2, 2))
+    with pytest.raises(ModelError):
+        gain.baseband_admittance(rows, F_LO, 5e6, **common, pair=(0, 8))

@@ -104,7 +104,7 @@ def test_deck_copies_match_the_receiver():
     decks = {deck: (root / "benches" / "model" / f"{deck}.sp").read_text() for deck in model_bench.COPIES}
     model_bench.check_copies(receiver, decks)
 
-    drifted = {**decks, "tia": decks["tia"].replace("xr2_4 o0p bb4 0 sky130_fd_pr__res_high_po w=2.85 l=11.9",
+    drifted = {**decks, "tia": decks["tia"].replace("xr2_4 o0p bb4 0 sky130_fd_pr__res_high_po w=2.85 l=38.25",
                                                     "xr2_4 o0p bb4 0 sky130_fd_pr__res_high_po w=2.85 l=12.163")}
     with pytest.raises(BenchError):
         model_bench.check_copies(receiver, drifted)
@@ -189,7 +189,7 @@ def test_feedback_caps_must_match_the_receiver():
     receiver = (root / "spice" / "rx315.spice").read_text()
     decks = {deck: (root / "benches" / "model" / f"{deck}.sp").read_text() for deck in model_bench.COPIES}
     for old, new in (
-        ("xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=58 l=58", "xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=58"),
+        ("xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5", "xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=58"),
         ("xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71",
          "xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=70"),
     ):
@@ -227,3 +227,26 @@ def test_noise_figures_refuse_garbled_shares():
         model_bench.noise_figures({"i": shares, "q": {"lna": 1.0, "combiner": 1.0}}, 20.0)
     with pytest.raises(BenchError):
         model_bench.noise_figures({"q": {"lna": 1.0}}, 20.0)
+
+
+def _summer(main_units, feedback_units, feedback_size="w=5.73 l=2.55"):
+    def string(name, count, size):
+        units = "\n".join(f"XU{n} a{n} a{n + 1} VSS sky130_fd_pr__res_high_po {size}" for n in range(count))
+        return f".subckt {name} A B VSS\n{units}\n.ends {name}\n"
+    return ("XI0P D0P SIP VSS main\nXIFP IOUTN SIP VSS back\n"
+            + string("main", main_units, "w=5.73 l=2.55") + string("back", feedback_units, feedback_size))
+
+
+def test_combiner_ratio_from_unit_counts():
+    assert model_bench.combiner_ratio(_summer(12, 6)) == pytest.approx(0.5)
+    assert model_bench.combiner_ratio(_summer(6, 12)) == pytest.approx(2.0)
+    assert model_bench.combiner_ratio(_summer(12, 12)) == pytest.approx(1.0)
+
+
+def test_combiner_ratio_refuses_unlike_units_or_missing_strings():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.combiner_ratio(_summer(12, 6, feedback_size="w=5.73 l=5.1"))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.combiner_ratio(_summer(12, 6).replace("XIFP", "XIFQ"))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.combiner_ratio(_summer(12, 0))
