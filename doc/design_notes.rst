@@ -530,6 +530,8 @@ Each TIA and combiner amplifier is rx_opamp (an lvt PMOS input pair of 256 um at
 
 The common-mode loop's first-stage loads (40 um at l = 0.5 um, without degeneration) made 73% of the TIA's output noise power at slow_hot and 75% at tt, two thirds of it flicker noise at 5 MHz, and 55% of the combiner's at slow_hot (.noise splits of the model's tia and combiner decks, scratch runs). A 600 ohm res_high_po under each load's source divides its noise current by about 2.4 and takes its flicker share from 68% to 1%. The diodes that set the loads' gates sit on five of the same resistors in series, so the 1 to 5 ratio of load to diode holds at every corner, and both moved to lvt, which keeps the gates near 0.78 V at slow_hot despite the 0.11 V drop. The input pair doubled to 256 um, which gives about 20% more gm at the same current once the loads are quiet (384 and 512 um gave 4 to 6% more). Two output-stage fingers fewer (48 instead of 50) pay for the tail's extra channel-length current under the wider pair. At slow_hot the TIA deck's output noise fell from 20.8 to 11.4 nV/sqrt(Hz) with the first cut's feedback network, and the combiner deck's from 73.9 to 53.1 nV/sqrt(Hz) with its first weights (scratch runs). The op-amp draws 1.421 mA at tt instead of 1.459 mA at the TIA's bias.
 
+The output stage was class A, so it could source no more than its quiescent current. With three times the TIA gain and the combiner's 200 ohm units, the desense blocker asks the combiner amplifiers for about 430 uA a side at slow_cold, and at their 10 uA bias (240 uA a side) they clipped: desense_db read 2.95 dB at slow_cold (scratch run). The TIAs at 15 uA of bias (375 uA a side) read 1.18 dB the same way. Each pull-up's gate is now coupled to its own side's first-stage node through 2.1 pF and held at the IBIAS diode's voltage through 200 kohm, so above about 300 kHz the pull-up follows the first stage and sources the peaks, while its DC current, the common-mode loop and start-up are unchanged. With the coupling, the same combiner at 10 uA read 0.890 dB, and the pull-ups could fall from 48 to 32 fingers (16 times the bias current a side) at 0.901 dB, which took 2.88 mW off the receiver at tt (26.48 against 29.36 mW, scratch runs). A separate check of one combiner at slow_cold over 6 us (scratch deck) showed the pull-up gates' mean within 2 mV of the IBIAS diode from 0.2 to 6 us, so the coupling does not drift on a long blocker, and a 5 MHz tone compressed by 0.05 dB against 4.26 dB in class A.
+
 The lvt input pair at l = 0.35 um had an intrinsic gain near 7, which gave a TIA loop gain of 13. The pair moved to l = 0.5 um and 128 um.
 
 At slow_hot the first-stage output nodes sat at 0.82 V and left the pair at the edge of triode. The output stage moved to lvt NMOS at twice the width, which brought those nodes to about 0.68 V.
@@ -1027,6 +1029,11 @@ The first estimate (4.5 to 7.4 dB, CI runs of c22fed5 and 79b3ff6) left out the 
 A noise figure of 7 dB leaves 4.0 of noise factor above 1. At tt the transconductor, switches, TIAs and RF already take 3.61 of it, so with them as they are the combiner would have to fall from 64.2 to 5.8 nV/sqrt(Hz) at the I output (21 dB). With the plan's budget of 10 nV/sqrt(Hz) a group, the transconductor as it is (10.6), the TIAs brought from 13.8 to 10 and the combiner to 10, the estimate at tt is 6.7 dB. The combiner's 64.2 nV/sqrt(Hz) splits into 36.8 from its resistors and 52.6 from its op-amps. Gain A ahead of the combiner divides its share by A^2, its resistors' part scales with the square root of their value at a fixed noise gain, and the op-amps' part follows the rx_cmfb load devices. A gain of 4 ahead of it, resistors at a quarter of their value and op-amps at half their noise would give sqrt(18.4^2 + 26.3^2)/4 = 8.0 nV/sqrt(Hz). At slow_hot the estimate without any combiner noise would still read 8.4 dB (shares 2.04, 0.03, 3.79 and 0.004), so the TIA share must fall there as well, by the same quieter common-mode loop. Gain ahead of the combiner is limited by the blocker's swing at the TIA outputs (the desense row), and added current by the 30 mW at tt, against 29.63 mW now.
 
 The TIA's own noise is dominated by the common-mode loop. A breakdown of the TIA deck's .noise at slow_hot (a scratch run of the model bench's tia deck, 20 kHz around 5 MHz, earlier generator sizes) put 73% of its output noise power in the two first-stage load devices of rx_cmfb (xmlp and xmln, 40 um at l = 0.5 um), 14% in the two R2 and 10% in the input pair. These devices inject their current straight into the op-amp's first-stage output nodes, and their noise is uncorrelated between the two sides, so it is differential. At tt the same devices carry 75% of the TIA output noise power, two thirds of it flicker noise at 5 MHz. The combiner's two op-amps are the same rx_amp and carry the same devices.
+
+Co-simulation path
+~~~~~~~~~~~~~~~~~~
+
+The model bench writes its receiver deck itself, with the path of the sequencer's Icarus image filled in. Run from a folder whose path held a capital letter, ngspice lowercased that path, Icarus found no file, the generator stayed in reset and the receiver run read -104 dB of gain, which only row model_agreement caught. signoff's own decks copy the image beside the deck under a lowercase name. The model bench now does the same, and a log that says a co-simulator's image could not be opened fails the bench (log_errors, with its test).
 
 Record length and run time
 ~~~~~~~~~~~~~~~~~~~~~~~~~~

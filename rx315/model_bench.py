@@ -1,5 +1,6 @@
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -82,12 +83,17 @@ def check_copies(receiver, decks, copies=COPIES):
                 raise BenchError(f"{deck}.sp: {copy} differs from {original} of rx315")
 
 
+# ngspice lowercases the netlist, so a path with capitals would not reach Icarus. The
+# sequencer's image is copied beside each deck under a lowercase name, as signoff does
+SEQUENCER = ("$ROOT/build/rx_seq.vvp", "./rx_seq.vvp")
+
+
 def inline(path, seen=()):
     """Deck text with every relative .include read in place and $ROOT filled in."""
     if path in seen:
         raise BenchError(f"{path} includes itself")
     lines = []
-    for line in path.read_text().replace("$ROOT", str(ROOT)).splitlines():
+    for line in path.read_text().replace(*SEQUENCER).replace("$ROOT", str(ROOT)).splitlines():
         match = re.match(r"\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
         if match and not os.path.isabs(match.group(1)):
             lines.append(inline(ROOT / match.group(1), seen + (path,)))
@@ -109,16 +115,27 @@ def compose(source, target, header, netlist, change=None):
     target.write_text(f"{title}\n{header}\n.include {netlist}\n{body}\n")
 
 
+def log_errors(text):
+    """Lines of an ngspice log that void its run: errors, and a co-simulator that could not load."""
+    return [line for line in text.splitlines()
+            if line.lower().startswith("error") or "unable to open input file" in line.lower()]
+
+
 def simulate(name, source, folder, header, netlist, change=None):
     deck = folder / f"{name}.sp"
     compose(source, deck, header, netlist, change)
+    if SEQUENCER[1] in deck.read_text():
+        image = ROOT / "build" / "rx_seq.vvp"
+        if not image.is_file():
+            raise BenchError(f"{name}: no {image}, make rtl builds it")
+        shutil.copyfile(image, folder / Path(SEQUENCER[1]).name)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     text = log.read_text()
     if done.returncode != 0:
         raise BenchError(f"{name}: ngspice exited with {done.returncode}, see {log}")
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    errors = log_errors(text)
     if errors:
         raise BenchError(f"{name}: {errors[0]} (see {log})")
     return text

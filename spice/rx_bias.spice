@@ -10,12 +10,12 @@ XMT1 IB_T1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd
 XMT2 IB_T2 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMT3 IB_T3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* combiner op-amps, 10 uA each, which halves every current in them
-XMC0 IB_C0 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC1 IB_C1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* combiner op-amps, 20 uA each as the tias, because their input pairs' noise reaches the output undivided
+XMC0 IB_C0 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMC1 IB_C1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* transconductor tail, 50 uA
-XML IB_LNA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=1.74 as=1.74 pd=13.74 ps=13.74
+* transconductor tail, 60 uA
+XML IB_LNA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * common-mode level
 * 3 of 10 equal 17 kohm units for 0.3 VDD at about 10 uA; only gates load it

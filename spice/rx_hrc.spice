@@ -24,11 +24,11 @@ XQFP QOUTN SQP VSS rx_hrc_6
 XQFN QOUTP SQN VSS rx_hrc_6
 
 * feedback caps
-* 22 x 22 um (1.0 pF) across 3.8 kohm puts the combiner pole near 42 MHz, 0.06 dB at 5 MHz
-XCIP IOUTN SIP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCIN IOUTP SIN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCQP QOUTN SQP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCQN QOUTP SQN sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* 38 x 38 um (2.9 pF) across 1.2 kohm puts the combiner pole near 45 MHz, 0.05 dB at 5 MHz
+XCIP IOUTN SIP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCIN IOUTP SIN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCQP QOUTN SQP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+XCQN QOUTP SQN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * bottom-plate estimate, m3 plate to substrate
 CBIP SIP VSS 5f
@@ -38,50 +38,50 @@ CBQN SQN VSS 5f
 
 .ends rx_hrc
 
-* 626 ohm unit, 7.5 kohm for a weight of 1, so the weights' own noise stays under the amplifiers'
-* smaller units leave the amplifiers' class-a output short of current on the desense blocker
-* w = 2.85 um keeps the contact-head mismatch (6.3%/sqrt(w)) near 0.2% per branch
+* 200 ohm unit, 2.4 kohm for a weight of 1, so the weights' own noise stays near the source's
+* noise at the TIA outputs
+* w = 5.73 um keeps the contact-head mismatch (6.3%/sqrt(w)) near 0.2% per branch
 .subckt rx_hrc_12 A B VSS
-XU0 A n1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU1 n1 n2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU2 n2 n3 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU3 n3 n4 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU4 n4 n5 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU5 n5 n6 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU6 n6 n7 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU7 n7 n8 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU8 n8 n9 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU9 n9 n10 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU10 n10 n11 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU11 n11 B VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
+XU0 A n1 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU1 n1 n2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU2 n2 n3 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU3 n3 n4 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU4 n4 n5 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU5 n5 n6 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU6 n6 n7 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU7 n7 n8 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU8 n8 n9 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU9 n9 n10 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU10 n10 n11 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU11 n11 B VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 .ends rx_hrc_12
 
 .subckt rx_hrc_17 A B VSS
-XU0 A n1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU1 n1 n2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU2 n2 n3 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU3 n3 n4 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU4 n4 n5 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU5 n5 n6 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU6 n6 n7 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU7 n7 n8 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU8 n8 n9 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU9 n9 n10 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU10 n10 n11 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU11 n11 n12 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU12 n12 n13 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU13 n13 n14 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU14 n14 n15 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU15 n15 n16 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU16 n16 B VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
+XU0 A n1 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU1 n1 n2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU2 n2 n3 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU3 n3 n4 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU4 n4 n5 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU5 n5 n6 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU6 n6 n7 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU7 n7 n8 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU8 n8 n9 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU9 n9 n10 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU10 n10 n11 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU11 n11 n12 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU12 n12 n13 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU13 n13 n14 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU14 n14 n15 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU15 n15 n16 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU16 n16 B VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 .ends rx_hrc_17
 
 * half the main weight, so the I and Q outputs swing no more than the TIA outputs on the blocker
 .subckt rx_hrc_6 A B VSS
-XU0 A n1 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU1 n1 n2 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU2 n2 n3 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU3 n3 n4 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU4 n4 n5 VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
-XU5 n5 B VSS sky130_fd_pr__res_high_po w=2.85 l=4.35
+XU0 A n1 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU1 n1 n2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU2 n2 n3 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU3 n3 n4 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU4 n4 n5 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU5 n5 B VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 .ends rx_hrc_6

@@ -1,8 +1,8 @@
 .subckt rx_lna IN OUT IBN VDD VSS
 
-* tail mirror, 16:600 from 50 uA
-* l = 0.35 and 3600 um bring V_dsat to about 70 mV at slow_cold, where the core leaves the tail
-* about 135 mV, so the tail stays saturated there at about 1.4 mA (1.7 mA at tt)
+* tail mirror, 16:600 from 60 uA
+* l = 0.35 and 3600 um bring V_dsat to about 76 mV at slow_cold, where the core leaves the tail
+* about 186 mV, so the tail stays saturated there at about 1.7 mA (2.0 mA at tt)
 XMD IBN IBN VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=96 nf=16 ad=13.92 as=15.66 pd=100.64 ps=113.22
 XMT T IBN VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=3600 nf=600 ad=522 as=523.74 pd=3774 ps=3786.58
 
@@ -11,7 +11,7 @@ XMT T IBN VDD VDD sky130_fd_pr__pfet_01v8 l=0.35 w=3600 nf=600 ad=522 as=523.74 
 * and the tail's drain junction does not carry the supply into the output
 XCT T VSS sky130_fd_pr__cap_mim_m3_1 w=90 l=90
 
-* inverter core, G_m near 42 mS at tt and 35 mS at slow_hot, C_in about 1.06 pF
+* inverter core, G_m near 47 mS at tt and 40 mS at slow_hot, C_in about 1.06 pF
 * wide devices push both toward weak inversion for more G_m at the same current
 * the wide nmos lowers the trip point, which leaves the tail its headroom at 1.62 V and -40 C
 * l = 0.25 rather than 0.18 cuts the excess channel noise of the nmos, which makes most of the stage's noise

@@ -17,10 +17,19 @@ XM2 FSN INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=256 l=0.5 nf=32 ad=37.12 as=
 * lvt and 60 um hold the first-stage nodes near 0.7 V, which leaves the pair in saturation at slow_hot
 XM3 OUTP FSP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
 XM4 OUTN FSN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38
-* 48 fingers, 24 times the bias current a side
-* two fingers fewer pay for the tail's extra channel-length current under the wider pair
-XM5 OUTP IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29.0 pd=205.9 ps=214.5
-XM6 OUTN IBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=192 l=0.5 nf=48 ad=27.84 as=29.0 pd=205.9 ps=214.5
+* 32 fingers, 16 times the bias current a side
+* the class-ab drive below supplies the blocker's peaks, so the quiescent pull-up current no longer sets the swing
+XM5 OUTP GATEP VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+XM6 OUTN GATEN VDD VDD sky130_fd_pr__pfet_01v8 w=128 l=0.5 nf=32 ad=18.56 as=19.72 pd=137.3 ps=145.9
+
+* class-ab pull-up drive
+* each pull-up gate follows its side's first-stage node above about 300 kHz and rests at the ibias diode voltage
+* 2.1 pF against about 0.5 pF of gate passes 80% of the first-stage swing
+* 200 kohm and 2.6 pF give 0.5 us, so a gate kicked at start-up recovers well inside the settling time
+XRGP IBIAS GATEP VSS sky130_fd_pr__res_high_po w=0.35 l=205
+XRGN IBIAS GATEN VSS sky130_fd_pr__res_high_po w=0.35 l=205
+XCGP FSP GATEP sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XCGN FSN GATEN sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * miller compensation
 * about 1 pF for gm1/(2 pi Cc) near 300 MHz at tt

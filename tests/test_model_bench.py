@@ -250,3 +250,20 @@ def test_combiner_ratio_refuses_unlike_units_or_missing_strings():
         model_bench.combiner_ratio(_summer(12, 6).replace("XIFP", "XIFQ"))
     with pytest.raises(model_bench.BenchError):
         model_bench.combiner_ratio(_summer(12, 0))
+
+
+def test_log_errors_catch_a_sequencer_that_did_not_load():
+    clean = "Doing analysis at TEMP = 27.0\nNo. of Data Rows : 15001\n"
+    assert model_bench.log_errors(clean) == []
+    lost = "/work/clone/build/rx_seq.vvp: Unable to open input file.\n" + clean
+    assert len(model_bench.log_errors(lost)) == 1
+    failed = clean + "Error: unknown subckt: xdut\n"
+    assert model_bench.log_errors(failed) == ["Error: unknown subckt: xdut"]
+
+
+def test_sequencer_image_is_named_relative_and_lowercase(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text('title\n.model seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/rx_seq.vvp"]\n')
+    text = model_bench.inline(source)
+    assert 'sim_args=["./rx_seq.vvp"]' in text
+    assert "$ROOT" not in text and str(model_bench.ROOT) not in text

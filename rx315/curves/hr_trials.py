@@ -100,7 +100,7 @@ class Replay:
         deck = self.work / f"{name}.sp"
         model_bench.compose(source, deck, header, netlist, change)
         output = self.log(name, deck.read_text())
-        errors = [line for line in output.splitlines() if line.lower().startswith("error")]
+        errors = model_bench.log_errors(output)
         if errors:
             raise model_bench.BenchError(f"{name}: {errors[0]}")
         return output
