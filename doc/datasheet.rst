@@ -772,10 +772,8 @@ Every item not met is listed in signoff/pending with its figure and reason, and 
      - state
    * - gate_oxide
      - 2.055 V across a transmission-gate oxide of rx_lo at fast_cold against 1.98 V. Three attempts are recorded in the design notes (Conducting pulse and gate oxide), and each fix cost window margin.
-   * - noise_figure (stretch)
-     - The estimate from .noise reads 15.9 to 19.7 dB against 7 dB, set by the combiner's own noise, which follows the translational loop with a gain of about 2 (design notes, Noise figure estimate).
    * - band_edges_slow_hot
-     - Outside the specification's rows: gain and match miss their figures at slow_hot 15 to 20 MHz from the LO (Curves).
+     - Outside the specification's rows: gain and match missed their figures at slow_hot 15 to 20 MHz from the LO in the sweep of the earlier netlists (Curves), which was not rerun after the noise work.
    * - even_odd_width
      - The random spread of the even and odd pulse widths (3.59 ps sigma) is above the plan's budget of 1.5 ps, and its source is not found.
    * - hr_check_model
@@ -784,4 +782,8 @@ Every item not met is listed in signoff/pending with its figure and reason, and 
      - Outside CI, the test-mode path gains at slow_cold miss the 0.1 dB that row test_path_gains holds at tt in one of two samples (0.119 dB).
    * - review_rotated_path, review_reset_order
      - Two review cases whose run does not show all that the case asks for.
+   * - review_production_hr
+     - The production command's HR figure holds none of the part's own timing errors, because test mode stops the clock, so it cannot yet screen a part on HR.
+   * - review_transistor_parts
+     - Transistor HR of twelve parts at the slow corners falls below the hr rows' model 5th percentile more often than one part in twenty, with one part at 38.0 dB of HR3 on Q.
 

@@ -1030,6 +1030,58 @@ A noise figure of 7 dB leaves 4.0 of noise factor above 1. At tt the transconduc
 
 The TIA's own noise is dominated by the common-mode loop. A breakdown of the TIA deck's .noise at slow_hot (a scratch run of the model bench's tia deck, 20 kHz around 5 MHz, earlier generator sizes) put 73% of its output noise power in the two first-stage load devices of rx_cmfb (xmlp and xmln, 40 um at l = 0.5 um), 14% in the two R2 and 10% in the input pair. These devices inject their current straight into the op-amp's first-stage output nodes, and their noise is uncorrelated between the two sides, so it is differential. At tt the same devices carry 75% of the TIA output noise power, two thirds of it flicker noise at 5 MHz. The combiner's two op-amps are the same rx_amp and carry the same devices.
 
+Lower noise
+~~~~~~~~~~~
+
+The estimate was brought under 7 dB at every corner by five changes, each judged by the model bench at every corner and by the desense bench at slow_cold, within the 30 mW of row supply_power. The TIA gain is three times the first cut's (R2 4.4 kohm, RF 4.8 kohm, C2 and CF a third, so the poles and the match stay), which divides the combiner's share by nine. The combiner's units fell from 1 kohm to 200 ohm (w = 5.73 um) at the same 12:17 counts, and its feedback from 12 to 6 units, so the I output swings about as before. The op-amp's common-mode loads are degenerated and its input pair doubled (Baseband amplifiers). Its pull-ups got a class-AB drive, which carries the blocker's peaks and let the pull-ups fall from 48 to 32 fingers, and the power saved put the combiner amplifiers at the TIA's 20 uA bias and the transconductor's tail at 60 uA. The transconductor was widened at the same time (Transconductor).
+
+The starting point is the first cut with the TIA deck loaded by the mixer's source (model bench, scratch run): nf_est_db 17.49, 16.10, 19.83 and 16.14 dB at tt, slow_cold, slow_hot and fast_cold, with TIA shares of 3.98, 2.63, 6.08 and 3.24 against 2.25, 1.63, 3.79 and 1.72 without the source.
+
+.. list-table:: Recorded attempts at a noise figure of 7 dB, model bench at every corner (scratch runs of the netlists named, signoff sim)
+   :header-rows: 1
+
+   * - attempt
+     - tt (dB)
+     - slow_cold (dB)
+     - slow_hot (dB)
+     - fast_cold (dB)
+     - supply power at tt (mW)
+     - desense at slow_cold (dB)
+   * - start: the first cut, TIA deck with the mixer's source
+     - 17.49
+     - 16.10
+     - 19.83
+     - 16.14
+     - 29.63
+     - 0.808
+   * - 1: TIA gain times 3, 200 ohm combiner units with 6 feedback units, combiner amplifiers at 20 uA, first-cut op-amp and transconductor
+     - 9.53
+     - 8.11
+     - 11.51
+     - 8.55
+     - 32.23
+     - 0.879
+   * - 2: as 1 with the degenerated loads and wider pair, the wider transconductor, and the combiner amplifiers back at 10 uA for power
+     - 5.69
+     - 4.34
+     - 7.79
+     - 4.46
+     - 29.36
+     - 2.95
+   * - 3: as 2 with the class-AB pull-up drive at 32 fingers, the combiner amplifiers at 20 uA and the transconductor's tail at 60 uA
+     - 4.54
+     - 3.41
+     - 6.36
+     - 3.49
+     - 29.04
+     - 0.987
+
+Attempt 1 met nothing but the gain. Its combiner amplifiers at the TIA's bias took the receiver to 32.2 mW, and the common-mode loads still made 77% of the combiner's noise. Attempt 2 was under 30 mW and reached 7.79 dB at slow_hot, but with the combiner amplifiers at 10 uA their class-A output stages clipped on the blocker and desense read 2.95 dB. Two fixes inside class A were run and rejected: the TIAs at 15 uA with the combiner at 20 uA (29.62 mW, desense 1.18 dB), and the combiner's units at 430 ohm (desense 0.991 dB, but only with its pole at 21 MHz, which takes the baseband bandwidth under 10 MHz at slow_hot, and 1.13 dB with the pole at 44 MHz) or 626 ohm (desense 0.960 dB, 8.70 dB at slow_hot). Attempt 3 is the landed design.
+
+The TIA gain was capped by the blocker's swing. With the first cut's combiner gain cut by the same factor, desense at slow_cold read 0.795 dB at a TIA gain of 2.5 and 0.820 dB at 3, with the TIA outputs down to 0.181 V and 0.124 V and 1.26 and 1.49 V peak to peak across a TIA (desense deck with the swings measured over 400 to 600 ns, scratch runs). Attempt 1 read 0.879 dB with the TIA outputs down to 0.127 V and the I outputs to 0.196 V (1.20 V peak to peak across I). Review case K2 had kept the combiner's gain, and its I outputs clipped first.
+
+The transconductor's share at slow_hot is 1.37, within its budget of 1.4, the TIAs' 0.33 against 1.3, and the combiner's 1.60 against 1.3, so the total is met through the room that the TIAs leave. The combiner is now set by its amplifiers' input pairs and its units together, and the transconductor by its G_m, which more current would raise further but for the power limit.
+
 Co-simulation path
 ~~~~~~~~~~~~~~~~~~
 

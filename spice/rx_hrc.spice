@@ -10,8 +10,8 @@ XI1P D1P SIP VSS rx_hrc_17
 XI1N D1N SIN VSS rx_hrc_17
 XI3P D3N SIP VSS rx_hrc_17
 XI3N D3P SIN VSS rx_hrc_17
-XIFP IOUTN SIP VSS rx_hrc_6
-XIFN IOUTP SIN VSS rx_hrc_6
+XIFP IOUTN SIP VSS rx_hrc_7
+XIFN IOUTP SIN VSS rx_hrc_7
 
 * Q = w D1 + D2 + w D3
 XQ1P D1P SQP VSS rx_hrc_17
@@ -20,15 +20,15 @@ XQ2P D2P SQP VSS rx_hrc_12
 XQ2N D2N SQN VSS rx_hrc_12
 XQ3P D3P SQP VSS rx_hrc_17
 XQ3N D3N SQN VSS rx_hrc_17
-XQFP QOUTN SQP VSS rx_hrc_6
-XQFN QOUTP SQN VSS rx_hrc_6
+XQFP QOUTN SQP VSS rx_hrc_7
+XQFN QOUTP SQN VSS rx_hrc_7
 
 * feedback caps
-* 38 x 38 um (2.9 pF) across 1.2 kohm puts the combiner pole near 45 MHz, 0.05 dB at 5 MHz
-XCIP IOUTN SIP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCIN IOUTP SIN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCQP QOUTN SQP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
-XCQN QOUTP SQN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
+* 35.5 x 35.5 um (2.5 pF) across 1.4 kohm puts the combiner pole near 45 MHz, 0.05 dB at 5 MHz
+XCIP IOUTN SIP sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
+XCIN IOUTP SIN sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
+XCQP QOUTN SQP sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
+XCQN QOUTP SQN sky130_fd_pr__cap_mim_m3_1 w=35.5 l=35.5
 
 * bottom-plate estimate, m3 plate to substrate
 CBIP SIP VSS 5f
@@ -76,12 +76,13 @@ XU15 n15 n16 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 XU16 n16 B VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 .ends rx_hrc_17
 
-* half the main weight, so the I and Q outputs swing no more than the TIA outputs on the blocker
-.subckt rx_hrc_6 A B VSS
+* seven twelfths of the main weight, so the I and Q outputs swing about as far as the TIA outputs on the blocker
+.subckt rx_hrc_7 A B VSS
 XU0 A n1 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 XU1 n1 n2 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 XU2 n2 n3 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 XU3 n3 n4 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
 XU4 n4 n5 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
-XU5 n5 B VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
-.ends rx_hrc_6
+XU5 n5 n6 VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+XU6 n6 B VSS sky130_fd_pr__res_high_po w=5.73 l=2.55
+.ends rx_hrc_7

@@ -104,7 +104,7 @@ def test_deck_copies_match_the_receiver():
     decks = {deck: (root / "benches" / "model" / f"{deck}.sp").read_text() for deck in model_bench.COPIES}
     model_bench.check_copies(receiver, decks)
 
-    drifted = {**decks, "tia": decks["tia"].replace("xr2_4 o0p bb4 0 sky130_fd_pr__res_high_po w=2.85 l=38.25",
+    drifted = {**decks, "tia": decks["tia"].replace("xr2_4 o0p bb4 0 sky130_fd_pr__res_high_po w=2.85 l=31.67",
                                                     "xr2_4 o0p bb4 0 sky130_fd_pr__res_high_po w=2.85 l=12.163")}
     with pytest.raises(BenchError):
         model_bench.check_copies(receiver, drifted)
@@ -189,7 +189,7 @@ def test_feedback_caps_must_match_the_receiver():
     receiver = (root / "spice" / "rx315.spice").read_text()
     decks = {deck: (root / "benches" / "model" / f"{deck}.sp").read_text() for deck in model_bench.COPIES}
     for old, new in (
-        ("xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5", "xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=58"),
+        ("xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7", "xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=58"),
         ("xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71",
          "xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=70"),
     ):

@@ -6,17 +6,17 @@ vcm vcm 0 {0.3*vdd}
 
 * resistors fed by an ac current, far end at vcm as in the receiver
 ir2 vcm r2 dc 0 ac 1
-xr2 r2 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=38.25
+xr2 r2 vcm 0 sky130_fd_pr__res_high_po w=2.85 l=31.67
 irf vcm rf dc 0 ac 1
-xrf rf vcm 0 sky130_fd_pr__res_high_po w=2.85 l=42.19
+xrf rf vcm 0 sky130_fd_pr__res_high_po w=2.85 l=34.95
 
 * capacitors driven from an ac source
 vc2 c2 vcm dc 0 ac 1
-xc2 c2 vcm sky130_fd_pr__cap_mim_m3_1 w=35.2 l=35.2
+xc2 c2 vcm sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
 vcc cc vcm dc 0 ac 1
 xcc cc vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 vcf cf vcm dc 0 ac 1
-xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
 vcfeed cfeed vcm dc 0 ac 1
 xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
