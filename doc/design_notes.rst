@@ -60,12 +60,12 @@ That second revision left the tail in triode at slow_cold, with 82 mV across it 
 
 The output resistance is 482 ohm at tt, below the 1 kohm of the plan. It costs conversion gain through the current division between r_o, Cc and the mixer and is left for a later revision.
 
-The transconductor's noise share sets the floor of the noise estimate at slow_hot (Noise figure estimate). A .noise split of the model's lna deck at slow_hot (a scratch run) put 82.5% of the short-circuit output noise current in the NMOS at l = 0.18 um and 14.3% in the PMOS, with an excess noise factor near 1.8 for the pair as a whole. The current could not rise, because the receiver sits at the 30 mW limit, so both devices were widened at the same current, toward weak inversion, and the NMOS moved to l = 0.25 um. Scratch runs of the lna deck gave the noise power over G_m^2, against the earlier sizes at slow_hot, as 0.91 for the NMOS at l = 0.25 um and the same W/L, 0.93 at l = 0.35 um, 0.87 for both devices 1.5 times wider, and 0.80 for the NMOS twice as wide at l = 0.25 um with the PMOS 1.5 times wider, which was kept (NMOS 480 um, PMOS 405 um). G_m rises from 31.4 to 35.4 mS at slow_hot and from 37.9 to about 42 mS at tt. The input capacitance rises from 0.74 to 1.06 pF, and S11 at fast_cold, where G_m is highest, moves from -12.9 to -11.8 dB (rx at fast_cold, scratch run with the new baseband).
+The transconductor's noise share sets the floor of the noise estimate at slow_hot (Noise figure estimate). A .noise split of the model's lna deck at slow_hot (a scratch run) put 82.5% of the short-circuit output noise current in the NMOS at l = 0.18 um and 14.3% in the PMOS, with an excess noise factor near 1.8 for the pair as a whole. The current could not rise, because the receiver sits at the 30 mW limit, so both devices were widened at the same current, toward weak inversion, and the NMOS moved to l = 0.25 um. Scratch runs of the lna deck gave the noise power over G_m^2, against the earlier sizes at slow_hot, as 0.91 for the NMOS at l = 0.25 um and the same W/L, 0.93 at l = 0.35 um, 0.87 for both devices 1.5 times wider, and 0.80 for the NMOS twice as wide at l = 0.25 um with the PMOS 1.5 times wider, which was kept (NMOS 480 um, PMOS 405 um). G_m rises from 31.4 to 35.4 mS at slow_hot and from 37.9 to about 42 mS at tt. The input capacitance rises from 0.74 to 1.06 pF, and S11 at fast_cold, where G_m is highest, moves from -12.9 to -11.8 dB (rx at fast_cold, scratch run with the new baseband). Once the class-AB output stages had freed power (Baseband amplifiers), the tail's reference rose from 50 to 60 uA, for about 2.0 mA at tt and 1.7 mA at slow_cold, where the tail keeps 186 mV against 76 mV of V_DSAT (scratch runs of the lna deck). G_m is then 47 mS at tt and 39.9 mS at slow_hot, and S11 at fast_cold is -10.6 dB.
 
 Input match and gain
 --------------------
 
-R2 is 4.4 kohm with C2 = 2.5 pF (a 14 MHz pole), and RF is about 4.8 kohm with CF sized for RF CF = R2 C2, so the input impedance is close to (RF/R2)/G_m after the current division at the transconductor's output. Both were three times lower (1.5 kohm with 7.5 pF, 1.65 kohm with 6.8 pF) until the noise work put three times the gain ahead of the combiner (Noise figure estimate). The match and the loop's damping hold with the ratio RF/R2 and the products R2 C2 and RF CF unchanged.
+R2 is 3.7 kohm with C2 = 3.0 pF (a 14 MHz pole), and RF is about 4.0 kohm with CF sized for RF CF = R2 C2, so the input impedance is close to (RF/R2)/G_m after the current division at the transconductor's output. Both were 2.5 times lower (1.5 kohm with 7.5 pF, 1.65 kohm with 6.8 pF) until the noise work put 2.5 times the gain ahead of the combiner (Noise figure estimate, Lower noise). The match and the loop's damping hold with the ratio RF/R2 and the products R2 C2 and RF CF unchanged.
 
 The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 19.7, s11_db = -8.6, overshoot_pct = 2.6 and power_mw = 19.3. The fitted input impedance was 85 - j38 ohm. The real part was high because the effective transconductance after the current division is well below the device G_m, so RF/R2 was lowered from 2 to 1.1. The gain was 6 dB below the first-order figure 0.487 G_m R2, so R2 was raised to 1.5 kohm with C2 lowered to 7.5 pF (pole still at 14 MHz) and CF resized to keep RF CF = R2 C2. The rx bench at tt then gave cg_db = 23.7, s11_db = -15.2, overshoot_pct = 0.08 and power_mw = 19.3.
 
@@ -456,6 +456,8 @@ rx_seq holds one path at a time with the clock pins static, and the testmode ben
 
 The first testmode run at tt (strobes 300 ns apart) gave path_gain_error_db = 0.20, with path 0 reading 2.6% high in both sessions and path 1 about 0.4% high, while the running gains agreed within 0.02%. Path 0 is the first dwell after the entry step holds every switch off. During that step the self-bias of RFIN behind the DC block is disturbed through Cf, and it recovers with about 0.26 us, which leaked into the 5 MHz fit of the next dwells. The strobes are now 800 ns apart, so each fit starts 600 ns after its strobe. The nominal testmode run at tt then gave path_gain_error_db = 0.013 with no mismatched or missing dwell. The three mismatch samples of the CI run then gave 0.096, 0.279 and 0.163 dB. The running gain of a path carries its own LO pulse width, which a held path cannot show, and the pulse widths spread by several percent under mismatch. A rough check against the mean gate voltage of each LO line over 200 to 400 ns (a proxy for pulse area at the 0.5 ns step of the record) correlated with the errors in sample 2 (0.77) but not in sample 3 (0.04), so the cause is not settled.
 
+The noise work moved the row twice. At three times the first cut's TIA gain, the CI run of 4b82bbb read 0.033, 0.110 and 0.095 dB over the three samples, one over the limit, and the error paired up by TIA rather than by path. At 2.5 times, the CI run of f90ea76 reads 0.035, 0.086 and 0.077 dB (Noise figure estimate, Lower noise).
+
 The new generator shares both edges of every pulse between the paths of one parity. The three mismatch samples of testmode at tt then gave path_gain_error_db = 0.055, 0.099 and 0.052 dB, so the row is met on the schematic, with little room in sample 2 (first generator 0.096, 0.279 and 0.163 dB). With the code-model tolerance at the default of 7 the same samples read 0.059, 0.111 and 0.063 dB, which is why testmode keeps the tolerance of 1 (see Run times). At a tolerance of 1 the running gain of one path of a first-generator sample still moved by 0.01 dB when reltol was tightened to 1e-4, so the figure is settled to about 0.01 dB, which is all the room that sample 2 leaves. With the drawn generator, extracted, the same three samples give 0.060, 0.041 and 0.072 dB (CI run of e1a63c9). An intermediate sizing of the drawn generator, with the second stage and the aligners at half size, had given 0.058, 0.111 and 0.100 dB.
 
 Each held path was also read at the differential output of its own TIA, which bypasses the combiner, from the same records (a scratch script, not kept). The combiner weights account for at most 0.03 dB. The errors of paths k and k+4, which share one TIA, agree within 0.01 dB in every sample, while they carry their own R2 and their own pulse edges, so neither R2 nor the pulse widths is the main cause. The rest is common to one TIA. In sample 2 the differential output of TIA 0 at 5 MHz is 2.3% below the other three in the running record (31.80 mV against 32.54 to 32.59 mV), while in test mode the eight held paths read within 0.4% of each other at the TIA outputs. The test-mode readings are therefore sound, and the deficit is in the running gain of TIA 0. In test mode the TIA input nodes swing with 0.47 to 0.48 of the differential output through the common-mode path (1.7% in running mode), but that ratio varies by only 0.6% between the TIAs, which moves the held current through the 3.2 kohm of Cc at 5 MHz by about 0.1%, so it is not the cause. The running gain passes through the translational loop, whose feedback through RF, the feedback bank and Cf acts at 320 MHz in running mode and is blocked by Cf at 5 MHz in test mode. The parts of the loop that belong to one TIA (RF_k and RF_k+4, the feedback switches and hold caps, and the TIA's own offset) are where more margin for the row would come from.
@@ -799,7 +801,7 @@ The conversion gain from RFIN to the I output is
 
 CG = 2 (1 + sqrt(2) w) m G_m R2 x ``|Z_X/(Z_X + R_on + 1/(j w Cc))|`` x 1/``|1 + j 2 pi f_IF R2 C2|`` x k_TIA x k_comb
 
-with w = 12/17. With m = sin(pi/8)/pi and w = 1/sqrt(2) the leading factor is 4 sin(pi/8)/pi = 0.487. Z_X is r_o in parallel with C_X, m is the mixer factor of the real conduction waveform, and k_TIA and k_comb are the closed-loop gains of one TIA and of the combiner over their ideal values, which carry each loop's finite gain.
+with w = 12/17. With m = sin(pi/8)/pi and w = 1/sqrt(2) the leading factor is 4 sin(pi/8)/pi = 0.487. The combiner's feedback resistance over its main input resistance multiplies it. That ratio is 7/12 since the noise work (combiner_ratio, counted from the units of rx_hrc, which must all be of one size), and k_comb is the combiner's measured gain over it. Z_X is r_o in parallel with C_X, m is the mixer factor of the real conduction waveform, and k_TIA and k_comb are the closed-loop gains of one TIA and of the combiner over their ideal values, which carry each loop's finite gain.
 
 .. list-table:: Model parameters and the decks in benches/model that give them
    :header-rows: 1
@@ -1033,11 +1035,11 @@ The TIA's own noise is dominated by the common-mode loop. A breakdown of the TIA
 Lower noise
 ~~~~~~~~~~~
 
-The estimate was brought under 7 dB at every corner by five changes, each judged by the model bench at every corner and by the desense bench at slow_cold, within the 30 mW of row supply_power. The TIA gain is three times the first cut's (R2 4.4 kohm, RF 4.8 kohm, C2 and CF a third, so the poles and the match stay), which divides the combiner's share by nine. The combiner's units fell from 1 kohm to 200 ohm (w = 5.73 um) at the same 12:17 counts, and its feedback from 12 to 6 units, so the I output swings about as before. The op-amp's common-mode loads are degenerated and its input pair doubled (Baseband amplifiers). Its pull-ups got a class-AB drive, which carries the blocker's peaks and let the pull-ups fall from 48 to 32 fingers, and the power saved put the combiner amplifiers at the TIA's 20 uA bias and the transconductor's tail at 60 uA. The transconductor was widened at the same time (Transconductor).
+The estimate was brought under 7 dB at every corner by five changes, each judged by the model bench at every corner and by the desense bench at slow_cold, within the 30 mW of row supply_power. The TIA gain is 2.5 times the first cut's (R2 3.7 kohm, RF 4.0 kohm, C2 and CF divided by 2.5, so the poles and the match stay), which divides the combiner's share by about six. The combiner's units fell from 1 kohm to 200 ohm (w = 5.73 um) at the same 12:17 counts, and its feedback from 12 to 7 units, so the I output swings about as far as the TIA outputs. The op-amp's common-mode loads are degenerated and its input pair doubled (Baseband amplifiers). Its pull-ups got a class-AB drive, which carries the blocker's peaks and let the pull-ups fall from 48 to 32 fingers, and the power saved put the combiner amplifiers at the TIA's 20 uA bias and the transconductor's tail at 60 uA. The transconductor was widened at the same time (Transconductor).
 
 The starting point is the first cut with the TIA deck loaded by the mixer's source (model bench, scratch run): nf_est_db 17.49, 16.10, 19.83 and 16.14 dB at tt, slow_cold, slow_hot and fast_cold, with TIA shares of 3.98, 2.63, 6.08 and 3.24 against 2.25, 1.63, 3.79 and 1.72 without the source.
 
-.. list-table:: Recorded attempts at a noise figure of 7 dB, model bench at every corner (scratch runs of the netlists named, signoff sim)
+.. list-table:: Recorded attempts at a noise figure of 7 dB, model bench at every corner (scratch runs with signoff sim, and the CI runs named)
    :header-rows: 1
 
    * - attempt
@@ -1068,19 +1070,94 @@ The starting point is the first cut with the TIA deck loaded by the mixer's sour
      - 4.46
      - 29.36
      - 2.95
-   * - 3: as 2 with the class-AB pull-up drive at 32 fingers, the combiner amplifiers at 20 uA and the transconductor's tail at 60 uA
+   * - 3: as 2 with the class-AB pull-up drive at 32 fingers, the combiner amplifiers at 20 uA and the transconductor's tail at 60 uA (CI run of 4b82bbb)
      - 4.54
      - 3.41
      - 6.36
      - 3.49
      - 29.04
      - 0.987
+   * - 4: as 3 with the TIA gain at 2.5 and 7 feedback units (landed, CI run of f90ea76)
+     - 4.94
+     - 3.76
+     - 6.87
+     - 3.84
+     - 29.04
+     - 0.966
 
-Attempt 1 met nothing but the gain. Its combiner amplifiers at the TIA's bias took the receiver to 32.2 mW, and the common-mode loads still made 77% of the combiner's noise. Attempt 2 was under 30 mW and reached 7.79 dB at slow_hot, but with the combiner amplifiers at 10 uA their class-A output stages clipped on the blocker and desense read 2.95 dB. Two fixes inside class A were run and rejected: the TIAs at 15 uA with the combiner at 20 uA (29.62 mW, desense 1.18 dB), and the combiner's units at 430 ohm (desense 0.991 dB, but only with its pole at 21 MHz, which takes the baseband bandwidth under 10 MHz at slow_hot, and 1.13 dB with the pole at 44 MHz) or 626 ohm (desense 0.960 dB, 8.70 dB at slow_hot). Attempt 3 is the landed design.
+Attempt 1 met nothing but the gain. Its combiner amplifiers at the TIA's bias took the receiver to 32.2 mW, and the common-mode loads still made 77% of the combiner's noise. Attempt 2 was under 30 mW and reached 7.79 dB at slow_hot, but with the combiner amplifiers at 10 uA their class-A output stages clipped on the blocker and desense read 2.95 dB. Two fixes inside class A were run and rejected: the TIAs at 15 uA with the combiner at 20 uA (29.62 mW, desense 1.18 dB), and the combiner's units at 430 ohm (desense 0.991 dB, but only with its pole at 21 MHz, which takes the baseband bandwidth under 10 MHz at slow_hot, and 1.13 dB with the pole at 44 MHz) or 626 ohm (desense 0.960 dB, 8.70 dB at slow_hot). Attempt 3 met every row of the receiver but one: in its CI run test_path_gains read 0.110 dB in tt sample 2 against 0.1 dB (0.033 and 0.095 dB in samples 1 and 3). Attempt 4 is the landed design.
+
+The miss of attempt 3 paired up by TIA: with each path's test-mode gain and running gain normalised, paths k and k+4 agreed within 0.026 dB, and the paths of TIA 1 read 0.08 and 0.11 dB low in test mode. Test mode reads a held path through the combiner, while the running gain is read across R2. Four times the combiner's unit area (w = 11.46 um) left the sample at 0.106 dB, so the weights' mismatch was not the cause. At three times the first cut's R2, a TIA's loop gain at 5 MHz is about 14 and its input impedance there about 100 ohm, against about 25 ohm in the first cut, so each TIA's own share of its paths' current in running mode moves with its op-amp's mismatch, which the held path of test mode does not see in the same way. Halving the Miller capacitor would raise that loop gain but cut the common-mode margin to 45 deg at fast_cold. A TIA gain of 2.5 read 0.029 to 0.085 dB over the three samples, and with the combiner's feedback raised from 6 to 7 units to win back the combiner's noise, 0.035 to 0.086 dB (testmode at tt, scratch runs).
 
 The TIA gain was capped by the blocker's swing. With the first cut's combiner gain cut by the same factor, desense at slow_cold read 0.795 dB at a TIA gain of 2.5 and 0.820 dB at 3, with the TIA outputs down to 0.181 V and 0.124 V and 1.26 and 1.49 V peak to peak across a TIA (desense deck with the swings measured over 400 to 600 ns, scratch runs). Attempt 1 read 0.879 dB with the TIA outputs down to 0.127 V and the I outputs to 0.196 V (1.20 V peak to peak across I). Review case K2 had kept the combiner's gain, and its I outputs clipped first.
 
-The transconductor's share at slow_hot is 1.37, within its budget of 1.4, the TIAs' 0.33 against 1.3, and the combiner's 1.60 against 1.3, so the total is met through the room that the TIAs leave. The combiner is now set by its amplifiers' input pairs and its units together, and the transconductor by its G_m, which more current would raise further but for the power limit.
+The landed design's estimate by group is below. At slow_hot the transconductor's share is 1.39, within its budget of 1.4, the TIAs' 0.39 against 1.3, and the combiner's 2.06 against 1.3, so the total of 3.86 above the source is met through the room that the TIAs leave. The combiner is now set by its amplifiers' input pairs and its units together, and the transconductor by its G_m, which more current would raise further but for the power limit.
+
+.. list-table:: Noise estimate by group, model bench, CI run of f90ea76 (I and Q alike)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - transconductor share
+     - 0.876
+     - 0.578
+     - 1.386
+     - 0.612
+   * - main switch share
+     - 0.009
+     - 0.008
+     - 0.022
+     - 0.004
+   * - TIA share
+     - 0.202
+     - 0.123
+     - 0.389
+     - 0.129
+   * - RF share
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.001
+   * - combiner share
+     - 1.034
+     - 0.666
+     - 2.060
+     - 0.675
+   * - source at the I output (nV/sqrt(Hz))
+     - 16.47
+     - 17.24
+     - 14.46
+     - 16.56
+   * - transconductor at the I output
+     - 15.42
+     - 13.11
+     - 17.03
+     - 12.95
+   * - TIAs at the I output
+     - 7.40
+     - 6.05
+     - 9.02
+     - 5.95
+   * - combiner at the I output
+     - 16.75
+     - 14.07
+     - 20.76
+     - 13.60
+   * - mixer source at a TIA input (source_ohm)
+     - 2720
+     - 3112
+     - 3138
+     - 2484
+   * - nf_est_db (stretch row noise_figure, at most 7)
+     - 4.94
+     - 3.76
+     - 6.87
+     - 3.84
+
+In the same CI run the TIA loop has 89.9 to 94.5 deg of phase margin, the combiner loop 101.6 to 104.2 deg and the common-mode loop 64.3 to 71.2 deg (opamp_loop), each op-amp draws 1.10 mA at tt, start-up settles within 3.76 us from a ramp and 4.14 us from outputs at VDD, desense reads 0.966 dB at slow_cold and 0.135 dB at tt, test_path_gains 0.035 to 0.086 dB, and model_agreement 0.18 to 0.42 dB. Under the blocker at slow_cold the TIA outputs reach down to 0.137 V with 1.42 V peak to peak across a TIA, and the I outputs to 0.158 V with 1.34 V peak to peak across I (the desense deck of f90ea76 with the swings measured over 400 to 600 ns, a scratch run that read the same 0.966 dB). The supply power by block at tt is in the datasheet (make power on f90ea76).
 
 Co-simulation path
 ~~~~~~~~~~~~~~~~~~
@@ -1181,6 +1258,8 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 
 Run times
 ---------
+
+The CI run of commit f90ea76 (.ci/run in a fresh clone with an empty HOME, the noise work landed) took 150.6 CPU minutes (8918 s of user and 121 s of system time) and 25 minutes 32 seconds on 8 cores, with two single-core runs (make power and a desense deck) beside it for its first 14 minutes. The CI run of 4b82bbb, a TIA gain of 3 and otherwise the same, took 144.3 CPU minutes and 22 minutes 59 seconds with nothing beside it. By its CPU time the run needs about 76 minutes on a 2-core machine (not run there).
 
 In a fresh clone of 9ef2394 with an empty HOME, `make sim` was the first command. It built the sequencer, drew and extracted the generator, found numpy and pytest installed, printed what each step runs and about how long it takes before it started, and ran the rx bench at tt in 6 minutes 55 seconds (6.8 CPU minutes), with the figures of the CI run (cg_db 25.806 dB, s11_db -18.312 dB, power_mw 29.634). `make check` was the first command in the fresh clone of the CI run below.
 

@@ -280,13 +280,13 @@ The sequencer, its flow, the model's production command, the noise estimate and 
    * - K2
      - Gain A ahead of the combiner, with R2 and RF scaled by A and the combiner as it was, made the -20 dBm blocker at 20 MHz clip: desense at slow_cold read 0.808, 0.861 and 1.413 dB for A = 1, 2 and 4, with the TIA outputs within 32 mV of ground and IOUT within 10 mV at A = 4.
      - the noise recipe breaks the desense row and supply_power
-     - The TIA gain is three times the first cut's and the combiner's feedback is halved (6 units against 12), so the I output swings about as before while the combiner's noise counts a ninth as much. With the first cut's combiner gain cut the same way, A = 3 read 0.820 dB at slow_cold with the TIA outputs down to 0.124 V, so the clipping of K2 was at the I output. The combiner's 200 ohm units then asked more current than the class-A output stages had (2.95 dB at slow_cold with the combiner amplifiers at 10 uA), and a class-AB drive of the pull-ups carries the peaks.
-     - desense at slow_cold on every candidate (design notes, Noise figure estimate, Lower noise): 0.795 and 0.820 dB at A = 2.5 and 3, 2.95 dB in class A, 0.987 dB with the class-AB stage and 0.139 dB at tt (scratch runs of the landed netlists, before the CI run)
+     - The TIA gain is 2.5 times the first cut's and the combiner's feedback is 7 units against 12, so the I output swings about as far as the TIA outputs while the combiner's noise counts about a sixth as much. With the first cut's combiner gain cut by the same factor, a TIA gain of 3 read 0.820 dB at slow_cold with the TIA outputs down to 0.124 V, so the clipping of K2 was at the I output. The combiner's 200 ohm units then asked more current than the class-A output stages had (2.95 dB at slow_cold with the combiner amplifiers at 10 uA), and a class-AB drive of the pull-ups carries the peaks. A TIA gain of 3 was dropped for 2.5 because it left test_path_gains at 0.110 dB in one sample.
+     - desense at slow_cold on every candidate (design notes, Noise figure estimate, Lower noise): 0.795 and 0.820 dB at TIA gains of 2.5 and 3 with the combiner's gain cut, 2.95 dB in class A; CI run of f90ea76: desense_db 0.966 dB at slow_cold and 0.135 dB at tt, with the TIA outputs down to 0.137 V and the I outputs to 0.158 V under the blocker (scratch run of the same netlists)
    * - K3
      - The noise budget was set at tt alone, while slow_hot binds. There the source gives 8.0 nV/sqrt(Hz) at the I output and the transconductor alone 11.4 nV/sqrt(Hz). The TIA deck loaded each input with its hold cap alone, and a 4.6 kohm source at each input raises the TIA's output noise 1.44 times, so the TIA share read low.
      - the 7 dB target is not reachable by the plan's own means
-     - The budget is set at every corner, and slow_hot binds: shares of at most 1.4 for the transconductor and switches, 1.3 for the TIAs and 1.3 for the combiner. The model solves the mixer's baseband source impedance from its periodic circuit and loads each input of the TIA deck with it as a noiseless resistor (2.5 to 3.7 kohm by corner). The transconductor gained G_m at slow_hot from 31.4 to 39.9 mS through wider devices and 20% more tail current, paid by the class-AB output stages.
-     - tests/test_gain.py (ideal pulses give 8 (R_on + r_o) at the baseband node); model bench at every corner, each share printed: with the source on the first cut's TIA deck the TIA share rose from 2.25 to 3.98 at tt and from 3.79 to 6.08 at slow_hot, and the landed netlists read nf_est_db 4.54, 3.41, 6.36 and 3.49 dB at tt, slow_cold, slow_hot and fast_cold with shares of 1.37, 0.33 and 1.60 for the transconductor, TIAs and combiner at slow_hot (scratch runs before the CI run, design notes)
+     - The budget is set at every corner, and slow_hot binds: shares of at most 1.4 for the transconductor and switches, 1.3 for the TIAs and 1.3 for the combiner. The model solves the mixer's baseband source impedance from its periodic circuit and loads each input of the TIA deck with it as a noiseless resistor (2.5 to 3.1 kohm by corner). The transconductor's G_m at slow_hot rose from 31.4 to 39.9 mS through wider devices and 20% more tail current, paid by the class-AB output stages.
+     - tests/test_gain.py (ideal pulses give 8 (R_on + r_o) at the baseband node); model bench at every corner, each share printed: with the source on the first cut's TIA deck the TIA share rose from 2.25 to 3.98 at tt and from 3.79 to 6.08 at slow_hot (scratch run); CI run of f90ea76: nf_est_db 4.94, 3.76, 6.87 and 3.84 dB at tt, slow_cold, slow_hot and fast_cold, with shares of 1.39, 0.39 and 2.06 for the transconductor, TIAs and combiner at slow_hot, the combiner over its own budget and the total within 7 dB (design notes, Lower noise)
    * - K4
      - Transistor HR of twelve parts at slow_cold and slow_hot puts five below the hr rows' model 5th percentile of HR3 at their corner and five below that of HR5. One part (seed 11, sample 1, slow_cold) reads HR3 of 38.0 dB on Q against 52 to 55 dB on I, with its odd pulses 6.3 ps wider than its even ones, and the model fed its own edges reads I as the worse output.
      - the product's main figure does not hold on transistors with margin

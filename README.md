@@ -2,7 +2,7 @@
 
 rx315 is a 315 MHz harmonic-reject receiver front end on SKY130 for an automotive keyless-entry and tire-pressure radio. It is an 8-path translational-feedback receiver. An inverter-based transconductor drives an 8-path passive mixer whose baseband side is held by capacitors and by four transimpedance amplifiers (TIAs). Each TIA output returns to the RF input through a res_high_po resistor and a second 8-path bank driven by the same phases, and this upconverted feedback sets the input match. A resistor-weighted combiner (12:17 unit weights) rebuilds I and Q from the four differential TIA outputs so that the third and fifth LO harmonics cancel, which lets the off-chip SAW go. The eight 12.5% phases come from a divide-by-four Johnson counter whose windows gate both clock polarities onto the LO lines through transmission gates, so every phase edge is an edge of one of two shared clock lines. A SystemVerilog sequencer freezes the generator on one path at a time for production test.
 
-The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions, clock input, test mode and tester timing, supply power by block, the results by source and the main curves.
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating conditions, clock input, test mode and tester timing, supply power by block (at tt: transconductor 3.75 mW, generator 13.34 mW, four TIAs 7.93 mW, two combiner amplifiers 3.96 mW, bias and reference 0.06 mW, 29.04 mW in all, make power on f90ea76), the results by source, the noise estimate by group and the main curves.
 
 ## Block diagram
 
@@ -20,33 +20,33 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit c0c5113, made by .ci/run in a fresh clone with an empty HOME on 8 cores (24.4 minutes, 149.1 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials, the worse of I and Q, with each path's response taken from the nominal part's conduction waveforms and each trial drawing its sigmas from the spread of their fits to mismatch decks. The model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise of every block on the signal path, because ngspice has no periodic noise analysis. The combiner, which follows the translational loop, is 93 to 94% of its noise factor above 1 at every corner. The sequencer rows come from Icarus (RTL, and the routed netlist with the kit's cell models) and from the stock OpenROAD flow on sky130hd, which times its own slow and fast Liberty corners. The one binding row missed, gate_oxide, and every other open item are listed in signoff/pending. The datasheet splits the same figures by source and corner.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit f90ea76, made by .ci/run in a fresh clone with an empty HOME on 8 cores (25.5 minutes with two single-core runs beside it for its first 14 minutes, 150.6 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials, the worse of I and Q, with each path's response taken from the nominal part's conduction waveforms and each trial drawing its sigmas from the spread of their fits to mismatch decks. The model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise of every block on the signal path, because ngspice has no periodic noise analysis. Above the source's own noise, the estimate at slow_hot, its worst corner, splits into 1.39 of noise factor from the transconductor, 0.39 from the TIAs, 2.06 from the combiner and 0.02 from the switches and feedback resistors (the datasheet gives every corner). The sequencer rows come from Icarus (RTL, and the routed netlist with the kit's cell models) and from the stock OpenROAD flow on sky130hd, which times its own slow and fast Liberty corners. The one binding row missed, gate_oxide, and every other open item are listed in signoff/pending. The datasheet splits the same figures by source and corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 25.806 | dB | tt | 25.806 | 25.806 | met on the schematic | schematic with the extracted generator |
-| Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 24.65 | dB | slow_hot | 24.65 | 26.089 | met on the schematic | schematic with the extracted generator |
-| S11 at 320 MHz | at most -8 | -12.005 | dB | fast_cold | -18.652 | -12.005 | met on the schematic | schematic with the extracted generator |
-| Supply power, clock generation included | at most 30 | 29.634 | mW | tt | 29.634 | 29.634 | met on the schematic | schematic with the extracted generator |
-| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.40711 | % | slow_hot | 0.017281 | 0.40711 | met on the schematic | schematic with the extracted generator |
+| Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 31.015 | dB | tt | 31.015 | 31.015 | met on the schematic | schematic with the extracted generator |
+| Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 30.032 | dB | slow_hot | 30.032 | 31.451 | met on the schematic | schematic with the extracted generator |
+| S11 at 320 MHz | at most -8 | -10.583 | dB | fast_cold | -27.454 | -10.583 | met on the schematic | schematic with the extracted generator |
+| Supply power, clock generation included | at most 30 | 29.037 | mW | tt | 29.037 | 29.037 | met on the schematic | schematic with the extracted generator |
+| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.30734 | % | slow_hot | 0.022551 | 0.30734 | met on the schematic | schematic with the extracted generator |
 | Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 6.4756 | ps | slow_cold sample 11 | 0.80852 | 6.4756 | met on the schematic | schematic with the extracted generator |
-| HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 43.744 | dB | slow_cold sample 1 | 43.744 | 46.668 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
-| HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 48.592 | dB | slow_cold sample 1 | 48.592 | 50.215 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
-| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.076995 | dB | tt sample 3 | 0.054474 | 0.076995 | met on the schematic | schematic with the extracted generator |
-| Model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.51664 | dB | fast_cold | 0.43289 | 0.51664 | met on the schematic | model from block decks, against the receiver with the extracted generator |
-| TIA loop phase margin, receiver loads | at least 55 | 83.515 | deg | tt | 83.515 | 87.189 | met on the schematic | schematic with the extracted generator |
-| Combiner amplifier loop phase margin, output load | at least 55 | 109.34 | deg | fast_cold | 109.34 | 116.5 | met on the schematic | schematic with the extracted generator |
-| Common-mode loop phase margin, worst of the TIA and combiner loads | at least 55 | 66.568 | deg | fast_cold | 66.568 | 69.279 | met on the schematic | schematic with the extracted generator |
-| Time from the end of the supply ramp until bias, common-mode and self-biased nodes settle within 1% | at most 10 | 3.69 | us | slow_cold | 2.315 | 3.69 | met on the schematic | schematic with the extracted generator |
+| HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 45.006 | dB | slow_cold sample 1 | 45.006 | 48.321 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
+| HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 50.586 | dB | slow_cold sample 1 | 50.586 | 52.299 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
+| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.085794 | dB | tt sample 2 | 0.035075 | 0.085794 | met on the schematic | schematic with the extracted generator |
+| Model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.41764 | dB | fast_cold | 0.18406 | 0.41764 | met on the schematic | model from block decks, against the receiver with the extracted generator |
+| TIA loop phase margin, receiver loads | at least 55 | 89.851 | deg | fast_cold | 89.851 | 94.454 | met on the schematic | schematic with the extracted generator |
+| Combiner amplifier loop phase margin, output load | at least 55 | 101.62 | deg | slow_cold | 101.62 | 104.22 | met on the schematic | schematic with the extracted generator |
+| Common-mode loop phase margin, worst of the TIA and combiner loads | at least 55 | 64.318 | deg | fast_cold | 64.318 | 71.219 | met on the schematic | schematic with the extracted generator |
+| Time from the end of the supply ramp until bias, common-mode and self-biased nodes settle within 1% | at most 10 | 3.755 | us | slow_cold | 1.945 | 3.755 | met on the schematic | schematic with the extracted generator |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack of the routed sequencer, slow corner, 5% derate | at least 0 | 9.377 | ns | tt | 9.377 | 9.377 | met | routed sequencer, ss_n40C_1v60, maximum RC |
 | Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 | 0.222 | ns | tt | 0.222 | 0.222 | met | routed sequencer, ff_n40C_1v95, minimum RC |
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, detailed router and KLayout DRC |
-| Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 | 19.65 | dB | slow_hot | 15.911 | 19.65 | missed on the schematic (stretch) | model from block decks, against the receiver with the extracted generator |
-| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.80814 | dB | slow_cold | 0.15926 | 0.80814 | met on the schematic (stretch) | schematic with the extracted generator |
+| Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 | 6.865 | dB | slow_hot | 3.7585 | 6.865 | met on the schematic (stretch) | model from block decks, against the receiver with the extracted generator |
+| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.96577 | dB | slow_cold | 0.13453 | 0.96577 | met on the schematic (stretch) | schematic with the extracted generator |
 | Sequencer self-checking bench on the routed netlist with the kit's cell models, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist in Icarus |
-| Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.08 | us | slow_cold | 2.78 | 4.08 | met on the schematic | schematic with the extracted generator |
+| Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.135 | us | slow_cold | 2.4 | 4.135 | met on the schematic | schematic with the extracted generator |
 | Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 55.461 | ps | slow_cold fclk=1735700000.0 | 55.461 | 110.39 | met on the schematic | schematic with the extracted generator |
 | Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 55.583 | ps | slow_hot fclk=1735700000.0 | 55.583 | 123.72 | met on the schematic | schematic with the extracted generator |
 | Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 0.35524 | ps | slow_cold trel=4.75 | 0.35524 | 0.35524 | met on the schematic | schematic with the extracted generator |
@@ -56,8 +56,8 @@ The tables are spec/table.md of the two `signoff run` commands of the CI run of 
 | Largest voltage across a transmission-gate oxide of rx_lo, nominal devices, both clock rates | at most 1.98 | 2.0554 | V | fast_cold fclk=1260000000.0 | 1.662 | 2.0554 | missed on the schematic | schematic with the extracted generator |
 | Test-mode dwells whose one high LO gate is not LO[PATH], two sessions without reset | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | schematic with the extracted generator |
 | Paths with no test-mode dwell over two sessions | at most 0 | 0 |  | tt sample 1 | 0 | 0 | met on the schematic | schematic with the extracted generator |
-| HR3 of the nominal part, worse of I and Q, one generator, combiner and TIA, no mismatch | at least 50 | 63.916 | dB | tt | 63.916 | 63.916 | met on the schematic | model, nominal decks of the extracted generator, the combiner and a TIA, with the paths' conduction waveforms |
-| HR5 of the nominal part, worse of I and Q, one generator, combiner and TIA, no mismatch | at least 50 | 65.784 | dB | tt | 65.784 | 65.784 | met on the schematic | model, nominal decks of the extracted generator, the combiner and a TIA, with the paths' conduction waveforms |
+| HR3 of the nominal part, worse of I and Q, one generator, combiner and TIA, no mismatch | at least 50 | 64.246 | dB | tt | 64.246 | 64.246 | met on the schematic | model, nominal decks of the extracted generator, the combiner and a TIA, with the paths' conduction waveforms |
+| HR5 of the nominal part, worse of I and Q, one generator, combiner and TIA, no mismatch | at least 50 | 66.247 | dB | tt | 66.247 | 66.247 | met on the schematic | model, nominal decks of the extracted generator, the combiner and a TIA, with the paths' conduction waveforms |
 
 signoff/rx_lo.toml judges the drawn generator alone, extracted (capacitance only), with nominal devices. Its layout has no DRC error in KLayout or Magic and matches its schematic in LVS, and the planted fault that exchanges two LO port labels fails LVS.
 
