@@ -244,13 +244,18 @@ def front_end(folder, header, netlist, prefix=""):
     copies = {deck: pairs for deck, pairs in COPIES.items() if deck in FRONT_END}
     check_copies(receiver, {deck: (ROOT / "benches" / "model" / f"{deck}.sp").read_text()
                             for deck in copies}, copies)
+    return front_values(folder, logs, farads(sizes(receiver, "CW_M")))
+
+
+def front_values(folder, logs, wire_m):
+    """r_o, C_X, Cc, C_M with the wire estimate of M, and the switch's sweep, from the front-end logs."""
     y22 = complex(*values(logs["lna"], "y22", 2))
     sweep = table(folder / "switch.dat", ("gate", "conductance"))
     return {
         "r_o": 1 / y22.real,
         "c_x": y22.imag / (2 * np.pi * F_RF),
         "c_c": values(logs["passives"], "cc_f"),
-        "c_m": values(logs["switch"], "cm_f") + farads(sizes(receiver, "CW_M")),
+        "c_m": values(logs["switch"], "cm_f") + wire_m,
         "gate": sweep["gate"],
         "conductance": np.maximum(sweep["conductance"], 0.0),
     }
@@ -278,14 +283,9 @@ def combiner_ratio(text):
 
 def source_admittance(folder, logs, lo_waves, wires):
     """Admittance of the mixer at one TIA input at f_IF, from the front-end decks and the LO record."""
-    y22 = complex(*values(logs["lna"], "y22", 2))
-    sweep = table(folder / "switch.dat", ("gate", "conductance"))
-    rows = conduction(lo_waves, sweep["gate"], np.maximum(sweep["conductance"], 0.0))
-    return gain.baseband_admittance(
-        rows, F_LO, F_IF, r_o=1 / y22.real, c_x=y22.imag / (2 * np.pi * F_RF),
-        c_c=values(logs["passives"], "cc_f"), c_m=values(logs["switch"], "cm_f") + wires["CW_M"],
-        c_h=values(logs["switch"], "ch_f"),
-    )
+    front = front_values(folder, logs, wires["CW_M"])
+    rows = conduction(lo_waves, front.pop("gate"), front.pop("conductance"))
+    return gain.baseband_admittance(rows, F_LO, F_IF, c_h=values(logs["switch"], "ch_f"), **front)
 
 
 def thermal_ratio(density, ohms, celsius):

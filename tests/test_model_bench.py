@@ -255,7 +255,7 @@ def test_combiner_ratio_refuses_unlike_units_or_missing_strings():
 def test_log_errors_catch_a_sequencer_that_did_not_load():
     clean = "Doing analysis at TEMP = 27.0\nNo. of Data Rows : 15001\n"
     assert model_bench.log_errors(clean) == []
-    lost = "/work/clone/build/rx_seq.vvp: Unable to open input file.\n" + clean
+    lost = "/srv/rx315/build/rx_seq.vvp: Unable to open input file.\n" + clean
     assert len(model_bench.log_errors(lost)) == 1
     failed = clean + "Error: unknown subckt: xdut\n"
     assert model_bench.log_errors(failed) == ["Error: unknown subckt: xdut"]
