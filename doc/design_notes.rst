@@ -1037,7 +1037,41 @@ Lower noise
 
 The estimate was brought under 7 dB at every corner by five changes, each judged by the model bench at every corner and by the desense bench at slow_cold, within the 30 mW of row supply_power. The TIA gain is 2.5 times the first cut's (R2 3.7 kohm, RF 4.0 kohm, C2 and CF divided by 2.5, so the poles and the match stay), which divides the combiner's share by about six. The combiner's units fell from 1 kohm to 200 ohm (w = 5.73 um) at the same 12:17 counts, and its feedback from 12 to 7 units, so the I output swings about as far as the TIA outputs. The op-amp's common-mode loads are degenerated and its input pair doubled (Baseband amplifiers). Its pull-ups got a class-AB drive, which carries the blocker's peaks and let the pull-ups fall from 48 to 32 fingers, and the power saved put the combiner amplifiers at the TIA's 20 uA bias and the transconductor's tail at 60 uA. The transconductor was widened at the same time (Transconductor).
 
-The starting point is the first cut with the TIA deck loaded by the mixer's source (model bench, scratch run): nf_est_db 17.49, 16.10, 19.83 and 16.14 dB at tt, slow_cold, slow_hot and fast_cold, with TIA shares of 3.98, 2.63, 6.08 and 3.24 against 2.25, 1.63, 3.79 and 1.72 without the source.
+The starting point is the first cut with the TIA deck loaded by the mixer's source (model bench on the first cut's netlists, scratch run): nf_est_db 17.49, 16.10, 19.83 and 16.14 dB at tt, slow_cold, slow_hot and fast_cold, with TIA shares of 3.98, 2.63, 6.08 and 3.24 against 2.25, 1.63, 3.79 and 1.72 without the source. Its split by group follows, and the landed design's split is given below the attempts.
+
+.. list-table:: Noise estimate by group before the redesign, first cut with the mixer's source on the TIA deck (scratch run of the model bench)
+   :header-rows: 1
+
+   * - share
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - transconductor
+     - 1.343
+     - 0.845
+     - 2.038
+     - 0.962
+   * - main switches
+     - 0.011
+     - 0.009
+     - 0.027
+     - 0.006
+   * - TIAs
+     - 3.981
+     - 2.627
+     - 6.082
+     - 3.238
+   * - RF
+     - 0.004
+     - 0.002
+     - 0.004
+     - 0.003
+   * - combiner
+     - 49.75
+     - 36.23
+     - 87.00
+     - 35.93
 
 .. list-table:: Recorded attempts at a noise figure of 7 dB, model bench at every corner (scratch runs with signoff sim, and the CI runs named)
    :header-rows: 1
