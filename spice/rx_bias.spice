@@ -14,7 +14,7 @@ XMT3 IB_T3 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd
 XMC0 IB_C0 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMC1 IB_C1 IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
-* transconductor tail, 60 uA
+* transconductor tail, 60 uA, because its G_m sets the noise floor at slow_hot, paid for by the class-ab op-amps
 XML IB_LNA IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
 
 * common-mode level
