@@ -1293,7 +1293,7 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
-The CI run of commit f90ea76 (.ci/run in a fresh clone with an empty HOME, the noise work landed) took 150.6 CPU minutes (8918 s of user and 121 s of system time) and 25 minutes 32 seconds on 8 cores, with two single-core runs (make power and a desense deck) beside it for its first 14 minutes. The CI run of 4b82bbb, a TIA gain of 3 and otherwise the same, took 144.3 CPU minutes and 22 minutes 59 seconds with nothing beside it. By its CPU time the run needs about 76 minutes on a 2-core machine (not run there).
+The CI run of commit f90ea76 (.ci/run in a fresh clone with an empty HOME, the noise work landed) took 150.6 CPU minutes (8918 s of user and 121 s of system time) and 25 minutes 32 seconds on 8 cores, with two single-core runs (make power and a desense deck) beside it for its first 14 minutes. The CI run of 4b82bbb, a TIA gain of 3 and otherwise the same, took 144.3 CPU minutes and 22 minutes 59 seconds with nothing beside it. By its CPU time the run needs about 76 minutes on a 2-core machine (not run there). In a fresh clone of 2a46e6c with an empty HOME, `make sim` was the first command and ran the rx bench at tt in 6 minutes 12 seconds (6.1 CPU minutes), with the figures of the CI run (cg_db 31.015 dB, power_mw 29.037).
 
 In a fresh clone of 9ef2394 with an empty HOME, `make sim` was the first command. It built the sequencer, drew and extracted the generator, found numpy and pytest installed, printed what each step runs and about how long it takes before it started, and ran the rx bench at tt in 6 minutes 55 seconds (6.8 CPU minutes), with the figures of the CI run (cg_db 25.806 dB, s11_db -18.312 dB, power_mw 29.634). `make check` was the first command in the fresh clone of the CI run below.
 
