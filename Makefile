@@ -4,7 +4,7 @@ SIMFLAGS ?=
 JOBS ?=
 CORES := $(if $(JOBS),-j $(JOBS))
 CONFIGS := $(filter-out %.limits.toml signoff/dev_%.toml signoff/study_%.toml,$(wildcard signoff/*.toml))
-BENCHES := rx phases testmode opamp_loop startup startup_hot desense hr hr_nominal model
+BENCHES := rx bandwidth phases testmode opamp_loop startup startup_hot desense hr hr_nominal model
 REVIEWS := review_reference review_rotated_path review_raised_r2 review_tripled_miller
 
 .PHONY: all rtl packages sim test check review stages hr_check sequencer sequencer_flow power results clean $(BENCHES) $(REVIEWS)
@@ -24,6 +24,7 @@ packages:
 # CPU minutes of one run of each bench (one corner, sample and setting), from CI runs on
 # the design machine, for the message printed before a run starts
 MINUTES_rx := 6
+MINUTES_bandwidth := 8
 MINUTES_phases := 0.5
 MINUTES_testmode := 12
 MINUTES_opamp_loop := 0.1

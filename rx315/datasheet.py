@@ -14,6 +14,7 @@ END = ".. results end"
 # where a bench's figures come from, by bench
 SOURCES = {
     "rx": "schematic",
+    "bandwidth": "schematic",
     "phases": "schematic",
     "testmode": "schematic",
     "opamp_loop": "schematic",

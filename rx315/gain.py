@@ -46,6 +46,12 @@ def pole(frequency, r2, c2):
     return 1 / abs(1 + 2j * np.pi * frequency * r2 * c2)
 
 
+def corner_frequency(r2, c2):
+    """Frequency of the R2 || C2 pole."""
+    _positive(r2=r2, c2=c2)
+    return 1 / (2 * np.pi * r2 * c2)
+
+
 def conversion_gain(
     gm, r_o, c_x, r_on, c_c, r2, c2, f_rf, f_if,
     mixer=MIXER_IDEAL, combiner=1.0, tia=1.0, weight=WEIGHT, ratio=1.0,

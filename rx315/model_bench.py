@@ -385,6 +385,7 @@ def figures(part, cg_transistor_db, celsius):
         "mixer_loss_db": db(mixer / gain.MIXER_IDEAL),
         "division_db": db(gain.division(F_RF, part["ro"], part["cx"], part["ron"], part["cc"])),
         "pole_db": db(gain.pole(F_IF, r2, part["c2"])),
+        "pole_mhz": 1e-6 * gain.corner_frequency(r2, part["c2"]),
         "tia_loop_db": db(tia_loop),
         "combiner_ratio": feedback,
         "combiner_loop_db": db(part["combiner"] / feedback),

@@ -37,6 +37,13 @@ def test_pole_at_corner():
     assert gain.pole(corner / 100, r2, c2) == pytest.approx(1, abs=1e-4)
 
 
+def test_corner_frequency_of_a_known_pair():
+    assert gain.corner_frequency(1500.0, 7.5e-12) == pytest.approx(14.147e6, rel=1e-4)
+    assert gain.corner_frequency(3000.0, 7.5e-12) == pytest.approx(7.074e6, rel=1e-3)
+    with pytest.raises(gain.ModelError):
+        gain.corner_frequency(-1500.0, 7.5e-12)
+
+
 def test_gain_scales_with_each_factor():
     base = dict(gm=0.04, r_o=500.0, c_x=0.5e-12, r_on=60.0, c_c=10e-12, r2=1500.0,
                 c2=7.5e-12, f_rf=F_RF, f_if=5e6)

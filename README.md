@@ -97,6 +97,7 @@ Each target prints what it runs and about how long it takes before a long step s
 | command | bench |
 |---|---|
 | `make rx` | whole receiver in run mode, 320 MHz tone |
+| `make bandwidth` | whole receiver in run mode, two tones 1.25 and 10 MHz above the LO over 1 us, for the baseband bandwidth |
 | `make phases CORNER=slow_cold` | phase generator into both switch banks |
 | `make testmode` | running and held path gains in test mode |
 | `make opamp_loop` | loop gains of the TIA, combiner and common-mode loops |
