@@ -28,12 +28,12 @@ ITN 0 tan dc 0 ac 0
 * receiver loads, each output to the opposite input and to its feedback path
 XR2P tan bb0 0 sky130_fd_pr__res_high_po w=2.85 l=31.67
 XR2N tap bb4 0 sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2P bb0 tan sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-XC2N bb4 tap sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2P bb0 tan sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
+XC2N bb4 tap sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 XRFP tap f0 0 sky130_fd_pr__res_high_po w=2.85 l=34.95
 XRFN tan f4 0 sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCFP f0 tap sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
-XCFN f4 tan sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCFP f0 tap sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
+XCFN f4 tan sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 CWP tap 0 50f
 CWN tan 0 50f
 

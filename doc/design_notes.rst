@@ -65,13 +65,106 @@ The transconductor's noise share sets the floor of the noise estimate at slow_ho
 Input match and gain
 --------------------
 
-R2 is 3.7 kohm with C2 = 3.0 pF (a 14 MHz pole), and RF is about 4.0 kohm with CF sized for RF CF = R2 C2, so the input impedance is close to (RF/R2)/G_m after the current division at the transconductor's output. Both were 2.5 times lower (1.5 kohm with 7.5 pF, 1.65 kohm with 6.8 pF) until the noise work put 2.5 times the gain ahead of the combiner (Noise figure estimate, Lower noise). The match and the loop's damping hold with the ratio RF/R2 and the products R2 C2 and RF CF unchanged.
+R2 is 3.7 kohm with C2 = 2.4 pF, and RF is about 4.0 kohm with CF sized for RF CF = R2 C2, so the input impedance is close to (RF/R2)/G_m after the current division at the transconductor's output. Both resistors were 2.5 times lower (1.5 kohm with 7.5 pF, 1.65 kohm with 6.8 pF) until the noise work put 2.5 times the gain ahead of the combiner (Noise figure estimate, Lower noise), and C2 and CF then lost a fifth of their area to widen the baseband (Baseband bandwidth). The match and the loop's damping hold with the ratio RF/R2 and with RF CF = R2 C2.
 
 The first whole-receiver run (rx at tt, R2 = 1 kohm, RF = 2 kohm) gave cg_db = 19.7, s11_db = -8.6, overshoot_pct = 2.6 and power_mw = 19.3. The fitted input impedance was 85 - j38 ohm. The real part was high because the effective transconductance after the current division is well below the device G_m, so RF/R2 was lowered from 2 to 1.1. The gain was 6 dB below the first-order figure 0.487 G_m R2, so R2 was raised to 1.5 kohm with C2 lowered to 7.5 pF (pole still at 14 MHz) and CF resized to keep RF CF = R2 C2. The rx bench at tt then gave cg_db = 23.7, s11_db = -15.2, overshoot_pct = 0.08 and power_mw = 19.3.
 
 The rx bench starts from an operating point in which the generator's latches may hold every LO gate low. M and FB then start near 0 V, and the charge step when the first path closes decays over about 250 ns. At slow_cold this read as an overshoot of 3.8% with the second transconductor and 8.9% with the third. With M and FB started at 0.3 VDD the same corner gave 0.20% and 0.22%, so the bench now starts both common nodes at the baseband level.
 
 The third transconductor and the new generator raised the gain, and the blocker of the desense bench now takes 0.95 dB off the wanted tone at slow_cold (0.20 dB at tt) in the CI runs of commits e81494f and 5dbc5e1, against 0.13 dB before. The row is a stretch row with a 1 dB limit, so its headroom is small. With the drawn generator, extracted, the blocker takes 2.04 dB at slow_cold (0.22 dB at tt) in the CI run of e1a63c9, and the stretch row was missed. The drawn generator's third stage was two thirds of the schematic's, and its LO edges rose in 138 ps (20 to 80%) at slow_cold, so no switch conducted for 35% of each LO period. The generator with the stronger third stage (Phase generator, Conducting pulse and gate oxide) brings desense_db at slow_cold to 0.81 dB, and a scratch copy of the project with the earlier rx_lo.spice, run with the same bench, reads 2.04 dB (desense at slow_cold, nominal, one run each). The conduction gap was therefore the cause, and the stretch row is met again at slow_cold. The desense bench at tt was not rerun with the new generator.
+
+Baseband bandwidth
+------------------
+
+The bandwidth bench drives RFIN with two -40 dBm tones, 1.25 and 10 MHz above the LO, and fits the I and Q outputs against RFIN over 200 ns to 1 us of a 1 us transient. Both tones and both baseband frequencies are multiples of 1.25 MHz, so each single-tone fit over that window is blind to the other tone. Row baseband_bandwidth holds the drop from 1.25 to 10 MHz, the worse of I and Q, to 3 dB, and the bench also prints the pole of the one-pole response that has the same drop (bandwidth_mhz).
+
+No row measured the bandwidth before this bench, and the datasheet quoted the 14 MHz pole of R2 || C2 at tt. With C2 at 3.0 pF the bench read a drop of 3.234 dB at slow_hot, a one-pole bandwidth of 9.35 MHz, so the 10 MHz of the specification was missed there. At slow_hot res_high_po and cap_mim_m3_1 both sit at their high corners, which puts the R2 || C2 pole at 10.6 MHz, and the TIA and combiner loops narrow the receiver further. I and Q agreed within 0.004 dB at every corner.
+
+C2 and CF were made smaller in area by the same factor, so that RF CF = R2 C2 still holds and the match and the loop's damping stay. A smaller C2 passes more of the desense blocker, 20 MHz from the LO, so each factor was also run on the desense bench at slow_cold, where that stretch row had 0.034 dB of margin.
+
+.. list-table:: Area of C2 and CF as a share of the earlier sizes (bandwidth at slow_hot, desense at slow_cold, scratch runs, bottom-plate estimates left at 85 fF)
+   :header-rows: 1
+
+   * - area of C2 and CF
+     - drop at slow_hot (dB)
+     - one-pole bandwidth at slow_hot (MHz)
+     - desense_db at slow_cold
+   * - 1.0
+     - 3.234
+     - 9.35
+     - 0.966 (CI run of f90ea76)
+   * - 0.9
+     - 2.794
+     - 10.37
+     - 0.970
+   * - 0.85
+     - 2.573
+     - 10.96
+     - 0.974
+   * - 0.8
+     - 2.350
+     - 11.64
+     - 0.977
+
+The blocker's effect moved by 0.011 dB over the whole range, so the factor 0.8 was kept for 0.65 dB of margin at slow_hot: C2 is 34.52 um a side (2.40 pF at tt) and CF 32.83 um (2.18 pF). The bottom-plate estimate at each TIA output, which holds one plate of C2 and one of CF, fell from 85 to 68 fF with them.
+
+.. list-table:: Bandwidth bench before and after the change (scratch runs on the netlists of abfe894 and of the change)
+   :header-rows: 1
+
+   * - corner
+     - drop before (dB)
+     - bandwidth before (MHz)
+     - drop after (dB)
+     - bandwidth after (MHz)
+     - R2 || C2 pole after (MHz, model bench)
+   * - tt
+     - 1.904
+     - 13.32
+     - 1.298
+     - 16.76
+     - 17.65
+   * - slow_cold
+     - 2.857
+     - 10.21
+     - 2.073
+     - 12.62
+     - 14.28
+   * - slow_hot
+     - 3.234
+     - 9.35
+     - 2.350
+     - 11.64
+     - 13.11
+   * - fast_cold
+     - 1.004
+     - 19.42
+     - 0.625
+     - 25.18
+     - 23.95
+
+Every other bench that holds C2 or CF (rx, testmode at tt in its 3 samples, desense, model, opamp_loop, hr, hr_nominal, startup and startup_hot, each at its row's corners) was rerun on the change with signoff sim, one corner a run, and every row held. The phases and stages decks hold the generator, its route and the two banks alone, so gate_oxide and even_odd_width cannot move. The listed misses that hold the baseband were rerun on the netlists of abfe894 and on the change (scratch runs of the study configurations):
+
+.. list-table:: Listed misses before and after the change
+   :header-rows: 1
+
+   * - item
+     - run
+     - before
+     - after
+   * - testmode_slow_cold
+     - testmode at slow_cold, samples 1 and 2 (study_hr_check.toml)
+     - 0.060 and 0.141 dB
+     - 0.059 and 0.139 dB
+   * - band_edges_slow_hot
+     - sweep at slow_hot, 330 and 335 MHz (study_sweep.toml)
+     - cg_db 24.96 and 22.24 dB, s11_db -10.49 and -7.70 dB
+     - cg_db 26.27 and 23.75 dB, s11_db -10.70 and -7.63 dB
+   * - review_transistor_parts
+     - tones at 320 and 950 MHz at slow_cold, seed 11, samples 1 and 2 (study_hr_check.toml)
+     - HR3 on I 61.44 and 46.48 dB, on Q 52.66 and 59.69 dB
+     - HR3 on I 61.57 and 46.48 dB, on Q 52.79 and 60.18 dB
+
+S11 at 335 MHz and slow_hot is 0.07 dB worse, and every other figure is the same or better. The other ten parts of review case K4 were not rerun.
 
 Co-simulation
 -------------

@@ -292,3 +292,8 @@ The sequencer, its flow, the model's production command, the noise estimate and 
      - the product's main figure does not hold on transistors with margin
      - Open. The worst parts are to be split by block until the Q-side mechanism is named, the mechanism put into the model, and the even/odd width brought within its budget.
      - not yet covered, listed in signoff/pending (review_transistor_parts)
+   * - K5
+     - The receiver's baseband fell 3.23 dB from 1.25 to 10 MHz at slow_hot, under the 10 MHz specified.
+     - a binding figure missed
+     - C2 and CF 20% smaller in area.
+     - bandwidth bench, row baseband_bandwidth, every corner

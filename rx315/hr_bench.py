@@ -430,23 +430,23 @@ vsum{bias} sum{bias} vss {{0.3*vdd}}
 * hold caps, and the combiner branches of TIA 1, all as placed in rx315
 xtia{n} bbp{n} bbm{n} op{n} on{n} vcm{bias} ibt{bias}_{n % TIAS_PER_BIAS} vdd vss rx_amp
 xr2p{n} on{n} bbp{n} vss sky130_fd_pr__res_high_po w=2.85 l=31.67
-xc2p{n} bbp{n} on{n} sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xc2p{n} bbp{n} on{n} sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 xr2m{n} op{n} bbm{n} vss sky130_fd_pr__res_high_po w=2.85 l=31.67
-xc2m{n} bbm{n} op{n} sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xc2m{n} bbm{n} op{n} sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 xchp{n} bbp{n} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xchm{n} bbm{n} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrfp{n} op{n} fp{n} vss sky130_fd_pr__res_high_po w=2.85 l=34.95
-xcfp{n} fp{n} op{n} sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+xcfp{n} fp{n} op{n} sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 xchfp{n} fp{n} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrfm{n} on{n} fm{n} vss sky130_fd_pr__res_high_po w=2.85 l=34.95
-xcfm{n} fm{n} on{n} sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+xcfm{n} fm{n} on{n} sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 xchfm{n} fm{n} vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xlip{n} op{n} sum{bias} vss rx_hrc_17
 xlqp{n} op{n} sum{bias} vss rx_hrc_17
 xlin{n} on{n} sum{bias} vss rx_hrc_17
 xlqn{n} on{n} sum{bias} vss rx_hrc_17
-cbp{n} op{n} vss 85f
-cbn{n} on{n} vss 85f
+cbp{n} op{n} vss 68f
+cbn{n} on{n} vss 68f
 iinp{n} vss bbp{n} dc 0 ac 1
 iinm{n} vss bbm{n} dc 0 ac 0
 """)

@@ -21,45 +21,46 @@ XTIA1 BB1 BB5 O1P O1N VCM IB_T1 VDD VSS rx_amp
 XTIA2 BB2 BB6 O2P O2N VCM IB_T2 VDD VSS rx_amp
 XTIA3 BB3 BB7 O3P O3N VCM IB_T3 VDD VSS rx_amp
 
-* R2 || C2, 3.7 kohm and 3.0 pF, pole at 14 MHz
+* R2 || C2, 3.7 kohm and 2.4 pF, pole at 18 MHz at tt and 13 MHz at slow_hot
+* the tia and combiner loops narrow the receiver to about 11.6 MHz at slow_hot, so C2 is no larger
 * 2.5 times the first cut's gain ahead of the combiner, so the combiner's noise counts a sixth as much
 * three times left the tias' virtual ground weak enough at 5 MHz to move test_path_gains past 0.1 dB
 * w = 2.85 um keeps the contact-head mismatch of R2 near 0.1%
 XR2_0 O0N BB0 VSS sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2_0 BB0 O0N sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2_0 BB0 O0N sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 XR2_4 O0P BB4 VSS sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2_4 BB4 O0P sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2_4 BB4 O0P sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 XR2_1 O1N BB1 VSS sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2_1 BB1 O1N sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2_1 BB1 O1N sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 XR2_5 O1P BB5 VSS sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2_5 BB5 O1P sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2_5 BB5 O1P sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 XR2_2 O2N BB2 VSS sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2_2 BB2 O2N sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2_2 BB2 O2N sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 XR2_6 O2P BB6 VSS sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2_6 BB6 O2P sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2_6 BB6 O2P sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 XR2_3 O3N BB3 VSS sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2_3 BB3 O3N sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2_3 BB3 O3N sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 XR2_7 O3P BB7 VSS sky130_fd_pr__res_high_po w=2.85 l=31.67
-XC2_7 BB7 O3P sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+XC2_7 BB7 O3P sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 
 * RF || CF back to the feedback bank, from the output that falls as RFIN rises
 * RF CF = R2 C2, so the feedback admittance has its zero on the channel pole
 XRF_0 O0P F0 VSS sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCF_0 F0 O0P sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCF_0 F0 O0P sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 XRF_4 O0N F4 VSS sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCF_4 F4 O0N sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCF_4 F4 O0N sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 XRF_1 O1P F1 VSS sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCF_1 F1 O1P sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCF_1 F1 O1P sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 XRF_5 O1N F5 VSS sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCF_5 F5 O1N sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCF_5 F5 O1N sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 XRF_2 O2P F2 VSS sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCF_2 F2 O2P sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCF_2 F2 O2P sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 XRF_6 O2N F6 VSS sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCF_6 F6 O2N sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCF_6 F6 O2N sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 XRF_3 O3P F3 VSS sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCF_3 F3 O3P sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCF_3 F3 O3P sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 XRF_7 O3N F7 VSS sky130_fd_pr__res_high_po w=2.85 l=34.95
-XCF_7 F7 O3N sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+XCF_7 F7 O3N sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 
 * harmonic-reject combiner
 XHRC O0P O0N O1P O1N O2P O2N O3P O3N SIP SIN SQP SQN IOUTP IOUTN QOUTP QOUTN VSS rx_hrc
@@ -74,14 +75,14 @@ CW_FB FB VSS 100f
 * estimated mim bottom plates, 0.03 fF/um^2 of m3 to substrate
 CB_X X VSS 150f
 CB_FB FB VSS 150f
-CB_O0P O0P VSS 85f
-CB_O0N O0N VSS 85f
-CB_O1P O1P VSS 85f
-CB_O1N O1N VSS 85f
-CB_O2P O2P VSS 85f
-CB_O2N O2N VSS 85f
-CB_O3P O3P VSS 85f
-CB_O3N O3N VSS 85f
+CB_O0P O0P VSS 68f
+CB_O0N O0N VSS 68f
+CB_O1P O1P VSS 68f
+CB_O1N O1N VSS 68f
+CB_O2P O2P VSS 68f
+CB_O2N O2N VSS 68f
+CB_O3P O3P VSS 68f
+CB_O3N O3N VSS 68f
 
 .ends rx315
 

@@ -189,7 +189,7 @@ def test_feedback_caps_must_match_the_receiver():
     receiver = (root / "spice" / "rx315.spice").read_text()
     decks = {deck: (root / "benches" / "model" / f"{deck}.sp").read_text() for deck in model_bench.COPIES}
     for old, new in (
-        ("xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7", "xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=58"),
+        ("xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83", "xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=60 l=58"),
         ("xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71",
          "xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=70"),
     ):

@@ -12,11 +12,11 @@ xrf rf vcm 0 sky130_fd_pr__res_high_po w=2.85 l=34.95
 
 * capacitors driven from an ac source
 vc2 c2 vcm dc 0 ac 1
-xc2 c2 vcm sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xc2 c2 vcm sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52
 vcc cc vcm dc 0 ac 1
 xcc cc vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 vcf cf vcm dc 0 ac 1
-xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=36.7 l=36.7
+xcf cf vcm sky130_fd_pr__cap_mim_m3_1 w=32.83 l=32.83
 vcfeed cfeed vcm dc 0 ac 1
 xcfeed cfeed vcm sky130_fd_pr__cap_mim_m3_1 w=71 l=71
 
