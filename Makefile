@@ -24,7 +24,7 @@ packages:
 # CPU minutes of one run of each bench (one corner, sample and setting), from CI runs on
 # the design machine, for the message printed before a run starts
 MINUTES_rx := 6
-MINUTES_bandwidth := 8
+MINUTES_bandwidth := 6
 MINUTES_phases := 0.5
 MINUTES_testmode := 12
 MINUTES_opamp_loop := 0.1
@@ -47,7 +47,7 @@ test: rtl packages
 	$(PYTHON) -m pytest -q tests
 
 check: test extracted
-	@echo "signoff run on $(CONFIGS): about 155 CPU minutes, 25 minutes on 8 cores"
+	@echo "signoff run on $(CONFIGS): about 90 CPU minutes, 16 minutes on 8 cores"
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 	@# the configurations run side by side, each into its own log, because the

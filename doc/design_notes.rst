@@ -108,7 +108,7 @@ C2 and CF were made smaller in area by the same factor, so that RF CF = R2 C2 st
 
 The blocker's effect moved by 0.011 dB over the whole range, so the factor 0.8 was kept for 0.65 dB of margin at slow_hot: C2 is 34.52 um a side (2.40 pF at tt) and CF 32.83 um (2.18 pF). The bottom-plate estimate at each TIA output, which holds one plate of C2 and one of CF, fell from 85 to 68 fF with them.
 
-.. list-table:: Bandwidth bench before and after the change (scratch runs on the netlists of abfe894 and of the change)
+.. list-table:: Bandwidth bench before and after the change (scratch runs on the netlists of abfe894, CI run of 1e86bf1)
    :header-rows: 1
 
    * - corner
@@ -165,6 +165,57 @@ Every other bench that holds C2 or CF (rx, testmode at tt in its 3 samples, dese
      - HR3 on I 61.57 and 46.48 dB, on Q 52.79 and 60.18 dB
 
 S11 at 335 MHz and slow_hot is 0.07 dB worse, and every other figure is the same or better. The other ten parts of review case K4 were not rerun.
+
+.. list-table:: Worst figure of each row that the change moved, CI runs of f90ea76 and 1e86bf1
+   :header-rows: 1
+
+   * - row
+     - before
+     - after
+   * - function_typical (dB, tt)
+     - 31.015
+     - 31.201
+   * - conversion_gain (dB, slow_hot)
+     - 30.032
+     - 30.356
+   * - input_match (dB, fast_cold)
+     - -10.583
+     - -10.501
+   * - loop_stability (%, slow_hot)
+     - 0.307
+     - 0.108
+   * - hr3 (dB, slow_cold sample 1)
+     - 45.006
+     - 44.965
+   * - hr5 (dB, slow_cold sample 1)
+     - 50.586
+     - 50.542
+   * - test_path_gains (dB, tt sample 2)
+     - 0.0858
+     - 0.0839
+   * - model_agreement (dB, fast_cold)
+     - 0.418
+     - 0.423
+   * - tia_stability (deg, fast_cold)
+     - 89.85
+     - 91.66
+   * - cm_loop_stability (deg, fast_cold)
+     - 64.32
+     - 65.82
+   * - startup (us, slow_cold)
+     - 3.755
+     - 3.750
+   * - startup_outputs_high (us, slow_cold)
+     - 4.135
+     - 4.130
+   * - noise_figure, stretch (dB, slow_hot)
+     - 6.865
+     - 6.718
+   * - desensitization, stretch (dB, slow_cold)
+     - 0.966
+     - 0.977
+
+supply_power (29.037 mW), combiner_stability (101.6 deg) and every row of the generator and the sequencer read as before.
 
 Co-simulation
 -------------
@@ -1385,6 +1436,8 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 
 Run times
 ---------
+
+The CI run of commit 1e86bf1 (.ci/run in a fresh clone with an empty HOME and nothing beside it), the first with the bandwidth bench, took 86.8 CPU minutes (5114 s of user and 96 s of system time) and 16 minutes 7 seconds on 8 cores. Summed from each run's first to its last file, the bandwidth bench took 24 CPU minutes over its four corners, 2.4 times the rx bench (10), and then testmode 14, model 9, desense 7, phases 6 and hr 5. The machine was faster than the one that made the runs below, where the rx bench took 30.7 and testmode 37.1 CPU minutes (CI run of c0c5113). At those speeds the bandwidth bench would add about 70 CPU minutes to the 150.6 of the run of f90ea76, over the aim of 200, so a run on such a machine must be timed again. The spec check of signoff/rx315.toml took 897 s and the tests 45 s.
 
 The CI run of commit f90ea76 (.ci/run in a fresh clone with an empty HOME, the noise work landed) took 150.6 CPU minutes (8918 s of user and 121 s of system time) and 25 minutes 32 seconds on 8 cores, with two single-core runs (make power and a desense deck) beside it for its first 14 minutes. The CI run of 4b82bbb, a TIA gain of 3 and otherwise the same, took 144.3 CPU minutes and 22 minutes 59 seconds with nothing beside it. By its CPU time the run needs about 76 minutes on a 2-core machine (not run there). In a fresh clone of 2a46e6c with an empty HOME, `make sim` was the first command and ran the rx bench at tt in 6 minutes 12 seconds (6.1 CPU minutes), with the figures of the CI run (cg_db 31.015 dB, power_mw 29.037).
 

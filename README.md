@@ -20,33 +20,34 @@ The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the pins, operating
 
 ## Results
 
-The tables are spec/table.md of the two `signoff run` commands of the CI run of commit f90ea76, made by .ci/run in a fresh clone with an empty HOME on 8 cores (25.5 minutes with two single-core runs beside it for its first 14 minutes, 150.6 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials, the worse of I and Q, with each path's response taken from the nominal part's conduction waveforms and each trial drawing its sigmas from the spread of their fits to mismatch decks. The model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise of every block on the signal path, because ngspice has no periodic noise analysis. Above the source's own noise, the estimate at slow_hot, its worst corner, splits into 1.39 of noise factor from the transconductor, 0.39 from the TIAs, 2.06 from the combiner and 0.02 from the switches and feedback resistors (the datasheet gives every corner). The sequencer rows come from Icarus (RTL, and the routed netlist with the kit's cell models) and from the stock OpenROAD flow on sky130hd, which times its own slow and fast Liberty corners. The one binding row missed, gate_oxide, and every other open item are listed in signoff/pending. The datasheet splits the same figures by source and corner.
+The tables are spec/table.md of the two `signoff run` commands of the CI run of commit 1e86bf1, made by .ci/run in a fresh clone with an empty HOME on 8 cores (16.1 minutes, 86.8 CPU minutes; verdict SIGNOFF OPEN for signoff/rx315.toml and SIGNOFF PASS for signoff/rx_lo.toml). In signoff/rx315.toml the phase generator rx_lo is simulated from the netlist extracted from its layout (capacitance only, with its parallel fingers merged), and every other block from its schematic, with the estimated LO route from the generator to the banks and the estimated wire loads of the other blocks. signoff labels these rows 'on the schematic' because some blocks in them are schematics, and every one of them holds the extracted generator. The last column says where each figure comes from. The HR rows are the model's 5th percentiles over 200 trials, the worse of I and Q, with each path's response taken from the nominal part's conduction waveforms and each trial drawing its sigmas from the spread of their fits to mismatch decks. The model rows compare the model of errors and noise with the whole receiver in transistors. The noise figure is an estimate from .noise of every block on the signal path, because ngspice has no periodic noise analysis. Above the source's own noise, the estimate at slow_hot, its worst corner, splits into 1.38 of noise factor from the transconductor, 0.38 from the TIAs, 1.91 from the combiner and 0.02 from the switches and feedback resistors (the datasheet gives every corner). The bandwidth row holds the drop of the baseband gain from 1.25 to 10 MHz off the LO, and a one-pole response with the worst drop, at slow_hot, is 11.6 MHz wide. The sequencer rows come from Icarus (RTL, and the routed netlist with the kit's cell models) and from the stock OpenROAD flow on sky130hd, which times its own slow and fast Liberty corners. The one binding row missed, gate_oxide, and every other open item are listed in signoff/pending. The datasheet splits the same figures by source and corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
 |---|---|---|---|---|---|---|---|---|
-| Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 31.015 | dB | tt | 31.015 | 31.015 | met on the schematic | schematic with the extracted generator |
-| Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 30.032 | dB | slow_hot | 30.032 | 31.451 | met on the schematic | schematic with the extracted generator |
-| S11 at 320 MHz | at most -8 | -10.583 | dB | fast_cold | -27.454 | -10.583 | met on the schematic | schematic with the extracted generator |
+| Whole receiver downconverts the 320 MHz tone, typical corner | at least 18 | 31.201 | dB | tt | 31.201 | 31.201 | met on the schematic | schematic with the extracted generator |
+| Conversion gain, RFIN at 320 MHz to IOUT at 5 MHz, 400 ns transient | at least 18 | 30.356 | dB | slow_hot | 30.356 | 31.723 | met on the schematic | schematic with the extracted generator |
+| S11 at 320 MHz | at most -8 | -10.501 | dB | fast_cold | -29.057 | -10.501 | met on the schematic | schematic with the extracted generator |
 | Supply power, clock generation included | at most 30 | 29.037 | mW | tt | 29.037 | 29.037 | met on the schematic | schematic with the extracted generator |
-| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.30734 | % | slow_hot | 0.022551 | 0.30734 | met on the schematic | schematic with the extracted generator |
+| Translational loop damping: overshoot of the I/Q output envelope after the tone switches on | at most 15 | 0.10772 | % | slow_hot | 0.02321 | 0.10772 | met on the schematic | schematic with the extracted generator |
 | Worst adjacent-phase edge error at the switch gates, extracted generator, mismatch | at most 8 | 6.4756 | ps | slow_cold sample 11 | 0.80852 | 6.4756 | met on the schematic | schematic with the extracted generator |
-| HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 45.006 | dB | slow_cold sample 1 | 45.006 | 48.321 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
-| HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 50.586 | dB | slow_cold sample 1 | 50.586 | 52.299 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
-| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.085794 | dB | tt sample 2 | 0.035075 | 0.085794 | met on the schematic | schematic with the extracted generator |
-| Model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.41764 | dB | fast_cold | 0.18406 | 0.41764 | met on the schematic | model from block decks, against the receiver with the extracted generator |
-| TIA loop phase margin, receiver loads | at least 55 | 89.851 | deg | fast_cold | 89.851 | 94.454 | met on the schematic | schematic with the extracted generator |
+| HR3 at 945 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 44.965 | dB | slow_cold sample 1 | 44.965 | 48.262 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
+| HR5 at 1575 MHz, 5th percentile of 200 model trials from fitted mismatch sigmas | at least 38 | 50.542 | dB | slow_cold sample 1 | 50.542 | 52.303 | met on the schematic | model, worse of I and Q, conduction waveforms of the nominal part, sigmas fitted to mismatch decks of the extracted generator, the combiner and a TIA |
+| Test-mode path gains against running path gains, each normalised to its mean, worst path | at most 0.1 | 0.083917 | dB | tt sample 2 | 0.03559 | 0.083917 | met on the schematic | schematic with the extracted generator |
+| Model conversion gain against the transistors, magnitude of the difference | at most 1 | 0.42324 | dB | fast_cold | 0.16551 | 0.42324 | met on the schematic | model from block decks, against the receiver with the extracted generator |
+| TIA loop phase margin, receiver loads | at least 55 | 91.657 | deg | fast_cold | 91.657 | 97.383 | met on the schematic | schematic with the extracted generator |
 | Combiner amplifier loop phase margin, output load | at least 55 | 101.62 | deg | slow_cold | 101.62 | 104.22 | met on the schematic | schematic with the extracted generator |
-| Common-mode loop phase margin, worst of the TIA and combiner loads | at least 55 | 64.318 | deg | fast_cold | 64.318 | 71.219 | met on the schematic | schematic with the extracted generator |
-| Time from the end of the supply ramp until bias, common-mode and self-biased nodes settle within 1% | at most 10 | 3.755 | us | slow_cold | 1.945 | 3.755 | met on the schematic | schematic with the extracted generator |
+| Common-mode loop phase margin, worst of the TIA and combiner loads | at least 55 | 65.815 | deg | fast_cold | 65.815 | 72.651 | met on the schematic | schematic with the extracted generator |
+| Time from the end of the supply ramp until bias, common-mode and self-biased nodes settle within 1% | at most 10 | 3.75 | us | slow_cold | 1.945 | 3.75 | met on the schematic | schematic with the extracted generator |
 | Sequencer self-checking bench, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Sequencer outputs unknown after reset in Icarus | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
 | Worst setup slack of the routed sequencer, slow corner, 5% derate | at least 0 | 9.377 | ns | tt | 9.377 | 9.377 | met | routed sequencer, ss_n40C_1v60, maximum RC |
 | Worst hold slack of the routed sequencer, fast corner, 5% derate | at least 0 | 0.222 | ns | tt | 0.222 | 0.222 | met | routed sequencer, ff_n40C_1v95, minimum RC |
 | Routing and DRC violations of the routed sequencer | at most 0 | 0 |  | tt | 0 | 0 | met | routed sequencer, detailed router and KLayout DRC |
-| Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 | 6.865 | dB | slow_hot | 3.7585 | 6.865 | met on the schematic (stretch) | model from block decks, against the receiver with the extracted generator |
-| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.96577 | dB | slow_cold | 0.13453 | 0.96577 | met on the schematic (stretch) | schematic with the extracted generator |
+| Noise figure at 320 MHz, an estimate from .noise combined by the model | at most 7 | 6.7182 | dB | slow_hot | 3.6753 | 6.7182 | met on the schematic (stretch) | model from block decks, against the receiver with the extracted generator |
+| Gain drop of the 320 MHz tone from a -20 dBm blocker at 335 MHz | at most 1 | 0.9774 | dB | slow_cold | 0.14553 | 0.9774 | met on the schematic (stretch) | schematic with the extracted generator |
 | Sequencer self-checking bench on the routed netlist with the kit's cell models, failed checks | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist in Icarus |
-| Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.135 | us | slow_cold | 2.4 | 4.135 | met on the schematic | schematic with the extracted generator |
+| Drop of the baseband gain from 1.25 to 10 MHz off the LO, worse of I and Q, two tones over 1 us | at most 3 | 2.3503 | dB | slow_hot | 0.62527 | 2.3503 | met on the schematic | schematic with the extracted generator |
+| Settling after every op-amp output starts at VDD, supply on | at most 10 | 4.13 | us | slow_cold | 2.395 | 4.13 | met on the schematic | schematic with the extracted generator |
 | Window opening clear of its pulse's clock edges, both clock rates | at least 50 | 55.461 | ps | slow_cold fclk=1735700000.0 | 55.461 | 110.39 | met on the schematic | schematic with the extracted generator |
 | Window closing clear of its pulse's clock edges, both clock rates | at least 50 | 55.583 | ps | slow_hot fclk=1735700000.0 | 55.583 | 123.72 | met on the schematic | schematic with the extracted generator |
 | Systematic CLK to CLKB skew after the aligner | at least -0.5, at most 0.5 | 0.35524 | ps | slow_cold trel=4.75 | 0.35524 | 0.35524 | met on the schematic | schematic with the extracted generator |
@@ -90,7 +91,7 @@ Two commands do all the set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make sim` | builds the sequencer for co-simulation, draws and extracts the phase generator, installs numpy and pytest where they are missing, and runs the receiver at the typical corner, printing its figures (about 7 minutes on one core) |
-| `make check` | the same set-up, then the tests and `signoff run` on each configuration in signoff/ (about 155 CPU minutes, 25 minutes on 8 cores) |
+| `make check` | the same set-up, then the tests and `signoff run` on each configuration in signoff/ (about 90 CPU minutes, 16 minutes on 8 cores in the CI run of 1e86bf1) |
 
 Each target prints what it runs and about how long it takes before a long step starts. Each bench also has its own target, which runs it through `signoff sim` at one corner (tt unless CORNER is given) and prints its figures and rows. JOBS limits the cores that signoff uses, here and in `make check`, and SIMFLAGS passes further options to `signoff sim`.
 
