@@ -1437,7 +1437,7 @@ The common-mode phase margin is lowest at the low-R and low-C slow crossings (60
 Run times
 ---------
 
-The CI run of commit 1e86bf1 (.ci/run in a fresh clone with an empty HOME and nothing beside it), the first with the bandwidth bench, took 86.8 CPU minutes (5114 s of user and 96 s of system time) and 16 minutes 7 seconds on 8 cores. Summed from each run's first to its last file, the bandwidth bench took 24 CPU minutes over its four corners, 2.4 times the rx bench (10), and then testmode 14, model 9, desense 7, phases 6 and hr 5. The machine was faster than the one that made the runs below, where the rx bench took 30.7 and testmode 37.1 CPU minutes (CI run of c0c5113). At those speeds the bandwidth bench would add about 70 CPU minutes to the 150.6 of the run of f90ea76, over the aim of 200, so a run on such a machine must be timed again. The spec check of signoff/rx315.toml took 897 s and the tests 45 s.
+The CI run of commit 1e86bf1 (.ci/run in a fresh clone with an empty HOME and nothing beside it), the first with the bandwidth bench, took 86.8 CPU minutes (5114 s of user and 96 s of system time) and 16 minutes 7 seconds on 8 cores. Summed from each run's first to its last file, the bandwidth bench took 24 CPU minutes over its four corners, 2.4 times the rx bench (10), and then testmode 14, model 9, desense 7, phases 6 and hr 5. The machine was faster than the one that made the runs below, where the rx bench took 30.7 and testmode 37.1 CPU minutes (CI run of c0c5113). At those speeds the bandwidth bench would add about 70 CPU minutes to the 150.6 of the run of f90ea76, over the aim of 200, so a run on such a machine must be timed again. The spec check of signoff/rx315.toml took 897 s and the tests 45 s. In a fresh clone of 890f42e with an empty HOME, `make sim` was the first command and ran the rx bench at tt in 3 minutes 3 seconds (3.1 CPU minutes), with the figures of the CI run (cg_db 31.201 dB, power_mw 29.037).
 
 The CI run of commit f90ea76 (.ci/run in a fresh clone with an empty HOME, the noise work landed) took 150.6 CPU minutes (8918 s of user and 121 s of system time) and 25 minutes 32 seconds on 8 cores, with two single-core runs (make power and a desense deck) beside it for its first 14 minutes. The CI run of 4b82bbb, a TIA gain of 3 and otherwise the same, took 144.3 CPU minutes and 22 minutes 59 seconds with nothing beside it. By its CPU time the run needs about 76 minutes on a 2-core machine (not run there). In a fresh clone of 2a46e6c with an empty HOME, `make sim` was the first command and ran the rx bench at tt in 6 minutes 12 seconds (6.1 CPU minutes), with the figures of the CI run (cg_db 31.015 dB, power_mw 29.037).
 
