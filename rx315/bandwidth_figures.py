@@ -1,10 +1,9 @@
 import numpy as np
 
 from rx315.fourier import fit_window
-from rx315.rx_figures import baseband
+from rx315.rx_figures import LO, baseband
 from rx315.waves import WaveError, db, read, report, run_dir
 
-LO = 315e6
 LOW_IF = 1.25e6
 HIGH_IF = 10e6
 FIT = (200e-9, 1000e-9)

@@ -40,6 +40,7 @@ COPIES = {
     "tia": {
         "xr2_0": "XR2_0", "xr2_4": "XR2_4", "xc2_0": "XC2_0", "xc2_4": "XC2_4",
         "xrf_0": "XRF_0", "xrf_4": "XRF_4", "xcf_0": "XCF_0", "xcf_4": "XCF_4",
+        "cbp": "CB_O0P", "cbn": "CB_O0N",
     },
 }
 

@@ -452,7 +452,8 @@ def test_tia_deck_copies_match_the_receiver():
     deck = hr_bench.amplifier_deck("title", "* header", "cells.spice", model_bench.ROOT, 1)
     receiver = (model_bench.ROOT / "spice" / "rx315.spice").read_text()
     pairs = {"xr2p0": "XR2_0", "xc2p0": "XC2_0", "xrfp0": "XRF_0", "xcfp0": "XCF_0",
-             "xr2m0": "XR2_4", "xc2m0": "XC2_4", "xrfm0": "XRF_4", "xcfm0": "XCF_4"}
+             "xr2m0": "XR2_4", "xc2m0": "XC2_4", "xrfm0": "XRF_4", "xcfm0": "XCF_4",
+             "cbp0": "CB_O0P", "cbn0": "CB_O0N"}
     model_bench.check_copies(receiver, {"hr": deck}, {"hr": pairs})
     drifted = deck.replace("xr2p0 on0 bbp0 vss sky130_fd_pr__res_high_po w=2.85 l=31.67",
                            "xr2p0 on0 bbp0 vss sky130_fd_pr__res_high_po w=2.85 l=38.25")

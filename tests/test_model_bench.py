@@ -110,6 +110,24 @@ def test_deck_copies_match_the_receiver():
         model_bench.check_copies(receiver, drifted)
     with pytest.raises(BenchError):
         model_bench.check_copies(receiver, {**decks, "passives": "title\n"})
+    plates = {**decks, "tia": decks["tia"].replace("cbp o0p 0 68f", "cbp o0p 0 85f")}
+    with pytest.raises(BenchError):
+        model_bench.check_copies(receiver, plates)
+
+
+def test_opamp_loop_loads_match_the_receiver():
+    from pathlib import Path
+    root = Path(model_bench.__file__).resolve().parents[1]
+    receiver = (root / "spice" / "rx315.spice").read_text()
+    deck = (root / "benches" / "opamp_loop.sp").read_text()
+    pairs = {"XR2P": "XR2_0", "XR2N": "XR2_4", "XC2P": "XC2_0", "XC2N": "XC2_4",
+             "XRFP": "XRF_0", "XRFN": "XRF_4", "XCFP": "XCF_0", "XCFN": "XCF_4"}
+    model_bench.check_copies(receiver, {"opamp_loop": deck}, {"opamp_loop": pairs})
+    drifted = deck.replace("XC2P bb0 tan sky130_fd_pr__cap_mim_m3_1 w=34.52 l=34.52",
+                           "XC2P bb0 tan sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6")
+    assert drifted != deck
+    with pytest.raises(BenchError):
+        model_bench.check_copies(receiver, {"opamp_loop": drifted}, {"opamp_loop": pairs})
 
 
 def test_capacitance_values():
