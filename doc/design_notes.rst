@@ -108,6 +108,8 @@ C2 and CF were made smaller in area by the same factor, so that RF CF = R2 C2 st
 
 The blocker's effect moved by 0.011 dB over the whole range, so the factor 0.8 was kept for 0.65 dB of margin at slow_hot: C2 is 34.52 um a side (2.40 pF at tt) and CF 32.83 um (2.18 pF). The bottom-plate estimate at each TIA output, which holds one plate of C2 and one of CF, fell from 85 to 68 fF with them.
 
+The wider pole passes more of the blocker to the baseband. The desense deck at slow_cold, with the TIA and output nodes saved and read over the fit window of 400 to 600 ns (scratch runs), puts the TIA outputs down to 0.077 V with 1.64 V peak to peak across a TIA, against 0.129 V and 1.42 V on the netlists of abfe894. The I and Q outputs go down to 0.101 V with 1.55 V peak to peak on I, against 0.150 V and 1.34 V. desense_db moved only from 0.966 to 0.977 dB, but the TIA outputs now keep less headroom to ground under the blocker.
+
 .. list-table:: Bandwidth bench before and after the change (scratch runs on the netlists of abfe894, CI run of 1e86bf1)
    :header-rows: 1
 
